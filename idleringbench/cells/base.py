@@ -1,0 +1,167 @@
+"""The cell class every library cell derives from: a declarative description and create_layout()."""
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass
+
+from ..layout.geometry import Rect, box
+from ..layout.magfile import Label, MagCell
+from ..layout.router import CellRouter, RouteError
+from ..layout.stack import Stack, place
+from ..tech import RULES as R, row as hd_row
+
+SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")   # kit order between inputs and outputs
+
+
+@dataclass(frozen=True)
+class InverterRef:
+    """The reference inverter a stack is sized against (lecture 4, gate sizing): a series stack of
+    depth k gets k times its width so the worst-case pull equals this inverter's."""
+    wn: float
+    wp: float
+
+    def n(self, depth: int = 1) -> float:
+        return round(self.wn * depth, 3)
+
+    def p(self, depth: int = 1) -> float:
+        return round(self.wp * depth, 3)
+
+
+# The library's reference inverter for internal nodes: half the kit's inv_1 (0.325/0.50 um), so a
+# two-deep stack is 0.65/1.00 um, the widest devices the hd row's implant bands allow
+# (Row.wn_max, Row.wp_max).  Deeper stacks cannot be doubled again; the cells say where.
+REF = InverterRef(wn=0.325, wp=0.5)
+# Output stage of a _1 cell: the kit's sky130_fd_sc_hd__inv_1 widths.
+OUT1 = InverterRef(wn=0.65, wp=1.0)
+
+
+class Cell:
+    """A library cell. Subclasses set name, inputs, outputs, stack (and the function docs)."""
+
+    name: str = ""
+    inputs: tuple[str, ...] = ()
+    outputs: tuple[str, ...] = ()
+    stack: Stack | None = None
+    function: str = ""
+
+    @property
+    def pins(self) -> list[str]:
+        return list(self.inputs) + list(SUPPLY_PINS) + list(self.outputs)
+
+    def create_layout(self) -> MagCell:
+        row = hd_row()
+        signal = set(self.inputs) | set(self.outputs)
+        pl, added = self._place_and_route(row, signal)
+        mag = MagCell(self.name)
+        self._draw_devices(mag, pl)
+        self._draw_rails(mag, pl.width, row)
+        self._draw_wells(mag, pl.width, row)
+        for layer, r, net in added:
+            mag.add(layer, r)
+        self._label(mag, pl, row)
+        mag.properties.update({
+            "FIXED_BBOX": f"0 0 {pl.width} {row.height}",
+            "LEFclass": "CORE",
+            "LEFsite": "unithd",
+            "LEFsymmetry": "X Y",
+            # full-width implant and hvt bands, as the kit's cells are drawn, so that nsdm/psdm/hvtp
+            # abut the neighbour's instead of stopping short (TOOLCHAIN.md, implants)
+            "MASKHINTS_NSDM": f"0 {-row.band_ovh} {pl.width} {row.nsdm_top}",
+            "MASKHINTS_PSDM": f"0 {row.psdm_bot} {pl.width} {row.height + row.band_ovh}",
+            "MASKHINTS_HVTP": f"0 {row.hvtp_bot} {pl.width} {row.height}",
+        })
+        self.sites = pl.width // row.site_w
+        return mag
+
+    # ---------------------------------------------------------------- steps of create_layout
+    def _terminals(self, pl):
+        nets: dict[str, tuple[list, list]] = {}
+        for s in pl.straps:
+            if s.net in ("VGND", "VPWR"):
+                continue
+            nets.setdefault(s.net, ([], []))[0].append(s)
+        for st in pl.stripes:
+            nets.setdefault(st.net, ([], []))[1].append(st)
+        for p in self.inputs + self.outputs:
+            if p not in nets:
+                raise ValueError(f"{self.name}: pin {p} touches no device")
+        return nets
+
+    def _place_and_route(self, row, signal):
+        """Place; when a gate cannot get a poly contact, open the gaps beside it by one pad
+        overhang (licon.8a) and try again, so space is spent only where a contact needs it."""
+        stack = self.stack
+        ncol = len(stack.wn)
+        pad = [0] * ncol
+        step = (R.licon + 2 * R.licon_poly_enc - R.poly_w) // 2
+        for _ in range(3 * ncol):
+            st = Stack(stack.n, stack.p, stack.wn, stack.wp, tuple(pad))
+            pl = place(st, row, signal)
+            try:
+                return pl, self._route(pl, row, self._terminals(pl))
+            except RouteError as e:
+                if e.col is None:
+                    raise
+                last = e
+                if e.col > 0:
+                    pad[e.col - 1] += step
+                if e.col < ncol - 1:
+                    pad[e.col] += step
+        raise last
+
+    def _route(self, pl, row, nets):
+        """Route nets, most terminals first; on failure retry with the failing net moved up."""
+        order = sorted(nets, key=lambda n: -(len(nets[n][0]) + len(nets[n][1])))
+        errors = []
+        for _ in range(2 * len(order) + 1):
+            router = CellRouter(pl, row)
+            try:
+                added = router.route(nets, order)
+                self._pin_rects = router.pins
+                for s in pl.straps:
+                    self._pin_rects.setdefault(s.net, s.li)
+                return added
+            except RouteError as err:
+                e = err
+                errors.append(str(e))
+                bad = str(e).split(":")[0]
+                if order[0] == bad:
+                    break
+                order.remove(bad)
+                order.insert(0, bad)
+        raise RouteError(f"{self.name}: cannot route: " + "; ".join(errors),
+                         getattr(e, "net", None), getattr(e, "col", None))
+
+    def _draw_devices(self, mag, pl):
+        for layer, r, net in pl.shapes:
+            mag.add(layer, r)
+
+    def _draw_rails(self, mag, width, row):
+        hm, hl = row.rail_w // 2, row.li_rail_w // 2
+        for y in (0, row.height):
+            mag.add("metal1", Rect(0, y - hm, width, y + hm))
+            mag.add("locali", Rect(0, y - hl, width, y + hl))
+            # one mcon per site, centred on the site as the kit's rails are
+            for k in range(width // row.site_w):
+                mag.add("viali", box(k * row.site_w + row.site_w // 2, y, R.mcon, R.mcon))
+
+    def _draw_wells(self, mag, width, row):
+        o = R.nwell_ovh
+        mag.add("nwell", Rect(-o, row.nwell_bot, width + o, row.height + o))
+        mag.add("pwell", Rect(0, 0, width, row.nwell_bot - 2 * o))
+
+    def _label(self, mag, pl, row):
+        port = {p: i + 1 for i, p in enumerate(self.pins)}
+        hm = row.rail_w // 2
+        for p in self.inputs:
+            mag.labels.append(Label("locali", self._pin_rects[p], p, port[p], "signal", "input"))
+        for p in self.outputs:
+            mag.labels.append(Label("locali", self._pin_rects[p], p, port[p], "signal", "output"))
+        w = pl.width
+        mag.labels.append(Label("metal1", Rect(0, -hm, w, hm), "VGND", port["VGND"], "ground", "bidirectional"))
+        mag.labels.append(Label("metal1", Rect(0, row.height - hm, w, row.height + hm), "VPWR",
+                                port["VPWR"], "power", "bidirectional"))
+        mag.labels.append(Label("pwell", Rect(0, 0, w, row.nwell_bot - 2 * R.nwell_ovh), "VNB",
+                                port["VNB"], "ground", "bidirectional"))
+        mag.labels.append(Label("nwell", Rect(0, row.nwell_bot, w, row.height), "VPB", port["VPB"],
+                                "power", "bidirectional"))

@@ -1,0 +1,50 @@
+"""Symmetric C-elements (lecture 4 sizing and ordering, lecture 5 static-latch write).
+
+Input B is treated as the late input throughout the library: in the handshake cells the forward
+request (A) arrives first and the acknowledge from the next stage (B) closes the cycle, so B's
+device sits next to the internal output node x (lecture 4, transistor reordering: the early input's
+internal node is already discharged when the late one switches).
+"""
+from __future__ import annotations
+
+from ..layout.stack import Stack
+from .base import Cell, OUT1, REF
+
+
+class C2_1(Cell):
+    """Static symmetric C-element as a mirror majority gate with the output fed back.
+
+    x = !(A.B + Y.(A+B)), Y = !x: Y follows A and B when they agree and holds otherwise.
+    Every branch of the mirror stack is two devices deep, so each device is 2x the reference.
+    Euler order k -Y- x -B- . -A- G -A- k -B- G, then the output inverter.
+    """
+
+    name = "c2_1"
+    inputs = ("A", "B")
+    outputs = ("Y",)
+    function = "Y = A.B + Y.(A+B)"
+    stack = Stack(
+        n="k Y x B . A VGND A k B VGND x Y",
+        p="k Y x B . A VPWR A k B VPWR x Y",
+        wn=(REF.n(2),) * 5 + (OUT1.n(),),
+        wp=(REF.p(2),) * 5 + (OUT1.p(),),
+    )
+
+
+class C2K_1(Cell):
+    """C-element with a weak-feedback keeper (ratioed, lecture 5 'data write': forced overwrite).
+
+    The two-deep stacks drive x; the output inverter drives Y; a keeper inverter (gate Y) holds x.
+    The stack must overwrite the keeper, so the keeper is minimum width and two devices deep.
+    """
+
+    name = "c2k_1"
+    inputs = ("A", "B")
+    outputs = ("Y",)
+    function = "Y = A.B + Y.(A+B)"
+    stack = Stack(
+        n="VGND A . B x Y . Y VGND x Y",
+        p="VPWR A . B x Y . Y VPWR x Y",
+        wn=(REF.n(2), REF.n(2), 0.36, 0.36, OUT1.n()),
+        wp=(REF.p(2), REF.p(2), 0.42, 0.42, OUT1.p()),
+    )

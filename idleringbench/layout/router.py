@@ -1,0 +1,380 @@
+"""A small rule-checking maze router for the inside of one cell (li1 and met1, poly gate contacts).
+
+Every shape it adds is checked against the committed shapes of other nets with the spacing rules of
+the tech module, so what it writes is clean by construction; Magic and the KLayout deck still judge.
+Nodes sit on the gate and contact columns (x) and on a y grid of half an li1 pitch; a gate terminal
+is reached by placing a poly contact in the channel, on the stripe or beside it on a poly jog.
+"""
+from __future__ import annotations
+
+import heapq
+import itertools
+from collections import defaultdict
+from dataclasses import dataclass, field
+
+from ..tech import RULES as R, Row
+from .geometry import Rect, box, span
+from .stack import Placement, Strap, Stripe
+
+LI, M1 = 0, 1
+LAYER = {LI: "locali", M1: "metal1"}
+WIRE_HALF = {LI: R.li_w // 2, M1: R.m1_w // 2}
+SPACE = {"locali": R.li_s, "metal1": R.m1_s, "poly": R.poly_s, "licon": R.licon_s,
+         "viali": R.mcon_s}
+# met1 pad on an mcon: 0.03 all round, 0.06 on one pair of opposite sides (m1.4, m1.5)
+M1_PADS = ((R.mcon + 2 * R.m1_enc2, R.mcon + 2 * R.m1_enc),
+           (R.mcon + 2 * R.m1_enc, R.mcon + 2 * R.m1_enc2))
+# li1 pad on a poly contact: 0.08 on one pair of opposite sides (li.5)
+LI_PADS = ((R.licon, R.licon + 2 * R.li_enc2), (R.licon + 2 * R.li_enc2, R.licon))
+# poly pad on a poly contact: 0.05 all round, 0.08 on one pair of opposite sides (licon.8, .8a)
+POLY_PADS = ((R.licon + 2 * R.licon_poly_enc, R.licon + 2 * R.licon_poly_enc2),
+             (R.licon + 2 * R.licon_poly_enc2, R.licon + 2 * R.licon_poly_enc))
+
+
+class RouteError(RuntimeError):
+    def __init__(self, msg, net=None, col=None):
+        super().__init__(msg)
+        self.net, self.col = net, col
+
+
+@dataclass
+class Shapes:
+    by_layer: dict = field(default_factory=lambda: defaultdict(list))  # layer -> [(rect, owner)]
+
+    def add(self, layer, rect, owner):
+        self.by_layer[layer].append((rect, owner))
+
+    def clear(self, layer, rect, owner, space=None, same_ok=True) -> bool:
+        """True when `rect` may be painted on `layer` for `owner`: other owners keep the spacing.
+        Own shapes may come close (a path is contiguous); `heal` fills any gap left between them."""
+        s = SPACE[layer] if space is None else space
+        for r, o in self.by_layer[layer]:
+            if o == owner and same_ok:
+                continue
+            if r.gap(rect) < s:
+                return False
+        return True
+
+    def clear_group(self, layer, rects, owner) -> bool:
+        """`clear` for shapes painted together: an own shape near any of them must touch one."""
+        s = SPACE[layer]
+        for r, o in self.by_layer[layer]:
+            near = [x for x in rects if r.gap(x) < s]
+            if not near:
+                continue
+            if o != owner or not any(r.touches(x) for x in rects):
+                return False
+        return True
+
+    def away(self, layer, rect, dist) -> bool:
+        """True when `rect` keeps `dist` from every shape on `layer` (any owner)."""
+        return all(r.gap(rect) >= dist for r, _ in self.by_layer[layer])
+
+
+@dataclass
+class GateSite:
+    node: tuple
+    shapes: list  # (layer, rect)
+
+
+class CellRouter:
+    def __init__(self, pl: Placement, row: Row):
+        self.pl, self.row = pl, row
+        self.sh = Shapes()
+        self.poly_owner = {}
+        for layer, rect, net in pl.shapes:
+            if layer in ("ndiff", "scnmos"):
+                self.sh.add("diff", rect, None)
+                self.sh.add("ndiff", rect, None)
+            elif layer in ("pdiff", "scpmoshvt"):
+                self.sh.add("diff", rect, None)
+                self.sh.add("pdiff", rect, None)
+            elif layer in ("ndiffc", "pdiffc"):
+                self.sh.add("licon", rect, net)
+            elif layer == "locali":
+                self.sh.add("locali", rect, net)
+        for st in pl.stripes:
+            self.sh.add("poly", st.rect, st.net)
+        w, h = pl.width, row.height
+        # rails: li1 under the met1 rail, met1 rail itself
+        hl, hm = row.li_rail_w // 2, row.rail_w // 2
+        self.rails = [("locali", Rect(0, -hl, w, hl), "VGND"), ("locali", Rect(0, h - hl, w, h + hl), "VPWR"),
+                      ("metal1", Rect(0, -hm, w, hm), "VGND"), ("metal1", Rect(0, h - hm, w, h + hm), "VPWR")]
+        for layer, rect, net in self.rails:
+            self.sh.add(layer, rect, net)
+        xs = set()
+        for s in pl.straps:
+            xs.add(s.x)
+        # poly contacts sit on a stripe or shifted by the pad overhang (licon.8a), so that a pad can
+        # face an uncontacted neighbour at poly.2 spacing
+        self.pad_shift = (R.licon + 2 * R.licon_poly_enc - R.poly_w) // 2
+        for g in pl.gate_x:
+            xs.update((g - self.pad_shift, g, g + self.pad_shift))
+        xs = sorted(xs)
+        # extra columns midway where neighbours are far apart, and one beyond each end
+        extra = [(a + b) // 2 for a, b in zip(xs, xs[1:]) if b - a >= 40]
+        xs = sorted(set(xs + extra))
+        self.xs = xs
+        step = R.li_w // 2
+        lo, hi = row.li_rail_w // 2 + R.li_s + R.li_w // 2, h - row.li_rail_w // 2 - R.li_s - R.li_w // 2
+        ys = set(range(lo, hi + 1, step))
+        # plus the lowest and highest poly contact rows each diffusion edge allows (licon.14, licon.9)
+        for layer, rect, _ in pl.shapes:
+            if layer == "ndiff":
+                ys.add(rect.y1 + R.polycont_diff_s + R.licon // 2)
+            elif layer == "pdiff":
+                ys.add(rect.y0 - R.polycont_pdiff_s - R.licon // 2)
+        self.ys = sorted(y for y in ys if lo <= y <= hi)
+        self.added = []  # (layer, rect, net) committed by routing
+        self.pins = {}
+
+    # ------------------------------------------------------------------ geometry of moves
+    def _xy(self, node):
+        _, i, j = node
+        return self.xs[i], self.ys[j]
+
+    def _wire(self, a, b):
+        (xa, ya), (xb, yb) = self._xy(a), self._xy(b)
+        return span(xa, ya, xb, yb, WIRE_HALF[a[0]])
+
+    def _via_shapes(self, node, net):
+        x, y = self._xy(node)
+        mc = box(x, y, R.mcon, R.mcon)
+        if not self.sh.clear("viali", mc, net):
+            return None
+        li = box(x, y, R.li_w, R.li_w)
+        if not self.sh.clear("locali", li, net):
+            return None
+        for pw, ph in M1_PADS:
+            m1 = box(x, y, pw, ph)
+            if self.sh.clear("metal1", m1, net):
+                return [("viali", mc), ("locali", li), ("metal1", m1)]
+        return None
+
+    def _gate_sites(self, st: Stripe, net):
+        """Poly contact sites that reach stripe `st`, cheapest first."""
+        sites = []
+        own = net
+        gx = (st.rect.x0 + st.rect.x1) // 2
+        for i, x in enumerate(self.xs):
+            if abs(x - gx) > (R.poly_w + R.poly_s):
+                continue
+            for j, y in enumerate(self.ys):
+                for pw, ph in POLY_PADS:
+                    shapes = self._gate_site(st, own, net, x, y, pw, ph, gx)
+                    if shapes is not None:
+                        cost = abs(x - gx) * 2 + abs(y - (st.rect.y0 + st.rect.y1) // 2) // 8
+                        sites.append((cost, (LI, i, j), shapes))
+                        break
+        sites.sort(key=lambda s: s[0])
+        return sites
+
+    def _gate_site(self, st, own, net, x, y, pw, ph, gx):
+        pc = box(x, y, R.licon, R.licon)
+        if not (self.sh.away("ndiff", pc, R.polycont_diff_s)
+                and self.sh.away("pdiff", pc, R.polycont_pdiff_s)):
+            return None
+        if not self.sh.clear("licon", pc, net, same_ok=False):
+            return None
+        pad = box(x, y, pw, ph)
+        polys = [pad]
+        hs = R.poly_w // 2
+        if x != gx:
+            polys.append(Rect(min(x, gx - hs), pad.y0, max(x, gx + hs), pad.y1))
+        bar_y0, bar_y1 = pad.y0, pad.y1
+        sr = st.rect
+        if bar_y0 > sr.y1:
+            polys.append(Rect(gx - hs, sr.y1 - 1, gx + hs, bar_y1))
+        elif bar_y1 < sr.y0:
+            polys.append(Rect(gx - hs, bar_y0, gx + hs, sr.y0 + 1))
+        for p in polys:
+            if not self.sh.away("diff", p, R.poly_diff_s):
+                return None
+        if not self.sh.clear_group("poly", polys, own):
+            return None
+        for lw, lh in LI_PADS:
+            li = box(x, y, lw, lh)
+            if self.sh.clear("locali", li, net):
+                return [("polycont", pc), ("licon", pc)] + [("poly", p) for p in polys] + [("locali", li)]
+        return None
+
+    def _site_ok(self, shapes, net, own):
+        if not self.sh.clear_group("poly", [r for l, r in shapes if l == "poly"], own):
+            return False
+        for layer, r in shapes:
+            if layer == "licon":
+                if not self.sh.clear("licon", r, net, same_ok=False):
+                    return False
+            elif layer == "locali":
+                if not self.sh.clear("locali", r, net):
+                    return False
+        return True
+
+    def _commit(self, layer, rect, net, owner=None):
+        key = {"polycont": "licon"}.get(layer, layer)
+        if layer == "polycont":
+            self.added.append(("polycont", rect, net))
+            return
+        if key in ("locali", "metal1", "viali", "licon", "poly"):
+            self.sh.add(key, rect, owner if owner is not None else net)
+        if layer != "licon":
+            self.added.append((layer, rect, net))
+
+    # ------------------------------------------------------------------ search
+    def _neighbours(self, node):
+        l, i, j = node
+        for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            ii, jj = i + di, j + dj
+            if 0 <= ii < len(self.xs) and 0 <= jj < len(self.ys):
+                yield (l, ii, jj), "wire"
+        yield (1 - l, i, j), "via"
+
+    def _edge(self, a, b, kind, net):
+        if kind == "via":
+            shapes = self._via_shapes(a, net)
+            if shapes is None:
+                return None, None
+            return 40, shapes
+        layer = LAYER[a[0]]
+        wr = self._wire(a, b)
+        if not self.sh.clear(layer, wr, net):
+            return None, None
+        (xa, ya), (xb, yb) = self._xy(a), self._xy(b)
+        length = abs(xa - xb) + abs(ya - yb)
+        cost = length * (1.0 if a[0] == LI else 1.3)
+        return cost, [(layer, wr)]
+
+    def _search(self, net, sources, targets):
+        """A* (Dijkstra) from any source node to any target node; returns shapes of the path."""
+        tie = itertools.count()
+        heap = []
+        best = {}
+        for s in sources:
+            best[s] = 0
+            heapq.heappush(heap, (0, next(tie), s, None))
+        prev = {}
+        while heap:
+            c, _, node, _ = heapq.heappop(heap)
+            if c > best.get(node, 1e18):
+                continue
+            if node in targets:
+                path_shapes = []
+                n = node
+                while n in prev:
+                    p, shapes = prev[n]
+                    path_shapes.extend(shapes)
+                    n = p
+                return node, path_shapes
+            for nb, kind in self._neighbours(node):
+                cost, shapes = self._edge(node, nb, kind, net)
+                if cost is None:
+                    continue
+                nc = c + cost
+                if nc < best.get(nb, 1e18):
+                    best[nb] = nc
+                    prev[nb] = (node, shapes)
+                    heapq.heappush(heap, (nc, next(tie), nb, None))
+        return None, None
+
+    def _strap_nodes(self, s: Strap):
+        i = self.xs.index(s.x)
+        return {(LI, i, j) for j, y in enumerate(self.ys)
+                if s.li.y0 <= y <= s.li.y1}
+
+    def route_net(self, net, straps, stripes):
+        tree = set()
+        for s in straps:
+            tree |= self._strap_nodes(s)
+            if not tree:
+                raise RouteError(f"{net}: strap has no grid node")
+            break
+        pending_straps = straps[1:] if straps else []
+        pending_stripes = list(stripes)
+        if not tree:
+            st = pending_stripes.pop(0)
+            sites = self._gate_sites(st, net)
+            if not sites:
+                raise RouteError(f"{net}: no poly contact site for gate column {st.col}", net, st.col)
+            _, node, shapes = sites[0]
+            for layer, r in shapes:
+                self._commit(layer, r, net)
+            tree.add(node)
+            self.pins.setdefault(net, [r for l, r in shapes if l == "locali"][0])
+        for s in pending_straps:
+            targets = self._strap_nodes(s)
+            if tree & targets:
+                tree |= targets
+                continue
+            end, shapes = self._search(net, tree, targets)
+            if end is None:
+                raise RouteError(f"{net}: cannot reach the strap at x={s.x} ({s.row})", net)
+            self._commit_path(net, shapes, tree)
+            tree |= targets
+        for st in pending_stripes:
+            if any(r.touches(st.rect) for r in self._added_poly_of(net)):
+                continue  # already joined to the net by a committed poly jog
+            sites = self._gate_sites(st, net)
+            own = net
+            site_at = {}
+            for cost, node, shapes in sites:
+                site_at.setdefault(node, shapes)
+            done = False
+            while site_at and not done:
+                end, path = self._search(net, tree, set(site_at))
+                if end is None:
+                    break
+                shapes = site_at.pop(end)
+                if not self._site_ok(shapes, net, own):
+                    continue
+                self._commit_path(net, path, tree)
+                for layer, r in shapes:
+                    self._commit(layer, r, net)
+                if net not in self.pins:
+                    self.pins[net] = [r for l, r in shapes if l == "locali"][0]
+                tree.add(end)
+                done = True
+            if not done:
+                raise RouteError(f"{net}: cannot reach gate column {st.col}", net, st.col)
+
+    def _added_poly_of(self, net):
+        return [r for layer, r, n in self.added if layer == "poly" and n == net]
+
+    def _commit_path(self, net, shapes, tree):
+        for layer, r in shapes:
+            self._commit(layer, r, net)
+        # every node under a committed wire joins the tree
+        for l in (LI, M1):
+            for i, x in enumerate(self.xs):
+                for j, y in enumerate(self.ys):
+                    pt = Rect(x, y, x, y)
+                    for layer, r in shapes:
+                        if layer == LAYER[l] and r.touches(pt):
+                            tree.add((l, i, j))
+
+    def route(self, nets: dict[str, tuple[list, list]], order=None):
+        for net in order or nets:
+            straps, stripes = nets[net]
+            self.route_net(net, straps, stripes)
+        self.heal()
+        return self.added
+
+    def heal(self):
+        """Fill the gap between two shapes of one net closer than the layer's spacing (a notch
+        that Magic would flag as li.3/m1.2), where the fill keeps clear of other nets."""
+        for layer in ("locali", "metal1"):
+            shapes = self.sh.by_layer[layer]
+            fills = []
+            for (a, na), (b, nb) in itertools.combinations(list(shapes), 2):
+                if na != nb or a.touches(b) or a.gap(b) >= SPACE[layer]:
+                    continue
+                fill = Rect(min(a.x1, b.x1) if a.x1 < b.x0 or b.x1 < a.x0 else max(a.x0, b.x0),
+                            min(a.y1, b.y1) if a.y1 < b.y0 or b.y1 < a.y0 else max(a.y0, b.y0),
+                            max(a.x0, b.x0) if a.x1 < b.x0 or b.x1 < a.x0 else min(a.x1, b.x1),
+                            max(a.y0, b.y0) if a.y1 < b.y0 or b.y1 < a.y0 else min(a.y1, b.y1))
+                if fill.w == 0 or fill.h == 0:
+                    continue
+                if self.sh.clear(layer, fill, na):
+                    fills.append((fill, na))
+            for fill, net in fills:
+                self.sh.add(layer, fill, net)
+                self.added.append((layer, fill, net))
