@@ -97,6 +97,23 @@ class Cell:
         for _ in range(3 * ncol):
             st = Stack(stack.n, stack.p, stack.wn, stack.wp, tuple(pad))
             pl = place(st, row, signal)
+            probe = CellRouter(pl, row)
+            blocked = [s.col for s in pl.stripes if not probe._gate_sites(s, s.net)]
+            if not blocked:
+                try:
+                    probe.reserve_gates(pl.stripes, tries=2000)
+                except RouteError:
+                    # widen beside the first stripe left without a contact
+                    blocked = [min(s.col for s in pl.stripes)]
+            if blocked:
+                for col in blocked:
+                    if col > 0:
+                        pad[col - 1] += step
+                    if col < ncol - 1:
+                        pad[col] += step
+                last = RouteError(f"{self.name}: no poly contact site for columns {blocked}")
+                continue
+            self.pad = tuple(pad)
             try:
                 return pl, self._route(pl, row, self._terminals(pl))
             except RouteError as e:

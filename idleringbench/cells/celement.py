@@ -16,7 +16,9 @@ class C2_1(Cell):
 
     x = !(A.B + Y.(A+B)), Y = !x: Y follows A and B when they agree and holds otherwise.
     Every branch of the mirror stack is two devices deep, so each device is 2x the reference.
-    Euler order k -Y- x -B- . -A- G -A- k -B- G, then the output inverter.
+    The output inverter shares the rail contact with the stack's Euler path
+    G -B- k -A- G -A- . -B- x -Y- k (k: kn/kp, the branch nodes), so both A gates sit side by side
+    on one poly contact; x and Y feed through the channel in li1 so the met1 tracks can cross them.
     """
 
     name = "c2_1"
@@ -24,8 +26,8 @@ class C2_1(Cell):
     outputs = ("Y",)
     function = "Y = A.B + Y.(A+B)"
     stack = Stack(
-        n="k Y x B . A VGND A k B VGND x Y",
-        p="k Y x B . A VPWR A k B VPWR x Y",
+        n="Y! x VGND B kn A VGND A . B x! Y kn",
+        p="Y! x VPWR B kp A VPWR A . B x! Y kp",
         wn=(REF.n(2),) * 5 + (OUT1.n(),),
         wp=(REF.p(2),) * 5 + (OUT1.p(),),
     )

@@ -1,9 +1,11 @@
 """A small rule-checking maze router for the inside of one cell (li1 and met1, poly gate contacts).
 
-Every shape it adds is checked against the committed shapes of other nets with the spacing rules of
-the tech module, so what it writes is clean by construction; Magic and the KLayout deck still judge.
-Nodes sit on the gate and contact columns (x) and on a y grid of half an li1 pitch; a gate terminal
-is reached by placing a poly contact in the channel, on the stripe or beside it on a poly jog.
+Every shape is checked against other nets' shapes with the spacing rules of the tech module, so
+what it writes is clean by construction; Magic and the KLayout deck still judge.  Nodes sit on the
+gate and contact columns (x) and on a y grid of half an li1 pitch.  First every gate stripe gets a
+poly contact in the channel (on the stripe, or shifted beside it on a poly jog); then the nets are
+routed by negotiated congestion (PathFinder): wires of other nets are soft obstacles whose price
+rises each round until no two nets conflict; device geometry, straps, pads and rails are hard.
 """
 from __future__ import annotations
 
@@ -126,6 +128,9 @@ class CellRouter:
                 ys.add(rect.y0 - R.polycont_pdiff_s - R.licon // 2)
         self.ys = sorted(y for y in ys if lo <= y <= hi)
         self.added = []  # (layer, rect, net) committed by routing
+        self.soft = Shapes()
+        self.hist = defaultdict(float)
+        self.pres = 0.5
         self.pins = {}
 
     # ------------------------------------------------------------------ geometry of moves
@@ -138,18 +143,30 @@ class CellRouter:
         return span(xa, ya, xb, yb, WIRE_HALF[a[0]])
 
     def _via_shapes(self, node, net):
+        """Hard-feasible via at node: (shapes, soft conflicts) or None."""
         x, y = self._xy(node)
         mc = box(x, y, R.mcon, R.mcon)
-        if not self.sh.clear("viali", mc, net):
-            return None
         li = box(x, y, R.li_w, R.li_w)
-        if not self.sh.clear("locali", li, net):
+        if not (self.sh.clear("viali", mc, net) and self.sh.clear("locali", li, net)):
             return None
+        best = None
         for pw, ph in M1_PADS:
             m1 = box(x, y, pw, ph)
             if self.sh.clear("metal1", m1, net):
-                return [("viali", mc), ("locali", li), ("metal1", m1)]
-        return None
+                shapes = [("viali", mc), ("locali", li), ("metal1", m1)]
+                c = self._soft(shapes, net)
+                if best is None or c < best[1]:
+                    best = (shapes, c)
+        return best
+
+    def _soft(self, shapes, net):
+        """Number of other nets' routed shapes these shapes would violate."""
+        n = 0
+        for layer, r in shapes:
+            for other, o in self.soft.by_layer[layer]:
+                if o != net and other.gap(r) < SPACE[layer]:
+                    n += 1
+        return n
 
     def _gate_sites(self, st: Stripe, net):
         """Poly contact sites that reach stripe `st`, cheapest first."""
@@ -231,18 +248,28 @@ class CellRouter:
 
     def _edge(self, a, b, kind, net):
         if kind == "via":
-            shapes = self._via_shapes(a, net)
-            if shapes is None:
+            v = self._via_shapes(a, net)
+            if v is None:
                 return None, None
-            return 40, shapes
-        layer = LAYER[a[0]]
-        wr = self._wire(a, b)
-        if not self.sh.clear(layer, wr, net):
-            return None, None
-        (xa, ya), (xb, yb) = self._xy(a), self._xy(b)
-        length = abs(xa - xb) + abs(ya - yb)
-        cost = length * (1.0 if a[0] == LI else 1.3)
-        return cost, [(layer, wr)]
+            shapes, conflicts = v
+            base = 40
+        else:
+            layer = LAYER[a[0]]
+            wr = self._wire(a, b)
+            if not self.sh.clear(layer, wr, net):
+                return None, None
+            shapes = [(layer, wr)]
+            conflicts = self._soft(shapes, net)
+            (xa, ya), (xb, yb) = self._xy(a), self._xy(b)
+            length = abs(xa - xb) + abs(ya - yb)
+            # li1 is the contact layer: horizontal li runs would fill the one channel row, so they
+            # cost more than met1; vertical li (along a strap or to a gate pad) is cheapest
+            if a[0] == LI:
+                base = length * (3.0 if ya == yb else 1.0)
+            else:
+                base = length * 1.2
+        cost = (base + self.hist[b] * 20) * (1 + conflicts * self.pres)
+        return cost, shapes
 
     def _search(self, net, sources, targets):
         """A* (Dijkstra) from any source node to any target node; returns shapes of the path."""
@@ -258,13 +285,13 @@ class CellRouter:
             if c > best.get(node, 1e18):
                 continue
             if node in targets:
-                path_shapes = []
+                path = []
                 n = node
                 while n in prev:
                     p, shapes = prev[n]
-                    path_shapes.extend(shapes)
+                    path.append((n, shapes))
                     n = p
-                return node, path_shapes
+                return node, path
             for nb, kind in self._neighbours(node):
                 cost, shapes = self._edge(node, nb, kind, net)
                 if cost is None:
@@ -281,82 +308,122 @@ class CellRouter:
         return {(LI, i, j) for j, y in enumerate(self.ys)
                 if s.li.y0 <= y <= s.li.y1}
 
-    def route_net(self, net, straps, stripes):
-        tree = set()
-        for s in straps:
-            tree |= self._strap_nodes(s)
-            if not tree:
-                raise RouteError(f"{net}: strap has no grid node")
-            break
-        pending_straps = straps[1:] if straps else []
-        pending_stripes = list(stripes)
-        if not tree:
-            st = pending_stripes.pop(0)
-            sites = self._gate_sites(st, net)
-            if not sites:
-                raise RouteError(f"{net}: no poly contact site for gate column {st.col}", net, st.col)
-            _, node, shapes = sites[0]
-            for layer, r in shapes:
-                self._commit(layer, r, net)
-            tree.add(node)
-            self.pins.setdefault(net, [r for l, r in shapes if l == "locali"][0])
-        for s in pending_straps:
-            targets = self._strap_nodes(s)
-            if tree & targets:
-                tree |= targets
-                continue
-            end, shapes = self._search(net, tree, targets)
-            if end is None:
-                raise RouteError(f"{net}: cannot reach the strap at x={s.x} ({s.row})", net)
-            self._commit_path(net, shapes, tree)
-            tree |= targets
-        for st in pending_stripes:
-            if any(r.touches(st.rect) for r in self._added_poly_of(net)):
-                continue  # already joined to the net by a committed poly jog
-            sites = self._gate_sites(st, net)
-            own = net
-            site_at = {}
-            for cost, node, shapes in sites:
-                site_at.setdefault(node, shapes)
-            done = False
-            while site_at and not done:
-                end, path = self._search(net, tree, set(site_at))
-                if end is None:
-                    break
-                shapes = site_at.pop(end)
-                if not self._site_ok(shapes, net, own):
-                    continue
-                self._commit_path(net, path, tree)
+    def reserve_gates(self, stripes, tries=20000):
+        """Give every gate stripe a poly contact before any wire is laid (the channel holds one row
+        of them at most, so wires must not take it first); depth-first over each stripe's sites."""
+        order = sorted(stripes, key=lambda st: st.rect.x0)
+        budget = [tries]
+        chosen = {}
+
+        def joined(st):
+            return any(r.touches(st.rect) for r in self._added_poly_of(st.net))
+
+        def dfs(k):
+            if k == len(order):
+                return True
+            st = order[k]
+            if joined(st):
+                chosen[id(st)] = None
+                return dfs(k + 1)
+            for _, node, shapes in self._gate_sites(st, st.net)[:12]:
+                budget[0] -= 1
+                if budget[0] < 0:
+                    return False
+                mark = (len(self.added), {l: len(v) for l, v in self.sh.by_layer.items()})
                 for layer, r in shapes:
-                    self._commit(layer, r, net)
-                if net not in self.pins:
-                    self.pins[net] = [r for l, r in shapes if l == "locali"][0]
-                tree.add(end)
-                done = True
-            if not done:
-                raise RouteError(f"{net}: cannot reach gate column {st.col}", net, st.col)
+                    self._commit(layer, r, st.net)
+                chosen[id(st)] = node
+                if dfs(k + 1):
+                    return True
+                del self.added[mark[0]:]
+                for l, v in self.sh.by_layer.items():
+                    del v[mark[1].get(l, 0):]
+            return False
+
+        if not dfs(0):
+            bad = order[0]
+            raise RouteError(f"{bad.net}: no set of poly contacts fits the channel", bad.net, None)
+        self.gate_node = {id(st): chosen[id(st)] for st in order}
+        for st in order:
+            node = chosen[id(st)]
+            if node is not None and st.net not in self.pins:
+                x, y = self._xy(node)
+                self.pins[st.net] = next(r for l, r, n in self.added
+                                         if l == "locali" and n == st.net and r.touches(Rect(x, y, x, y)))
+
+    def route_net(self, net, straps, stripes):
+        """Route one net over the current soft shapes; returns [(node, shapes)] of its wires."""
+        terms = [self._strap_nodes(s) for s in straps]
+        terms += [{self.gate_node[id(st)]} for st in stripes if self.gate_node.get(id(st))]
+        steps = []
+        if not terms:
+            return steps
+        tree = set(terms[0])
+        for t in terms[1:]:
+            if tree & t:
+                tree |= t
+                continue
+            end, path = self._search(net, tree, t)
+            if end is None:
+                raise RouteError(f"{net}: cannot connect its terminals", net)
+            for node, shapes in path:
+                for layer, r in shapes:
+                    self.soft.add(layer, r, net)
+            steps.extend(path)
+            tree |= t
+            tree |= self._covered(path)
+        return steps
 
     def _added_poly_of(self, net):
         return [r for layer, r, n in self.added if layer == "poly" and n == net]
 
-    def _commit_path(self, net, shapes, tree):
-        for layer, r in shapes:
-            self._commit(layer, r, net)
-        # every node under a committed wire joins the tree
-        for l in (LI, M1):
-            for i, x in enumerate(self.xs):
-                for j, y in enumerate(self.ys):
-                    pt = Rect(x, y, x, y)
-                    for layer, r in shapes:
-                        if layer == LAYER[l] and r.touches(pt):
-                            tree.add((l, i, j))
+    def _covered(self, path):
+        """Grid nodes lying under a path's wires (they join the net's tree)."""
+        out = set()
+        for node, shapes in path:
+            out.add(node)
+            for layer, r in shapes:
+                l = LI if layer == "locali" else M1 if layer == "metal1" else None
+                if l is None:
+                    continue
+                for i, x in enumerate(self.xs):
+                    if r.x0 <= x <= r.x1:
+                        for j, y in enumerate(self.ys):
+                            if r.y0 <= y <= r.y1:
+                                out.add((l, i, j))
+        return out
 
-    def route(self, nets: dict[str, tuple[list, list]], order=None):
-        for net in order or nets:
-            straps, stripes = nets[net]
-            self.route_net(net, straps, stripes)
+    def route(self, nets: dict[str, tuple[list, list]], order=None, rounds=40):
+        self.reserve_gates([st for _, (_, stripes) in nets.items() for st in stripes])
+        order = list(order or nets)
+        self.hist = defaultdict(float)
+        self.pres = 0.5
+        for _ in range(rounds):
+            self.soft = Shapes()
+            paths = {net: self.route_net(net, *nets[net]) for net in order}
+            bad = self._conflicts(paths)
+            if not bad:
+                break
+            for node in bad:
+                self.hist[node] += 1
+            self.pres *= 1.6
+        else:
+            raise RouteError(f"{order[0]}: nets still conflict after {rounds} rounds", order[0])
+        for net, path in paths.items():
+            for _, shapes in path:
+                for layer, r in shapes:
+                    self._commit(layer, r, net)
         self.heal()
         return self.added
+
+    def _conflicts(self, paths):
+        """Nodes whose shapes violate spacing to another net's routed shapes."""
+        bad = set()
+        for net, path in paths.items():
+            for node, shapes in path:
+                if self._soft(shapes, net):
+                    bad.add(node)
+        return bad
 
     def heal(self):
         """Fill the gap between two shapes of one net closer than the layer's spacing (a notch

@@ -7,7 +7,8 @@ A row is written left to right as alternating diffusion nodes and gates::
 
 Node tokens: a net name (contacted when the net is used anywhere else), ``.`` an unnamed node
 between two series devices (never contacted, so the gates sit at poly pitch), ``_`` no diffusion,
-``a|b`` a diffusion break (a ends one island, b starts the next).  Gate tokens: a net name, or ``-``
+``a|b`` a diffusion break (a ends one island, b starts the next), ``x!`` a contacted node whose
+li1 strap feeds through the channel to the other row (the gates beside it step aside for it).  Gate tokens: a net name, or ``-``
 for no device in this row at this column.  A gate with the same net in both rows is one poly stripe.
 Widths are per gate column, in um, in ``wn`` and ``wp``.
 """
@@ -89,7 +90,7 @@ def _contacted(rows) -> set[str]:
     uses = Counter()
     for toks in rows.values():
         for i, t in enumerate(toks):
-            for part in t.split("|"):
+            for part in t.rstrip("!").split("|"):
                 if part not in (".", "_", "-"):
                     uses[part] += 1
     return {n for n, c in uses.items() if c > 1 or n in RAILS.values()}
@@ -126,7 +127,12 @@ def place(stack: Stack, row: Row, pins: set[str]) -> Placement:
                 node = toks[2 * a + 2]
                 if node == "_":
                     raise StackError(f"{r}: adjacent devices {a},{b} need diffusion between them")
-                if "|" in node:
+                if node.endswith("!"):
+                    # li1 feed-through: the strap keeps li.3 from both neighbours' shifted gate pads
+                    pad_shift = (R.licon + 2 * R.licon_poly_enc - R.poly_w) // 2
+                    d = 2 * (R.li_w + R.li_s - pad_shift - R.poly_w // 2) - R.licon
+                    d = max(d, c_gap)
+                elif "|" in node:
                     d = 2 * end + R.diff_s
                 elif node == "." or node not in contacted:
                     d = R.poly_s
@@ -153,7 +159,25 @@ def place(stack: Stack, row: Row, pins: set[str]) -> Placement:
     for r, toks in rows.items():
         _place_row(pl, r, toks, widths[r], gx, row, contacted)
     _place_gates(pl, rows, widths, gx, row)
+    _feed_through(pl, rows)
     return pl
+
+
+def _feed_through(pl: Placement, rows):
+    """Join the n and p straps of each `x!` node with one li1 strap across the channel."""
+    feeds = {t.rstrip("!") for toks in rows.values() for t in toks[::2] if t.endswith("!")}
+    for net in feeds:
+        ns = [s for s in pl.straps if s.net == net and s.row == "n"]
+        ps = [s for s in pl.straps if s.net == net and s.row == "p"]
+        pairs = [(a, b) for a in ns for b in ps if a.x == b.x]
+        if not pairs:
+            raise StackError(f"{net}!: needs the same node in both rows at one column")
+        for a, b in pairs:
+            li = Rect(a.li.x0, a.li.y0, a.li.x1, b.li.y1)
+            pl.add("locali", li, net)
+            pl.straps.remove(a)
+            pl.straps.remove(b)
+            pl.straps.append(Strap(net, "np", a.x, li))
 
 
 def _yrange(r: str, row: Row, w: int) -> tuple[int, int]:
@@ -173,10 +197,12 @@ def _place_row(pl: Placement, r, toks, ws, gx, row: Row, contacted):
         pl.add(diff, Rect(gx[j] - half, y0, gx[j] + half, y1))
         pl.add("scnmos" if r == "n" else "scpmoshvt", Rect(gx[j] - half, y0, gx[j] + half, y1))
         left, right = toks[2 * j], toks[2 * j + 2]
-        pl.devices.append((r, g, left.split("|")[-1], right.split("|")[0], ws[j]))
+        pl.devices.append((r, g, left.rstrip("!").split("|")[-1], right.rstrip("!").split("|")[0], ws[j]))
     # diffusion nodes
     for i in range(ncol + 1):
         tok = toks[2 * i]
+        feed = tok.endswith("!")
+        tok = tok.rstrip("!")
         if tok == "_":
             continue
         lj, rj = i - 1, i  # gate columns either side
@@ -193,7 +219,7 @@ def _place_row(pl: Placement, r, toks, ws, gx, row: Row, contacted):
                       contacted, cx=gx[rj] - half - R.licon_gate_s - R.licon)
             continue
         x0, x1 = gx[lj] + half, gx[rj] - half
-        _node(pl, r, tok, x0, x1, ws[lj], ws[rj], row, contacted, cx=x0 + R.licon_gate_s)
+        _node(pl, r, tok, x0, x1, ws[lj], ws[rj], row, contacted, cx=(x0 + x1) // 2 - R.licon // 2)
 
 
 def _node(pl, r, net, x0, x1, wl, wr, row, contacted, cx):

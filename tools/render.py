@@ -1,0 +1,11 @@
+"""Render a GDS cell to PNG with KLayout (debug aid): klayout -zz -r tools/render.py -rd gds=.. -rd png=.."""
+import pya
+lv = pya.LayoutView()
+lv.load_layout(gds, 0)
+lv.max_hier()
+import os
+lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+if os.path.exists(lyp):
+    lv.load_layer_props(lyp)
+lv.zoom_fit()
+lv.save_image(png, 1400, 900)
