@@ -1,7 +1,7 @@
 """The cell class every library cell derives from: a declarative description and create_layout()."""
 from __future__ import annotations
 
-import itertools
+import dataclasses
 from dataclasses import dataclass
 
 from ..layout.geometry import Rect, box
@@ -88,43 +88,47 @@ class Cell:
         return nets
 
     def _place_and_route(self, row, signal):
-        """Place; when a gate cannot get a poly contact, open the gaps beside it by one pad
-        overhang (licon.8a) and try again, so space is spent only where a contact needs it."""
-        stack = self.stack
-        ncol = len(stack.wn)
+        """Place; while some gate cannot get a poly contact, open one gap beside it by 10 nm (the
+        side that helps) and place again, so space is spent only where a contact needs it."""
+        ncol = len(self.stack.wn)
         pad = [0] * ncol
-        step = (R.licon + 2 * R.licon_poly_enc - R.poly_w) // 2
-        for _ in range(3 * ncol):
-            st = Stack(stack.n, stack.p, stack.wn, stack.wp, tuple(pad))
-            pl = place(st, row, signal)
-            probe = CellRouter(pl, row)
-            blocked = [s.col for s in pl.stripes if not probe._gate_sites(s, s.net)]
-            if not blocked:
-                try:
-                    probe.reserve_gates(pl.stripes, tries=2000)
-                except RouteError:
-                    # widen beside the first stripe left without a contact
-                    blocked = [min(s.col for s in pl.stripes)]
-            if blocked:
-                for col in blocked:
-                    if col > 0:
-                        pad[col - 1] += step
-                    if col < ncol - 1:
-                        pad[col] += step
-                last = RouteError(f"{self.name}: no poly contact site for columns {blocked}")
-                continue
-            self.pad = tuple(pad)
-            try:
+        for _ in range(80 * ncol):
+            pl = self._place(row, signal, pad)
+            blocker = self._contact_blocker(pl, row)
+            if blocker is None:
+                self.pad = tuple(pad)
                 return pl, self._route(pl, row, self._terminals(pl))
-            except RouteError as e:
-                if e.col is None:
-                    raise
-                last = e
-                if e.col > 0:
-                    pad[e.col - 1] += step
-                if e.col < ncol - 1:
-                    pad[e.col] += step
-        raise last
+            col, depth = blocker
+            best = None
+            for sides in ((col - 1,), (col,), (col - 1, col)):
+                trial = list(pad)
+                for g in sides:
+                    if 0 <= g < ncol - 1:
+                        trial[g] += 2
+                if trial == pad:
+                    continue
+                b = self._contact_blocker(self._place(row, signal, trial), row)
+                score = (b is None, b[1] if b else 0, -sum(trial))
+                if best is None or score > best[0]:
+                    best = (score, trial)
+            pad = best[1]
+        raise RouteError(f"{self.name}: gate contacts do not fit after widening by {sum(pad)} units")
+
+    def _place(self, row, signal, pad):
+        return place(dataclasses.replace(self.stack, pad=tuple(pad)), row, signal)
+
+    @staticmethod
+    def _contact_blocker(pl, row):
+        """None when every gate stripe can have its poly contact at once, else (column, depth)."""
+        probe = CellRouter(pl, row)
+        for s in pl.stripes:
+            if not probe._gate_sites(s, s.net):
+                return s.col, -1
+        try:
+            probe.reserve_gates(pl.stripes, tries=4000)
+        except RouteError as e:
+            return e.col, probe.depth
+        return None
 
     def _route(self, pl, row, nets):
         """Route nets, most terminals first; on failure retry with the failing net moved up."""

@@ -36,17 +36,25 @@ class C2_1(Cell):
 class C2K_1(Cell):
     """C-element with a weak-feedback keeper (ratioed, lecture 5 'data write': forced overwrite).
 
-    The two-deep stacks drive x; the output inverter drives Y; a keeper inverter (gate Y) holds x.
-    The stack must overwrite the keeper, so the keeper is minimum width and two devices deep.
+    The two-deep stacks drive x, the output inverter drives Y, and a keeper inverter (gate Y)
+    holds x.  The stack must overwrite the keeper.  The hvt p stack (2 x 1.00 um, the widest the
+    row's psdm band allows) delivers only 55 uA into x = VDD/2 at tt (45 uA at sf), while even a
+    minimum nfet keeper at L = 0.15 um sinks 164 uA: no L = 0.15 um keeper can be overwritten.
+    The keeper is therefore one long-channel pair, W = 0.42 um, L = 1.5 um, the shortest L that
+    flips at every corner (tt, ss, sf, fs, ff; L = 1.0 um fails at ff -40 C):
+    overwrite ratio p stack : n keeper = 55 uA : 34 uA = 1.6 at tt (1.25 at sf),
+    n stack : p keeper = 159 uA : 13 uA at tt.
     """
 
     name = "c2k_1"
     inputs = ("A", "B")
     outputs = ("Y",)
     function = "Y = A.B + Y.(A+B)"
+    keeper_l = 1.5
     stack = Stack(
-        n="VGND A . B x Y . Y VGND x Y",
-        p="VPWR A . B x Y . Y VPWR x Y",
-        wn=(REF.n(2), REF.n(2), 0.36, 0.36, OUT1.n()),
-        wp=(REF.p(2), REF.p(2), 0.42, 0.42, OUT1.p()),
+        n="VGND A . B x Y VGND x Y",
+        p="VPWR A . B x Y VPWR x Y",
+        wn=(REF.n(2), REF.n(2), 0.42, OUT1.n()),
+        wp=(REF.p(2), REF.p(2), 0.42, OUT1.p()),
+        l=(None, None, keeper_l, None),
     )

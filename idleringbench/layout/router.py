@@ -52,7 +52,10 @@ class Shapes:
         s = SPACE[layer] if space is None else space
         for r, o in self.by_layer[layer]:
             if o == owner and same_ok:
-                continue
+                # contacts (licon, mcon) merge only where they coincide; two of one net side by
+                # side still need ct.2/licon.2 spacing
+                if layer not in ("viali", "licon") or r.overlaps(rect):
+                    continue
             if r.gap(rect) < s:
                 return False
         return True
@@ -148,6 +151,9 @@ class CellRouter:
         mc = box(x, y, R.mcon, R.mcon)
         li = box(x, y, R.li_w, R.li_w)
         if not (self.sh.clear("viali", mc, net) and self.sh.clear("locali", li, net)):
+            return None
+        if any(o == net and not r.overlaps(mc) and r.gap(mc) < R.mcon_s
+               for r, o in self.soft.by_layer["viali"]):
             return None
         best = None
         for pw, ph in M1_PADS:
@@ -296,12 +302,27 @@ class CellRouter:
                 cost, shapes = self._edge(node, nb, kind, net)
                 if cost is None:
                     continue
+                if kind == "via" and self._via_near_path(node, shapes, prev):
+                    continue
                 nc = c + cost
                 if nc < best.get(nb, 1e18):
                     best[nb] = nc
                     prev[nb] = (node, shapes)
                     heapq.heappush(heap, (nc, next(tie), nb, None))
         return None, None
+
+    def _via_near_path(self, node, shapes, prev, depth=8):
+        """A via closer than ct.2 to a via earlier on the same path (the path is not yet laid)."""
+        mc = next(r for l, r in shapes if l == "viali")
+        n = node
+        for _ in range(depth):
+            if n not in prev:
+                return False
+            n, sh = prev[n]
+            for l, r in sh:
+                if l == "viali" and not r.overlaps(mc) and r.gap(mc) < R.mcon_s:
+                    return True
+        return False
 
     def _strap_nodes(self, s: Strap):
         i = self.xs.index(s.x)
@@ -314,18 +335,20 @@ class CellRouter:
         order = sorted(stripes, key=lambda st: st.rect.x0)
         budget = [tries]
         chosen = {}
+        deepest = [0]
 
         def joined(st):
             return any(r.touches(st.rect) for r in self._added_poly_of(st.net))
 
         def dfs(k):
+            deepest[0] = max(deepest[0], k)
             if k == len(order):
                 return True
             st = order[k]
             if joined(st):
                 chosen[id(st)] = None
                 return dfs(k + 1)
-            for _, node, shapes in self._gate_sites(st, st.net)[:12]:
+            for _, node, shapes in self._gate_sites(st, st.net):
                 budget[0] -= 1
                 if budget[0] < 0:
                     return False
@@ -340,9 +363,11 @@ class CellRouter:
                     del v[mark[1].get(l, 0):]
             return False
 
-        if not dfs(0):
-            bad = order[0]
-            raise RouteError(f"{bad.net}: no set of poly contacts fits the channel", bad.net, None)
+        ok = dfs(0)
+        self.depth = deepest[0]
+        if not ok:
+            bad = order[min(deepest[0], len(order) - 1)]
+            raise RouteError(f"{bad.net}: no set of poly contacts fits the channel", bad.net, bad.col)
         self.gate_node = {id(st): chosen[id(st)] for st in order}
         for st in order:
             node = chosen[id(st)]

@@ -34,6 +34,11 @@ class Stack:
     wn: tuple
     wp: tuple
     pad: tuple = ()   # extra gate-to-gate space (units) after each column, added by the router's retries
+    l: tuple = ()     # gate length per column in um (default L = 0.15 um)
+
+    def half_lengths(self, ncol):
+        ls = list(self.l) + [None] * ncol
+        return [um(x) // 2 if x else R.poly_w // 2 for x in ls[:ncol]]
 
     def rows(self):
         return {"n": self.n.split(), "p": self.p.split()}
@@ -96,13 +101,26 @@ def _contacted(rows) -> set[str]:
     return {n for n, c in uses.items() if c > 1 or n in RAILS.values()}
 
 
+def _gate_to_contact(tok: str) -> int:
+    """Gate edge to contact edge: licon.11a, or for a feed-through (`x!`) the room that keeps its
+    li1 strap li.3 from the neighbouring gate's contact pad shifted away from it."""
+    if tok.endswith("!"):
+        pad_shift = (R.licon + 2 * R.licon_poly_enc - R.poly_w) // 2
+        return R.li_w + R.li_s - pad_shift - R.poly_w // 2 - R.licon // 2
+    return R.licon_gate_s
+
+
+def _end(tok: str) -> int:
+    """Gate edge to the end of an island whose last node is `tok`."""
+    return _gate_to_contact(tok) + R.licon + R.licon_diff_enc
+
+
 def place(stack: Stack, row: Row, pins: set[str]) -> Placement:
     rows, ncol = _parse(stack)
     contacted = _contacted(rows) | pins
     widths = {"n": [um(w) if w else 0 for w in stack.wn], "p": [um(w) if w else 0 for w in stack.wp]}
-    half = R.poly_w // 2
+    halves = stack.half_lengths(ncol)
     c_gap = R.licon_gate_s + R.licon + R.licon_gate_s          # gate edge to gate edge over a contact
-    end = R.licon_gate_s + R.licon + R.licon_diff_enc          # gate edge to island end
     for r, toks in rows.items():
         for j in range(ncol):
             g = toks[2 * j + 1]
@@ -117,7 +135,7 @@ def place(stack: Stack, row: Row, pins: set[str]) -> Placement:
     cons: list[tuple[int, int, int]] = []
     extra = list(stack.pad) + [0] * ncol
     for j in range(ncol - 1):
-        cons.append((j, j + 1, R.poly_w + R.poly_s + extra[j]))
+        cons.append((j, j + 1, halves[j] + halves[j + 1] + R.poly_s + extra[j]))
     for r, toks in rows.items():
         present = [j for j in range(ncol) if toks[2 * j + 1] != "-"]
         if not present:
@@ -128,12 +146,10 @@ def place(stack: Stack, row: Row, pins: set[str]) -> Placement:
                 if node == "_":
                     raise StackError(f"{r}: adjacent devices {a},{b} need diffusion between them")
                 if node.endswith("!"):
-                    # li1 feed-through: the strap keeps li.3 from both neighbours' shifted gate pads
-                    pad_shift = (R.licon + 2 * R.licon_poly_enc - R.poly_w) // 2
-                    d = 2 * (R.li_w + R.li_s - pad_shift - R.poly_w // 2) - R.licon
-                    d = max(d, c_gap)
+                    d = 2 * _gate_to_contact(node) + R.licon
                 elif "|" in node:
-                    d = 2 * end + R.diff_s
+                    a_end, b_start = node.split("|")
+                    d = _end(a_end) + R.diff_s + _end(b_start)
                 elif node == "." or node not in contacted:
                     d = R.poly_s
                 else:
@@ -143,13 +159,18 @@ def place(stack: Stack, row: Row, pins: set[str]) -> Placement:
                     # jog stays poly.4 (0.075) from the narrower stripe
                     d = max(d, R.diff_past_gate + R.poly_diff_s)
             else:
-                d = 2 * end + R.diff_s
-            cons.append((a, b, R.poly_w + d + sum(extra[a:b])))
-        cons.append((-1, present[0], row.diff_edge + end + half))
+                d = _end(toks[2 * a + 2].split("|")[0]) + R.diff_s + _end(toks[2 * b].split("|")[-1])
+            cons.append((a, b, halves[a] + halves[b] + d + sum(extra[a:b])))
+        cons.append((-1, present[0], row.diff_edge + _end(toks[2 * present[0]]) + halves[present[0]]))
     pos = {-1: 0}
     for j in range(ncol):
         pos[j] = max((pos[a] + d) for a, b, d in cons if b == j)
-    right = max(pos[j] + half + end + row.diff_edge for j in range(ncol))
+    right = 0
+    for r, toks in rows.items():
+        present = [j for j in range(ncol) if toks[2 * j + 1] != "-"]
+        if present:
+            last = present[-1]
+            right = max(right, pos[last] + halves[last] + _end(toks[2 * last + 2]) + row.diff_edge)
     sites = -(-right // row.site_w)
     width = sites * row.site_w
     shift = (width - right) // 2
@@ -157,8 +178,8 @@ def place(stack: Stack, row: Row, pins: set[str]) -> Placement:
     pl = Placement(width=width, gate_x=gx)
 
     for r, toks in rows.items():
-        _place_row(pl, r, toks, widths[r], gx, row, contacted)
-    _place_gates(pl, rows, widths, gx, row)
+        _place_row(pl, r, toks, widths[r], gx, halves, row, contacted)
+    _place_gates(pl, rows, widths, gx, halves, row)
     _feed_through(pl, rows)
     return pl
 
@@ -184,25 +205,23 @@ def _yrange(r: str, row: Row, w: int) -> tuple[int, int]:
     return (row.ndiff_bot, row.ndiff_bot + w) if r == "n" else (row.pdiff_top - w, row.pdiff_top)
 
 
-def _place_row(pl: Placement, r, toks, ws, gx, row: Row, contacted):
-    half = R.poly_w // 2
+def _place_row(pl: Placement, r, toks, ws, gx, halves, row: Row, contacted):
     diff = "ndiff" if r == "n" else "pdiff"
     ncol = len(ws)
-    end = R.licon_gate_s + R.licon + R.licon_diff_enc
     for j in range(ncol):
         g = toks[2 * j + 1]
         if g == "-":
             continue
         y0, y1 = _yrange(r, row, ws[j])
-        pl.add(diff, Rect(gx[j] - half, y0, gx[j] + half, y1))
-        pl.add("scnmos" if r == "n" else "scpmoshvt", Rect(gx[j] - half, y0, gx[j] + half, y1))
+        h = halves[j]
+        pl.add(diff, Rect(gx[j] - h, y0, gx[j] + h, y1))
+        pl.add("scnmos" if r == "n" else "scpmoshvt", Rect(gx[j] - h, y0, gx[j] + h, y1))
         left, right = toks[2 * j], toks[2 * j + 2]
         pl.devices.append((r, g, left.rstrip("!").split("|")[-1], right.rstrip("!").split("|")[0], ws[j]))
     # diffusion nodes
     for i in range(ncol + 1):
-        tok = toks[2 * i]
-        feed = tok.endswith("!")
-        tok = tok.rstrip("!")
+        raw = toks[2 * i]
+        tok = raw.rstrip("!")
         if tok == "_":
             continue
         lj, rj = i - 1, i  # gate columns either side
@@ -211,14 +230,17 @@ def _place_row(pl: Placement, r, toks, ws, gx, row: Row, contacted):
         parts = tok.split("|")
         if "|" in tok or not (lp and rp):
             # island ends: each side with its own contact
+            rparts = raw.split("|")
             if lp:
-                _node(pl, r, parts[0], gx[lj] + half, gx[lj] + half + end, ws[lj], ws[lj], row,
-                      contacted, cx=gx[lj] + half + R.licon_gate_s)
+                e, g2c = _end(rparts[0]), _gate_to_contact(rparts[0])
+                _node(pl, r, parts[0], gx[lj] + halves[lj], gx[lj] + halves[lj] + e, ws[lj], ws[lj],
+                      row, contacted, cx=gx[lj] + halves[lj] + g2c)
             if rp:
-                _node(pl, r, parts[-1], gx[rj] - half - end, gx[rj] - half, ws[rj], ws[rj], row,
-                      contacted, cx=gx[rj] - half - R.licon_gate_s - R.licon)
+                e, g2c = _end(rparts[-1]), _gate_to_contact(rparts[-1])
+                _node(pl, r, parts[-1], gx[rj] - halves[rj] - e, gx[rj] - halves[rj], ws[rj], ws[rj],
+                      row, contacted, cx=gx[rj] - halves[rj] - g2c - R.licon)
             continue
-        x0, x1 = gx[lj] + half, gx[rj] - half
+        x0, x1 = gx[lj] + halves[lj], gx[rj] - halves[rj]
         _node(pl, r, tok, x0, x1, ws[lj], ws[rj], row, contacted, cx=(x0 + x1) // 2 - R.licon // 2)
 
 
@@ -270,9 +292,9 @@ def _node(pl, r, net, x0, x1, wl, wr, row, contacted, cx):
     pl.straps.append(Strap(net, r, cx + R.licon // 2, li))
 
 
-def _place_gates(pl: Placement, rows, widths, gx, row: Row):
-    half = R.poly_w // 2
+def _place_gates(pl: Placement, rows, widths, gx, halves, row: Row):
     for j, x in enumerate(gx):
+        half = halves[j]
         gn, gp = rows["n"][2 * j + 1], rows["p"][2 * j + 1]
         ny = _yrange("n", row, widths["n"][j]) if gn != "-" else None
         py = _yrange("p", row, widths["p"][j]) if gp != "-" else None
