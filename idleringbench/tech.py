@@ -119,12 +119,12 @@ class Row:
     @property
     def wn_max(self) -> int:
         """Widest nfet: its nsdm (0.125 um enclosure) must stay inside the row's nsdm band, else it
-        comes within nsdm.2 of a kit tap's n-tap implant: 0.65 um, the kit's inv_1 width."""
+        comes within nsdm.2 of a kit tap's n-tap implant: 0.655 um (the kit's inv_1 uses 0.65)."""
         return self.nsdm_top - RULES.sdm_enc - self.ndiff_bot
 
     @property
     def wp_max(self) -> int:
-        """Widest pfet, by the psdm band likewise: 1.00 um."""
+        """Widest pfet, by the psdm band likewise: 1.005 um."""
         return self.pdiff_top - (self.psdm_bot + RULES.sdm_enc)
 
 

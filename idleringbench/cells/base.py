@@ -43,6 +43,8 @@ class Cell:
     outputs: tuple[str, ...] = ()
     stack: Stack | None = None
     function: str = ""
+    target_sites: int = 0     # the area target
+    width_note: str = ""      # why the target is missed, when it is
 
     @property
     def pins(self) -> list[str]:
@@ -58,6 +60,9 @@ class Cell:
         self._draw_wells(mag, pl.width, row)
         for layer, r, net in added:
             mag.add(layer, r)
+        # which net each drawn shape belongs to (for fault seeding and pin checks)
+        self.nets = [(l, r, n) for l, r, n in pl.shapes + added if n is not None]
+        self.placement = pl
         self._label(mag, pl, row)
         mag.properties.update({
             "FIXED_BBOX": f"0 0 {pl.width} {row.height}",

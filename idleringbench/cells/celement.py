@@ -22,6 +22,11 @@ class C2_1(Cell):
     """
 
     name = "c2_1"
+    target_sites = 7
+    width_note = ("12 devices in six gate columns at the row's widest devices (0.65/1.00 um) leave "
+                  "one poly-contact row in the channel; A and B each need two stripes joined on "
+                  "met1 across x and Y, and the contacts beside the li1 feed-throughs of x and Y "
+                  "open their gaps (licon.8a pad overhang + li.3): 8 sites")
     inputs = ("A", "B")
     outputs = ("Y",)
     function = "Y = A.B + Y.(A+B)"
@@ -47,6 +52,10 @@ class C2K_1(Cell):
     """
 
     name = "c2k_1"
+    target_sites = 5
+    width_note = ("the keeper must be long-channel (L = 1.5 um, see the class docstring: no "
+                  "L = 0.15 um keeper can be overwritten by the hvt p stack), and its stripe alone "
+                  "is 3.3 sites")
     inputs = ("A", "B")
     outputs = ("Y",)
     function = "Y = A.B + Y.(A+B)"

@@ -1,0 +1,93 @@
+"""Seeded faults: damaged copies of a cell's layout that a check must catch.
+
+Each fault takes the built cell (its MagCell and the net of every routed shape) and returns a
+damaged MagCell and the check that must fail on it.
+"""
+from __future__ import annotations
+
+import copy
+from dataclasses import dataclass
+
+from ..layout.geometry import Rect
+from ..tech import RULES as R
+
+
+@dataclass
+class Fault:
+    name: str
+    expect: str      # "drc" (both decks) or "lvs"
+    what: str
+
+
+def _copy(mag):
+    m = copy.deepcopy(mag)
+    m.shapes = {k: list(v) for k, v in mag.shapes.items()}
+    return m
+
+
+def spacing_cut(cell, mag):
+    """Bring two li1 shapes to 0.10 um apart (li.3 asks 0.17): the closest legal facing pair."""
+    m = _copy(mag)
+    li = m.shapes["locali"]
+    best = None
+    for a in li:
+        for b in li:
+            if a is b or a.x1 >= b.x0:
+                continue
+            if min(a.y1, b.y1) - max(a.y0, b.y0) < R.li_w:  # must face each other
+                continue
+            gap = b.x0 - a.x1
+            if gap >= R.li_s and (best is None or gap < best[0]):
+                best = (gap, a, b)
+    if best is None:
+        raise RuntimeError(f"{cell.name}: no facing li1 pair to cut")
+    _, a, b = best
+    y0, y1 = max(a.y0, b.y0), min(a.y1, b.y1)
+    li.append(Rect(a.x1, y0, b.x0 - 20, y1))     # 20 units = 0.10 um short of b
+    return m, Fault("spacing_cut", "drc", f"li1 widened to 0.10 um from its neighbour at y={y0}")
+
+
+def contact_removed(cell, mag, net=None):
+    """Remove every diffusion contact of one strap (the node's only contact on that diffusion)."""
+    m = _copy(mag)
+    net = net or cell.outputs[0]
+    strap = next(s for s in cell.placement.straps if s.net == net and s.row in ("n", "np"))
+    for layer, diff in (("ndiffc", "ndiff"), ("pdiffc", "pdiff")):
+        keep = []
+        for r in m.shapes.get(layer, []):
+            if strap.li.x0 <= r.x0 and r.x1 <= strap.li.x1 and layer == "ndiffc":
+                m.shapes[diff].append(r)   # the diffusion stays, its contact goes
+            else:
+                keep.append(r)
+        m.shapes[layer] = keep
+    return m, Fault("contact_removed", "lvs", f"n-diffusion contact of {net} removed")
+
+
+def node_cut(cell, mag, net="x"):
+    """Remove the routed met1 (or, if none, li1) of an inner node, splitting it."""
+    m = _copy(mag)
+    for layer in ("metal1", "locali"):
+        mine = {r for l, r, n in cell.nets if l == layer and n == net}
+        fixed = {r for l, r, n in cell.placement.shapes if l == layer}
+        cut = mine - fixed
+        if cut:
+            m.shapes[layer] = [r for r in m.shapes[layer] if r not in cut]
+            if layer == "metal1":
+                m.shapes["viali"] = [r for r in m.shapes["viali"]
+                                     if not any(c.touches(r) for c in cut) or r.y0 < 0 or r.y1 > 544]
+            return m, Fault("node_cut", "lvs", f"{layer} wiring of {net} removed")
+    raise RuntimeError(f"{cell.name}: net {net} has no routed wiring to cut")
+
+
+def width_changed(cell, mag):
+    """Narrow the first nfet by 0.05 um at its top edge (a W property error for netgen)."""
+    m = _copy(mag)
+    dev = min(m.shapes["scnmos"], key=lambda r: r.x0)
+    narrow = Rect(dev.x0, dev.y0, dev.x1, dev.y1 - 10)
+    for layer in ("scnmos", "ndiff"):
+        m.shapes[layer] = [narrow if r == dev else r for r in m.shapes[layer]]
+    return m, Fault("width_changed", "lvs", "first nfet 0.05 um narrower")
+
+
+GENERIC = {"spacing_cut": spacing_cut, "contact_removed": contact_removed,
+           "node_cut": node_cut, "width_changed": width_changed}

@@ -1,0 +1,61 @@
+# idleringbench
+
+Self-timed (handshake) standard cells for SKY130 (`sky130A`), drawn to fit `sky130_fd_sc_hd` rows,
+and the test structures that prove them on a shuttle. A Python tool, `idleringbench`, writes each
+cell's Magic `.mag` as text from a short declarative description, drives Magic 8.3 in batch for DRC,
+extraction and GDS, checks the GDS with the kit's KLayout deck, and compares the extracted layout
+with a hand-drawn xschem schematic in netgen.
+
+## Set-up (two commands)
+
+```sh
+make        # installs into build/venv and runs `idleringbench cells all` (default corner)
+make test   # runs the tests (what .ci/run runs on a clean clone)
+```
+
+`make test` takes about half a minute on 8 cores (cells and seeded faults are checked in parallel).
+
+## Using it
+
+```sh
+idleringbench cells c2_1 c2k_1    # write .mag, run DRC (Magic + KLayout), extract, LVS
+idleringbench cells all           # every cell; also regenerates reports/widths.md
+```
+
+One line per cell: width in sites, DRC error counts (Magic `drc(full)` and the kit's
+`sky130A_mr.drc` with feol/beol/offgrid), LVS verdict, time. It exits non-zero on any failure and
+prints why. Everything it writes goes under `build/` (never committed): per cell
+`build/cells/<cell>/` holds the `.mag`, the cell placed between two kit
+`sky130_fd_sc_hd__tapvpwrvgnd_1` cells (referenced, not copied), its GDS, the LVS and parasitic
+extractions, the schematic netlist and the netgen report.
+
+## Cells
+
+| cell | function | sites (target) |
+|---|---|---|
+| c2_1 | static symmetric C-element, Y = A.B + Y.(A+B) | see reports/widths.md |
+| c2k_1 | C-element with a ratioed weak-feedback keeper | see reports/widths.md |
+
+Widths beside `sky130_fd_sc_hd__maj3_1` (8 sites) and `__dlxtp_1` (12): `reports/widths.md`.
+
+## Layout of the code
+
+- `idleringbench/tech.py`: design rules and the hd row template (the site is read from the kit's
+  technology LEF); the one place that owns these numbers.
+- `idleringbench/layout/`: `.mag` writer, the stack placer (rows of devices from text), and the cell
+  router (li1/met1, poly contacts; rule-checked, negotiated congestion).
+- `idleringbench/cells/`: one class per cell: devices, sizes, stack order, nets; `create_layout()`.
+- `idleringbench/check/`: Magic batch, KLayout deck, xschem + netgen LVS (strict), seeded faults.
+- `schematics/`: hand-drawn xschem 3.4 schematics with the kit's symbols (never derived from layout).
+- `docs/design.md`: how the generator works and the sizing decisions; `docs/toolchain.md`: tool
+  facts learned here.
+
+## Toolchain expected
+
+Magic 8.3, netgen 1.5, KLayout 0.30, xschem 3.4, ngspice 45, Python >= 3.10, and the sky130A kit in
+`$PDK_ROOT` (`/opt/pdk` by default). Python packages are installed into `build/venv` by `make`.
+
+## Substitutions
+
+None so far: every package the request names is used as named. (Liberty parsing with
+`liberty-parser` arrives with characterisation.)
