@@ -18,21 +18,23 @@ class C2_1(Cell):
     Every branch of the mirror stack is two devices deep, so each device is 2x the reference.
     The output inverter shares the rail contact with the stack's Euler path
     G -B- k -A- G -A- . -B- x -Y- k (k: kn/kp, the branch nodes), so both A gates sit side by side
-    on one poly contact; x and Y feed through the channel in li1 so the met1 tracks can cross them.
+    on one poly contact; x feeds through the channel in li1 so that Y, kn and B cross it on met1.
     """
 
     name = "c2_1"
     target_sites = 7
     width_note = ("12 devices in six gate columns at the row's widest devices (0.65/1.00 um) leave "
                   "one poly-contact row in the channel; A and B each need two stripes joined on "
-                  "met1 across x and Y, and the contacts beside the li1 feed-throughs of x and Y "
-                  "open their gaps (licon.8a pad overhang + li.3): 8 sites")
+                  "met1; x must cross kn, Y and B, which met1 cannot do, so it feeds through the "
+                  "channel in li1 and the contacts beside it step aside (licon.8a pad overhang + "
+                  "li.3): 8 sites. Without the feed-through (7 sites) the router finds no "
+                  "crossing-free met1 plan")
     inputs = ("A", "B")
     outputs = ("Y",)
     function = "Y = A.B + Y.(A+B)"
     stack = Stack(
-        n="Y! x VGND B kn A VGND A . B x! Y kn",
-        p="Y! x VPWR B kp A VPWR A . B x! Y kp",
+        n="Y x VGND B kn A VGND A . B x! Y kn",
+        p="Y x VPWR B kp A VPWR A . B x! Y kp",
         wn=(REF.n(2),) * 5 + (OUT1.n(),),
         wp=(REF.p(2),) * 5 + (OUT1.p(),),
     )

@@ -63,9 +63,17 @@ def contact_removed(cell, mag, net=None):
     return m, Fault("contact_removed", "lvs", f"n-diffusion contact of {net} removed")
 
 
-def node_cut(cell, mag, net="x"):
+def node_cut(cell, mag, net=None):
     """Remove the routed met1 (or, if none, li1) of an inner node, splitting it."""
     m = _copy(mag)
+    pins = set(cell.pins)
+    fixed_all = set(cell.placement.shapes)
+    inner = sorted({n for l, r, n in cell.nets if n not in pins and (l, r, n) not in fixed_all
+                    and l in ("metal1", "locali")})
+    if net is None:
+        if not inner:
+            raise RuntimeError(f"{cell.name}: no routed inner node to cut")
+        net = inner[0]
     for layer in ("metal1", "locali"):
         mine = {r for l, r, n in cell.nets if l == layer and n == net}
         fixed = {r for l, r, n in cell.placement.shapes if l == layer}

@@ -423,10 +423,12 @@ class CellRouter:
         order = list(order or nets)
         self.hist = defaultdict(float)
         self.pres = 0.5
+        self.trace = []
         for _ in range(rounds):
             self.soft = Shapes()
             paths = {net: self.route_net(net, *nets[net]) for net in order}
             bad = self._conflicts(paths)
+            self.trace.append(len(bad))
             if not bad:
                 break
             for node in bad:

@@ -21,6 +21,9 @@ from ..tech import RULES as R, Row, um
 from .geometry import Rect
 
 RAILS = {"n": "VGND", "p": "VPWR"}
+# one contact per strap: keeps the straps at the rail side so li1 can run along the diffusion
+# between them and the gate contacts (a licon is about 15 ohm, small beside a device)
+MAX_CONTACTS = 1
 
 
 class StackError(ValueError):
@@ -264,6 +267,7 @@ def _node(pl, r, net, x0, x1, wl, wr, row, contacted, cx):
     # the channel above stays free for gate contacts
     avail = wmin - 2 * R.licon_diff_enc2 - R.li_enc2
     n = max(1, (avail + R.licon_s) // (R.licon + R.licon_s))
+    n = min(n, MAX_CONTACTS)
     stack_h = n * R.licon + (n - 1) * R.licon_s
     # contacts sit at the rail side of the diffusion, keeping the strap out of the channel
     yc0 = y0 + R.licon_diff_enc2 if r == "n" else y1 - R.licon_diff_enc2 - stack_h
