@@ -35,6 +35,17 @@ REF = InverterRef(wn=0.325, wp=0.5)
 OUT1 = InverterRef(wn=0.65, wp=1.0)
 
 
+def c_element(ins: list[int], prev: int | None) -> int:
+    """Muller C: the inputs' common value when they agree, else hold."""
+    if all(ins):
+        return 1
+    if not any(ins):
+        return 0
+    if prev is None:
+        raise ValueError("C-element state undefined: inputs disagree at power-up")
+    return prev
+
+
 class Cell:
     """A library cell. Subclasses set name, inputs, outputs, stack (and the function docs)."""
 
@@ -45,6 +56,16 @@ class Cell:
     function: str = ""
     target_sites: int = 0     # the issue's area target
     width_note: str = ""      # why the target is missed, when it is
+
+    def behaviour(self, inputs: dict[str, int], prev: dict[str, int] | None) -> dict[str, int]:
+        """Next outputs for these inputs given the previous outputs (None at power-up, when the
+        start inputs must determine them). The one model of the cell's function: the SPICE
+        function bench, the Verilog UDP and the Liberty function are all derived from it."""
+        raise NotImplementedError(f"{self.name} has no behaviour model")
+
+    def start_inputs(self) -> dict[str, int]:
+        """Inputs that put the cell in a known state at power-up."""
+        return {p: 0 for p in self.inputs}
 
     @property
     def pins(self) -> list[str]:

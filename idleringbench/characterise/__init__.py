@@ -1,0 +1,1 @@
+"""Post-layout characterisation: ngspice on Magic's extraction, one session per corner."""

@@ -1,0 +1,149 @@
+"""Post-layout function: the extracted netlist follows the cell's behaviour model through a
+sequence that takes every single-input transition from every reachable state (hold states, reset,
+asymmetric edges, grant order included)."""
+from __future__ import annotations
+
+import re
+from collections import deque
+from dataclasses import dataclass
+from pathlib import Path
+
+from .measure import logic_level
+from .spice import Bench
+
+EDGE = 50e-12        # input edge time of the function bench
+LOAD = 5e-15         # output load of the function bench (5 fF, about two inv_1 inputs)
+
+
+def subckt_pins(spice: Path, cell: str) -> list[str]:
+    text = spice.read_text().replace("\n+", " ")
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise RuntimeError(f"no .subckt {cell} in {spice}")
+    return [p for p in m.group(1).split() if "=" not in p]
+
+
+def walk(cell) -> list[tuple[dict, dict]]:
+    """(inputs, expected outputs) per step, from the cell's start inputs, covering every edge
+    (state, single input flip) of the reachable state graph."""
+    ins = list(cell.inputs)
+    start_in = dict(cell.start_inputs())
+    start_out = cell.behaviour(start_in, None)
+
+    def key(i, o):
+        return tuple(i[p] for p in ins), tuple(o[p] for p in cell.outputs)
+
+    def step(i, o, p):
+        ni = dict(i)
+        ni[p] ^= 1
+        return ni, cell.behaviour(ni, o)
+
+    seen_edges = set()
+    seq = [(start_in, start_out)]
+    cur = (start_in, start_out)
+    # all reachable states first
+    states = {key(*cur): cur}
+    q = deque([cur])
+    while q:
+        i, o = q.popleft()
+        for p in ins:
+            nxt = step(i, o, p)
+            k = key(*nxt)
+            if k not in states:
+                states[k] = nxt
+                q.append(nxt)
+    all_edges = {(k, p) for k in states for p in ins}
+    while len(seen_edges) < len(all_edges):
+        i, o = cur
+        free = [p for p in ins if (key(i, o), p) not in seen_edges]
+        if free:
+            p = free[0]
+            seen_edges.add((key(i, o), p))
+            cur = step(i, o, p)
+            seq.append(cur)
+            continue
+        # shortest path to a state with an untaken edge
+        prev = {key(i, o): None}
+        q = deque([cur])
+        target = None
+        while q and target is None:
+            si, so = q.popleft()
+            for p in ins:
+                nxt = step(si, so, p)
+                k = key(*nxt)
+                if k in prev:
+                    continue
+                prev[k] = (key(si, so), p, (si, so))
+                if any((k, pp) not in seen_edges for pp in ins):
+                    target = nxt
+                    break
+                q.append(nxt)
+        if target is None:
+            break
+        path = []
+        k = key(*target)
+        while prev[k] is not None:
+            pk, p, s = prev[k]
+            path.append(p)
+            k = pk
+        for p in reversed(path):
+            i, o = cur
+            seen_edges.add((key(i, o), p))
+            cur = step(i, o, p)
+            seq.append(cur)
+    return seq
+
+
+def function_bench(cell, pex: Path, prefix: str, period: float, vdd: float):
+    seq = walk(cell)
+    pins = subckt_pins(pex, cell.name)
+    lines = [f"V{prefix}dd {prefix}vdd 0 {vdd}"]
+    for p in cell.inputs:
+        pts = []
+        for k, (i, _) in enumerate(seq):
+            v = vdd * i[p]
+            t = k * period
+            pts.append(f"{t + (EDGE if k else 0):.4e} {v}")
+            pts.append(f"{(k + 1) * period:.4e} {v}")
+        lines.append(f"V{prefix}{p} {prefix}{p} 0 PWL({' '.join(pts)})")
+    conn = []
+    for pin in pins:
+        if pin in ("VPWR", "VPB"):
+            conn.append(f"{prefix}vdd")
+        elif pin in ("VGND", "VNB"):
+            conn.append("0")
+        else:
+            conn.append(f"{prefix}{pin}")
+    lines.append(f"X{prefix}dut {' '.join(conn)} {cell.name}")
+    for o in cell.outputs:
+        lines.append(f"C{prefix}{o} {prefix}{o} 0 {LOAD}")
+    save = [f"{prefix}{p}".lower() for p in list(cell.inputs) + list(cell.outputs)]
+    save.append(f"i(v{prefix}dd)")
+    bench = Bench(f"{cell.name} function", lines, save, stop=len(seq) * period, subckts={pex})
+    return bench, seq
+
+
+def check_function(cell, seq, wave, prefix: str, period: float, vdd: float) -> list[str]:
+    """Sample each output at the end of each step; any wrong or intermediate level is an error."""
+    t = wave["time"]
+    errors = []
+    for k, (i, expect) in enumerate(seq):
+        ts = (k + 1) * period - 0.02 * period
+        idx = min(int((t < ts).sum()), len(t) - 1)
+        for o in cell.outputs:
+            got = logic_level(float(wave[f"{prefix}{o}".lower()][idx]), vdd)
+            if got != expect[o]:
+                errors.append(f"step {k} inputs {i}: {o} = {got}, expected {expect[o]}")
+    return errors
+
+
+def leakage(wave, prefix: str, seq, period: float, vdd: float) -> float:
+    """Mean static power over the quiet end of every step (all reachable states visited)."""
+    t = wave["time"]
+    i = wave[f"i(v{prefix}dd)"]
+    vals = []
+    for k in range(len(seq)):
+        m = (t > (k + 0.8) * period) & (t < (k + 0.98) * period)
+        if m.any():
+            vals.append(-vdd * float(i[m].mean()))
+    return sum(vals) / len(vals)

@@ -1,0 +1,74 @@
+"""Characterise cells at one corner: function benches and every arc over slew x load, in one
+ngspice session (models loaded once)."""
+from __future__ import annotations
+
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .arcs import LOADS, MEASURE_WINDOW, SLEWS, Arc, arc_bench, find_arcs, input_cap, measure_arc
+from .function import check_function, function_bench, leakage
+from .models import corner
+from .spice import Run, run_session
+
+PERIOD = 2.0e-9   # function bench: time per input step (well above any cell's delay at ss)
+
+
+@dataclass
+class CellResult:
+    name: str
+    function_errors: list[str] = field(default_factory=list)
+    steps: int = 0
+    tables: dict = field(default_factory=dict)   # Arc -> {(slew, load): ArcPoint}
+    leakage: float = 0.0                         # W, mean over the reachable states
+    pin_cap: dict = field(default_factory=dict)  # input pin -> F
+
+
+def pex_path(build: Path, name: str) -> Path:
+    p = build / "cells" / name / f"{name}.pex.spice"
+    if not p.exists():
+        raise FileNotFoundError(f"{p} missing: run `idleringbench cells {name}` first")
+    return p
+
+
+def characterise(cells, corner_name: str, build: Path, tables: bool = True,
+                 progress=lambda s: print(s, file=sys.stderr)) -> dict[str, CellResult]:
+    _, _, vdd = corner(corner_name)
+    benches, fmeta, ameta = [], [], []
+    for ci, cell in enumerate(cells):
+        pex = pex_path(build, cell.name)
+        fb, seq = function_bench(cell, pex, f"f{ci}_", PERIOD, vdd)
+        benches.append(fb)
+        fmeta.append((cell, seq, f"f{ci}_"))
+        if tables:
+            for ai, arc in enumerate(find_arcs(cell)):
+                ab, t_edge = arc_bench(cell, pex, arc, f"a{ci}_{ai}_", vdd)
+                benches.append(ab)
+                ameta.append((cell, arc, f"a{ci}_{ai}_", t_edge))
+    fstop = max(len(seq) for _, seq, _ in fmeta) * PERIOD
+    runs = [Run(fstop, {"sl": SLEWS[0], "ld": LOADS[0]})]
+    points = []
+    if tables:
+        astop = max(b.stop for b in benches if b.name.count("->"))
+        for s in SLEWS:
+            for l in LOADS:
+                runs.append(Run(astop, {"sl": s, "ld": l}))
+                points.append((s, l))
+    progress(f"{corner_name}: {len(benches)} benches, {len(runs)} runs in one ngspice session")
+    waves = run_session(corner_name, benches, runs, build / "char" / corner_name,
+                        params={"sl": SLEWS[0], "ld": LOADS[0]})
+    out = {c.name: CellResult(c.name) for c in cells}
+    for cell, seq, pre in fmeta:
+        out[cell.name].steps = len(seq)
+        out[cell.name].function_errors = check_function(cell, seq, waves[0], pre, PERIOD, vdd)
+        out[cell.name].leakage = leakage(waves[0], pre, seq, PERIOD, vdd)
+    for k, (s, l) in enumerate(points):
+        w = waves[k + 1]
+        for cell, arc, pre, t_edge in ameta:
+            out[cell.name].tables.setdefault(arc, {})[(s, l)] = measure_arc(
+                w, arc, pre, t_edge, vdd, MEASURE_WINDOW)
+            if (s, l) == (SLEWS[1], LOADS[0]):
+                caps = out[cell.name].pin_cap
+                c = input_cap(w, arc, pre, t_edge, vdd, s / 0.8)
+                caps[arc.pin] = max(caps.get(arc.pin, 0.0), c)
+    return out

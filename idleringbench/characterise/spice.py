@@ -1,0 +1,100 @@
+"""One ngspice 45 session per corner: every bench of the corner in one netlist, models loaded once.
+
+Benches are independent sub-circuits side by side. The session runs a list of transients in its
+.control block; between runs `alterparam` changes only bench parameters (input slew, load), so
+the model deck is read once. Waveforms come back in one binary raw file (a plot per run) and are
+measured in Python (measure.py)."""
+from __future__ import annotations
+
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .models import corner, model_deck
+
+TMAX = 10e-12   # largest time step: keeps 50 % crossings of 20 ps-class delays well resolved
+
+
+@dataclass
+class Bench:
+    """A block of netlist lines (own node prefix), the vectors to save, and the subckt files."""
+    name: str
+    lines: list[str]
+    save: list[str]
+    stop: float
+    subckts: set[Path] = field(default_factory=set)
+
+
+@dataclass
+class Run:
+    stop: float
+    params: dict[str, float] = field(default_factory=dict)
+
+
+def run_session(corner_name: str, benches: list[Bench], runs: list[Run], folder: Path,
+                params: dict[str, float] | None = None, timeout: int = 3600,
+                tag: str = "session") -> list[dict[str, np.ndarray]]:
+    """Simulate every bench for each run, in one ngspice session; a waveform dict per run."""
+    _, temp, vdd = corner(corner_name)
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    models = model_deck(corner_name, folder)
+    subckts = sorted({p.resolve() for b in benches for p in b.subckts})
+    save = sorted({n for b in benches for n in b.save})
+    raw = folder / f"{tag}_{corner_name}.raw"
+    raw.unlink(missing_ok=True)
+    deck = [f"* idleringbench characterisation, corner {corner_name}",
+            f'.include "{models}"'] + [f'.include "{p}"' for p in subckts]
+    pdefs = {"vdd": vdd, **(params or {})}
+    deck += [f".temp {temp}", ".param " + " ".join(f"{k}={v}" for k, v in pdefs.items())]
+    for b in benches:
+        deck.append(f"* bench {b.name}")
+        deck += b.lines
+    vecs = " ".join(f"v({n})" if not n.startswith("i(") else n for n in save)
+    ctl = [".control", "set filetype=binary", "set appendwrite"]
+    for r in runs:
+        for k, v in r.params.items():
+            ctl.append(f"alterparam {k} = {v}")
+        if r.params:
+            ctl.append("reset")
+        ctl.append(f"tran {TMAX / 2} {r.stop} 0 {TMAX}")
+        ctl.append(f"write {raw} time {vecs}")
+    ctl += [".endc", ".end"]
+    cir = folder / f"{tag}_{corner_name}.cir"
+    cir.write_text("\n".join(deck + ctl) + "\n")
+    proc = subprocess.run(["ngspice", "-b", str(cir)], capture_output=True, text=True,
+                          cwd=folder, timeout=timeout, stdin=subprocess.DEVNULL)
+    log = proc.stdout + proc.stderr
+    (folder / f"{tag}_{corner_name}.log").write_text(log)
+    if not raw.exists() or re.search(r"^Error|simulation interrupted|Fatal|singular", log, re.M | re.I):
+        raise RuntimeError(f"ngspice failed at {corner_name}; see {folder}/{tag}_{corner_name}.log")
+    plots = read_raw(raw)
+    if len(plots) != len(runs):
+        raise RuntimeError(f"ngspice wrote {len(plots)} of {len(runs)} runs at {corner_name}")
+    return plots
+
+
+def read_raw(path: Path) -> list[dict[str, np.ndarray]]:
+    """All plots of a binary ngspice raw file (real data)."""
+    data = path.read_bytes()
+    plots, pos = [], 0
+    while pos < len(data):
+        mark = data.index(b"Binary:\n", pos)
+        head = data[pos:mark].decode("latin-1")
+        body = mark + len(b"Binary:\n")
+        nvars = int(re.search(r"No\. Variables:\s*(\d+)", head).group(1))
+        npts = int(re.search(r"No\. Points:\s*(\d+)", head).group(1))
+        block = head.split("Variables:\n", 1)[1]
+        names = [line.split()[1].lower() for line in block.strip().splitlines()[:nvars]]
+        n = 8 * nvars * npts
+        arr = np.frombuffer(data[body:body + n], dtype="<f8").reshape(npts, nvars)
+        plot = {}
+        for i, name in enumerate(names):
+            key = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+            plot[key] = arr[:, i]
+        plots.append(plot)
+        pos = body + n
+    return plots

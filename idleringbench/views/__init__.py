@@ -1,0 +1,1 @@
+"""Library views: Liberty, LEF, Verilog, datasheets."""
