@@ -13,7 +13,27 @@ def main(argv=None) -> int:
     c = sub.add_parser("cells", help="write .mag, run DRC (Magic, KLayout), extract, LVS")
     c.add_argument("names", nargs="+", help="cell names, or 'all'")
     c.add_argument("-j", "--jobs", type=int, default=None, help="parallel cells (default: cores)")
+    ch = sub.add_parser("characterise", help="post-layout function and NLDM tables; Liberty")
+    ch.add_argument("names", nargs="*", default=["all"], help="cell names (default: all)")
+    ch.add_argument("--corner", action="append", default=None,
+                    help="corner (tt, ss, ff, sf, fs); repeatable; default tt and ss")
+    ch.add_argument("--no-tables", action="store_true", help="function benches only")
     args = ap.parse_args(argv)
+    if args.cmd == "characterise":
+        from .characterise.models import UnknownCorner, corner
+        from .library import main_characterise
+        try:
+            corners = args.corner or ["tt", "ss"]
+            for c in corners:
+                corner(c)
+            names = sorted(library.CELLS) if args.names == ["all"] else args.names
+            for n in names:
+                library.get(n)
+        except (UnknownCorner, library.UnknownCell) as e:
+            print(f"idleringbench: {e}", file=sys.stderr)
+            return 2
+        return main_characterise(names, corners, tables=not args.no_tables,
+                                 write_lib=args.names == ["all"])
     if args.cmd == "cells":
         from .build import ROOT, main_cells
         try:

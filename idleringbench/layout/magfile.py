@@ -35,6 +35,7 @@ class Use:
     y: int
     mirror_y: bool = False
     path: str | None = None
+    transform: tuple | None = None   # full Magic transform (a b c d e f), overrides x/y/mirror
 
 
 @dataclass
@@ -61,7 +62,9 @@ class MagCell:
         for u in self.uses:
             out.append(f"use {u.cell}  {u.inst}" + (f" {u.path}" if u.path else ""))
             out.append("timestamp 0")
-            if u.mirror_y:
+            if u.transform:
+                out.append("transform " + " ".join(str(v) for v in u.transform))
+            elif u.mirror_y:
                 # the use's box is its own bbox; mirroring about the x axis shifts it by its height
                 out.append(f"transform 1 0 {u.x} 0 -1 {u.y}")
             else:

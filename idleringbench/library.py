@@ -1,0 +1,56 @@
+"""Library-level jobs over all cells: characterisation per corner and the Liberty files."""
+from __future__ import annotations
+
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import cells as library
+from .build import BUILD, ROOT
+from .characterise.run import characterise
+from .tech import site_size
+from .views.liberty import write_liberty
+
+LIB = ROOT / "lib"
+
+
+def sites_from_build(cell, build: Path = BUILD) -> int:
+    """The width of the built cell, read back from its FIXED_BBOX."""
+    text = (build / "cells" / cell.name / f"{cell.name}.mag").read_text()
+    for line in text.splitlines():
+        if line.startswith("string FIXED_BBOX"):
+            return int(line.split()[4]) // site_size()[0]
+    raise RuntimeError(f"{cell.name}: no FIXED_BBOX in the built layout")
+
+
+def run_corner(args):
+    names, corner_name, tables = args
+    cells = [library.get(n) for n in names]
+    for c in cells:
+        c.sites = sites_from_build(c)
+    return corner_name, cells, characterise(cells, corner_name, BUILD, tables=tables)
+
+
+def main_characterise(names, corners, tables=True, write_lib=False) -> int:
+    t0 = time.time()
+    bad = []
+    with ProcessPoolExecutor(max_workers=len(corners)) as pool:
+        for corner_name, cells, res in pool.map(run_corner, [(names, c, tables) for c in corners]):
+            for c in cells:
+                r = res[c.name]
+                worst = max((p.delay for t in r.tables.values() for p in t.values() if p.delay),
+                            default=0.0)
+                ok = not r.function_errors
+                print(f"{corner_name} {c.name:10s} function {'ok' if ok else 'FAIL'} "
+                      f"({r.steps} steps)  worst delay {worst * 1e12:6.0f} ps")
+                if not ok:
+                    bad.append(f"{c.name}@{corner_name}")
+                    for e in r.function_errors[:5]:
+                        print(f"    {e}")
+            if tables and write_lib:
+                path = write_liberty(cells, res, corner_name, LIB / f"idleringbench__{corner_name}.lib")
+                print(f"wrote {path.relative_to(ROOT)}")
+    print(f"characterised {len(names)} cell(s) at {', '.join(corners)} in {time.time() - t0:.0f} s"
+          + (f"; function failures: {', '.join(bad)}" if bad else ""), file=sys.stderr)
+    return 1 if bad else 0
