@@ -77,6 +77,8 @@ ext2spice lvs
 ext2spice -o {cell}.lvs.spice
 ext2spice cthresh 0
 ext2spice -o {cell}.pex.spice
+load {cell}
+lef write {cell}.lef
 puts "DONE"
 """
     out = run_magic(script, folder, f"{cell}.magic")
