@@ -37,8 +37,14 @@ def spacing_cut(cell, mag):
             if min(a.y1, b.y1) - max(a.y0, b.y0) < R.li_w:  # must face each other
                 continue
             gap = b.x0 - a.x1
-            if gap >= R.li_s and (best is None or gap < best[0]):
-                best = (gap, a, b)
+            if gap < R.li_s or (best is not None and gap >= best[0]):
+                continue
+            # the gap must be empty: routed wires are unions of overlapping rects, and a pair
+            # already bridged by li1 of its own net gives no spacing error when widened
+            g = Rect(a.x1, max(a.y0, b.y0), b.x0, min(a.y1, b.y1))
+            if any(c.x0 < g.x1 and g.x0 < c.x1 and c.y0 < g.y1 and g.y0 < c.y1 for c in li):
+                continue
+            best = (gap, a, b)
     if best is None:
         raise RuntimeError(f"{cell.name}: no facing li1 pair to cut")
     _, a, b = best
