@@ -17,3 +17,17 @@ def test_fault_is_caught(fault_results, name, fault):
         assert not rep.lvs_ok, f"LVS missed {f.what}"
     if fault == "width_changed":
         assert any("property" in r.lower() for r in rep.reasons), rep.reasons
+
+
+@pytest.mark.parametrize("label", sorted(faults.NAMED))
+def test_named_fault_is_caught(label, tmp_path):
+    """The request's named faults, each caught by LVS against the hand-drawn schematic."""
+    from idleringbench.build import check_layout
+    from idleringbench.tech import site_size
+    name, fn, kw = faults.NAMED[label]
+    cell = library.get(name)
+    mag = cell.create_layout()
+    damaged, fault = fn(cell, mag, **kw)
+    damaged.write(tmp_path)
+    rep = check_layout(name, tmp_path, cell.sites * site_size()[0])
+    assert not rep.lvs_ok, f"{label} not caught"

@@ -105,3 +105,23 @@ def width_changed(cell, mag):
 
 GENERIC = {"spacing_cut": spacing_cut, "contact_removed": contact_removed,
            "node_cut": node_cut, "width_changed": width_changed}
+
+
+def pins_swapped(cell, mag, a="A", b="B"):
+    """Exchange the labels of two input pins (the wires stay): an asymmetric cell must fail LVS."""
+    m = _copy(mag)
+    m.labels = [copy.copy(lb) for lb in mag.labels]
+    for lb in m.labels:
+        if lb.text == a:
+            lb.text = b
+        elif lb.text == b:
+            lb.text = a
+    return m, Fault("pins_swapped", "lvs", f"{a} and {b} exchanged")
+
+
+# The request's named faults: (cell, fault function, arguments)
+NAMED = {
+    "ac2p_1 A/B swapped": ("ac2p_1", pins_swapped, {"a": "A", "b": "B"}),
+    "c2k_1 keeper node cut": ("c2k_1", node_cut, {"net": "x"}),
+    "mutex2_1 filter output contact removed": ("mutex2_1", contact_removed, {"net": "G1"}),
+}

@@ -1,0 +1,154 @@
+"""Post-layout characterisation at tt and ss: function, Liberty read back, OpenSTA, re-simulation."""
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from idleringbench import cells as library
+from idleringbench.cells.base import c_element
+from idleringbench.characterise.arcs import LOADS, SLEWS, find_arcs
+from idleringbench.characterise.function import check_function, function_bench
+from idleringbench.characterise.models import UnknownCorner, corner
+from idleringbench.characterise.run import PERIOD, characterise, pex_path
+from idleringbench.characterise.spice import Run, run_session
+from idleringbench.views.liberty import write_liberty
+
+from conftest import TEST_BUILD
+
+CORNERS = ("tt", "ss")
+NAMES = sorted(library.CELLS)
+
+
+@pytest.fixture(scope="session")
+def characterised(built):
+    from concurrent.futures import ProcessPoolExecutor
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        res = dict(zip(CORNERS, pool.map(_corner_job, CORNERS)))
+    return res
+
+
+def _corner_job(c):
+    from idleringbench.library import sites_from_build
+    cells = [library.get(n) for n in NAMES]
+    for cell in cells:
+        cell.sites = sites_from_build(cell, TEST_BUILD)
+    res = characterise(cells, c, TEST_BUILD)
+    path = write_liberty(cells, res, c, TEST_BUILD / "lib" / f"idleringbench__{c}.lib")
+    return res, path
+
+
+@pytest.mark.parametrize("corner_name", CORNERS)
+@pytest.mark.parametrize("name", NAMES)
+def test_function_matches_model(characterised, corner_name, name):
+    r = characterised[corner_name][0][name]
+    assert r.steps > 0
+    assert not r.function_errors, r.function_errors[:5]
+
+
+def test_function_check_catches_a_wrong_model(built):
+    """Seeded fault: c2_1 judged against an AND gate must fail in its hold states."""
+    cell = library.get("c2_1")
+    cell.behaviour = lambda i, p: {"Y": c_element([i["A"], i["B"]], p and p["Y"])}
+    wrong = library.get("c2_1")
+    wrong.behaviour = lambda i, p: {"Y": i["A"] & i["B"]}
+    _, _, vdd = corner("tt")
+    bench, seq = function_bench(cell, pex_path(TEST_BUILD, "c2_1"), "w_", PERIOD, vdd)
+    wave = run_session("tt", [bench], [Run(bench.stop)], TEST_BUILD / "char_fault")[0]
+    assert not check_function(cell, seq, wave, "w_", PERIOD, vdd)
+    assert check_function(wrong, seq, wave, "w_", PERIOD, vdd)
+
+
+def test_unknown_corner_is_a_clear_error():
+    with pytest.raises(UnknownCorner, match="unknown corner 'xx'"):
+        corner("xx")
+
+
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_liberty_parses_back(characterised, corner_name):
+    lib = parse_liberty(characterised[corner_name][1].read_text())
+    cells = {c.args[0].strip('"'): c for c in lib.get_groups("cell")}
+    assert set(cells) == set(NAMES)
+    for name, c in cells.items():
+        assert float(c["area"]) > 0
+        assert c.get_groups("statetable"), name
+        outs = [p for p in c.get_groups("pin") if str(p["direction"]) == "output"]
+        for p in outs:
+            timings = p.get_groups("timing")
+            assert timings, f"{name}: no arcs"
+            for t in timings:
+                for g in t.groups:
+                    vals = g.get_array("values")
+                    assert vals.shape == (len(SLEWS), len(LOADS))
+                    assert (vals > 0).all(), f"{name} {g.group_name}"
+        for p in c.get_groups("pin"):
+            if str(p["direction"]) == "input":
+                assert 0.0005 < float(p["capacitance"]) < 0.05, f"{name} pin cap"
+
+
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_opensta_times_through_every_cell(characterised, corner_name, tmp_path):
+    lib = characterised[corner_name][1]
+    lines = ["module top(" + ", ".join(f"i{k}_{p}" for k, n in enumerate(NAMES)
+                                        for p in library.get(n).inputs)
+             + ", " + ", ".join(f"o{k}_{o}" for k, n in enumerate(NAMES)
+                                for o in library.get(n).outputs) + ");"]
+    for k, n in enumerate(NAMES):
+        c = library.get(n)
+        lines += [f"  input {', '.join(f'i{k}_{p}' for p in c.inputs)};",
+                  f"  output {', '.join(f'o{k}_{o}' for o in c.outputs)};"]
+        conns = [f".{p}(i{k}_{p})" for p in c.inputs] + [f".{o}(o{k}_{o})" for o in c.outputs]
+        lines.append(f"  {n} u{k} ({', '.join(conns)});")
+    lines.append("endmodule")
+    (tmp_path / "top.v").write_text("\n".join(lines) + "\n")
+    checks = "\n".join(f"report_checks -through u{k}/{library.get(n).outputs[0]} -format end"
+                       for k, n in enumerate(NAMES))
+    (tmp_path / "t.tcl").write_text(f"""read_liberty {lib}
+read_verilog top.v
+link_design top
+create_clock -name v -period 10
+set_input_delay 0 -clock v [all_inputs]
+set_output_delay 0 -clock v [all_outputs]
+{checks}
+exit
+""")
+    p = subprocess.run(["sta", "-no_init", "-exit", "t.tcl"], cwd=tmp_path, capture_output=True,
+                       text=True, timeout=300)
+    out = p.stdout + p.stderr
+    assert "Warning" not in out and "Error" not in out, out[-2000:]
+    assert out.count("(MET)") + out.count("MET") >= len(NAMES), out[-2000:]
+
+
+def _interp(table, s, l):
+    """Bilinear interpolation in (slew, load), as an STA tool reads an NLDM table."""
+    i = max(k for k in range(len(SLEWS) - 1) if SLEWS[k] <= s)
+    j = max(k for k in range(len(LOADS) - 1) if LOADS[k] <= l)
+    fs = (s - SLEWS[i]) / (SLEWS[i + 1] - SLEWS[i])
+    fl = (l - LOADS[j]) / (LOADS[j + 1] - LOADS[j])
+    v = lambda a, b: table[(SLEWS[a], LOADS[b])].delay
+    return ((1 - fs) * (1 - fl) * v(i, j) + fs * (1 - fl) * v(i + 1, j)
+            + (1 - fs) * fl * v(i, j + 1) + fs * fl * v(i + 1, j + 1))
+
+
+def test_one_arc_per_cell_resimulates_within_10_percent(characterised):
+    """Off the table's grid (geometric midpoints), a fresh session lands within 10 % of the
+    interpolated table for the first arc of every cell."""
+    from idleringbench.characterise.arcs import arc_bench, measure_arc, MEASURE_WINDOW
+    s = math.sqrt(SLEWS[1] * SLEWS[2])
+    l = math.sqrt(LOADS[2] * LOADS[3])
+    _, _, vdd = corner("tt")
+    benches, meta = [], []
+    for k, n in enumerate(NAMES):
+        cell = library.get(n)
+        arc = find_arcs(cell)[0]
+        b, te = arc_bench(cell, pex_path(TEST_BUILD, n), arc, f"r{k}_", vdd)
+        benches.append(b)
+        meta.append((n, arc, f"r{k}_", te))
+    wave = run_session("tt", benches, [Run(max(b.stop for b in benches), {"sl": s, "ld": l})],
+                       TEST_BUILD / "resim", params={"sl": s, "ld": l})[0]
+    for n, arc, pre, te in meta:
+        got = measure_arc(wave, arc, pre, te, vdd, MEASURE_WINDOW).delay
+        want = _interp(characterised["tt"][0][n].tables[arc], s, l)
+        assert abs(got - want) / want < 0.10, f"{n} {arc.pin}->{arc.out}: {got} vs {want}"
