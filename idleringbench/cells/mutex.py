@@ -36,7 +36,22 @@ from .base import Cell, OUT1, REF
 WP_GRANT = REF.p(2)
 
 
-class Mutex2_1(Cell):
+class MutexBehaviour:
+    """The grant follows its request; while both requests are high the holder keeps the grant.
+    Requests that rise together (no holder) are the metastable case: no defined next state."""
+
+    def behaviour(self, inputs, prev):
+        r1, r2 = inputs["R1"], inputs["R2"]
+        if r1 and r2:
+            if prev and prev["G1"]:
+                return {"G1": 1, "G2": 0}
+            if prev and prev["G2"]:
+                return {"G1": 0, "G2": 1}
+            raise ValueError("both requests rose together: arbitration outcome undefined")
+        return {"G1": r1, "G2": r2}
+
+
+class Mutex2_1(MutexBehaviour, Cell):
     """Mutex: R1 alone -> G1; R2 alone -> G2; both together -> exactly one grant after
     metastability resolves (both low meanwhile); never both grants high.
 
@@ -64,7 +79,7 @@ class Mutex2_1(Cell):
     )
 
 
-class Mutex2_2(Cell):
+class Mutex2_2(MutexBehaviour, Cell):
     """Mutex2_1 with twice the grant drive, by fingering the grant paths (no extra stage, so no
     added delay and the same arbitration as mutex2_1).
 
