@@ -2,7 +2,7 @@
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all cells test clean
+.PHONY: all cells lib corners test clean
 
 all: cells
 
@@ -14,6 +14,12 @@ $(VENV)/.installed: pyproject.toml
 
 cells: $(VENV)/.installed
 	$(VENV)/bin/idleringbench cells all
+
+lib: $(VENV)/.installed
+	$(VENV)/bin/idleringbench lib
+
+corners: $(VENV)/.installed
+	$(VENV)/bin/idleringbench characterise all --corner ff --corner sf --corner fs
 
 test: $(VENV)/.installed
 	$(PY) -m pytest -q

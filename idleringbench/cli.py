@@ -18,7 +18,11 @@ def main(argv=None) -> int:
     ch.add_argument("--corner", action="append", default=None,
                     help="corner (tt, ss, ff, sf, fs); repeatable; default tt and ss")
     ch.add_argument("--no-tables", action="store_true", help="function benches only")
+    sub.add_parser("lib", help="cells, characterisation at tt and ss, LEF, Liberty, Verilog")
     args = ap.parse_args(argv)
+    if args.cmd == "lib":
+        from .library import main_lib
+        return main_lib()
     if args.cmd == "characterise":
         from .characterise.models import UnknownCorner, corner
         from .library import main_characterise

@@ -54,3 +54,29 @@ def main_characterise(names, corners, tables=True, write_lib=False) -> int:
     print(f"characterised {len(names)} cell(s) at {', '.join(corners)} in {time.time() - t0:.0f} s"
           + (f"; function failures: {', '.join(bad)}" if bad else ""), file=sys.stderr)
     return 1 if bad else 0
+
+
+def main_lib(corners=("tt", "ss")) -> int:
+    """`make lib`: every cell built and checked, characterised per corner, and the views written
+    (Liberty per corner, merged LEF, Verilog with specify delays from tt, the compare report)."""
+    from .build import kit_sites, main_cells
+    from .characterise.compare import REF, compare, write_report
+    from .views.lef import write_lef
+    from .views.verilog import write_verilog
+    names = sorted(library.CELLS)
+    rc = main_cells(["all"], report=ROOT / "reports" / "widths.md")
+    if rc:
+        return rc
+    rc = main_characterise(names, list(corners), tables=True, write_lib=True)
+    if rc:
+        return rc
+    write_lef(names, BUILD / "cells", LIB / "idleringbench.lef")
+    cells = [library.get(n) for n in names]
+    write_verilog(cells, LIB / "idleringbench__tt.lib", LIB / "idleringbench.v")
+    celems = [c for c in cells if set(c.inputs) == {"A", "B"} and c.outputs == ("Y",)
+              and c.function == "Y = A.B + Y.(A+B)"]
+    sites = {c.name: sites_from_build(c) for c in celems}
+    sites[REF] = kit_sites(REF)
+    write_report(compare(celems, BUILD), sites, ROOT / "reports" / "compare.md")
+    print("wrote lib/idleringbench.lef, lib/idleringbench.v, reports/compare.md")
+    return 0
