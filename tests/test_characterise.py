@@ -8,7 +8,6 @@ import pytest
 from liberty.parser import parse_liberty
 
 from idleringbench import cells as library
-from idleringbench.cells.base import c_element
 from idleringbench.characterise.arcs import LOADS, SLEWS, find_arcs
 from idleringbench.characterise.function import check_function, function_bench
 from idleringbench.characterise.models import UnknownCorner, corner
@@ -49,16 +48,19 @@ def test_function_matches_model(characterised, corner_name, name):
 
 
 def test_function_check_catches_a_wrong_model(built):
-    """Seeded fault: c2_1 judged against an AND gate must fail in its hold states."""
+    """Seeded fault: c2_1's extracted netlist judged as an AND gate must fail in its hold states,
+    while the same bench judged against its own model passes."""
+    _, _, vdd = corner("tt")
     cell = library.get("c2_1")
-    cell.behaviour = lambda i, p: {"Y": c_element([i["A"], i["B"]], p and p["Y"])}
     wrong = library.get("c2_1")
     wrong.behaviour = lambda i, p: {"Y": i["A"] & i["B"]}
-    _, _, vdd = corner("tt")
-    bench, seq = function_bench(cell, pex_path(TEST_BUILD, "c2_1"), "w_", PERIOD, vdd)
-    wave = run_session("tt", [bench], [Run(bench.stop)], TEST_BUILD / "char_fault")[0]
-    assert not check_function(cell, seq, wave, "w_", PERIOD, vdd)
-    assert check_function(wrong, seq, wave, "w_", PERIOD, vdd)
+    pex = pex_path(TEST_BUILD, "c2_1")
+    good_b, good_seq = function_bench(cell, pex, "g_", PERIOD, vdd)
+    bad_b, bad_seq = function_bench(wrong, pex, "w_", PERIOD, vdd)
+    stop = max(good_b.stop, bad_b.stop)
+    wave = run_session("tt", [good_b, bad_b], [Run(stop)], TEST_BUILD / "char_fault")[0]
+    assert not check_function(cell, good_seq, wave, "g_", PERIOD, vdd)
+    assert check_function(wrong, bad_seq, wave, "w_", PERIOD, vdd)
 
 
 def test_unknown_corner_is_a_clear_error():

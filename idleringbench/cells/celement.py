@@ -8,7 +8,7 @@ internal node is already discharged when the late one switches).
 from __future__ import annotations
 
 from ..layout.stack import Stack
-from .base import Cell, OUT1, REF
+from .base import Cell, OUT1, REF, c_element
 
 
 class C2_1(Cell):
@@ -32,6 +32,9 @@ class C2_1(Cell):
     inputs = ("A", "B")
     outputs = ("Y",)
     function = "Y = A.B + Y.(A+B)"
+
+    def behaviour(self, inputs, prev):
+        return {"Y": c_element([inputs["A"], inputs["B"]], prev and prev["Y"])}
     stack = Stack(
         n="Y x VGND B kn A VGND A . B x! Y kn",
         p="Y x VPWR B kp A VPWR A . B x! Y kp",
@@ -61,6 +64,9 @@ class C2K_1(Cell):
     inputs = ("A", "B")
     outputs = ("Y",)
     function = "Y = A.B + Y.(A+B)"
+
+    def behaviour(self, inputs, prev):
+        return {"Y": c_element([inputs["A"], inputs["B"]], prev and prev["Y"])}
     keeper_l = 1.5
     stack = Stack(
         n="VGND A . B x Y VGND x Y",

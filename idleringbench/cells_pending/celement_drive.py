@@ -1,0 +1,170 @@
+"""Symmetric C-elements (lecture 4 sizing and ordering, lecture 5 static-latch write).
+
+Input B is treated as the late input throughout the library: in the handshake cells the forward
+request (A) arrives first and the acknowledge from the next stage (B) closes the cycle, so B's
+device sits next to the internal output node x (lecture 4, transistor reordering: the early input's
+internal node is already discharged when the late one switches).
+"""
+from __future__ import annotations
+
+from ..layout.stack import Stack
+from .base import Cell, OUT1, REF, c_element
+
+
+class C2_1(Cell):
+    """Static symmetric C-element as a mirror majority gate with the output fed back.
+
+    x = !(A.B + Y.(A+B)), Y = !x: Y follows A and B when they agree and holds otherwise.
+    Every branch of the mirror stack is two devices deep, so each device is 2x the reference.
+    The output inverter shares the rail contact with the stack's Euler path
+    G -B- k -A- G -A- . -B- x -Y- k (k: kn/kp, the branch nodes), so both A gates sit side by side
+    on one poly contact; x feeds through the channel in li1 so that Y, kn and B cross it on met1.
+    """
+
+    name = "c2_1"
+    target_sites = 7
+    width_note = ("12 devices in six gate columns at the row's widest devices (0.65/1.00 um) leave "
+                  "one poly-contact row in the channel; A and B each need two stripes joined on "
+                  "met1; x must cross kn, Y and B, which met1 cannot do, so it feeds through the "
+                  "channel in li1 and the contacts beside it step aside (licon.8a pad overhang + "
+                  "li.3): 8 sites. Without the feed-through (7 sites) the router finds no "
+                  "crossing-free met1 plan")
+    inputs = ("A", "B")
+    outputs = ("Y",)
+    function = "Y = A.B + Y.(A+B)"
+
+    def behaviour(self, inputs, prev):
+        return {"Y": c_element([inputs["A"], inputs["B"]], prev and prev["Y"])}
+    stack = Stack(
+        n="Y x VGND B kn A VGND A . B x! Y kn",
+        p="Y x VPWR B kp A VPWR A . B x! Y kp",
+        wn=(REF.n(2),) * 5 + (OUT1.n(),),
+        wp=(REF.p(2),) * 5 + (OUT1.p(),),
+    )
+
+
+class C2K_1(Cell):
+    """C-element with a weak-feedback keeper (ratioed, lecture 5 'data write': forced overwrite).
+
+    The two-deep stacks drive x, the output inverter drives Y, and a keeper inverter (gate Y)
+    holds x.  The stack must overwrite the keeper.  The hvt p stack (2 x 1.00 um, the widest the
+    row's psdm band allows) delivers only 55 uA into x = VDD/2 at tt (45 uA at sf), while even a
+    minimum nfet keeper at L = 0.15 um sinks 164 uA: no L = 0.15 um keeper can be overwritten.
+    The keeper is therefore one long-channel pair, W = 0.42 um, L = 1.5 um, the shortest L that
+    flips at every corner (tt, ss, sf, fs, ff; L = 1.0 um fails at ff -40 C):
+    overwrite ratio p stack : n keeper = 55 uA : 34 uA = 1.6 at tt (1.25 at sf),
+    n stack : p keeper = 159 uA : 13 uA at tt.
+    """
+
+    name = "c2k_1"
+    target_sites = 5
+    width_note = ("the keeper must be long-channel (L = 1.5 um, see the class docstring: no "
+                  "L = 0.15 um keeper can be overwritten by the hvt p stack), and its stripe alone "
+                  "is 3.3 sites")
+    inputs = ("A", "B")
+    outputs = ("Y",)
+    function = "Y = A.B + Y.(A+B)"
+
+    def behaviour(self, inputs, prev):
+        return {"Y": c_element([inputs["A"], inputs["B"]], prev and prev["Y"])}
+    keeper_l = 1.5
+    stack = Stack(
+        n="VGND A . B x Y VGND x Y",
+        p="VPWR A . B x Y VPWR x Y",
+        wn=(REF.n(2), REF.n(2), 0.42, OUT1.n()),
+        wp=(REF.p(2), REF.p(2), 0.42, OUT1.p()),
+        l=(None, None, keeper_l, None),
+    )
+
+
+class C2_2(Cell):
+    """C2_1's function with a doubled output stage: two parallel output inverter columns.
+
+    x = !(A.B + Y.(A+B)), Y = !x, as in C2_1; B (late) is again next to x in the A.B branch.
+    Stack (2 x REF = 0.65/1.00 um, the row's widest) is C2_1's; the output is two OUT1 fingers
+    (2 x 0.65/1.00 um, the kit's inv_2 drive).  The mirror stack cannot grow past the row maximum,
+    so x now sees twice C2_1's load: 2 x 1.65 um of gate against a 0.825 um-equivalent driver,
+    fanout 4 per stage (lecture 4, logic effort: near the optimum of about 4; C2_1's is 2).
+    Euler order G -x- Y -x- G -A- . -B- x -Y- k -A- G -B- k: the two fingers share Y's contact
+    and each has its own rail contact shared with the neighbour, so the second finger costs one
+    gate column and no diffusion break.
+    """
+
+    name = "c2_2"
+    target_sites = 8
+    inputs = ("A", "B")
+    outputs = ("Y",)
+    function = "Y = A.B + Y.(A+B)"
+
+    def behaviour(self, inputs, prev):
+        return {"Y": c_element([inputs["A"], inputs["B"]], prev and prev["Y"])}
+    stack = Stack(
+        n="VGND x Y x VGND A . B x Y kn A VGND B kn",
+        p="VPWR x Y x VPWR A . B x Y kp A VPWR B kp",
+        wn=(OUT1.n(),) * 2 + (REF.n(2),) * 5,
+        wp=(OUT1.p(),) * 2 + (REF.p(2),) * 5,
+    )
+
+
+class C2_4(Cell):
+    """C2_1's function with four parallel output inverter columns (4 x 0.65/1.00 um).
+
+    Same stack, ordering and late input (B next to x) as C2_2; the fingers alternate
+    G -x- Y -x- G -x- Y -x- G so four devices need two Y contacts and three rail contacts.
+    The stack stays at the row's widest (0.65/1.00 um), so x drives 4 x 1.65 um of gate: fanout 8,
+    twice lecture 4's optimum of about 4.  Halving it would need a second mirror stack in parallel
+    (ten more devices, about five more sites); the issue asks for the output stage only.
+    """
+
+    name = "c2_4"
+    target_sites = 11
+    inputs = ("A", "B")
+    outputs = ("Y",)
+    function = "Y = A.B + Y.(A+B)"
+
+    def behaviour(self, inputs, prev):
+        return {"Y": c_element([inputs["A"], inputs["B"]], prev and prev["Y"])}
+    stack = Stack(
+        n="VGND x Y x VGND x Y x VGND A . B x Y kn A VGND B kn",
+        p="VPWR x Y x VPWR x Y x VPWR A . B x Y kp A VPWR B kp",
+        wn=(OUT1.n(),) * 4 + (REF.n(2),) * 5,
+        wp=(OUT1.p(),) * 4 + (REF.p(2),) * 5,
+    )
+
+
+class C3_1(Cell):
+    """Three-input static C-element, mirror form with the output fed back.
+
+    x = !(A.B.C + Y.(A+B+C)), Y = !x: Y rises when A, B and C are all 1, falls when all are 0,
+    holds otherwise.  The function is self-dual, so the p network is the same graph as the n
+    network (mirror form): series A-B-C from the rail to x, and Y in series with A||B||C.
+    C is the late input (the acknowledge that closes the cycle, as B in C2_1) and sits next to x.
+    Sizing (lecture 4): the A-B-C stack is three deep and would want 3 x REF = 0.975/1.50 um, but
+    the row caps widths at 0.655/1.005 um (implant bands); it stays at 2 x REF = 0.65/1.00 um like
+    every other device here (0.655/1.005 would buy under 1 % and the width jog costs poly.7 space),
+    so the all-agree transition through it is 1.5x slower than the reference pull.  The feedback
+    branch (Y + one of A/B/C) is two deep: 0.65/1.00 um.  Output stage OUT1.
+    Euler order Y -x- G -B- k -Y- x -C- . -B- . -A- G -A- k -C- G (x feeds through the channel in
+    li1, as in C2_1, so that the met1 wires can cross it).
+    """
+
+    name = "c3_1"
+    target_sites = 9
+    width_note = ("16 devices in eight gate columns, three of them at poly pitch in the A-B-C "
+                  "stack, leave one poly-contact row in the channel between 0.65/1.00 um devices; "
+                  "unpadded the placement is 9 sites, but no Euler order (48 tried, with and "
+                  "without an x feed-through) gets every stripe its contact and a crossing-free "
+                  "met1 plan without the placer opening 0.4-0.5 um of gaps (licon.14/licon.9 "
+                  "contact rows, li.3 beside the feed-through): 10 sites")
+    inputs = ("A", "B", "C")
+    outputs = ("Y",)
+    function = "Y = A.B.C + Y.(A+B+C)"
+
+    def behaviour(self, inputs, prev):
+        return {"Y": c_element([inputs["A"], inputs["B"], inputs["C"]], prev and prev["Y"])}
+    stack = Stack(
+        n="Y x VGND B kn Y x! C . B . A VGND A kn C VGND",
+        p="Y x VPWR B kp Y x! C . B . A VPWR A kp C VPWR",
+        wn=(OUT1.n(),) + (REF.n(2),) * 7,
+        wp=(OUT1.p(),) + (REF.p(2),) * 7,
+    )
