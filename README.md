@@ -13,13 +13,16 @@ make        # installs into build/venv and runs `idleringbench cells all` (defau
 make test   # runs the tests (what .ci/run runs on a clean clone)
 ```
 
-`make test` takes about half a minute on 8 cores (cells and seeded faults are checked in parallel).
+`make test` (= `bash .ci/run`) builds every cell, checks seeded faults, the abutment arrays and
+characterises at tt and ss; about 5 minutes on 8 cores. `.ci/run` prints each stage's time.
 
 ## Using it
 
 ```sh
 idleringbench cells c2_1 c2k_1    # write .mag, run DRC (Magic + KLayout), extract, LVS
 idleringbench cells all           # every cell; also regenerates reports/widths.md
+idleringbench characterise --corner tt --corner ss   # post-layout function + NLDM; Liberty
+idleringbench lib                 # all of the above, plus LEF, Verilog, reports/compare.md
 ```
 
 One line per cell: width in sites, DRC error counts (Magic `drc(full)` and the kit's
@@ -33,8 +36,14 @@ extractions, the schematic netlist and the netgen report.
 
 | cell | function | sites (target) |
 |---|---|---|
-| c2_1 | static symmetric C-element, Y = A.B + Y.(A+B) | see reports/widths.md |
-| c2k_1 | C-element with a ratioed weak-feedback keeper | see reports/widths.md |
+| c2_1 | static symmetric C-element, Y = A.B + Y.(A+B) | 8 (7) |
+| c2k_1 | C-element with a ratioed weak-feedback keeper (long-channel keeper) | 8 (5) |
+| mutex2_1 | mutex: cross-coupled NANDs + Seitz filter, R1/R2 -> G1/G2 | 8 (10) |
+| mutex2_2 | mutex2_1 with fingered filter and grant pull-up (2x drive) | 11 (12) |
+
+Drawn clean but not yet landed (they await the full test suite and a faster router):
+`idleringbench/cells_pending/` holds c2_2, c2_4, c3_1, c2r_1, c2s_1, ac2p_1, ac2m_1, c2d_1,
+mpstage_1.
 
 Widths beside `sky130_fd_sc_hd__maj3_1` (8 sites) and `__dlxtp_1` (12): `reports/widths.md`.
 
@@ -57,5 +66,5 @@ Magic 8.3, netgen 1.5, KLayout 0.30, xschem 3.4, ngspice 45, Python >= 3.10, and
 
 ## Substitutions
 
-None so far: every package the request names is used as named. (Liberty parsing with
-`liberty-parser` arrives with characterisation.)
+None: every package the request names is used as named (`liberty-parser` from PyPI reads the
+Liberty files back in the tests).
