@@ -15,7 +15,7 @@ from .spice import Bench
 SLEWS = (0.01e-9, 0.0531e-9, 0.1225e-9, 0.2823e-9, 0.6507e-9)     # input 10-90 % transition
 LOADS = (0.0005e-12, 0.0036e-12, 0.0095e-12, 0.0254e-12, 0.0679e-12)
 FAST = 20e-12        # edges that set up a state (not measured)
-SETTLE = 1.0e-9      # time per set-up step
+SETTLE = 3.0e-9      # time per set-up step: the slowest output (a mutex grant into the largest load) settles
 MEASURE_WINDOW = 3.0e-9   # after the measured edge: output settles at the largest load, any corner
 
 
