@@ -11,3 +11,14 @@
 - netgen needs absolute netlist paths when run from another folder.
 - Magic warns "Mask-hint property number of values is not divisible by four" while flattening a
   wrapper with several cells; the hints still reach the GDS (KLayout finds no implant error).
+- Many benches side by side in one transient are slow (each step solves the whole matrix): 200
+  benches took 160 s where each alone takes 0.25 s. One netlist per corner with one bench per arc
+  and `alterparam` + `reset` between runs (slew, load) keeps one session per corner and costs
+  about 1 s a run for four cells. `.tran` with TMAX (4th argument) set; without it TMAX = TSTEP.
+- `set appendwrite` + `write` after each run gives one raw file with a plot per run.
+- Magic marks caps to an unlabelled substrate as `**FLOATING` in ext2spice output; ngspice rejects
+  the token. The kit's own cells (extracted in place with `path search` + `extract path`) need it
+  stripped.
+- OpenSTA 3.1 reads `statetable` + `state_function` without warnings and times through the
+  output's timing arcs: the way our C-elements and mutexes are described.
+- A mutex grant into 68 fF takes over 1 ns at ss: arc set-up steps are 3 ns.
