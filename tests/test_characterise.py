@@ -71,7 +71,7 @@ def test_unknown_corner_is_a_clear_error():
 @pytest.mark.parametrize("corner_name", CORNERS)
 def test_liberty_parses_back(characterised, corner_name):
     lib = parse_liberty(characterised[corner_name][1].read_text())
-    cells = {c.args[0].strip('"'): c for c in lib.get_groups("cell")}
+    cells = {str(c.args[0]).strip('"'): c for c in lib.get_groups("cell")}
     assert set(cells) == set(NAMES)
     for name, c in cells.items():
         assert float(c["area"]) > 0
