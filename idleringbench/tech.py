@@ -37,6 +37,9 @@ NETGEN_SETUP = PDK_DIR / "libs.tech" / "netgen" / f"{PDK}_setup.tcl"
 XSCHEMRC = PDK_DIR / "libs.tech" / "xschem" / "xschemrc"
 KLAYOUT_DRC = PDK_DIR / "libs.tech" / "klayout" / "drc" / f"{PDK}_mr.drc"
 TAP_CELL = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+# Kit tap pitch in a row (the sky130hd platform's tapcell distance): every p-diffusion then lies
+# within LU.3's 15 um of an n-tap.
+TAP_PITCH_UM = 14.0
 
 
 @lru_cache(maxsize=None)

@@ -35,7 +35,7 @@ def _fault_job(args):
 
 
 @pytest.fixture(scope="session")
-def fault_results():
+def fault_results(built):
     jobs = [(n, f) for n in sorted(library.CELLS) for f in faults.GENERIC]
     with ProcessPoolExecutor(max_workers=os.cpu_count()) as pool:
         res = list(pool.map(_fault_job, jobs))

@@ -43,3 +43,19 @@ def test_array_check_catches_overlap(built, tmp_path):
     magic, klayout, _ = check_array("overlap", seq, {names[0]: w - site_size()[0]},
                                     TEST_BUILD / "cells", tmp_path / "overlap")
     assert magic > 0 and klayout > 0
+
+
+def test_tapped_row_keeps_pairs_and_pitch():
+    """Taps every TAP_PITCH_UM at most, and every neighbour pair of the walk still abuts."""
+    from idleringbench.check.abutment import tapped_row
+    from idleringbench.tech import TAP_CELL, TAP_PITCH_UM, um
+    w = site_size()[0]
+    widths = {"a": 11 * w, "b": 8 * w, "c": 10 * w, "d": 6 * w}
+    seq = pair_walk(sorted(widths))
+    row = tapped_row(seq, widths)
+    run = 0
+    for n in row:
+        run = 0 if n == TAP_CELL else run + widths[n]
+        assert run <= um(TAP_PITCH_UM)
+    pairs = {frozenset(p) for p in zip(row, row[1:])}
+    assert all(frozenset(p) in pairs for p in zip(seq, seq[1:]))

@@ -19,7 +19,7 @@ def test_fault_is_caught(fault_results, name, fault):
         assert any("property" in r.lower() for r in rep.reasons), rep.reasons
 
 
-# named faults on cells that have landed (ac2p_1 is still in idleringbench/cells_pending)
+# the request's named faults
 @pytest.mark.parametrize("label", sorted(k for k, v in faults.NAMED.items() if v[0] in library.CELLS))
 def test_named_fault_is_caught(label, tmp_path):
     """The request's named faults, each caught by LVS against the hand-drawn schematic."""

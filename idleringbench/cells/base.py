@@ -4,6 +4,7 @@ from __future__ import annotations
 import dataclasses
 from dataclasses import dataclass
 
+from ..layout import cache as route_cache
 from ..layout.geometry import Rect, box
 from ..layout.magfile import Label, MagCell
 from ..layout.router import CellRouter, RouteError
@@ -74,7 +75,12 @@ class Cell:
     def create_layout(self) -> MagCell:
         row = hd_row()
         signal = set(self.inputs) | set(self.outputs)
-        pl, added = self._place_and_route(row, signal)
+        cached = route_cache.load(self)
+        if cached is None:
+            pl, added = self._place_and_route(row, signal)
+            route_cache.store(self, (pl, added, self.pad, self._pin_rects))
+        else:
+            pl, added, self.pad, self._pin_rects = cached
         mag = MagCell(self.name)
         self._draw_devices(mag, pl)
         self._draw_rails(mag, pl.width, row)

@@ -75,3 +75,100 @@ class C2K_1(Cell):
         wp=(REF.p(2), REF.p(2), 0.42, OUT1.p()),
         l=(None, None, keeper_l, None),
     )
+
+
+class C2_2(Cell):
+    """C2_1's function with a doubled output stage: two parallel output inverter columns.
+
+    x = !(A.B + Y.(A+B)), Y = !x, as in C2_1; B (late) is again next to x in the A.B branch.
+    Stack (2 x REF = 0.65/1.00 um, the row's widest) is C2_1's; the output is two OUT1 fingers
+    (2 x 0.65/1.00 um, the kit's inv_2 drive).  The mirror stack cannot grow past the row maximum,
+    so x now sees twice C2_1's load: 2 x 1.65 um of gate against a 0.825 um-equivalent driver,
+    fanout 4 per stage (lecture 4, logic effort: near the optimum of about 4; C2_1's is 2).
+    Euler order G -x- Y -x- G -A- . -B- x -Y- k -A- G -B- k: the two fingers share Y's contact
+    and each has its own rail contact shared with the neighbour, so the second finger costs one
+    gate column and no diffusion break.
+    """
+
+    name = "c2_2"
+    target_sites = 8
+    inputs = ("A", "B")
+    outputs = ("Y",)
+    function = "Y = A.B + Y.(A+B)"
+
+    def behaviour(self, inputs, prev):
+        return {"Y": c_element([inputs["A"], inputs["B"]], prev and prev["Y"])}
+    stack = Stack(
+        n="VGND x Y x VGND A . B x Y kn A VGND B kn",
+        p="VPWR x Y x VPWR A . B x Y kp A VPWR B kp",
+        wn=(OUT1.n(),) * 2 + (REF.n(2),) * 5,
+        wp=(OUT1.p(),) * 2 + (REF.p(2),) * 5,
+    )
+
+
+class C2_4(Cell):
+    """C2_1's function with four parallel output inverter columns (4 x 0.65/1.00 um).
+
+    Same mirror stack and late input (B next to x) as C2_2; the fingers alternate
+    G -x- Y -x- G -x- Y -x- G so four devices need two Y contacts and three rail contacts.
+    Euler order k -Y- x -B- . -A- G -A- k -B- G -x- Y -x- G -x- Y -x- G, x feeding through the
+    channel in li1.  C2_2's order with two more fingers (G -x- Y -x- G -x- Y -x- G -A- . -B- x -Y-
+    k -A- G -B- k) is also clean, at 10 sites, but its router search takes about 8 min of CPU
+    against 20 s for this one, and every test fixture routes each cell again.
+    The stack stays at the row's widest (0.65/1.00 um), so x drives 4 x 1.65 um of gate: fanout 8,
+    twice lecture 4's optimum of about 4.  Halving it would need a second mirror stack in parallel
+    (ten more devices, about five more sites); the issue asks for the output stage only.
+    """
+
+    name = "c2_4"
+    target_sites = 11
+    inputs = ("A", "B")
+    outputs = ("Y",)
+    function = "Y = A.B + Y.(A+B)"
+
+    def behaviour(self, inputs, prev):
+        return {"Y": c_element([inputs["A"], inputs["B"]], prev and prev["Y"])}
+    stack = Stack(
+        n="kn Y x! B . A VGND A kn B VGND x Y x VGND x Y x VGND",
+        p="kp Y x! B . A VPWR A kp B VPWR x Y x VPWR x Y x VPWR",
+        wn=(REF.n(2),) * 5 + (OUT1.n(),) * 4,
+        wp=(REF.p(2),) * 5 + (OUT1.p(),) * 4,
+    )
+
+
+class C3_1(Cell):
+    """Three-input static C-element, mirror form with the output fed back.
+
+    x = !(A.B.C + Y.(A+B+C)), Y = !x: Y rises when A, B and C are all 1, falls when all are 0,
+    holds otherwise.  The function is self-dual, so the p network is the same graph as the n
+    network (mirror form): series A-B-C from the rail to x, and Y in series with A||B||C.
+    C is the late input (the acknowledge that closes the cycle, as B in C2_1) and sits next to x.
+    Sizing (lecture 4): the A-B-C stack is three deep and would want 3 x REF = 0.975/1.50 um, but
+    the row caps widths at 0.655/1.005 um (implant bands); it stays at 2 x REF = 0.65/1.00 um like
+    every other device here (0.655/1.005 would buy under 1 % and the width jog costs poly.7 space),
+    so the all-agree transition through it is 1.5x slower than the reference pull.  The feedback
+    branch (Y + one of A/B/C) is two deep: 0.65/1.00 um.  Output stage OUT1.
+    Euler order Y -x- G -B- k -Y- x -C- . -B- . -A- G -A- k -C- G (x feeds through the channel in
+    li1, as in C2_1, so that the met1 wires can cross it).
+    """
+
+    name = "c3_1"
+    target_sites = 9
+    width_note = ("16 devices in eight gate columns, three of them at poly pitch in the A-B-C "
+                  "stack, leave one poly-contact row in the channel between 0.65/1.00 um devices; "
+                  "unpadded the placement is 9 sites, but no Euler order (48 tried, with and "
+                  "without an x feed-through) gets every stripe its contact and a crossing-free "
+                  "met1 plan without the placer opening 0.4-0.5 um of gaps (licon.14/licon.9 "
+                  "contact rows, li.3 beside the feed-through): 10 sites")
+    inputs = ("A", "B", "C")
+    outputs = ("Y",)
+    function = "Y = A.B.C + Y.(A+B+C)"
+
+    def behaviour(self, inputs, prev):
+        return {"Y": c_element([inputs["A"], inputs["B"], inputs["C"]], prev and prev["Y"])}
+    stack = Stack(
+        n="Y x VGND B kn Y x! C . B . A VGND A kn C VGND",
+        p="Y x VPWR B kp Y x! C . B . A VPWR A kp C VPWR",
+        wn=(OUT1.n(),) + (REF.n(2),) * 7,
+        wp=(OUT1.p(),) + (REF.p(2),) * 7,
+    )

@@ -6,7 +6,7 @@ from collections import defaultdict
 from pathlib import Path
 
 from ..layout.magfile import MagCell, Use
-from ..tech import TAP_CELL, site_size
+from ..tech import TAP_CELL, TAP_PITCH_UM, site_size, um
 from .klayout_drc import run_klayout_drc
 from .magic import DRC_TCL, TAP_PATH, ToolError, run_magic
 
@@ -39,12 +39,33 @@ def pair_walk(names: list[str]) -> list[str]:
     return trail[::-1]
 
 
+def tapped_row(seq: list[str], widths: dict[str, int]) -> list[str]:
+    """The sequence with a kit tap at both ends and wherever the cells since the last tap would
+    pass TAP_PITCH_UM (LU.3).  The cell before a tap is repeated after it, so every neighbour pair
+    of `seq` still stands side by side somewhere in the row."""
+    pitch = um(TAP_PITCH_UM)
+    items, run = [TAP_CELL], 0
+    for k, name in enumerate(seq):
+        w = widths[name]
+        if w > pitch:
+            raise ValueError(f"{name} is wider than the tap pitch")
+        if run + w > pitch:
+            items.append(TAP_CELL)
+            run = 0
+            if k > 0:
+                items.append(seq[k - 1])
+                run = widths[seq[k - 1]]
+        items.append(name)
+        run += w
+    return items + [TAP_CELL]
+
+
 def array_cell(family: str, seq: list[str], widths: dict[str, int]) -> MagCell:
     tap_w, h = site_size()
     m = MagCell(f"abut_{family}")
     for row in (0, 1):
         x = 0
-        items = [TAP_CELL] + seq + [TAP_CELL]
+        items = tapped_row(seq, widths)
         for k, name in enumerate(items):
             w = tap_w if name == TAP_CELL else widths[name]
             path = str(TAP_PATH) if name == TAP_CELL else None

@@ -51,6 +51,7 @@ class MPSTAGE_1(Cell):
 
     def start_inputs(self):
         return {"A": 0, "B": 1}
+
     keeper_l = 1.5
     stack = Stack(
         n="Y x VGND Y x Bn . A VGND B Bn",

@@ -41,14 +41,14 @@ class AC2P_1(Cell):
     function = "Y = A.B + Y.A (rises on A.B, falls on !A; B only acts on the rising edge)"
 
     def behaviour(self, inputs, prev):
-        # B acts only on the rising edge: rise needs A.B, fall needs only !A
         if not inputs["A"]:
             return {"Y": 0}
         if inputs["B"]:
             return {"Y": 1}
         if prev is None:
-            raise ValueError("state undefined at power-up")
+            raise ValueError("ac2p_1 state undefined: A = 1, B = 0 at power-up")
         return {"Y": prev["Y"]}
+
     stack = Stack(
         n="Y x VGND A m B x Y m",
         p="Y x VPWR A x B q|VPWR Y q",
@@ -84,14 +84,14 @@ class AC2M_1(Cell):
     function = "Y = A + Y.B (rises on A, falls on !A.!B; B only acts on the falling edge)"
 
     def behaviour(self, inputs, prev):
-        # B acts only on the falling edge: rise needs only A, fall needs !A.!B
         if inputs["A"]:
             return {"Y": 1}
         if not inputs["B"]:
             return {"Y": 0}
         if prev is None:
-            raise ValueError("state undefined at power-up")
+            raise ValueError("ac2m_1 state undefined: A = 0, B = 1 at power-up")
         return {"Y": prev["Y"]}
+
     stack = Stack(
         n="Y x VGND A x B q Y VGND",
         p="VPWR x Y|VPWR A m B x Y m",

@@ -57,6 +57,7 @@ class C2D_1(Cell):
 
     def behaviour(self, inputs, prev):
         return {"Y": c_element([inputs["A"], inputs["B"]], prev and prev["Y"])}
+
     stack = Stack(
         n="Y x VGND A . B x! Y kn A VGND B kn",
         p="Y x VPWR A . B x! Y VPWR - _ - _",

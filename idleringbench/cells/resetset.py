@@ -1,0 +1,114 @@
+"""C-elements with an asynchronous reset or set (lecture 4 sizing and ordering).
+
+Both are the static mirror C-element of C2_1 (x = !(A.B + Y.(A+B)), Y = !x) with the reset or set
+added where it can act with the polarity it has.  R and S are active high and there is no
+complement of them in the cell, so:
+- reset (Y = 0, i.e. x = 1) cannot pull x up (a pfet needs a low gate); it acts on the output
+  stage instead, which becomes Y = NOR(x, R);
+- set (Y = 1, i.e. x = 0) pulls x down with an nfet gated by S and cuts the mirror's whole
+  pull-up network with a pfet gated by S between VPWR and the network.
+Either way the forcing input wins against every state of A, B and Y without a ratioed fight, and
+every node is driven to a rail in every input state (static).  Releasing R or S leaves the mirror
+holding the forced value until A and B agree on the other one.
+
+B is the late input (see celement.py): in the mirror it sits next to x in the series branch;
+R and S are static control inputs and sit at the rail side.
+"""
+from __future__ import annotations
+
+from ..layout.stack import Stack
+from .base import Cell, OUT1, REF, c_element
+
+
+class C2R_1(Cell):
+    """C-element with active-high reset: Y = !R.(A.B + Y.(A+B)).
+
+    x = !(A.B + Y.(A+B)) from the mirror stack (fed back from Y as in C2_1), Y = NOR(x, R):
+    R = 1 turns the NOR's n device on and its series pfet off, so Y = 0 whatever A, B and x do.
+    Sizing (lecture 4): the mirror is two deep everywhere, REF.n(2)/REF.p(2) = 0.65/1.00 um.
+    The NOR is the output stage (OUT1 0.65/1.00 um): its two nfets are parallel, 0.65 um each;
+    its two pfets are in series and would need 2 x 1.00 = 2.00 um each for inv_1 drive, but the
+    row's psdm band caps a pfet at 1.005 um, so they are 1.00 um and Y rises with about half of
+    inv_1's pull-up on the rising data edge.  In the NOR p stack x is next to Y (data), R at VPWR.
+    Euler order (gate columns B A Y B A R x, mirror nodes kn/kp and i/j, NOR p node pr):
+    n  kn -B- VGND -A- kn -Y- x -B- i -A- VGND | Y -R- VGND -x- Y,
+    p  kp -B- VPWR -A- kp -Y- x -B- j -A- VPWR -R- pr -x- Y.
+    The n row is broken once on purpose: the six unbroken orders place in 8 sites but none
+    routes (see width_note).  Of the first 59 of the 172 one-break orders checked in full, this
+    is the one clean at 9 sites; the others ran out of router rounds, left met1.1/met1.2 notches
+    or came out at 10 sites.
+    """
+
+    name = "c2r_1"
+    target_sites = 8
+    width_note = ("14 devices in seven gate columns at the row's widest devices; the six Euler "
+                  "orders without a diffusion break place in 8 sites, but in every one x must "
+                  "cross kn, Y and B between the mirror and the NOR's x gate, which met1 alone "
+                  "cannot do (the router gives up on x, as in C2_1). The li1 feed-through of x "
+                  "across the channel and the room its neighbours' poly contacts need (licon.8a "
+                  "pad overhang + li.3), or else one diffusion break (difftap.3 between islands), "
+                  "each cost the ninth site")
+    inputs = ("A", "B", "R")
+    outputs = ("Y",)
+    function = "Y = !R.(A.B + Y.(A+B)) (R = 1 forces Y = 0)"
+
+    def behaviour(self, inputs, prev):
+        if inputs["R"]:
+            return {"Y": 0}
+        return {"Y": c_element([inputs["A"], inputs["B"]], prev and prev["Y"])}
+
+    def start_inputs(self):
+        return {"A": 0, "B": 0, "R": 1}
+
+    stack = Stack(
+        n="kn B VGND A kn Y x B i A VGND|Y R VGND x Y",
+        p="kp B VPWR A kp Y x B j A VPWR R pr x Y",
+        wn=(REF.n(2),) * 5 + (OUT1.n(),) * 2,
+        wp=(REF.p(2),) * 5 + (OUT1.p(),) * 2,
+    )
+
+
+class C2S_1(Cell):
+    """C-element with active-high set: Y = S + A.B + Y.(A+B).
+
+    x = !(S + A.B + Y.(A+B)), Y = !x: an nfet S pulls x to VGND in parallel with the mirror's
+    pull-down, and a pfet S between VPWR and the node ps cuts both pull-up branches of the mirror
+    (which hang from ps instead of VPWR), so S = 1 gives x = 0, Y = 1 with no fight.
+    Sizing (lecture 4): the mirror pull-down is two deep, REF.n(2) = 0.65 um; the set nfet alone
+    would need REF.n(1) = 0.325 um and is drawn 0.65 um because a narrower device beside 0.65 um
+    ones needs the poly.7/poly.4 jog clearance (and a strong set is free here).  The pull-up is
+    now three deep (S, then A-B or A|B-Y) and would need REF.p(3) = 1.50 um, but the row's psdm
+    band caps a pfet at 1.005 um: all p devices are 1.00 um, so x rises (Y falls) at 2/3 of the
+    reference strength.  Output inverter OUT1 0.65/1.00 um.
+    Euler order (gate columns x S B A A B Y; the n graph has four odd nodes VGND, kn, x, Y, so
+    one diffusion break is unavoidable; it is put after the inverter and the set nfet):
+    n  Y -x- VGND -S- x | VGND -B- kn -A- VGND -A- i -B- x! -Y- kn,
+    p  Y -x- VPWR -S- ps -B- kp -A- ps -A- j -B- x! -Y- kp.
+    """
+
+    name = "c2s_1"
+    target_sites = 8
+    width_note = ("14 devices in seven gate columns plus one diffusion break (difftap.3 between "
+                  "islands: the n graph of the mirror plus the set nfet and the inverter has four "
+                  "odd-degree nodes, so no single-strip Euler path exists) place in 9 sites; as "
+                  "in C2_1 x must cross kn, Y and B and only routes through the li1 feed-through "
+                  "across the channel, whose neighbouring poly contacts need room (licon.8a pad "
+                  "overhang + li.3): 10 sites. No 9-site order tried routed")
+    inputs = ("A", "B", "S")
+    outputs = ("Y",)
+    function = "Y = S + A.B + Y.(A+B) (S = 1 forces Y = 1)"
+
+    def behaviour(self, inputs, prev):
+        if inputs["S"]:
+            return {"Y": 1}
+        return {"Y": c_element([inputs["A"], inputs["B"]], prev and prev["Y"])}
+
+    def start_inputs(self):
+        return {"A": 0, "B": 0, "S": 1}
+
+    stack = Stack(
+        n="Y x VGND S x|VGND B kn A VGND A i B x! Y kn",
+        p="Y x VPWR S ps B kp A ps A j B x! Y kp",
+        wn=(OUT1.n(),) + (REF.n(2),) * 6,
+        wp=(OUT1.p(),) + (REF.p(2),) * 6,
+    )
