@@ -2,7 +2,7 @@
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all cells lib corners test clean
+.PHONY: all cells lib corners test clean reference
 
 all: cells
 
@@ -26,3 +26,11 @@ test: $(VENV)/.installed
 
 clean:
 	rm -rf build
+
+# The request and lecture notes, copied verbatim from the platform's shared folder (never retyped),
+# with the one-page index their own script makes.
+REFERENCE_SRC ?= ../shared/reference
+reference:
+	mkdir -p shared/reference
+	cp $(REFERENCE_SRC)/request.md $(REFERENCE_SRC)/0*.txt $(REFERENCE_SRC)/make-index.sh shared/reference/
+	sh shared/reference/make-index.sh
