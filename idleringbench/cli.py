@@ -18,6 +18,9 @@ def main(argv=None) -> int:
     ch.add_argument("--corner", action="append", default=None,
                     help="corner (tt, ss, ff, sf, fs); repeatable; default tt and ss")
     ch.add_argument("--no-tables", action="store_true", help="function benches only")
+    o = sub.add_parser("originality", help="KLayout XOR of each built cell against the kit's hd "
+                       "cells of the same width; writes reports/originality.md")
+    o.add_argument("names", nargs="*", default=["all"], help="cell names (default: all)")
     sub.add_parser("lib", help="cells, characterisation at tt and ss, LEF, Liberty, Verilog")
     args = ap.parse_args(argv)
     if args.cmd == "lib":
@@ -38,6 +41,22 @@ def main(argv=None) -> int:
             return 2
         return main_characterise(names, corners, tables=not args.no_tables,
                                  write_lib=args.names == ["all"])
+    if args.cmd == "originality":
+        from .build import BUILD, ROOT
+        from .check.originality import main_originality
+        try:
+            names = sorted(library.CELLS) if args.names == ["all"] else args.names
+            for n in names:
+                library.get(n)
+        except library.UnknownCell as e:
+            print(f"idleringbench: {e}", file=sys.stderr)
+            return 2
+        try:
+            return main_originality(names, BUILD / "cells",
+                                    ROOT / "reports" / "originality.md" if args.names == ["all"] else None)
+        except FileNotFoundError as e:
+            print(f"idleringbench: {e}", file=sys.stderr)
+            return 2
     if args.cmd == "cells":
         from .build import ROOT, main_cells
         try:
