@@ -44,15 +44,19 @@ class CellReport:
         return s
 
 
-def check_layout(name: str, folder: Path, width: int, schematic: Path | None = None) -> CellReport:
-    """Run the three checks on the .mag already in `folder` (also used on damaged copies)."""
+def check_layout(name: str, folder: Path, width: int, schematic: Path | None = None,
+                 klayout: bool = True) -> CellReport:
+    """Run the three checks on the .mag already in `folder` (also used on damaged copies).
+    klayout=False skips the KLayout deck (-1 in the report): the fault campaign's LVS faults
+    need only Magic's extraction, and the deck is most of a check's CPU time."""
     rep = CellReport(name, sites=width // site_size()[0], folder=folder)
     mres = check_cell(name, width, folder)
     rep.magic_drc = mres.drc_count
     rep.reasons += [f"magic: {e}" for e in mres.drc_errors[:5]]
-    kres = run_klayout_drc(mres.gds, f"{name}__taps", folder)
-    rep.klayout_drc = kres.count
-    rep.reasons += [f"klayout: {k} x{v}" for k, v in kres.categories.items()]
+    if klayout:
+        kres = run_klayout_drc(mres.gds, f"{name}__taps", folder)
+        rep.klayout_drc = kres.count
+        rep.reasons += [f"klayout: {k} x{v}" for k, v in kres.categories.items()]
     lres = run_lvs(name, mres.lvs_spice, folder, schematic)
     rep.lvs_ok = lres.ok
     rep.reasons += [f"lvs: {r}" for r in lres.reasons[:5]]

@@ -21,6 +21,11 @@ def main(argv=None) -> int:
     o = sub.add_parser("originality", help="KLayout XOR of each built cell against the kit's hd "
                        "cells of the same width; writes reports/originality.md")
     o.add_argument("names", nargs="*", default=["all"], help="cell names (default: all)")
+    fa = sub.add_parser("faults", help="seeded-fault campaign: every fault on every cell where "
+                        "it applies must be caught by DRC or LVS")
+    fa.add_argument("names", nargs="*", default=["all"], help="cell names (default: all)")
+    fa.add_argument("--report", action="store_true", help="write reports/faults.md (all cells)")
+    fa.add_argument("-j", "--jobs", type=int, default=None, help="parallel checks (default: cores)")
     sub.add_parser("lib", help="cells, characterisation at tt and ss, LEF, Liberty, Verilog")
     args = ap.parse_args(argv)
     if args.cmd == "lib":
@@ -57,6 +62,21 @@ def main(argv=None) -> int:
         except FileNotFoundError as e:
             print(f"idleringbench: {e}", file=sys.stderr)
             return 2
+    if args.cmd == "faults":
+        from .build import BUILD, ROOT
+        from .check.faults import main_faults
+        try:
+            names = sorted(library.CELLS) if args.names == ["all"] else args.names
+            for n in names:
+                library.get(n)
+        except library.UnknownCell as e:
+            print(f"idleringbench: {e}", file=sys.stderr)
+            return 2
+        if args.report and args.names != ["all"]:
+            print("idleringbench: --report covers all cells; give no names", file=sys.stderr)
+            return 2
+        return main_faults(names, ROOT / "reports" / "faults.md" if args.report else None,
+                           BUILD / "faults", ROOT / "tests" / "test_views.py", args.jobs)
     if args.cmd == "cells":
         from .build import ROOT, main_cells
         try:

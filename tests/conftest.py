@@ -8,9 +8,8 @@ from pathlib import Path
 import pytest
 
 from idleringbench import cells as library
-from idleringbench.build import BUILD, build_cell, check_layout
+from idleringbench.build import BUILD, build_cell
 from idleringbench.check import faults
-from idleringbench.tech import site_size
 
 TEST_BUILD = BUILD / "test"
 
@@ -24,19 +23,9 @@ def built():
     return {r.name: r for r in reps}
 
 
-def _fault_job(args):
-    name, fname = args
-    cell = library.get(name)
-    mag = cell.create_layout()
-    damaged, fault = faults.GENERIC[fname](cell, mag)
-    folder = TEST_BUILD / "faults" / name / fname
-    damaged.write(folder)
-    return name, fname, fault, check_layout(name, folder, cell.sites * site_size()[0])
-
-
 @pytest.fixture(scope="session")
 def fault_results(built):
-    jobs = [(n, f) for n in sorted(library.CELLS) for f in faults.GENERIC]
-    with ProcessPoolExecutor(max_workers=os.cpu_count()) as pool:
-        res = list(pool.map(_fault_job, jobs))
-    return {(n, f): (fault, rep) for n, f, fault, rep in res}
+    """The whole campaign (every fault on every cell where it applies), checked in parallel."""
+    jobs = faults.campaign()
+    res = faults.run_campaign(jobs, TEST_BUILD / "faults")
+    return {o.job: o for o in res}

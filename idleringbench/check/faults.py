@@ -1,12 +1,21 @@
 """Seeded faults: damaged copies of a cell's layout that a check must catch.
 
 Each fault takes the built cell (its MagCell and the net of every routed shape) and returns a
-damaged MagCell and the check that must fail on it.
+damaged MagCell and the check that must fail on it. campaign() lists every fault for every cell
+where it applies; run_campaign() checks the damaged copies in parallel (layouts come from the
+route cache, so nothing is re-routed) and write_report() gives reports/faults.md.
 """
 from __future__ import annotations
 
 import copy
-from dataclasses import dataclass
+import itertools
+import os
+import re
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
 
 from ..layout.geometry import Rect
 from ..tech import RULES as R
@@ -119,9 +128,244 @@ def pins_swapped(cell, mag, a="A", b="B"):
     return m, Fault("pins_swapped", "lvs", f"{a} and {b} exchanged")
 
 
+FAULTS = {**GENERIC, "pins_swapped": pins_swapped}
+
 # The request's named faults: (cell, fault function, arguments)
 NAMED = {
     "ac2p_1 A/B swapped": ("ac2p_1", pins_swapped, {"a": "A", "b": "B"}),
     "c2k_1 keeper node cut": ("c2k_1", node_cut, {"net": "x"}),
     "mutex2_1 filter output contact removed": ("mutex2_1", contact_removed, {"net": "G1"}),
 }
+
+
+# ------------------------------------------------------------------------------- the campaign
+def equivalent_inputs(cell, a: str, b: str) -> bool:
+    """True when exchanging inputs a and b leaves the cell's function unchanged, judged from its
+    behaviour model (the one model of its function) over every input vector and previous state."""
+    outs = list(cell.outputs)
+    prevs = [None] + [dict(zip(outs, v)) for v in itertools.product((0, 1), repeat=len(outs))]
+
+    def run(ins, prev):
+        try:
+            return cell.behaviour(ins, prev)
+        except ValueError:       # undefined (e.g. arbitration): must be undefined both ways
+            return "undefined"
+    for vec in itertools.product((0, 1), repeat=len(cell.inputs)):
+        ins = dict(zip(cell.inputs, vec))
+        swapped = {**ins, a: ins[b], b: ins[a]}
+        if any(run(ins, p) != run(swapped, p) for p in prevs):
+            return False
+    return True
+
+
+@dataclass(frozen=True)
+class Job:
+    cell: str
+    fault: str                  # key of FAULTS
+    kwargs: tuple = ()          # (name, value) pairs for the fault function
+    named: str = ""             # the request's label, for its named faults
+    counts: bool = True         # False: an input swap that leaves the function unchanged
+
+    @property
+    def id(self) -> str:
+        extra = "_".join(str(v) for _, v in self.kwargs)
+        return "-".join(x for x in (self.cell, self.fault, extra) if x)
+
+
+def campaign(names: list[str] | None = None) -> list[Job]:
+    """Every fault for every cell where it applies, plus the request's named faults."""
+    from .. import cells as library
+    names = sorted(library.CELLS) if names is None else names
+    jobs = []
+    for n in names:
+        cell = library.get(n)
+        jobs += [Job(n, f) for f in GENERIC]
+        for a, b in itertools.combinations(cell.inputs, 2):
+            jobs.append(Job(n, "pins_swapped", (("a", a), ("b", b)),
+                            counts=not equivalent_inputs(cell, a, b)))
+    for label, (n, fn, kw) in NAMED.items():
+        if n in names:
+            fname = next(k for k, v in FAULTS.items() if v is fn)
+            job = Job(n, fname, tuple(sorted(kw.items())), named=label)
+            same = [i for i, j in enumerate(jobs) if (j.cell, j.fault, j.kwargs) ==
+                    (job.cell, job.fault, job.kwargs)]
+            if same:   # already in the campaign (ac2p_1 A/B): label it rather than run it twice
+                jobs[same[0]] = job
+            else:
+                jobs.append(job)
+    return jobs
+
+
+@dataclass
+class Outcome:
+    job: Job
+    fault: Fault | None = None
+    magic_drc: int = -1
+    klayout_drc: int = -1
+    lvs_ok: bool | None = None
+    reasons: list[str] = field(default_factory=list)
+    error: str = ""
+    seconds: float = 0.0
+    lvs_summary: str = ""
+
+    @property
+    def caught(self) -> bool:
+        if self.error or self.fault is None:
+            return False
+        if self.fault.expect == "drc":
+            return self.magic_drc > 0 and self.klayout_drc > 0
+        return self.lvs_ok is False
+
+    def how(self) -> str:
+        """The count or verdict that failed."""
+        if self.error:
+            return f"error: {self.error}"
+        if self.fault.expect == "drc":
+            mrules = sorted({r.split(" :: ")[0].removeprefix("magic: ") for r in self.reasons
+                             if r.startswith("magic: ")})
+            krules = sorted({r.removeprefix("klayout: ") for r in self.reasons
+                             if r.startswith("klayout: ")})
+            return (f"Magic DRC count {self.magic_drc} ({'; '.join(mrules)[:120]}), KLayout deck "
+                    f"count {self.klayout_drc} ({', '.join(krules)})")
+        return f"netgen: {self.lvs_summary or 'circuits match'}"
+
+
+def summarise_netgen(text: str) -> str:
+    """The verdict and the counts that failed, from netgen's report."""
+    parts = []
+    final = re.findall(r"^Final result: (.*)$", text, re.M)
+    if final:
+        parts.append(final[-1].strip().rstrip("."))
+    for what, a, b in re.findall(r"^Number of (\w+): (\d+) \*\*Mismatch\*\*\s*\|Number of \w+: (\d+)",
+                                 text, re.M):
+        parts.append(f"{what} {a} vs {b}")
+    m = re.search(r"NET mismatches.*?\n-{20,}\n(.*?)\n-{20,}", text, re.S)
+    if m:
+        parts.append(f"{len(re.findall(r'^Net: ', m.group(1), re.M))} net class(es) unmatched")
+    if "match locally but not globally" in text:
+        parts.append("networks match locally but not globally")
+    swaps = re.findall(r"^(\S+)\s+\|(\S+) \*\*Mismatch\*\*", text, re.M)
+    if swaps:
+        parts.append("pins " + ", ".join(f"{a} (layout) vs {b} (schematic)" for a, b in swaps))
+    props = re.findall(r"^\s+(\w+) circuit1: (\S+)\s+circuit2: (\S+)", text, re.M)
+    if props:
+        parts.append("property errors: " + ", ".join(f"{k} {a} vs {b}" for k, a, b in props))
+    return "; ".join(parts)
+
+
+def run_job(job: Job, out: Path) -> Outcome:
+    """Damage a copy of the cell's layout and check it; a failure to seed is an error, not a catch."""
+    from .. import cells as library
+    from ..build import check_layout
+    from ..tech import site_size
+    t0 = time.time()
+    res = Outcome(job)
+    try:
+        cell = library.get(job.cell)
+        mag = cell.create_layout()
+        damaged, res.fault = FAULTS[job.fault](cell, mag, **dict(job.kwargs))
+        folder = out / job.cell / job.id
+        damaged.write(folder)
+        # the KLayout deck only where DRC is the check that must catch the fault
+        rep = check_layout(job.cell, folder, cell.sites * site_size()[0],
+                           klayout=res.fault.expect == "drc")
+        res.magic_drc, res.klayout_drc, res.lvs_ok = rep.magic_drc, rep.klayout_drc, rep.lvs_ok
+        res.reasons = rep.reasons
+        lvs_txt = folder / f"{job.cell}.lvs.txt"
+        if lvs_txt.exists():
+            res.lvs_summary = summarise_netgen(lvs_txt.read_text())
+    except Exception as e:  # reported as an uncaught fault with its reason
+        res.error = f"{type(e).__name__}: {e}"
+    res.seconds = time.time() - t0
+    return res
+
+
+def run_campaign(jobs: list[Job], out: Path, workers: int | None = None,
+                 progress=None) -> list[Outcome]:
+    workers = workers or min(len(jobs), os.cpu_count() or 1)
+    results = []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        for i, r in enumerate(pool.map(run_job, jobs, [out] * len(jobs)), 1):
+            if progress:
+                verdict = "caught" if r.caught else ("not a fault" if not r.job.counts
+                                                     else "MISSED")
+                progress(f"[{i}/{len(jobs)}] {r.job.id:36s} {verdict}")
+            results.append(r)
+    return results
+
+
+VIEW_FAULTS = (  # done in tests/test_views.py: (fault, what to look for in its test names)
+    ("LEF pin moved off its shape", ("lef", "pin")),
+    ("Liberty delay halved", ("liberty", "delay")),
+)
+
+
+def _view_rows(tests: Path) -> list[str]:
+    names = re.findall(r"^def (test_\w+)", tests.read_text(), re.M) if tests.exists() else []
+    rows = []
+    for label, words in VIEW_FAULTS:
+        hits = [n for n in names if all(w in n.lower() for w in words)]
+        where = (", ".join(f"`{tests.name}::{n}`" for n in hits) if hits
+                 else f"see `tests/{tests.name}`")
+        rows.append(f"| {label} | every cell | views | {where} |")
+    return rows
+
+
+def write_report(outcomes: list[Outcome], path: Path, views_tests: Path | None = None) -> Path:
+    counted = [o for o in outcomes if o.job.counts]
+    caught = sum(o.caught for o in counted)
+    lines = ["# Fault campaign", "",
+             "Generated by `idleringbench faults --report`. Each fault damages a copy of a cell's "
+             "layout (from the route cache) and the check named must fail on it: DRC faults "
+             "must be caught by both decks (Magic `drc(full)` between kit taps, and the kit's "
+             "KLayout deck `sky130A_mr.drc`), LVS faults by netgen against the hand-drawn "
+             "schematic.", "",
+             f"**{caught} of {len(counted)} faults caught.**", "",
+             "| fault | cell | check | caught by (the count or verdict that failed) |",
+             "|---|---|---|---|"]
+    for o in sorted(counted, key=lambda o: (o.job.named == "", o.job.fault, o.job.cell, o.job.id)):
+        what = o.job.named or (o.fault.what if o.fault else o.job.id)
+        name = f"{o.job.fault}: {what}" if not o.job.named else f"**{what}**"
+        check = ("DRC (Magic + KLayout)" if o.fault and o.fault.expect == "drc" else "LVS")
+        verdict = o.how() if o.caught else f"**MISSED**: {o.how()}"
+        lines.append(f"| {name} | {o.job.cell} | {check} | {verdict} |")
+    if views_tests is not None:
+        lines += _view_rows(views_tests)
+    same = [o for o in outcomes if not o.job.counts]
+    if same:
+        told = sum(o.lvs_ok is False for o in same)
+        lines += ["", "## Input swaps that are not faults", "",
+                  "Exchanging two inputs that the cell's behaviour model treats alike (A/B of a "
+                  "symmetric C-element) leaves its function unchanged, so it is not counted as a "
+                  "fault. It is still run and LVS's verdict recorded: netgen matches the "
+                  "transistors by topology and does not reorder series devices, so where the two "
+                  "inputs' devices sit at different places in the stacks (B, the late input, next "
+                  "to the output node x: lecture 4, transistor reordering) it still tells the "
+                  "swap apart, by failing pin matching; that swap would change the cell's timing, "
+                  "not its function. Where the inputs were drawn alike, netgen would match. "
+                  f"Here {told} of {len(same)} such swaps fail LVS.", "",
+                  "| cell | inputs swapped | LVS |", "|---|---|---|"]
+        for o in sorted(same, key=lambda o: o.job.id):
+            a, b = (v for _, v in o.job.kwargs)
+            lines.append(f"| {o.job.cell} | {a} <-> {b} | {o.how()} |")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text("\n".join(lines) + "\n")
+    tmp.rename(path)
+    return path
+
+
+def main_faults(names: list[str] | None, report: Path | None, out: Path,
+                views_tests: Path | None = None, workers: int | None = None) -> int:
+    t0 = time.time()
+    jobs = campaign(names)
+    print(f"fault campaign: {len(jobs)} damaged copies on "
+          f"{workers or min(len(jobs), os.cpu_count() or 1)} worker(s)", file=sys.stderr)
+    res = run_campaign(jobs, out, workers, progress=lambda s: print(s, file=sys.stderr))
+    if report:
+        write_report(res, report, views_tests)
+    missed = [o.job.id for o in res if o.job.counts and not o.caught]
+    n = sum(o.job.counts for o in res)
+    print(f"{n - len(missed)}/{n} faults caught in {time.time() - t0:.0f} s"
+          + (f"; missed: {', '.join(missed)}" if missed else ""))
+    return 1 if missed else 0

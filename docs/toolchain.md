@@ -22,3 +22,12 @@
 - OpenSTA 3.1 reads `statetable` + `state_function` without warnings and times through the
   output's timing arcs: the way our C-elements and mutexes are described.
 - A mutex grant into 68 fF takes over 1 ns at ss: arc set-up steps are 3 ns.
+- `klayout -b -r script.py -rd name=value` runs a Python script (the binary's own `pya`, no pip
+  package needed); each `-rd` value is a global string in the script.
+- The kit's hd GDS and Magic's `gds write` both use a 1 nm database unit; kit cells sit with
+  their boundary at (0, 0), so a same-width XOR needs no alignment beyond the four orientations.
+- netgen does not reorder series devices: exchanging the labels of two functionally equivalent
+  inputs (A/B of a C-element) whose devices sit at different places in the stacks gives
+  "Netlists match uniquely" and then "Top level cell failed pin matching".
+- Cost of one cell's check: Magic DRC + GDS + extraction about 1.2 s CPU, the KLayout deck about
+  5 s, netgen under 0.2 s; faults that LVS must catch skip the KLayout deck.
