@@ -19,7 +19,7 @@ lib: $(VENV)/.installed
 	$(VENV)/bin/idleringbench lib
 
 corners: $(VENV)/.installed
-	$(VENV)/bin/idleringbench characterise all --corner ff --corner sf --corner fs
+	$(VENV)/bin/idleringbench characterise all --remaining-corners
 
 test: $(VENV)/.installed
 	$(PY) -m pytest -q

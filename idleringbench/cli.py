@@ -16,7 +16,10 @@ def main(argv=None) -> int:
     ch = sub.add_parser("characterise", help="post-layout function and NLDM tables; Liberty")
     ch.add_argument("names", nargs="*", default=["all"], help="cell names (default: all)")
     ch.add_argument("--corner", action="append", default=None,
-                    help="corner (tt, ss, ff, sf, fs); repeatable; default tt and ss")
+                    help="corner (tt, ss, ff, sf, fs or a kit point such as ss_n40C_1v60); "
+                         "repeatable; default tt and ss")
+    ch.add_argument("--remaining-corners", action="store_true",
+                    help="every corner but tt and ss (`make corners`)")
     ch.add_argument("--no-tables", action="store_true", help="function benches only")
     o = sub.add_parser("originality", help="KLayout XOR of each built cell against the kit's hd "
                        "cells of the same width; writes reports/originality.md")
@@ -35,7 +38,10 @@ def main(argv=None) -> int:
         from .characterise.models import UnknownCorner, corner
         from .library import main_characterise
         try:
+            from .characterise.models import CORNERS
             corners = args.corner or ["tt", "ss"]
+            if args.remaining_corners:
+                corners = [c for c in CORNERS if c not in ("tt", "ss")]
             for c in corners:
                 corner(c)
             names = sorted(library.CELLS) if args.names == ["all"] else args.names

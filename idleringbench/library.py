@@ -1,6 +1,7 @@
 """Library-level jobs over all cells: characterisation per corner and the Liberty files."""
 from __future__ import annotations
 
+import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -35,7 +36,7 @@ def run_corner(args):
 def main_characterise(names, corners, tables=True, write_lib=False) -> int:
     t0 = time.time()
     bad = []
-    with ProcessPoolExecutor(max_workers=len(corners)) as pool:
+    with ProcessPoolExecutor(max_workers=min(len(corners), os.cpu_count() or 1)) as pool:
         for corner_name, cells, res in pool.map(run_corner, [(names, c, tables) for c in corners]):
             for c in cells:
                 r = res[c.name]

@@ -56,28 +56,43 @@ def find_arcs(cell) -> list[Arc]:
     return sorted(arcs.values(), key=lambda a: (a.pin, a.out, not a.out_rise))
 
 
-def arc_bench(cell, pex: Path, arc: Arc, prefix: str, vdd: float):
-    """One arc: set up the state with fast edges, then one edge on arc.pin whose 10-90 % time is
-    the session parameter `sl`, into the load `ld` on every output."""
+def edge_time(arcs) -> float:
+    """The one time at which every arc bench of a session makes its measured edge: after the
+    longest set-up path.  Aligned edges let the benches share the simulator's time steps
+    (unaligned benches side by side multiply the steps of the whole matrix)."""
+    return (max((len(a.path) for a in arcs), default=0) + 1) * SETTLE
+
+
+def arc_bench(cell, pex: Path, arc: Arc, prefix: str, vdd: float, t_edge: float | None = None,
+              park: str | None = None):
+    """One arc: set up the state with fast edges in the set-up slots just before t_edge, then one
+    edge on arc.pin whose 10-90 % time is the session parameter `sl`, into the load `ld` on every
+    output.  `park` names a session parameter that scales every time of the bench's sources:
+    1 runs the bench, a large value parks it in its start state (its edges fall after the run)."""
     pins = subckt_pins(pex, cell.name)
     start = dict(cell.start_inputs())
-    t_edge = (len(arc.path) + 1) * SETTLE
+    t_edge = t_edge if t_edge is not None else (len(arc.path) + 1) * SETTLE
+    first = t_edge - len(arc.path) * SETTLE   # slot of the first set-up flip
+    k_ = f"*{park}" if park else ""
+
+    def at(t, extra=""):
+        return f"'({t:.5e}{extra}){k_}'" if (park or extra) else f"{t:.5e}"
+
     lines = [f"V{prefix}dd {prefix}vdd 0 {vdd}"]
     for p in cell.inputs:
         v = start[p]
         pts = [f"0 {vdd * v}"]
-        t = 0.0
         for k, fp in enumerate(arc.path):
             if fp == p:
-                t = (k + 1) * SETTLE
-                pts.append(f"{t:.5e} {vdd * v}")
+                t = first + k * SETTLE
+                pts.append(f"{at(t)} {vdd * v}")
                 v ^= 1
-                pts.append(f"{t + FAST:.5e} {vdd * v}")
+                pts.append(f"{at(t + FAST)} {vdd * v}")
         if p == arc.pin:
-            pts.append(f"{t_edge:.5e} {vdd * v}")
+            pts.append(f"{at(t_edge)} {vdd * v}")
             v ^= 1
             # 10-90 % of a linear ramp is 80 % of it
-            pts.append(f"'{t_edge:.5e}+sl/0.8' {vdd * v}")
+            pts.append(f"{at(t_edge, '+sl/0.8')} {vdd * v}")
         lines.append(f"V{prefix}{p} {prefix}{p} 0 PWL({' '.join(pts)})")
     conn = [f"{prefix}vdd" if q in ("VPWR", "VPB") else "0" if q in ("VGND", "VNB") else f"{prefix}{q}"
             for q in pins]

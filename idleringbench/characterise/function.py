@@ -94,8 +94,13 @@ def walk(cell) -> list[tuple[dict, dict]]:
     return seq
 
 
-def function_bench(cell, pex: Path, prefix: str, period: float, vdd: float):
+def function_bench(cell, pex: Path, prefix: str, period: float, vdd: float,
+                   park: str | None = None):
+    """The walk as PWL inputs, one step per period.  `park`: a session parameter scaling every
+    source time (1 runs the bench; a large value holds it in its start state), so that one
+    netlist serves runs that exercise different benches (see arcs.arc_bench)."""
     seq = walk(cell)
+    k_ = f"*{park}" if park else ""
     pins = subckt_pins(pex, cell.name)
     lines = [f"V{prefix}dd {prefix}vdd 0 {vdd}"]
     for p in cell.inputs:
@@ -103,8 +108,9 @@ def function_bench(cell, pex: Path, prefix: str, period: float, vdd: float):
         for k, (i, _) in enumerate(seq):
             v = vdd * i[p]
             t = k * period
-            pts.append(f"{t + (EDGE if k else 0):.4e} {v}")
-            pts.append(f"{(k + 1) * period:.4e} {v}")
+            t0, t1 = t + (EDGE if k else 0), (k + 1) * period
+            pts.append((f"'{t0:.4e}{k_}'" if park else f"{t0:.4e}") + f" {v}")
+            pts.append((f"'{t1:.4e}{k_}'" if park else f"{t1:.4e}") + f" {v}")
         lines.append(f"V{prefix}{p} {prefix}{p} 0 PWL({' '.join(pts)})")
     conn = []
     for pin in pins:

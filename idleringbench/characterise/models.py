@@ -5,8 +5,22 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from ..tech import CORNERS, PDK_DIR
+from ..tech import CORNERS as TECH_CORNERS, HD, PDK_DIR
 
+# Corners: the named ones of tech.CORNERS (CI runs tt and ss) and every voltage/temperature point
+# the kit characterises hd at, read from its Liberty file names (`make corners`).
+def _kit_corners() -> dict:
+    out = {}
+    for f in sorted((HD / "lib").glob("sky130_fd_sc_hd__*.lib")):
+        m = re.fullmatch(r"sky130_fd_sc_hd__(tt|ss|ff)_(n?)(\d+)C_(\d)v(\d+)\.lib", f.name)
+        if m:
+            temp = -float(m.group(3)) if m.group(2) else float(m.group(3))
+            out[f.name[len("sky130_fd_sc_hd__"):-4]] = (m.group(1), temp,
+                                                      float(f"{m.group(4)}.{m.group(5)}"))
+    return out
+
+
+CORNERS = {**TECH_CORNERS, **_kit_corners()}
 
 class UnknownCorner(KeyError):
     def __str__(self):

@@ -32,6 +32,7 @@ class Bench:
 class Run:
     stop: float
     params: dict[str, float] = field(default_factory=dict)
+    tmax: float = TMAX
 
 
 def run_session(corner_name: str, benches: list[Bench], runs: list[Run], folder: Path,
@@ -60,7 +61,7 @@ def run_session(corner_name: str, benches: list[Bench], runs: list[Run], folder:
             ctl.append(f"alterparam {k} = {v}")
         if r.params:
             ctl.append("reset")
-        ctl.append(f"tran {TMAX / 2} {r.stop} 0 {TMAX}")
+        ctl.append(f"tran {r.tmax / 2} {r.stop} 0 {r.tmax}")
         ctl.append(f"write {raw} time {vecs}")
     ctl += [".endc", ".end"]
     cir = folder / f"{tag}_{corner_name}.cir"
