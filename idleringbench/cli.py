@@ -19,7 +19,17 @@ def main(argv=None) -> int:
                     help="corner (tt, ss, ff, sf, fs); repeatable; default tt and ss")
     ch.add_argument("--no-tables", action="store_true", help="function benches only")
     sub.add_parser("lib", help="cells, characterisation at tt and ss, LEF, Liberty, Verilog")
+    pb = sub.add_parser("padbuffer", help="measure gamma, size and simulate tapered pad buffers")
+    pb.add_argument("--load", default="10p", help="pad load capacitance (default 10p)")
+    mt = sub.add_parser("mutex-tau", help="mutex resolution time constant and grant overlap")
+    mt.add_argument("--cells", nargs="+", default=["mutex2_1", "mutex2_2"])
+    sub.add_parser("margins", help="c2d_1 keeper hold under leakage, c2k_1 overwrite strength")
+    for p in (pb, mt, sub.choices["margins"]):
+        p.add_argument("--corner", action="append", default=None,
+                       help="corner (tt, ss, ff, sf, fs); repeatable; default tt")
     args = ap.parse_args(argv)
+    if args.cmd in ("padbuffer", "mutex-tau", "margins"):
+        return structure(args)
     if args.cmd == "lib":
         from .library import main_lib
         return main_lib()
@@ -50,6 +60,33 @@ def main(argv=None) -> int:
         report = ROOT / "reports" / "widths.md" if args.names == ["all"] else None
         return main_cells(args.names, args.jobs, report)
     return 2
+
+
+def structure(args) -> int:
+    """The test structures: check the arguments, then run (errors are clear, exit code 2)."""
+    from .characterise.models import UnknownCorner, corner
+    corners = args.corner or ["tt"]
+    try:
+        for c in corners:
+            corner(c)
+        if args.cmd == "padbuffer":
+            from .structures import padbuffer
+            from .structures.common import parse_si
+            load = parse_si(args.load)
+            if not load > 0:
+                raise ValueError(f"pad load must be positive, got {args.load}")
+            return padbuffer.main(corners, load)
+        if args.cmd == "mutex-tau":
+            from .structures import mutex_tau
+            for n in args.cells:
+                if not getattr(library.get(n), "filter_outputs", None):
+                    raise ValueError(f"{n} is not a mutex")
+            return mutex_tau.main(corners, args.cells)
+        from .structures import margins
+        return margins.main(corners)
+    except (UnknownCorner, library.UnknownCell, ValueError, FileNotFoundError) as e:
+        print(f"idleringbench: {e}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":
