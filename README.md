@@ -23,7 +23,13 @@ idleringbench cells c2_1 c2k_1    # write .mag, run DRC (Magic + KLayout), extra
 idleringbench cells all           # every cell; also regenerates reports/widths.md
 idleringbench characterise --corner tt --corner ss   # post-layout function + NLDM; Liberty
 idleringbench lib                 # all of the above, plus LEF, Verilog, reports/compare.md
+idleringbench padbuffer --load 10p --corner tt   # measured gamma, tapered pad buffers
+idleringbench mutex-tau --corner ss              # mutex tau, T0; grant overlap check
+idleringbench margins --corner ss                # c2d_1 keeper hold, c2k_1 overwrite margin
 ```
+
+The three structure commands write a short report and plot to `reports/structures/` (mutex-tau and
+margins need `idleringbench cells mutex2_1 mutex2_2 c2d_1 c2k_1` first).
 
 One line per cell: width in sites, DRC error counts (Magic `drc(full)` and the kit's
 `sky130A_mr.drc` with feol/beol/offgrid), LVS verdict, time. It exits non-zero on any failure and

@@ -22,3 +22,14 @@
 - OpenSTA 3.1 reads `statetable` + `state_function` without warnings and times through the
   output's timing arcs: the way our C-elements and mutexes are described.
 - A mutex grant into 68 fF takes over 1 ns at ss: arc set-up steps are 3 ns.
+- ngspice 45 `reset` after `alterparam` re-loads the whole circuit, models included: about 1 s a
+  run even for a 10-device bench, whatever the transient's length. A skew sweep of 13 runs with
+  two mutexes took 18 s; the same 26 benches side by side in one run took 40 s, so separate runs
+  stay cheaper for small benches.
+- PWL breakpoints may be quoted parameter expressions (`'0.5e-9+dt'`) changed by `alterparam`:
+  request skews down to 0.1 fs resolve (a mutex's resolution time stays log-linear in the skew
+  from 10 ps down to 0.1 fs at the default tolerances, TMAX 10 ps).
+- The extracted mutexes are not balanced at zero skew: their balance skew is -0.3 to -0.6 ps
+  (layout asymmetry), so tau is fitted with the balance point as a free parameter.
+- `m=` on a kit device sub-circuit instance (`Xn d g s b sky130_fd_pr__nfet_01v8 w=... m=8`) is
+  accepted and scales the device; wide buffer stages use fingers of at most 5 um (inside one bin).
