@@ -64,7 +64,9 @@ class MagicResult:
 
 
 def check_cell(cell: str, width: int, folder: Path) -> MagicResult:
-    """One Magic session: DRC of the cell between taps, GDS of the wrapper, extraction of the cell."""
+    """One Magic session: DRC of the cell between taps, GDS of the wrapper, extraction of the cell,
+    its own GDS and LEF (the views blocks are built from). `lef write` writes the *selected* cell,
+    and the DRC left the flattened wrapper selected: the cell is selected again first."""
     top = f"{cell}__taps"
     tap_wrapper(cell, width).write(folder)
     script = DRC_TCL.format(top=top) + f"""
@@ -78,6 +80,8 @@ ext2spice -o {cell}.lvs.spice
 ext2spice cthresh 0
 ext2spice -o {cell}.pex.spice
 load {cell}
+select top cell
+gds write {cell}.gds
 lef write {cell}.lef
 puts "DONE"
 """
