@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import argparse
 import sys
+from pathlib import Path
 
 from . import cells as library
 
@@ -19,7 +20,26 @@ def main(argv=None) -> int:
                     help="corner (tt, ss, ff, sf, fs); repeatable; default tt and ss")
     ch.add_argument("--no-tables", action="store_true", help="function benches only")
     sub.add_parser("lib", help="cells, characterisation at tt and ss, LEF, Liberty, Verilog")
+    b = sub.add_parser("block", help="place and route a block (ORFS, sky130hd); DRC, LVS, STA")
+    b.add_argument("names", nargs="+", help="ring, every, or all")
+    b.add_argument("--liberty", type=Path, default=None,
+                   help="our tt Liberty (default lib/idleringbench__tt.lib, else build/lib/)")
+    b.add_argument("--cores", type=int, default=2, help="NUM_CORES for ORFS (default 2, as CI)")
     args = ap.parse_args(argv)
+    if args.cmd == "block":
+        from .flow.block import main_block
+        from .flow.netlist import BLOCKS, UnknownBlock, get_block
+        names = list(BLOCKS) if args.names == ["all"] else args.names
+        try:
+            for n in names:
+                get_block(n)
+        except UnknownBlock as e:
+            print(f"idleringbench: {e}", file=sys.stderr)
+            return 2
+        if args.liberty is not None and not args.liberty.exists():
+            print(f"idleringbench: no Liberty {args.liberty}", file=sys.stderr)
+            return 2
+        return main_block(names, args.liberty, args.cores)
     if args.cmd == "lib":
         from .library import main_lib
         return main_lib()

@@ -1,0 +1,133 @@
+"""Structural Verilog for the blocks, written from the cell descriptions (no synthesis: Yosys would
+rebuild or drop state-holding cells it cannot map, so ORFS takes these netlists as they are)."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from .. import cells as library
+
+KIT = "sky130_fd_sc_hd__"
+# kit cells used by the blocks, with their (inputs, outputs), as in the kit's Liberty
+KIT_CELLS = {
+    f"{KIT}dfxtp_1": (("CLK", "D"), ("Q",)),
+    f"{KIT}inv_1": (("A",), ("Y",)),
+    f"{KIT}clkbuf_1": (("A",), ("X",)),
+}
+RING_STAGES = 9
+
+
+@dataclass
+class Inst:
+    cell: str
+    name: str
+    pins: dict[str, str]     # pin -> net
+
+
+@dataclass
+class Block:
+    """A flat structural netlist: ports, instances, and the SDC lines that go with it."""
+    name: str
+    inputs: list[str] = field(default_factory=list)
+    outputs: list[str] = field(default_factory=list)
+    insts: list[Inst] = field(default_factory=list)
+    sdc: list[str] = field(default_factory=list)
+    chain: tuple[str, str] | None = None   # (from, to) pins of a path timed with set_max_delay
+
+    @property
+    def custom(self) -> list[Inst]:
+        return [i for i in self.insts if not i.cell.startswith(KIT)]
+
+    def verilog(self) -> str:
+        nets = sorted({n for i in self.insts for n in i.pins.values()}
+                      - set(self.inputs) - set(self.outputs))
+        L = [f"// {self.name}: written by idleringbench.flow.netlist; do not edit",
+             f"module {self.name} ({', '.join(self.inputs + self.outputs)});"]
+        L += [f"  input {p};" for p in self.inputs] + [f"  output {p};" for p in self.outputs]
+        L += [f"  wire {n};" for n in nets]
+        for i in self.insts:
+            conns = ", ".join(f".{p}({n})" for p, n in sorted(i.pins.items()))
+            L.append(f"  {i.cell} {i.name} ({conns});")
+        L.append("endmodule")
+        return "\n".join(L) + "\n"
+
+
+def pins_of(cell: str) -> tuple[tuple[str, ...], tuple[str, ...]]:
+    if cell in KIT_CELLS:
+        return KIT_CELLS[cell]
+    c = library.get(cell)
+    return tuple(c.inputs), tuple(c.outputs)
+
+
+def ring_block(stages: int = RING_STAGES, period_ns: float = 10.0) -> Block:
+    """A token ring of mpstage_1 (A = previous stage's Y, B = next stage's Y) and a kit flip-flop
+    dividing the ring output by two. The clock is defined on a kit buffer outside the ring: a clock
+    on a ring pin sends CTS into our cells (TOOLCHAIN.md)."""
+    if stages < 3:
+        raise ValueError(f"a token ring needs at least 3 stages, not {stages}")
+    b = Block("irb_ring", outputs=["div"])
+    y = [f"ring_y{k}" for k in range(stages)]
+    for k in range(stages):
+        b.insts.append(Inst("mpstage_1", f"stage{k}",
+                            {"A": y[k - 1], "B": y[(k + 1) % stages], "Y": y[k]}))
+    b.insts += [Inst(f"{KIT}clkbuf_1", "clkbuf", {"A": y[stages - 1], "X": "clk"}),
+                Inst(f"{KIT}dfxtp_1", "divff", {"CLK": "clk", "D": "div_n", "Q": "div"}),
+                Inst(f"{KIT}inv_1", "divinv", {"A": "div", "Y": "div_n"})]
+    # Timing loops, broken explicitly: every B->Y arc (the backward ring, and each neighbour pair
+    # Y(k) -> A(k+1) -> Y(k+1) -> B(k) -> Y(k)) and stage0's A->Y (the forward ring). What remains
+    # is the forward chain stage0/Y -> stage1 .. stage{n-1}/Y, bounded by a max delay so that
+    # OpenSTA times our cells' A->Y arcs (OpenSTA warns that an internal pin is not a start point,
+    # then times it as an internal path start point).
+    last = f"stage{stages - 1}"
+    b.sdc = [f"create_clock -name ring_clk -period {period_ns} [get_pins clkbuf/X]",
+             "set_disable_timing -from B -to Y [get_cells stage*]",
+             "set_disable_timing -from A -to Y [get_cells stage0]",
+             f"set_max_delay {period_ns} -from [get_pins stage0/Y] -to [get_pins {last}/Y]",
+             f"set_output_delay {period_ns / 5:.3f} -clock ring_clk [get_ports div]",
+             "set_load 0.005 [all_outputs]"]
+    b.chain = ("stage0/Y", f"{last}/Y")
+    return b
+
+
+def every_block(period_ns: float = 10.0) -> Block:
+    """Every cell of the library once, in a chain with no loop: each cell's first input is the
+    previous cell's first output, other inputs are block inputs, other outputs block outputs, the
+    last cell's outputs too. So every pin of every cell is connected, and driven or loading."""
+    b = Block("irb_every")
+    prev = None
+    names = sorted(library.CELLS)
+    for k, n in enumerate(names):
+        ins, outs = pins_of(n)
+        pins = {}
+        for j, p in enumerate(ins):
+            if j == 0 and prev is not None:
+                pins[p] = prev
+            else:
+                pins[p] = f"in_{n}_{p}"
+                b.inputs.append(pins[p])
+        for j, p in enumerate(outs):
+            pins[p] = f"{n}_{p}"
+            if j > 0 or k == len(names) - 1:
+                b.outputs.append(pins[p])
+        prev = pins[outs[0]]
+        b.insts.append(Inst(n, f"u_{n}", pins))
+    b.sdc = [f"create_clock -name vclk -period {period_ns}",
+             f"set_input_delay 0 -clock vclk [all_inputs]",
+             f"set_output_delay 0 -clock vclk [all_outputs]",
+             "set_input_transition 0.1 [all_inputs]",
+             "set_load 0.005 [all_outputs]"]
+    return b
+
+
+BLOCKS = {"ring": ring_block, "every": every_block}
+
+
+class UnknownBlock(KeyError):
+    def __str__(self):
+        return f"unknown block {self.args[0]!r}; known: {', '.join(BLOCKS)}"
+
+
+def get_block(name: str) -> Block:
+    try:
+        return BLOCKS[name]()
+    except KeyError:
+        raise UnknownBlock(name) from None

@@ -1,0 +1,185 @@
+"""Place and route a block with OpenROAD-flow-scripts (platform sky130hd) and our views.
+
+The netlist goes in as SYNTH_NETLIST_FILES, so Yosys never sees our cells; our LEF, Liberty and GDS
+are ADDITIONAL_*; PRE_FLOORPLAN_TCL ties supplies then marks our cells dont_touch (TOOLCHAIN.md)."""
+from __future__ import annotations
+
+import math
+import os
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..build import BUILD, ROOT
+from ..check.magic import ToolError
+from ..tech import site_size, to_um
+from ..views.lef import parse_lef, write_lef
+from .access import unreachable_pins
+from .netlist import Block
+
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+PLATFORM = "sky130hd"
+HERE = Path(__file__).resolve().parent
+UTILISATION = 0.25      # low: few cells, many pins per cell area, and IO pins on every side
+MIN_CORE_UM = 30.0      # the PDN's met4/met5 straps are 27 um apart: the core spans at least one
+CORE_MARGIN_UM = 5.0
+
+
+def default_liberty() -> Path:
+    """The committed tt Liberty once it exists, else a development one under build/."""
+    committed = ROOT / "lib" / "idleringbench__tt.lib"
+    return committed if committed.exists() else BUILD / "lib" / "idleringbench__tt.lib"
+
+
+def liberty_cells(lib: Path) -> set[str]:
+    import re
+    return set(re.findall(r'^\s*cell \("?([\w]+)"?\)', lib.read_text(), re.M))
+
+
+class PinAccessError(ToolError):
+    def __init__(self, bad: dict[str, list[str]]):
+        self.bad = bad
+        super().__init__("no met1 landing (mcon + pad at m1.2 spacing from the cell's other met1) "
+                         "on pins: " + ", ".join(f"{m}/{p}" for m, ps in sorted(bad.items())
+                                                 for p in ps))
+
+
+@dataclass
+class Views:
+    lef: Path
+    gds: list[Path]
+    liberty: Path
+    spice: dict[str, Path]   # custom cell -> its layout folder (for the schematic netlist)
+
+
+def block_views(block: Block, liberty: Path, cells_dir: Path, out: Path) -> Views:
+    """Our cells' views for the block, refusing to start when one is missing."""
+    used = sorted({i.cell for i in block.custom})
+    if not liberty.exists():
+        raise FileNotFoundError(f"Liberty {liberty} missing: characterise the cells first "
+                                "(idleringbench characterise all --corner tt)")
+    missing = set(used) - liberty_cells(liberty)
+    if missing:
+        raise ToolError(f"{liberty} has no cell(s) {', '.join(sorted(missing))}")
+    for n in used:
+        for ext in ("lef", "gds"):
+            if not (cells_dir / n / f"{n}.{ext}").exists():
+                raise FileNotFoundError(f"{cells_dir / n / f'{n}.{ext}'} missing: run "
+                                        f"`idleringbench cells {n}` first")
+    lef = write_lef(used, cells_dir, out / "idleringbench.lef")
+    macros = parse_lef(lef)
+    if sorted(macros) != used:   # guard against a cell's LEF naming another macro
+        raise ToolError(f"merged LEF has macros {sorted(macros)}, expected {used}")
+    bad = unreachable_pins(lef)
+    if bad:   # the detailed router would stop on these after placement (DRT-0073)
+        raise PinAccessError(bad)
+    return Views(lef, [cells_dir / n / f"{n}.gds" for n in used], liberty,
+                 {n: cells_dir / n for n in used})
+
+
+def floorplan(block: Block, lef: Path) -> tuple[str, str]:
+    """DIE_AREA and CORE_AREA (um) from the cell area: a square core, on the site grid."""
+    sw, sh = (to_um(v) for v in site_size())
+    macros = parse_lef(lef)
+    kit_area = 0.0
+    for i in block.insts:
+        if i.cell in macros:
+            w, h = macros[i.cell]["size"]
+            kit_area += w * h
+        else:
+            kit_area += 20 * sw * sh   # kit cells of the blocks are at most 16 sites (dfxtp_1)
+    side = max(MIN_CORE_UM, math.sqrt(kit_area / UTILISATION))
+    cw = math.ceil(side / sw) * sw
+    ch = math.ceil(side / sh) * sh
+    m = CORE_MARGIN_UM
+    mx = math.ceil(m / sw) * sw
+    my = math.ceil(m / sh) * sh
+    die = f"0 0 {cw + 2 * mx:.2f} {ch + 2 * my:.2f}"
+    core = f"{mx:.2f} {my:.2f} {mx + cw:.2f} {my + ch:.2f}"
+    return die, core
+
+
+def write_config(block: Block, views: Views, folder: Path) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    v = folder / f"{block.name}.v"
+    v.write_text(block.verilog())
+    sdc = folder / f"{block.name}.sdc"
+    sdc.write_text("\n".join(block.sdc) + "\n")
+    die, core = floorplan(block, views.lef)
+    custom = sorted({i.cell for i in block.custom})
+    dont_touch = " ".join(i.name for i in block.insts if i.name == "clkbuf")
+    cfg = [f"# {block.name}: written by idleringbench.flow.orfs; do not edit",
+           f"export DESIGN_NAME = {block.name}",
+           f"export DESIGN_NICKNAME = {block.name}",
+           f"export PLATFORM = {PLATFORM}",
+           f"export SYNTH_NETLIST_FILES = {v.resolve()}",
+           f"export SDC_FILE = {sdc.resolve()}",
+           f"export ADDITIONAL_LEFS = {views.lef.resolve()}",
+           f"export ADDITIONAL_LIBS = {views.liberty.resolve()}",
+           f"export ADDITIONAL_GDS = {' '.join(str(g.resolve()) for g in views.gds)}",
+           f"export PRE_FLOORPLAN_TCL = {HERE / 'pre_floorplan.tcl'}",
+           f"export IRB_CUSTOM_CELLS = {' '.join(custom)}",
+           f"export IRB_DONT_TOUCH_INSTS = {dont_touch}",
+           f"export DIE_AREA = {die}",
+           f"export CORE_AREA = {core}",
+           "export PLACE_DENSITY = 0.35",
+           "export TNS_END_PERCENT = 100",
+           # nothing to gain on blocks this small; saves CI time
+           "export SKIP_LAST_GASP = 1",
+           "export SKIP_INCREMENTAL_REPAIR = 1",
+           "export SKIP_REPORT_METRICS = 1",
+           ""]
+    path = folder / "config.mk"
+    path.write_text("\n".join(cfg))
+    return path
+
+
+@dataclass
+class FlowResult:
+    gds: Path
+    odb: Path
+    verilog: Path
+    sdc: Path
+    spef: Path | None
+    wall: float
+    cpu: float
+    log: Path
+
+
+def results_dir(work: Path, block: Block) -> Path:
+    return work / "results" / PLATFORM / block.name / "base"
+
+
+def run_orfs(block: Block, views: Views, folder: Path, cores: int = 2,
+             progress=lambda s: print(s, file=sys.stderr)) -> FlowResult:
+    """The whole ORFS flow in one make call (with SYNTH_NETLIST_FILES the netlist always looks
+    stale, so separate calls would rerun everything). The work folder is replaced whole."""
+    cfg = write_config(block, views, folder)
+    work = folder / "orfs"
+    shutil.rmtree(work, ignore_errors=True)
+    log = folder / "orfs.log"
+    env = {k: v for k, v in os.environ.items()
+           if not k.startswith(("DESIGN_", "WORK_HOME", "PLATFORM", "MAKEFLAGS", "MFLAGS", "MAKELEVEL"))}
+    progress(f"{block.name}: ORFS on {cores} core(s), log {log}")
+    t0, r0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as fh:
+        proc = subprocess.run(
+            ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={cfg.resolve()}",
+             f"WORK_HOME={work.resolve()}", f"NUM_CORES={cores}", "finish"],
+            stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env, timeout=3600)
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wall = time.time() - t0
+    cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
+    res = results_dir(work, block)
+    gds = res / "6_final.gds"
+    if proc.returncode != 0 or not gds.exists():
+        tail = log.read_text()[-1500:]
+        raise ToolError(f"{block.name}: ORFS failed (exit {proc.returncode}); see {log}\n{tail}")
+    spef = res / "6_final.spef"
+    progress(f"{block.name}: ORFS done in {wall:.0f} s wall, {cpu:.0f} s CPU")
+    return FlowResult(gds, res / "6_final.odb", res / "6_final.v", res / "6_final.sdc",
+                      spef if spef.exists() else None, wall, cpu, log)

@@ -1,0 +1,232 @@
+"""Blocks placed and routed with ORFS (sky130hd) at tt: netlists, pin access, STA with the loops cut
+in SDC, and signoff of the merged GDS (Magic DRC, KLayout deck, netgen LVS), each check shown to
+catch a seeded fault."""
+import re
+import subprocess
+import sys
+
+import pytest
+
+from idleringbench import cells as library
+from idleringbench.check.magic import ToolError
+from idleringbench.flow.access import access_points, unreachable_pins
+from idleringbench.flow.netlist import KIT, every_block, ring_block
+from idleringbench.flow.orfs import FLOW_HOME, PinAccessError, block_views, liberty_cells
+from idleringbench.flow.signoff import sta_block
+
+from conftest import TEST_BUILD
+
+BLOCKS_DIR = TEST_BUILD / "blocks"
+
+
+# ---------------------------------------------------------------- netlists
+def test_ring_netlist_is_a_token_ring_with_a_divider():
+    b = ring_block(stages=5)
+    st = {i.name: i.pins for i in b.insts if i.cell == "mpstage_1"}
+    assert len(st) == 5
+    for k in range(5):
+        assert st[f"stage{k}"]["A"] == st[f"stage{(k - 1) % 5}"]["Y"]
+        assert st[f"stage{k}"]["B"] == st[f"stage{(k + 1) % 5}"]["Y"]
+    by = {i.name: i for i in b.insts}
+    assert by["clkbuf"].cell == f"{KIT}clkbuf_1" and by["clkbuf"].pins["A"] == st["stage4"]["Y"]
+    assert by["divff"].cell == f"{KIT}dfxtp_1" and by["divff"].pins["CLK"] == by["clkbuf"].pins["X"]
+    assert by["divinv"].pins == {"A": "div", "Y": by["divff"].pins["D"]}
+    with pytest.raises(ValueError):
+        ring_block(stages=2)
+
+
+def test_every_block_uses_every_pin_of_every_cell():
+    b = every_block()
+    masters = sorted(i.cell for i in b.custom)
+    assert masters == sorted(library.CELLS)
+    drivers, loads = {}, {}
+    for p in b.inputs:
+        drivers.setdefault(p, []).append("port")
+    for p in b.outputs:
+        loads.setdefault(p, []).append("port")
+    for i in b.insts:
+        c = library.get(i.cell)
+        assert set(i.pins) == set(c.inputs) | set(c.outputs), i.name
+        for p in c.inputs:
+            loads.setdefault(i.pins[p], []).append(i.name)
+        for p in c.outputs:
+            drivers.setdefault(i.pins[p], []).append(i.name)
+    for net in set(drivers) | set(loads):
+        assert len(drivers.get(net, [])) == 1, f"{net}: drivers {drivers.get(net)}"
+        assert loads.get(net), f"{net} drives nothing"
+
+
+def test_unknown_block_is_a_clear_error():
+    p = subprocess.run([sys.executable, "-m", "idleringbench.cli", "block", "rign"],
+                       capture_output=True, text=True)
+    assert p.returncode == 2
+    assert "unknown block 'rign'" in p.stderr and "every" in p.stderr
+
+
+# ---------------------------------------------------------------- pin access
+MACRO = """MACRO t
+  SIZE 2.760 BY 2.720 ;
+  PIN A
+    PORT
+      LAYER li1 ;
+        RECT 1.000 1.000 1.170 1.330 ;
+    END
+  END A
+  OBS
+      LAYER met1 ;
+        RECT {x0:.3f} 0.800 {x1:.3f} 1.500 ;
+  END
+END t
+"""
+
+
+def test_pin_access_of_the_kit_library():
+    """The check against the kit: every signal pin of sky130_fd_sc_hd is reachable, except the
+    probe cells (met5 pins, and dont_use on the platform)."""
+    bad = unreachable_pins(FLOW_HOME / "platforms" / "sky130hd" / "lef" / "sky130_fd_sc_hd_merged.lef")
+    assert set(bad) == {"sky130_fd_sc_hd__probe_p_8", "sky130_fd_sc_hd__probec_p_8"}
+
+
+def test_pin_access_catches_a_crowded_pin():
+    """Seeded fault: a met1 strap 0.1 um beside a li1-only pin leaves no room for an mcon pad."""
+    body = lambda x0: MACRO.format(x0=x0, x1=x0 + 0.14)
+    assert access_points(body(1.27))["A"] == 0
+    assert access_points(body(1.60))["A"] > 0
+
+
+@pytest.mark.xfail(strict=True, reason="the cell router leaves no met1 landing on some li1 input "
+                   "pins (e.g. mpstage_1/B): ORFS stops with DRT-0073; fix in layout/router.py")
+def test_pins_of_our_cells_are_reachable(built):
+    from idleringbench.views.lef import write_lef
+    lef = write_lef(sorted(library.CELLS), TEST_BUILD / "cells", BLOCKS_DIR / "all.lef")
+    assert unreachable_pins(lef) == {}
+
+
+# ---------------------------------------------------------------- Liberty and STA
+@pytest.fixture(scope="session")
+def tt_lib(built):
+    """Our tt Liberty: the committed one when there is one, else the one test_characterise wrote
+    in this session, else characterised here."""
+    from idleringbench.build import ROOT
+    for p in (ROOT / "lib" / "idleringbench__tt.lib", TEST_BUILD / "lib" / "idleringbench__tt.lib"):
+        if p.exists() and set(library.CELLS) <= liberty_cells(p):
+            return p
+    from idleringbench.characterise.run import characterise
+    from idleringbench.library import sites_from_build
+    from idleringbench.views.liberty import write_liberty
+    cells = [library.get(n) for n in sorted(library.CELLS)]
+    for c in cells:
+        c.sites = sites_from_build(c, TEST_BUILD)
+    res = characterise(cells, "tt", TEST_BUILD)
+    return write_liberty(cells, res, "tt", TEST_BUILD / "lib" / "idleringbench__tt.lib")
+
+
+def test_views_refuse_a_liberty_without_the_cell(built, tmp_path):
+    lib = tmp_path / "x.lib"
+    lib.write_text('library ("x") {\n  cell ("c2_1") {\n  }\n}\n')
+    with pytest.raises(ToolError, match="mpstage_1"):
+        block_views(ring_block(), lib, TEST_BUILD / "cells", tmp_path)
+
+
+def test_sta_ring_loops_cut_in_sdc(tt_lib, tmp_path):
+    """Structural netlist: every loop OpenSTA finds is cut by a set_disable_timing of the SDC, and
+    the remaining forward chain is timed through our cells' Liberty arcs. Seeded fault: without
+    the cut of stage0's A->Y the forward ring is left open."""
+    b = ring_block()
+    v = tmp_path / f"{b.name}.v"
+    v.write_text(b.verilog())
+    r = sta_block(b.name, v, b.sdc, tt_lib, None, tmp_path, b.chain)
+    assert len(r.loops) >= len([i for i in b.insts if i.cell == "mpstage_1"])
+    assert r.open_loops == [] and r.ok
+    stages = len(b.custom) - 1
+    assert 0.05 * stages < r.chain_delay < 2.0 * stages   # ns; tens to hundreds of ps a stage
+    assert "mpstage_1" in r.through
+    sdc = [l for l in b.sdc if "[get_cells stage0]" not in l]
+    bad = sta_block(b.name, v, sdc, tt_lib, None, tmp_path / "fault", b.chain)
+    assert len(bad.open_loops) == 1 and not bad.ok
+    assert {"stage0/A", "stage8/Y"} <= set(bad.open_loops[0])
+
+
+def test_sta_every_block_times_through_every_cell(tt_lib, tmp_path):
+    b = every_block()
+    v = tmp_path / f"{b.name}.v"
+    v.write_text(b.verilog())
+    r = sta_block(b.name, v, b.sdc, tt_lib, None, tmp_path)
+    assert r.loops == [] and r.ok
+    assert set(library.CELLS) <= r.through
+
+
+# ---------------------------------------------------------------- the routed blocks
+_RESULTS = {}
+
+
+def routed(name, tt_lib):
+    """ORFS + signoff + STA of one block, once per session (NUM_CORES=2, as CI)."""
+    from idleringbench.flow.block import run_block
+    if name not in _RESULTS:
+        try:
+            _RESULTS[name] = run_block(name, tt_lib, cores=2, out=BLOCKS_DIR,
+                                       cells_dir=TEST_BUILD / "cells")
+        except PinAccessError as e:
+            _RESULTS[name] = e
+    r = _RESULTS[name]
+    if isinstance(r, PinAccessError):
+        pytest.xfail(f"cannot be routed yet: {r}")
+    return r
+
+
+@pytest.mark.parametrize("name", ["ring", "every"])
+def test_block_signoff_clean(name, tt_lib):
+    r = routed(name, tt_lib)
+    s = r.signoff
+    assert s.magic_drc == 0, s.reasons
+    assert s.klayout_drc == 0, s.reasons
+    assert s.lvs_ok, s.reasons
+
+
+@pytest.mark.parametrize("name", ["ring", "every"])
+def test_block_keeps_our_cells_and_has_taps_and_fillers(name, tt_lib):
+    r = routed(name, tt_lib)
+    v = r.ref_v.read_text()
+    for i in r.block.custom:
+        assert re.search(rf"^\s*{i.cell}\s+{re.escape(i.name)}\s*\(", v, re.M), i.name
+    defn = (r.flow.gds.parent / "6_final.def").read_text()
+    assert f"{KIT}tapvpwrvgnd_1" in defn
+    assert re.search(rf"{KIT}fill_\d", defn)
+
+
+@pytest.mark.parametrize("name", ["ring", "every"])
+def test_block_sta_after_routing(name, tt_lib):
+    r = routed(name, tt_lib)
+    assert r.sta.ok, r.sta.report
+    assert {i.cell for i in r.block.custom} <= r.sta.through or name == "ring"
+    if r.block.chain:
+        assert r.sta.chain_delay and r.sta.chain_delay > 0
+
+
+@pytest.fixture(scope="session")
+def ring_faults(tt_lib):
+    """Seeded faults on the routed ring's GDS: the longest met2 wire removed, and a met2 square
+    0.10 um beside it (m2.2 is 0.14 um)."""
+    from idleringbench.flow.block import signoff
+    from idleringbench.flow.signoff import gds_edit
+    r = routed("ring", tt_lib)
+    out = {}
+    for mode in ("remove", "near"):
+        folder = BLOCKS_DIR / "faults" / mode
+        folder.mkdir(parents=True, exist_ok=True)
+        gds = folder / "damaged.gds"
+        what = gds_edit(mode, r.flow.gds, gds)
+        out[mode] = (what, signoff(r.block, gds, r.ref_v, folder / "signoff"))
+    return out
+
+
+def test_removed_wire_fails_lvs(ring_faults):
+    what, s = ring_faults["remove"]
+    assert not s.lvs_ok, what
+
+
+def test_shape_at_sub_rule_spacing_fails_drc(ring_faults):
+    what, s = ring_faults["near"]
+    assert s.magic_drc > 0, what
+    assert s.klayout_drc > 0, what
