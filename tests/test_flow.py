@@ -97,8 +97,8 @@ def test_pin_access_catches_a_crowded_pin():
 @pytest.mark.xfail(strict=True, reason="the cell router leaves no met1 landing on some li1 input "
                    "pins (e.g. mpstage_1/B): ORFS stops with DRT-0073; fix in layout/router.py")
 def test_pins_of_our_cells_are_reachable(built):
-    from idleringbench.views.lef import write_lef
-    lef = write_lef(sorted(library.CELLS), TEST_BUILD / "cells", BLOCKS_DIR / "all.lef")
+    from idleringbench.flow.orfs import merged_lef
+    lef = merged_lef(sorted(library.CELLS), TEST_BUILD / "cells", BLOCKS_DIR / "lef" / "all.lef")
     assert unreachable_pins(lef) == {}
 
 
@@ -206,13 +206,13 @@ def test_block_sta_after_routing(name, tt_lib):
 
 @pytest.fixture(scope="session")
 def ring_faults(tt_lib):
-    """Seeded faults on the routed ring's GDS: the longest met2 wire removed, and a met2 square
+    """Seeded faults on the routed ring's GDS: a gap cut across the longest met2 wire, and a met2 square
     0.10 um beside it (m2.2 is 0.14 um)."""
     from idleringbench.flow.block import signoff
     from idleringbench.flow.signoff import gds_edit
     r = routed("ring", tt_lib)
     out = {}
-    for mode in ("remove", "near"):
+    for mode in ("cut", "near"):
         folder = BLOCKS_DIR / "faults" / mode
         folder.mkdir(parents=True, exist_ok=True)
         gds = folder / "damaged.gds"
@@ -222,7 +222,7 @@ def ring_faults(tt_lib):
 
 
 def test_removed_wire_fails_lvs(ring_faults):
-    what, s = ring_faults["remove"]
+    what, s = ring_faults["cut"]
     assert not s.lvs_ok, what
 
 

@@ -77,6 +77,12 @@ def access_points(body: str, first: bool = False) -> dict[str, int]:
     return out
 
 
+def macro_sizes(lef: Path) -> dict[str, tuple[float, float]]:
+    """{macro: (width, height)} in um."""
+    return {m.group(1): (float(m.group(3)), float(m.group(4))) for m in re.finditer(
+        r"^MACRO (\S+)(.*?)SIZE ([\d.]+) BY ([\d.]+)", lef.read_text(), re.S | re.M)}
+
+
 def unreachable_pins(lef: Path, macros: list[str] | None = None) -> dict[str, list[str]]:
     """{macro: [pins without any met1 landing]} for the macros of a LEF file."""
     text = lef.read_text()

@@ -39,6 +39,7 @@ def signoff(block: Block, gds: Path, ref_v: Path, folder: Path) -> Signoff:
     the drawing layer first: ORFS writes IO pins as pin datatype only, which the kit's deck then
     sees as missing metal (m3.6 area); a real tape-out carries the metal."""
     t0 = time.time()
+    folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     s = Signoff()
     final = folder / f"{block.name}.gds"

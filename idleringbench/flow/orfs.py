@@ -4,6 +4,7 @@ The netlist goes in as SYNTH_NETLIST_FILES, so Yosys never sees our cells; our L
 are ADDITIONAL_*; PRE_FLOORPLAN_TCL ties supplies then marks our cells dont_touch (TOOLCHAIN.md)."""
 from __future__ import annotations
 
+import inspect
 import math
 import os
 import resource
@@ -17,8 +18,8 @@ from pathlib import Path
 from ..build import BUILD, ROOT
 from ..check.magic import ToolError
 from ..tech import site_size, to_um
-from ..views.lef import parse_lef, write_lef
-from .access import unreachable_pins
+from ..views import lef as lef_view
+from .access import macro_sizes, unreachable_pins
 from .netlist import Block
 
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
@@ -56,6 +57,13 @@ class Views:
     spice: dict[str, Path]   # custom cell -> its layout folder (for the schematic netlist)
 
 
+def merged_lef(names: list[str], cells_dir: Path, path: Path) -> Path:
+    """views/lef.py's merged LEF (its newer write_lef takes a work folder for Magic)."""
+    if "work" in inspect.signature(lef_view.write_lef).parameters:
+        return lef_view.write_lef(names, cells_dir, path, work=path.parent / "lef")
+    return lef_view.write_lef(names, cells_dir, path)
+
+
 def block_views(block: Block, liberty: Path, cells_dir: Path, out: Path) -> Views:
     """Our cells' views for the block, refusing to start when one is missing."""
     used = sorted({i.cell for i in block.custom})
@@ -70,8 +78,8 @@ def block_views(block: Block, liberty: Path, cells_dir: Path, out: Path) -> View
             if not (cells_dir / n / f"{n}.{ext}").exists():
                 raise FileNotFoundError(f"{cells_dir / n / f'{n}.{ext}'} missing: run "
                                         f"`idleringbench cells {n}` first")
-    lef = write_lef(used, cells_dir, out / "idleringbench.lef")
-    macros = parse_lef(lef)
+    lef = merged_lef(used, cells_dir, out / "idleringbench.lef")
+    macros = macro_sizes(lef)
     if sorted(macros) != used:   # guard against a cell's LEF naming another macro
         raise ToolError(f"merged LEF has macros {sorted(macros)}, expected {used}")
     bad = unreachable_pins(lef)
@@ -84,11 +92,11 @@ def block_views(block: Block, liberty: Path, cells_dir: Path, out: Path) -> View
 def floorplan(block: Block, lef: Path) -> tuple[str, str]:
     """DIE_AREA and CORE_AREA (um) from the cell area: a square core, on the site grid."""
     sw, sh = (to_um(v) for v in site_size())
-    macros = parse_lef(lef)
+    macros = macro_sizes(lef)
     kit_area = 0.0
     for i in block.insts:
         if i.cell in macros:
-            w, h = macros[i.cell]["size"]
+            w, h = macros[i.cell]
             kit_area += w * h
         else:
             kit_area += 20 * sw * sh   # kit cells of the blocks are at most 16 sites (dfxtp_1)

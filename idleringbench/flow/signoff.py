@@ -99,7 +99,7 @@ def lvs_block(top: str, layout_spice: Path, ref_v: Path, custom: list[str], fold
     lines += [f"readnet verilog {ref_v.resolve()} $c2",
               f'lvs "$c1 {top}" "$c2 {top}" {NETGEN_SETUP} {report.resolve()} -json']
     script.write_text("\n".join(lines) + "\n")
-    proc = subprocess.run(["netgen", "-batch", "source", str(script)], cwd=folder,
+    proc = subprocess.run(["netgen", "-batch", "source", str(script.resolve())], cwd=folder,
                           capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=1800)
     (folder / f"{top}.netgen.log").write_text(proc.stdout + proc.stderr)
     if not report.exists():

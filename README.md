@@ -23,6 +23,8 @@ idleringbench cells c2_1 c2k_1    # write .mag, run DRC (Magic + KLayout), extra
 idleringbench cells all           # every cell; also regenerates reports/widths.md
 idleringbench characterise --corner tt --corner ss   # post-layout function + NLDM; Liberty
 idleringbench lib                 # all of the above, plus LEF, Verilog, reports/compare.md
+idleringbench block ring every    # ORFS (sky130hd) place and route; Magic + KLayout DRC, netgen LVS
+                                  # of the merged GDS, OpenSTA (--liberty PATH, --cores N)
 ```
 
 One line per cell: width in sites, DRC error counts (Magic `drc(full)` and the kit's
@@ -55,6 +57,8 @@ Widths beside `sky130_fd_sc_hd__maj3_1` (8 sites) and `__dlxtp_1` (12): `reports
   router (li1/met1, poly contacts; rule-checked, negotiated congestion).
 - `idleringbench/cells/`: one class per cell: devices, sizes, stack order, nets; `create_layout()`.
 - `idleringbench/check/`: Magic batch, KLayout deck, xschem + netgen LVS (strict), seeded faults.
+- `idleringbench/flow/`: the blocks (structural Verilog written from the cells, SDC with the ring's
+  loops cut), the ORFS configuration, a met1 pin-access check of our LEF, and the blocks' signoff.
 - `schematics/`: hand-drawn xschem 3.4 schematics with the kit's symbols (never derived from layout).
 - `docs/design.md`: how the generator works and the sizing decisions; `docs/toolchain.md`: tool
   facts learned here.

@@ -22,3 +22,21 @@
 - OpenSTA 3.1 reads `statetable` + `state_function` without warnings and times through the
   output's timing arcs: the way our C-elements and mutexes are described.
 - A mutex grant into 68 fF takes over 1 ns at ss: arc set-up steps are 3 ns.
+- Magic's `lef write` (no cell argument) writes the *selected* cell when there is a selection, not
+  the loaded one: after `select top cell` on a flattened DRC wrapper every cell's LEF was the
+  wrapper's. Select the cell (or clear the selection) first.
+- ORFS detailed routing stops with `DRT-0073 No access point` when a pin drawn only on li1 has no
+  place for an mcon with its met1 pad (L1M1_PR: 0.29 x 0.23 um) at m1.2 spacing from the cell's
+  other met1. The error names one instance per orientation/offset class, not every instance.
+  `idleringbench.flow.access` finds such pins from the LEF in a second; every kit hd cell passes.
+- OpenSTA 3.1 `check_setup -loops` lists every structural combinational loop even after
+  `set_disable_timing` has cut it; `report_disabled_edges` shows the cuts ("constraint"). A loop is
+  handled when one of its cell arcs is disabled. `set_max_delay -from/-to` internal pins warns
+  "not a valid start point" and still times the path as an internal path start point.
+- Magic `gds read` of ORFS's 6_final.gds, `extract all; ext2spice lvs` gives a hierarchical netlist
+  whose kit subcircuits netgen compares against the kit's spice (`readnet spice` the kit file, our
+  schematic netlists, then `readnet verilog` OpenROAD's `write_verilog -include_pwr_gnd` netlist
+  into the same circuit set). Fill and tap cells: left out of the Verilog, ignored in the layout by
+  the kit's netgen setup. ORFS's IO pins land on the labels Magic needs for top-level ports.
+- Deleting one routed shape may not open a net (segments overlap at vias and corners): a seeded open
+  is a gap cut through every top-cell shape of the layer across one wire.
