@@ -4,13 +4,14 @@ catch a seeded fault."""
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
 from idleringbench import cells as library
 from idleringbench.check.magic import ToolError
 from idleringbench.flow.access import access_points, unreachable_pins
-from idleringbench.flow.netlist import KIT, every_block, ring_block
+from idleringbench.flow.netlist import KIT, Block, Inst, every_block, ring_block
 from idleringbench.flow.orfs import FLOW_HOME, PinAccessError, block_views, liberty_cells
 from idleringbench.flow.signoff import sta_block
 
@@ -102,22 +103,74 @@ def test_pins_of_our_cells_are_reachable(built):
     assert unreachable_pins(lef) == {}
 
 
-# ---------------------------------------------------------------- Liberty and STA
-@pytest.fixture(scope="session")
-def tt_lib(built):
-    """Our tt Liberty: the committed one when there is one, else the one test_characterise wrote
-    in this session, else characterised here."""
+# ---------------------------------------------------------------- beside kit cells
+# npc of these cells ends 0.245-0.26 um from an edge; a kit neighbour's npc reaches its edge
+# (inv_1, clkbuf_1, dfxtp_1...), so npc.2 (0.27 um) fails in a block: fix in the cell generator
+# (an npc mask band to the edge, as for nsdm/psdm/hvtp, or 0.27 um clearance).
+NPC_TOO_CLOSE = {"ac2m_1", "ac2p_1", "c2_2", "c2k_1", "c2r_1", "mpstage_1"}
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param(n, marks=pytest.mark.xfail(strict=True, reason="npc.2 beside a kit cell"))
+    if n in NPC_TOO_CLOSE else n for n in sorted(library.CELLS)])
+def test_cell_beside_kit_inverters_is_clean(built, name):
+    from idleringbench.flow.neighbours import check_neighbours
+    magic, klayout, reasons = check_neighbours(name, TEST_BUILD / "cells",
+                                               BLOCKS_DIR / "kit_neighbours" / name)
+    assert (magic, klayout) == (0, 0), reasons
+
+
+def test_kit_neighbour_check_catches_npc_near_the_edge(tmp_path):
+    """Seeded fault (tests/cases/flow/npcedge_1): a poly contact whose npc ends 0.19 um from the
+    cell's right edge is flagged npc.2 beside inv_1; the same cell 0.46 um wider is not."""
+    from idleringbench.flow.neighbours import check_neighbours
     from idleringbench.build import ROOT
-    for p in (ROOT / "lib" / "idleringbench__tt.lib", TEST_BUILD / "lib" / "idleringbench__tt.lib"):
-        if p.exists() and set(library.CELLS) <= liberty_cells(p):
-            return p
+    case = ROOT / "tests" / "cases" / "flow"
+    _, k, reasons = check_neighbours("npcedge_1", case, tmp_path / "near")
+    assert any(r.startswith("npc.2") for r in reasons), reasons
+    wide = tmp_path / "cells" / "npcedge_1"
+    wide.mkdir(parents=True)
+    text = (case / "npcedge_1" / "npcedge_1.mag").read_text()
+    (wide / "npcedge_1.mag").write_text(text.replace("FIXED_BBOX 0 0 184", "FIXED_BBOX 0 0 276"))
+    _, _, reasons = check_neighbours("npcedge_1", tmp_path / "cells", tmp_path / "far")
+    assert not any(r.startswith("npc.2") for r in reasons), reasons
+
+
+# ---------------------------------------------------------------- Liberty and STA
+def _characterise_one(name):
+    """One cell in its own ngspice session (small matrices: much faster than all cells at once)."""
     from idleringbench.characterise.run import characterise
     from idleringbench.library import sites_from_build
+    root = TEST_BUILD / "flow_char" / name
+    root.mkdir(parents=True, exist_ok=True)
+    link = root / "cells"
+    if not link.exists():
+        link.symlink_to((TEST_BUILD / "cells").resolve())
+    c = library.get(name)
+    c.sites = sites_from_build(c, TEST_BUILD)
+    return characterise([c], "tt", root)[name]
+
+
+@pytest.fixture(scope="session")
+def tt_lib(built):
+    """Our tt Liberty: $IDLERINGBENCH_LIBERTY, the committed one, the one test_characterise wrote in
+    this session, or else characterised here cell by cell."""
+    import os
+    from concurrent.futures import ProcessPoolExecutor
+    from idleringbench.build import ROOT
+    from idleringbench.library import sites_from_build
     from idleringbench.views.liberty import write_liberty
-    cells = [library.get(n) for n in sorted(library.CELLS)]
+    env = os.environ.get("IDLERINGBENCH_LIBERTY")
+    for p in ([Path(env)] if env else []) + [ROOT / "lib" / "idleringbench__tt.lib",
+                                              TEST_BUILD / "lib" / "idleringbench__tt.lib"]:
+        if p.exists() and set(library.CELLS) <= liberty_cells(p):
+            return p
+    names = sorted(library.CELLS)
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        res = dict(zip(names, pool.map(_characterise_one, names)))
+    cells = [library.get(n) for n in names]
     for c in cells:
         c.sites = sites_from_build(c, TEST_BUILD)
-    res = characterise(cells, "tt", TEST_BUILD)
     return write_liberty(cells, res, "tt", TEST_BUILD / "lib" / "idleringbench__tt.lib")
 
 
@@ -204,29 +257,67 @@ def test_block_sta_after_routing(name, tt_lib):
         assert r.sta.chain_delay and r.sta.chain_delay > 0
 
 
+# ---------------------------------------------------------------- signoff catches seeded faults
+def probe_block():
+    """A small block with a kit divider and two c2d_1 (every pin reachable, npc clear of its edges
+    today), so that the signoff machinery and its seeded faults run whatever the other cells'
+    state."""
+    b = Block("irb_probe", inputs=["clk_in", "a", "b"], outputs=["y", "div"])
+    b.insts = [Inst(f"{KIT}clkbuf_1", "clkbuf", {"A": "clk_in", "X": "clk"}),
+               Inst(f"{KIT}dfxtp_1", "divff", {"CLK": "clk", "D": "div_n", "Q": "div"}),
+               Inst(f"{KIT}inv_1", "divinv", {"A": "div", "Y": "div_n"}),
+               Inst("c2d_1", "u_c2d", {"A": "a", "B": "div", "Y": "m"}),
+               Inst("c2d_1", "u_c2", {"A": "m", "B": "b", "Y": "y"})]
+    b.sdc = ["create_clock -name clk -period 10 [get_ports clk_in]",
+             "set_input_delay 0 -clock clk [get_ports {a b}]",
+             "set_output_delay 2 -clock clk [all_outputs]"]
+    return b
+
+
 @pytest.fixture(scope="session")
-def ring_faults(tt_lib):
-    """Seeded faults on the routed ring's GDS: a gap cut across the longest met2 wire, and a met2 square
-    0.10 um beside it (m2.2 is 0.14 um)."""
+def probe(tt_lib, monkeypatch_session):
+    from idleringbench.flow import netlist
+    from idleringbench.flow.block import run_block
+    monkeypatch_session.setitem(netlist.BLOCKS, "probe", probe_block)
+    return run_block("probe", tt_lib, cores=2, out=BLOCKS_DIR, cells_dir=TEST_BUILD / "cells")
+
+
+@pytest.fixture(scope="session")
+def monkeypatch_session():
+    mp = pytest.MonkeyPatch()
+    yield mp
+    mp.undo()
+
+
+def test_probe_block_signoff_clean(probe):
+    s = probe.signoff
+    assert (s.magic_drc, s.klayout_drc, s.lvs_ok) == (0, 0, True), s.reasons
+    assert probe.sta.ok and "c2d_1" in probe.sta.through
+
+
+@pytest.fixture(scope="session")
+def faults(probe):
+    """Seeded faults on the routed probe block's GDS: a gap cut across its longest met2 wire, and
+    a met2 square 0.10 um beside that wire (m2.2 is 0.14 um)."""
     from idleringbench.flow.block import signoff
     from idleringbench.flow.signoff import gds_edit
-    r = routed("ring", tt_lib)
     out = {}
     for mode in ("cut", "near"):
         folder = BLOCKS_DIR / "faults" / mode
         folder.mkdir(parents=True, exist_ok=True)
         gds = folder / "damaged.gds"
-        what = gds_edit(mode, r.flow.gds, gds)
-        out[mode] = (what, signoff(r.block, gds, r.ref_v, folder / "signoff"))
+        what = gds_edit(mode, probe.flow.gds, gds)
+        out[mode] = (what, signoff(probe.block, gds, probe.ref_v, folder / "signoff"))
     return out
 
 
-def test_removed_wire_fails_lvs(ring_faults):
-    what, s = ring_faults["cut"]
+def test_cut_wire_fails_lvs(faults):
+    what, s = faults["cut"]
     assert not s.lvs_ok, what
 
 
-def test_shape_at_sub_rule_spacing_fails_drc(ring_faults):
-    what, s = ring_faults["near"]
+def test_shape_at_sub_rule_spacing_fails_drc(faults):
+    what, s = faults["near"]
     assert s.magic_drc > 0, what
     assert s.klayout_drc > 0, what
+    assert any("met2.2" in r or "m2.2" in r for r in s.reasons), s.reasons
