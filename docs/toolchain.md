@@ -40,3 +40,9 @@
   the kit's netgen setup. ORFS's IO pins land on the labels Magic needs for top-level ports.
 - Deleting one routed shape may not open a net (segments overlap at vias and corners): a seeded open
   is a gap cut through every top-cell shape of the layer across one wire.
+- Kit logic cells draw npc (95/20) from edge to edge of the cell (inv_1, clkbuf_1: y 0.975-1.345;
+  dfxtp_1: 0.685-1.925). A neighbour's npc must then reach the shared edge or keep npc.2's 0.27 um
+  from it; the kit deck flags npc.2, Magic's drc(full) does not. Taps carry no npc, so a cell
+  checked only between taps can pass and still fail in a placed block.
+- Characterising one cell per ngspice session (a few benches each) took 15-260 s a cell under load;
+  all 13 cells in one session (73 benches) ran 38 min and wrote 15 of 26 runs.
