@@ -26,6 +26,8 @@ idleringbench lib                 # all of the above, plus LEF, Verilog, reports
 idleringbench padbuffer --load 10p --corner tt   # measured gamma, tapered pad buffers
 idleringbench mutex-tau --corner ss              # mutex tau, T0; grant overlap check
 idleringbench margins --corner ss                # c2d_1 keeper hold, c2k_1 overwrite margin
+idleringbench block ring every    # ORFS (sky130hd) place and route; Magic + KLayout DRC, netgen LVS
+                                  # of the merged GDS, OpenSTA (--liberty PATH, --cores N)
 ```
 
 The three structure commands write a short report and plot to `reports/structures/` (mutex-tau and
@@ -61,6 +63,8 @@ Widths beside `sky130_fd_sc_hd__maj3_1` (8 sites) and `__dlxtp_1` (12): `reports
   router (li1/met1, poly contacts; rule-checked, negotiated congestion).
 - `idleringbench/cells/`: one class per cell: devices, sizes, stack order, nets; `create_layout()`.
 - `idleringbench/check/`: Magic batch, KLayout deck, xschem + netgen LVS (strict), seeded faults.
+- `idleringbench/flow/`: the blocks (structural Verilog written from the cells, SDC with the ring's
+  loops cut), the ORFS configuration, a met1 pin-access check of our LEF, and the blocks' signoff.
 - `schematics/`: hand-drawn xschem 3.4 schematics with the kit's symbols (never derived from layout).
 - `docs/design.md`: how the generator works and the sizing decisions; `docs/toolchain.md`: tool
   facts learned here.

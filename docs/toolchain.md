@@ -42,3 +42,27 @@
   (layout asymmetry), so tau is fitted with the balance point as a free parameter.
 - `m=` on a kit device sub-circuit instance (`Xn d g s b sky130_fd_pr__nfet_01v8 w=... m=8`) is
   accepted and scales the device; wide buffer stages use fingers of at most 5 um (inside one bin).
+- Magic's `lef write` (no cell argument) writes the *selected* cell when there is a selection, not
+  the loaded one: after `select top cell` on a flattened DRC wrapper every cell's LEF was the
+  wrapper's. Select the cell (or clear the selection) first.
+- ORFS detailed routing stops with `DRT-0073 No access point` when a pin drawn only on li1 has no
+  place for an mcon with its met1 pad (L1M1_PR: 0.29 x 0.23 um) at m1.2 spacing from the cell's
+  other met1. The error names one instance per orientation/offset class, not every instance.
+  `idleringbench.flow.access` finds such pins from the LEF in a second; every kit hd cell passes.
+- OpenSTA 3.1 `check_setup -loops` lists every structural combinational loop even after
+  `set_disable_timing` has cut it; `report_disabled_edges` shows the cuts ("constraint"). A loop is
+  handled when one of its cell arcs is disabled. `set_max_delay -from/-to` internal pins warns
+  "not a valid start point" and still times the path as an internal path start point.
+- Magic `gds read` of ORFS's 6_final.gds, `extract all; ext2spice lvs` gives a hierarchical netlist
+  whose kit subcircuits netgen compares against the kit's spice (`readnet spice` the kit file, our
+  schematic netlists, then `readnet verilog` OpenROAD's `write_verilog -include_pwr_gnd` netlist
+  into the same circuit set). Fill and tap cells: left out of the Verilog, ignored in the layout by
+  the kit's netgen setup. ORFS's IO pins land on the labels Magic needs for top-level ports.
+- Deleting one routed shape may not open a net (segments overlap at vias and corners): a seeded open
+  is a gap cut through every top-cell shape of the layer across one wire.
+- Kit logic cells draw npc (95/20) from edge to edge of the cell (inv_1, clkbuf_1: y 0.975-1.345;
+  dfxtp_1: 0.685-1.925). A neighbour's npc must then reach the shared edge or keep npc.2's 0.27 um
+  from it; the kit deck flags npc.2, Magic's drc(full) does not. Taps carry no npc, so a cell
+  checked only between taps can pass and still fail in a placed block.
+- Characterising one cell per ngspice session (a few benches each) took 15-260 s a cell under load;
+  all 13 cells in one session (73 benches) ran 38 min and wrote 15 of 26 runs.
