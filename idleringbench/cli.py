@@ -19,7 +19,24 @@ def main(argv=None) -> int:
                     help="corner (tt, ss, ff, sf, fs); repeatable; default tt and ss")
     ch.add_argument("--no-tables", action="store_true", help="function benches only")
     sub.add_parser("lib", help="cells, characterisation at tt and ss, LEF, Liberty, Verilog")
+    r = sub.add_parser("ring", help="token ring of mpstage_1 beside a kit inverter ring")
+    r.add_argument("--stages", type=int, default=9)
+    r.add_argument("--tokens", type=int, default=3, help="4-phase tokens (valid + empty)")
+    r.add_argument("--sweep", action="store_true", help="every token count 1 .. stages-1")
+    r.add_argument("--divide", type=int, default=3, help="divide-by-2 flip-flops (default 3)")
+    r.add_argument("--corner", default="tt")
+    k = sub.add_parser("chain", help="delay chain of a C-element, inputs tied; vs its Liberty")
+    k.add_argument("--cell", default="c2_1")
+    k.add_argument("--length", type=int, default=32)
+    k.add_argument("--corner", default="tt")
+    a = sub.add_parser("array", help="addressable array with kit decoder and mux")
+    a.add_argument("--rows", type=int, default=8)
+    a.add_argument("--cols", type=int, default=8)
+    a.add_argument("--dut", default="c2r_1")
+    a.add_argument("--corner", default="tt")
     args = ap.parse_args(argv)
+    if args.cmd in ("ring", "chain", "array"):
+        return main_structure(args)
     if args.cmd == "lib":
         from .library import main_lib
         return main_lib()
@@ -50,6 +67,37 @@ def main(argv=None) -> int:
         report = ROOT / "reports" / "widths.md" if args.names == ["all"] else None
         return main_cells(args.names, args.jobs, report)
     return 2
+
+
+def main_structure(args) -> int:
+    """Bad parameters, corners or cells: one line and exit code 2; a failed check: exit code 1."""
+    from .build import BUILD, ROOT
+    from .characterise.models import UnknownCorner
+    from .structures.netlist import StructureError
+    reports = ROOT / "reports" / "structures"
+    try:
+        if args.cmd == "ring":
+            from .structures.ring import run_ring
+            res, path = run_ring(args.stages, None if args.sweep else args.tokens, args.corner,
+                                 BUILD, reports, sweep=args.sweep, divide=args.divide)
+            errors = [e for x in res for e in x.errors]
+        elif args.cmd == "chain":
+            from .structures.chain import run_chain
+            res, _, path = run_chain(args.cell, args.length, args.corner, BUILD, reports,
+                                     [ROOT / "lib" / f"idleringbench__{args.corner}.lib"])
+            errors = res.errors
+        else:
+            from .structures.array import run_array
+            res, path = run_array(args.rows, args.cols, args.dut, args.corner, BUILD, reports)
+            errors = res.errors
+    except (StructureError, UnknownCorner, library.UnknownCell, FileNotFoundError) as e:
+        print(f"idleringbench: {e}", file=sys.stderr)
+        return 2
+    if path:
+        print(f"wrote {path.relative_to(ROOT)}")
+    for e in errors:
+        print(f"  {e}")
+    return 1 if errors else 0
 
 
 if __name__ == "__main__":

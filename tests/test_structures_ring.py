@@ -1,0 +1,209 @@
+"""Test structures at small sizes, tt and ss: token ring, delay chain, addressable array.
+Each check is paired with a seeded fault it must catch."""
+import dataclasses
+
+import numpy as np
+import pytest
+
+from idleringbench.cli import main
+from idleringbench.structures import array as A
+from idleringbench.structures import chain as C
+from idleringbench.structures import ring as R
+from idleringbench.structures.netlist import StructureError
+
+from conftest import TEST_BUILD
+
+CORNERS = ("tt", "ss")
+NEEDED = ("mpstage_1", "c2_1", "c2r_1")
+
+
+@pytest.fixture(scope="session")
+def cells_ok(built):
+    for n in NEEDED:
+        assert built[n].ok, built[n].line()
+
+
+# ---- parameters and patterns (no simulation) ------------------------------------------------
+
+@pytest.mark.parametrize("stages,tokens,msg", [
+    (2, 1, "at least 3 stages"), (5, 0, "at least 1 token"), (5, 5, "fewer than stages"),
+    (5, 3, "leaves no bubble"), (9, 5, "at most 4 tokens")])
+def test_ring_rejects_impossible(stages, tokens, msg, capsys):
+    with pytest.raises(StructureError, match=msg):
+        R.check_ring(stages, tokens)
+    assert main(["ring", "--stages", str(stages), "--tokens", str(tokens)]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and msg in err[0]
+
+
+@pytest.mark.parametrize("argv", [["chain", "--cell", "mpstage_1"], ["chain", "--length", "3"],
+                                  ["chain", "--cell", "nope"], ["array", "--rows", "3"],
+                                  ["array", "--cols", "16"], ["ring", "--corner", "xx"]])
+def test_structure_cli_bad_input(argv, capsys):
+    assert main(argv) == 2
+    assert len(capsys.readouterr().err.strip().splitlines()) == 1
+
+
+def test_token_pattern():
+    for n in range(3, 16):
+        for t in range(1, (n - 1) // 2 + 1):
+            y = R.make_pattern(n, t)
+            assert R.count_tokens(y) == t
+            assert y[0] == 1 and y[1] == 0          # stage 0 holds a valid token
+    # seeded fault: a pattern for one token more is counted as such
+    assert R.count_tokens(R.make_pattern(7, 2)) != 1
+
+
+# ---- ring -----------------------------------------------------------------------------------
+
+RING_N = 5
+RING_SPECS = [R.RingSpec(RING_N, 1, divide=1),
+              # seeded fault on the second ring: its divider has no feedback inverter (D = Q)
+              R.RingSpec(RING_N, 2, divide=1, divider_stuck=True)]
+INVERTERS = [RING_N, RING_N - 1]      # the even one is a seeded fault: it latches
+
+
+@pytest.fixture(scope="session", params=CORNERS)
+def ring(request, cells_ok):
+    rings, invs, wave, t0s = R.simulate(RING_SPECS, request.param, TEST_BUILD, INVERTERS)
+    return request.param, rings, invs, wave, t0s
+
+
+def test_ring_holds_the_placed_tokens(ring):
+    c, rings, _, wave, t0s = ring
+    for spec, r in zip(RING_SPECS, rings):
+        assert r.period is not None, (c, r.errors)
+        assert r.tokens_measured == spec.tokens, (c, r)
+    # seeded fault: the 2-token ring claimed as a 1-token ring is caught by its measured tokens
+    vdd = {"tt": 1.8, "ss": 1.6}[c]
+    wrong = dataclasses.replace(RING_SPECS[1], label_tokens=1)
+    bad = R.measure_ring(wave, wrong, "r1_", vdd, t0s[1])
+    assert any("claims 1" in e for e in bad.errors), bad.errors
+
+
+def test_ring_period_follows_the_triangle(ring):
+    """5 stages: 1 token is token-limited (P = N df), 2 tokens leave one bubble and are
+    bubble-limited (P = 2 N dr); with df ~ dr (the stage's forward and reverse paths are the same
+    C-element) the 2-token ring is about twice as slow."""
+    _, rings, *_ = ring
+    p1, p2 = rings[0].period, rings[1].period
+    assert 1.5 < p2 / p1 < 2.5, (p1, p2)
+    # seeded fault: a ring whose token count is wrong (2 placed where 1 was asked) runs at a
+    # period far from the 1-token one
+    assert abs(p2 / p1 - 1) > 0.3
+
+
+def test_ring_divider(ring):
+    _, rings, *_ = ring
+    good, stuck = rings
+    assert not good.errors, good.errors
+    assert good.divided_period == pytest.approx(2 * good.period, rel=0.01)
+    assert good.energy_per_transition > 0
+    # seeded fault: no feedback inverter, the divider never toggles and the check says so
+    assert any("does not toggle" in e for e in stuck.errors), stuck.errors
+
+
+def test_inverter_ring(ring):
+    c, _, invs, *_ = ring
+    (m, p), (m_even, p_even) = invs
+    assert p is not None, f"{m}-stage inverter ring does not oscillate at {c}"
+    assert 10e-12 < p / (2 * m) < 100e-12       # inv_1 stage delay, lightly loaded
+    # seeded fault: an even ring latches and the same measure reports no period
+    assert p_even is None
+
+
+def test_ring_report(ring, tmp_path):
+    c, rings, invs, wave, _ = ring
+    path = R.write_report(rings, RING_N, INVERTERS[0], invs[0][1], c, tmp_path / "ring.md",
+                          True, wave, 1)
+    text = path.read_text()
+    assert "| 1 | 2 | 3 |" in text and "cannot oscillate" in text
+    assert path.with_suffix(".png").read_bytes()[:4] == b"\x89PNG"
+
+
+# ---- chain ----------------------------------------------------------------------------------
+
+CHAIN_CELL, CHAIN_N, CUT = "c2_1", 8, 3
+
+
+@pytest.fixture(scope="session", params=CORNERS)
+def chain(request, cells_ok):
+    c = request.param
+    res, wave = C.simulate(CHAIN_CELL, CHAIN_N, c, TEST_BUILD, cuts=(None, CUT))
+    lib = C.liberty_for(CHAIN_CELL, c, TEST_BUILD, [TEST_BUILD / "lib" / f"idleringbench__{c}.lib"])
+    return c, res, lib, wave
+
+
+def test_chain_propagates(chain):
+    c, (good, cut), _, _ = chain
+    assert not good.errors, good.errors
+    assert 0 < good.tpLH < 1e-9 and 0 < good.tpHL < 1e-9
+    assert 0 < good.tr < 1e-9 and 0 < good.tf < 1e-9 and good.energy > 0
+    # per-stage delays inside the chain agree (the measured stages see the same slew and load)
+    lh = [a for _, a, _ in good.per_stage]
+    assert max(lh) / min(lh) < 1.05
+    # seeded fault: a stage with its inputs cut from the previous one stops the wave
+    assert any(f"stage {CUT}'s output never rises" in e for e in cut.errors), cut.errors
+
+
+def test_chain_matches_liberty(chain):
+    c, (good, _), lib, _ = chain
+    vdd = {"tt": 1.8, "ss": 1.6}[c]
+    cmp = C.compare_liberty(good, lib, vdd)
+    assert not C.liberty_mismatches(good, cmp), C.liberty_mismatches(good, cmp)
+    # seeded fault: a Liberty with its delays halved is caught
+    halved = dict(lib.tables)
+    for key, (x, y, v) in lib.tables.items():
+        if key[1] in ("cell_rise", "cell_fall"):
+            halved[key] = (x, y, v * 0.5)
+    bad = C.compare_liberty(good, dataclasses.replace(lib, tables=halved), vdd)
+    assert any(m.startswith("tp") for m in C.liberty_mismatches(good, bad))
+
+
+def test_interpolation_is_bilinear():
+    x, y = np.array([0.0, 1.0, 2.0]), np.array([0.0, 10.0])
+    v = np.array([[0.0, 10.0], [1.0, 11.0], [2.0, 12.0]])
+    assert C._interp((x, y, v), 0.5, 5.0) == pytest.approx(5.5)
+    assert C._interp((x, y, v), 3.0, 0.0) == pytest.approx(3.0)     # linear beyond the axis
+
+
+# ---- array ----------------------------------------------------------------------------------
+
+@pytest.fixture(scope="session", params=CORNERS)
+def array(request, cells_ok):
+    # the mux-swap fault array (a netlist of its own) runs at tt only: it tests the check
+    faults = (False, True) if request.param == "tt" else (False,)
+    res, wave, ops, t_op, t_reset = A.simulate(2, 2, "c2r_1", request.param, TEST_BUILD,
+                                               ops=A.small_ops(2, 2), faults=faults)
+    return request.param, res, ops, wave, t_op, t_reset
+
+
+def test_array_writes_and_reads(array):
+    c, (good, *swapped), *_ = array
+    assert not good.errors, good.errors
+    reads = {addr: got for _, addr, _, got in good.reads}
+    assert reads == {0: 0, 1: 1, 2: 0, 3: 0}
+    assert good.access is not None and good.access < 1e-9
+
+
+def test_array_read_check_catches_a_swapped_mux(array):
+    c, (good, *swapped), *_ = array
+    if not swapped:
+        pytest.skip("the fault array is simulated at tt only")
+    swapped = swapped[0]
+    # seeded fault: mux select bits swapped, reading address 1 returns cell 2 (and 2 returns 1)
+    assert any("read 1" in e for e in swapped.errors), swapped.errors
+    assert any("read 2" in e for e in swapped.errors), swapped.errors
+
+
+def test_array_state_check_catches_a_misdirected_write(array):
+    """Every cell's Y is checked after every operation: judged against a sequence whose first
+    write went to cell 0 (a decoder hitting the wrong cell), the simulated array disagrees on
+    cells 0 and 1."""
+    c, _, ops, wave, t_op, t_reset = array
+    vdd = {"tt": 1.8, "ss": 1.6}[c]
+    wrong = [A.Op("write", 0, 1)] + ops[1:]
+    res = A.measure_array(wave, A.check_array(2, 2, "c2r_1"), 2, 2, wrong, "a0_", vdd, t_op,
+                          t_reset)
+    assert any("cell 0 holds 0, expected 1" in e for e in res.errors), res.errors
+    assert any("cell 1 holds 1, expected 0" in e for e in res.errors), res.errors

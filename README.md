@@ -23,7 +23,17 @@ idleringbench cells c2_1 c2k_1    # write .mag, run DRC (Magic + KLayout), extra
 idleringbench cells all           # every cell; also regenerates reports/widths.md
 idleringbench characterise --corner tt --corner ss   # post-layout function + NLDM; Liberty
 idleringbench lib                 # all of the above, plus LEF, Verilog, reports/compare.md
+idleringbench ring --stages 9 --tokens 3 --corner tt   # token ring of mpstage_1 + kit inv ring
+idleringbench ring --stages 9 --sweep                  # period against tokens (the triangle)
+idleringbench chain --cell c2_1 --length 32            # delay chain vs the cell's Liberty
+idleringbench array --rows 8 --cols 8 --dut c2r_1      # kit decoder + mux2_1 tree around the DUT
 ```
+
+The structures (`idleringbench/structures/`) simulate our extracted cells with the kit's cell spice
+(referenced in place) in one ngspice session per corner and write a short report and plot under
+`reports/structures/`. Impossible parameters are one-line errors with exit code 2. Ring tokens
+follow the 4-phase convention: one token is a valid and an empty handshake token, so a ring of N
+stages oscillates with 1 <= T <= (N-1)/2 tokens (see `structures/ring.py`).
 
 One line per cell: width in sites, DRC error counts (Magic `drc(full)` and the kit's
 `sky130A_mr.drc` with feol/beol/offgrid), LVS verdict, time. It exits non-zero on any failure and

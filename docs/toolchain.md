@@ -22,3 +22,16 @@
 - OpenSTA 3.1 reads `statetable` + `state_function` without warnings and times through the
   output's timing arcs: the way our C-elements and mutexes are described.
 - A mutex grant into 68 fF takes over 1 ns at ss: arc set-up steps are 3 ns.
+- ngspice `.ic` reaches a subcircuit's internal node as `v(xinst.node)`, Magic's extracted names
+  included (`v(xr0_s3.a_71_200#)=0`); without `uic` the node is held only for the operating point,
+  which is how a ring without reset starts from a chosen token pattern. The internal node's
+  extracted name changes with the layout: find it from the devices (the gate of the nfet between
+  Y and VGND), not by name.
+- Kit cells simulate from `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` included whole
+  (18k lines, parses in well under a second); their `w=650000u` sizes work with the combined model
+  deck as they are.
+- Simulation cost scales with devices x simulated time (TMAX-bound steps): an extracted mpstage_1
+  costs about 0.05 CPU-s per stage per ns at TMAX = 10 ps on an idle core (two to three times that
+  on a loaded machine), so ring tests are sized by ring periods, not by stage count alone.
+- A kit `inv_1` driving 64 gate inputs is too slow to write an array within 1 ns: buffer data per
+  row. Six levels of `mux2_1` take about 1 ns at tt.
