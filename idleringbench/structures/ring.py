@@ -300,8 +300,7 @@ def write_report(rings, stages, m, inv_p, corner_name, path: Path, sweep, wave, 
         r = next((x for x in rings if x.tokens == t), None)
         if r is None:
             if sweep:
-                L.append(f"| {t} | {2 * t} | {stages - 2 * t} | cannot oscillate (no bubble) "
-                         "| | | | | | |")
+                L.append(f"| {t} | {2 * t} | none | cannot oscillate (2T > N - 1) | | | | | | |")
             continue
         exp = triangle(stages, df, dr, t) if df and len(good) > 1 else None
         L.append(f"| {t} | {2 * t} | {r.bubbles} | {fmt(r.period, 1e9, 3)} | "

@@ -1,0 +1,22 @@
+# Token ring of mpstage_1, 9 stages, corner tt (1.8 V, 25.0 C)
+
+Ring of 9 `mpstage_1` (extracted with parasitics), stage i: A = Y[i-1], B = Y[i+1]; each Y loads one kit `inv_1`; stage 0's drives a divide-by-2 chain of 3 kit `dfxtp_1` (each with a kit `inv_1` from Q to D), so the divided output's period is 2^3 ring periods. Beside it: a ring of 9 kit `inv_1`.
+
+Tokens (4-phase): stage i holds a handshake token when Y[i] != Y[i+1] (valid if Y[i] = 1, empty if 0), a bubble when Y[i] = Y[i+1]; one token = a valid plus an empty handshake token, so T tokens leave N - 2T bubbles and a ring oscillates iff 1 <= T <= (N-1)/2. Tokens placed by .ic on every Y and internal node x; the measured token count is the sum of stage-to-stage rising-edge lags over the period.
+
+| tokens T | handshake tokens 2T | bubbles | period ns | freq MHz | measured T | lag/stage ps | divided period ns | energy/stage transition fJ | expected ns |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 2 | 7 | 3.543 | 282 | 1 | 393.7 | 28.34 | 55.05 | 3.543 |
+| 2 | 4 | 5 | 1.757 | 569 | 2 | 390.0 | 14.04 | 54.74 | 1.772 |
+| 3 | 6 | 3 | 2.352 | 425 | 3 | 784.1 | 18.82 | 54.83 | 2.348 |
+| 4 | 8 | 1 | 7.043 | 142 | 4 | 3130.0 | 56.34 | 54.65 | 7.043 |
+| 5 | 10 | none | cannot oscillate (2T > N - 1) | | | | | | |
+| 6 | 12 | none | cannot oscillate (2T > N - 1) | | | | | | |
+| 7 | 14 | none | cannot oscillate (2T > N - 1) | | | | | | |
+| 8 | 16 | none | cannot oscillate (2T > N - 1) | | | | | | |
+
+Kit inverter ring, 9 x `inv_1`: period 0.481 ns (tp = P / 2M = 26.7 ps).
+
+Expected: P = max(N df / T, 2 N dr / (N - 2T)) with df = 393.7 ps (from T = 1) and dr = 391.3 ps (from T = 4).
+
+![plot](ring_9_sweep_tt.png)
