@@ -28,10 +28,21 @@ idleringbench mutex-tau --corner ss              # mutex tau, T0; grant overlap 
 idleringbench margins --corner ss                # c2d_1 keeper hold, c2k_1 overwrite margin
 idleringbench block ring every    # ORFS (sky130hd) place and route; Magic + KLayout DRC, netgen LVS
                                   # of the merged GDS, OpenSTA (--liberty PATH, --cores N)
+idleringbench ring --stages 9 --tokens 3 --corner tt   # token ring of mpstage_1 + kit inv ring
+idleringbench ring --stages 9 --sweep                  # period against tokens (the triangle)
+idleringbench chain --cell c2_1 --length 32            # delay chain vs the cell's Liberty
+idleringbench array --rows 8 --cols 8 --dut c2r_1      # kit decoder + mux2_1 tree around the DUT
 ```
 
 The three structure commands write a short report and plot to `reports/structures/` (mutex-tau and
 margins need `idleringbench cells mutex2_1 mutex2_2 c2d_1 c2k_1` first).
+
+
+The structures (`idleringbench/structures/`) simulate our extracted cells with the kit's cell spice
+(referenced in place) in one ngspice session per corner and write a short report and plot under
+`reports/structures/`. Impossible parameters are one-line errors with exit code 2. Ring tokens
+follow the 4-phase convention: one token is a valid and an empty handshake token, so a ring of N
+stages oscillates with 1 <= T <= (N-1)/2 tokens (see `structures/ring.py`).
 
 One line per cell: width in sites, DRC error counts (Magic `drc(full)` and the kit's
 `sky130A_mr.drc` with feol/beol/offgrid), LVS verdict, time. It exits non-zero on any failure and
