@@ -8,15 +8,20 @@ from pathlib import Path
 import numpy as np
 
 from .function import subckt_pins
-from .measure import delay, energy, transition
+from .measure import delay, energy, logic_level, transition
 from .spice import Bench
 
 # Axes like the kit's (a 5-point subset of sky130_fd_sc_hd's 7-point index_1 / index_2).
 SLEWS = (0.01e-9, 0.0531e-9, 0.1225e-9, 0.2823e-9, 0.6507e-9)     # input 10-90 % transition
 LOADS = (0.0005e-12, 0.0036e-12, 0.0095e-12, 0.0254e-12, 0.0679e-12)
-FAST = 20e-12        # edges that set up a state (not measured)
-SETTLE = 3.0e-9      # time per set-up step: the slowest output (a mutex grant into the largest load) settles
+FAST = 20e-12        # set-up edges (not measured)
+T_START = 0.3e-9     # first set-up edge
+SETUP_SLOT = 1.0e-9  # per set-up edge: internal nodes settle (the outputs hold through them)
 MEASURE_WINDOW = 3.0e-9   # after the measured edge: output settles at the largest load, any corner
+
+
+class ArcError(RuntimeError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -27,6 +32,37 @@ class Arc:
     out_rise: bool
     path: tuple          # input flips (pin names) from the start inputs to the arc's state
     state: tuple         # inputs (as a tuple of (pin, value)) just before the measured edge
+    outs: tuple = ()     # outputs (pin, value) just before the measured edge: the held state
+    setup: tuple = ()    # the path's last flips, from the last state its inputs alone determine
+
+
+def setup_flips(cell, path) -> tuple:
+    """The shortest tail of a set-up path that starts in a state the inputs alone determine (the
+    operating point then finds it without history); a hold state needs the flips into it."""
+    start = dict(cell.start_inputs())
+    states = [(dict(start), cell.behaviour(start, None))]
+    for p in path:
+        i, o = states[-1]
+        ni = dict(i)
+        ni[p] ^= 1
+        states.append((ni, cell.behaviour(ni, o)))
+    for j in range(len(states) - 1, -1, -1):
+        i, o = states[j]
+        try:
+            if cell.behaviour(i, None) == o:
+                return tuple(path[j:])
+        except ValueError:
+            continue
+    return tuple(path)
+
+
+def setup_edges(arcs) -> int:
+    """Set-up edges before the measured edge shared by every arc bench of a session."""
+    return max((len(a.setup) for a in arcs), default=0)
+
+
+def edge_time(n_setup: int) -> float:
+    return T_START + n_setup * SETUP_SLOT
 
 
 def find_arcs(cell) -> list[Arc]:
@@ -48,7 +84,8 @@ def find_arcs(cell) -> list[Arc]:
                 if no[out] != o[out]:
                     key = (p, out, bool(no[out]))
                     if key not in arcs:
-                        arcs[key] = Arc(p, out, bool(ni[p]), bool(no[out]), path, tuple(i.items()))
+                        arcs[key] = Arc(p, out, bool(ni[p]), bool(no[out]), path, tuple(i.items()),
+                                        tuple(o.items()), setup_flips(cell, path))
             k = (tuple(ni.items()), tuple(no.items()))
             if k not in seen:
                 seen.add(k)
@@ -56,23 +93,24 @@ def find_arcs(cell) -> list[Arc]:
     return sorted(arcs.values(), key=lambda a: (a.pin, a.out, not a.out_rise))
 
 
-def edge_time(arcs) -> float:
-    """The one time at which every arc bench of a session makes its measured edge: after the
-    longest set-up path.  Aligned edges let the benches share the simulator's time steps
-    (unaligned benches side by side multiply the steps of the whole matrix)."""
-    return (max((len(a.path) for a in arcs), default=0) + 1) * SETTLE
-
-
-def arc_bench(cell, pex: Path, arc: Arc, prefix: str, vdd: float, t_edge: float | None = None,
+def arc_bench(cell, pex: Path, arc: Arc, prefix: str, vdd: float, n_setup: int | None = None,
               park: str | None = None):
-    """One arc: set up the state with fast edges in the set-up slots just before t_edge, then one
-    edge on arc.pin whose 10-90 % time is the session parameter `sl`, into the load `ld` on every
-    output.  `park` names a session parameter that scales every time of the bench's sources:
-    1 runs the bench, a large value parks it in its start state (its edges fall after the run)."""
+    """One arc: the inputs start in the last state on the arc's set-up path that they alone
+    determine, take the path's remaining flips (arc.setup) as fast edges one SETUP_SLOT apart,
+    ending at the edge time of `n_setup` set-up edges, and then one edge on arc.pin whose 10-90 %
+    time is the session parameter `sl`, into the load `ld` on every output.  All arc benches of a
+    session share n_setup, so their edges fall together and they share the simulator's time steps.
+    measure_arc checks that the held state was there before the edge.  `park` names a session
+    parameter scaling every edge time: 1 runs the bench, a large value parks it."""
     pins = subckt_pins(pex, cell.name)
-    start = dict(cell.start_inputs())
-    t_edge = t_edge if t_edge is not None else (len(arc.path) + 1) * SETTLE
-    first = t_edge - len(arc.path) * SETTLE   # slot of the first set-up flip
+    n_setup = len(arc.setup) if n_setup is None else n_setup
+    if n_setup < len(arc.setup):
+        raise ValueError(f"{arc}: needs {len(arc.setup)} set-up edges, the session gives {n_setup}")
+    t_edge = edge_time(n_setup)
+    first = t_edge - len(arc.setup) * SETUP_SLOT
+    v0 = dict(arc.state)
+    for p in arc.setup:       # undo the tail: the inputs where the set-up starts
+        v0[p] ^= 1
     k_ = f"*{park}" if park else ""
 
     def at(t, extra=""):
@@ -80,19 +118,16 @@ def arc_bench(cell, pex: Path, arc: Arc, prefix: str, vdd: float, t_edge: float 
 
     lines = [f"V{prefix}dd {prefix}vdd 0 {vdd}"]
     for p in cell.inputs:
-        v = start[p]
+        v = v0[p]
         pts = [f"0 {vdd * v}"]
-        for k, fp in enumerate(arc.path):
+        for k, fp in enumerate(arc.setup):
             if fp == p:
-                t = first + k * SETTLE
-                pts.append(f"{at(t)} {vdd * v}")
+                t = first + k * SETUP_SLOT
+                pts += [f"{at(t)} {vdd * v}", f"{at(t + FAST)} {vdd * (1 - v)}"]
                 v ^= 1
-                pts.append(f"{at(t + FAST)} {vdd * v}")
         if p == arc.pin:
-            pts.append(f"{at(t_edge)} {vdd * v}")
-            v ^= 1
             # 10-90 % of a linear ramp is 80 % of it
-            pts.append(f"{at(t_edge, '+sl/0.8')} {vdd * v}")
+            pts += [f"{at(t_edge)} {vdd * v}", f"{at(t_edge, '+sl/0.8')} {vdd * (1 - v)}"]
         lines.append(f"V{prefix}{p} {prefix}{p} 0 PWL({' '.join(pts)})")
     conn = [f"{prefix}vdd" if q in ("VPWR", "VPB") else "0" if q in ("VGND", "VNB") else f"{prefix}{q}"
             for q in pins]
@@ -103,6 +138,13 @@ def arc_bench(cell, pex: Path, arc: Arc, prefix: str, vdd: float, t_edge: float 
             f"i(v{prefix}{arc.pin})".lower()]
     stop = t_edge + max(SLEWS) / 0.8 + MEASURE_WINDOW
     return Bench(f"{cell.name} {arc.pin}->{arc.out}", lines, save, stop, {pex}), t_edge
+
+
+LEAK_WINDOW = (0.3e-9, 0.05e-9)   # before the measured edge: the quiet level taken as leakage
+# Largest time step of an arc run.  Against a 2 ps step: see docs/toolchain.md.  (A grid of PWL
+# breakpoints in the window only was tried: ngspice cuts the step to a tenth of the interval after
+# every breakpoint, so it cost more points than a uniform step.)
+ARC_TMAX = 5e-12
 
 
 @dataclass
@@ -117,12 +159,17 @@ def measure_arc(wave, arc: Arc, prefix: str, t_edge: float, vdd: float, window: 
     vin = wave[f"{prefix}{arc.pin}".lower()]
     vout = wave[f"{prefix}{arc.out}".lower()]
     i = wave[f"i(v{prefix}dd)"]
+    before = float(vout[min(np.searchsorted(t, t_edge - LEAK_WINDOW[1]), len(t) - 1)])
+    if logic_level(before, vdd) != (0 if arc.out_rise else 1):
+        raise ArcError(f"{arc.pin}->{arc.out}: output at {before:.3f} V before the edge; "
+                       f"the held state {dict(arc.outs)} was not there")
     d = delay(t, vin, vout, vdd, arc.in_rise, arc.out_rise, after=t_edge - 1e-12)
     tr = transition(t, vout, vdd, arc.out_rise, after=t_edge - 1e-12)
     e = energy(t, i, vdd, t_edge - 10e-12, t_edge + window)
     # leakage over the window is not switching energy: take it off with the quiet level before
-    m = (t > t_edge - 0.3e-9) & (t < t_edge - 0.05e-9)
-    leak = float(-vdd * np.mean(i[m])) if m.any() else 0.0
+    m = (t > t_edge - LEAK_WINDOW[0]) & (t < t_edge - LEAK_WINDOW[1])
+    leak = (float(-vdd * np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0])) if m.sum() > 1
+            else 0.0)
     return ArcPoint(d, tr, e - leak * (window + 10e-12))
 
 

@@ -6,8 +6,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .arcs import (LOADS, MEASURE_WINDOW, SLEWS, Arc, arc_bench, edge_time, find_arcs, input_cap,
-                   measure_arc)
+from .arcs import (LOADS, ARC_TMAX, MEASURE_WINDOW, SLEWS, Arc, arc_bench, find_arcs, input_cap,
+                   measure_arc, setup_edges)
 from .function import check_function, function_bench, leakage
 from .models import corner
 from .spice import Run, run_session
@@ -38,18 +38,18 @@ def characterise(cells, corner_name: str, build: Path, tables: bool = True,
                  progress=lambda s: print(s, file=sys.stderr)) -> dict[str, CellResult]:
     _, _, vdd = corner(corner_name)
     # One netlist: the function benches run in the first transient while the arc benches are
-    # parked, then the arc benches (their measured edges aligned) run per slew x load point while
-    # the function benches are parked.  Parked benches add matrix size but no time steps.
+    # parked, then the arc benches (their measured edges at one time) run per slew x load point
+    # while the function benches are parked.  Parked benches add matrix size but no time steps.
     benches, fmeta, ameta = [], [], []
     arcs = {cell.name: find_arcs(cell) if tables else [] for cell in cells}
-    t_edge = edge_time([a for v in arcs.values() for a in v])
+    n_setup = setup_edges([a for v in arcs.values() for a in v])
     for ci, cell in enumerate(cells):
         pex = pex_path(build, cell.name)
         fb, seq = function_bench(cell, pex, f"f{ci}_", PERIOD, vdd, park="tf")
         benches.append(fb)
         fmeta.append((cell, seq, f"f{ci}_"))
         for ai, arc in enumerate(arcs[cell.name]):
-            ab, _ = arc_bench(cell, pex, arc, f"a{ci}_{ai}_", vdd, t_edge, park="ta")
+            ab, t_edge = arc_bench(cell, pex, arc, f"a{ci}_{ai}_", vdd, n_setup, park="ta")
             benches.append(ab)
             ameta.append((cell, arc, f"a{ci}_{ai}_", t_edge))
     fstop = max(len(seq) for _, seq, _ in fmeta) * PERIOD
@@ -59,7 +59,7 @@ def characterise(cells, corner_name: str, build: Path, tables: bool = True,
         astop = max(b.stop for b in benches if b.name.count("->"))
         for s in SLEWS:
             for l in LOADS:
-                runs.append(Run(astop, {"sl": s, "ld": l, "tf": PARKED, "ta": 1}))
+                runs.append(Run(astop, {"sl": s, "ld": l, "tf": PARKED, "ta": 1}, ARC_TMAX))
                 points.append((s, l))
     progress(f"{corner_name}: {len(benches)} benches, {len(runs)} runs in one ngspice session")
     waves = run_session(corner_name, benches, runs, build / "char" / corner_name,

@@ -79,3 +79,22 @@
   on a loaded machine), so ring tests are sized by ring periods, not by stage count alone.
 - A kit `inv_1` driving 64 gate inputs is too slow to write an array within 1 ns: buffer data per
   row. Six levels of `mux2_1` take about 1 ns at tt.
+- Characterisation cost is (devices in the netlist) x (time points of each run): every bench of a
+  session is solved at every time point of every run, parked or not. So the arc benches all make
+  their measured edge at one time (`arcs.edge_time`), start from the last state on their set-up
+  path that the inputs alone determine (at most two set-up edges, 1 ns apart, instead of the
+  whole path at 3 ns a step), and the benches a run does not use are parked by scaling their PWL
+  times with a session parameter (`tf`, `ta`) so their edges fall after the run. A 13-cell session
+  went from 21.8 ns to 6.1 ns per arc run.
+- `.ic` on a cell's outputs does not set a mutex's state: the latch nodes are not the grants, and
+  the operating point with both requests high resolves either way. Starting from an
+  input-determined state and flipping into the hold state does; `measure_arc` checks the output
+  level before each measured edge, so a state that was not reached is an error, not a number.
+- A grid of PWL breakpoints as a local TMAX does not pay: after each breakpoint ngspice cuts the
+  next step to a tenth of the interval, so 300 breakpoints gave more points than a uniform step.
+- Arc runs at TMAX 5 ps against 2 ps (c2_1, mutex2_1, 25 points each): delay within 0.35 %,
+  10-90 % transition within 2.8 %, energy within 0.9 %; at 10 ps the transition of a 30 ps edge
+  was 9 % off.
+- An arc bench's set-up must settle before the leakage level is taken: with a grant rising into
+  68 fF 3 ns earlier, 360 nA still flowed and the subtracted "leakage" erased 95 % of a 18 fJ
+  transition energy.
