@@ -29,3 +29,26 @@ def fault_results(built):
     jobs = faults.campaign()
     res = faults.run_campaign(jobs, TEST_BUILD / "faults")
     return {o.job: o for o in res}
+
+
+# ---------------------------------------------------------------- stage times for .ci/run
+_STAGE_TIMES: dict[str, float] = {}
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    import time
+    t0 = time.time()
+    yield
+    stage = item.nodeid.split("::")[0]
+    _STAGE_TIMES[stage] = _STAGE_TIMES.get(stage, 0.0) + time.time() - t0
+
+
+def pytest_terminal_summary(terminalreporter):
+    """Wall time per test file (a session fixture counts where it is first built)."""
+    if not _STAGE_TIMES:
+        return
+    terminalreporter.write_sep("=", "time per stage (test file)")
+    for stage, t in _STAGE_TIMES.items():
+        terminalreporter.write_line(f"{stage:45s} {t:7.0f} s")
+    terminalreporter.write_line(f"{'total':45s} {sum(_STAGE_TIMES.values()):7.0f} s")
