@@ -1,0 +1,135 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tog_1: toggle (master-slave divide by two, Gray outputs); a = T ? !b : !Y0, b = T ? !Y1 : !Y0 (C2MOS), Tn = !T, Y0 = !(a + R), Y1 = !b} 0 -120 0 0 0.4 0.4 {}
+C {ipin.sym} 0 0 0 0 {name=p0 lab=T}
+C {ipin.sym} 0 40 0 0 {name=p1 lab=R}
+C {iopin.sym} 0 80 0 0 {name=p2 lab=VGND}
+C {iopin.sym} 0 120 0 0 {name=p3 lab=VNB}
+C {iopin.sym} 0 160 0 0 {name=p4 lab=VPB}
+C {iopin.sym} 0 200 0 0 {name=p5 lab=VPWR}
+C {opin.sym} 0 240 0 0 {name=p6 lab=Y0}
+C {opin.sym} 0 280 0 0 {name=p7 lab=Y1}
+C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=M0 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 470 0 1 {name=l0 sig_type=std_logic lab=a}
+C {lab_pin.sym} 280 500 0 0 {name=l1 sig_type=std_logic lab=b}
+C {lab_pin.sym} 320 530 0 1 {name=l2 sig_type=std_logic lab=na1}
+C {lab_pin.sym} 320 500 0 1 {name=l3 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 500 500 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 470 0 1 {name=l4 sig_type=std_logic lab=na1}
+C {lab_pin.sym} 480 500 0 0 {name=l5 sig_type=std_logic lab=T}
+C {lab_pin.sym} 520 530 0 1 {name=l6 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 520 500 0 1 {name=l7 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 700 500 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 470 0 1 {name=l8 sig_type=std_logic lab=a}
+C {lab_pin.sym} 680 500 0 0 {name=l9 sig_type=std_logic lab=Tn}
+C {lab_pin.sym} 720 530 0 1 {name=l10 sig_type=std_logic lab=na2}
+C {lab_pin.sym} 720 500 0 1 {name=l11 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 470 0 1 {name=l12 sig_type=std_logic lab=na2}
+C {lab_pin.sym} 880 500 0 0 {name=l13 sig_type=std_logic lab=Y0}
+C {lab_pin.sym} 920 530 0 1 {name=l14 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 920 500 0 1 {name=l15 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 200 0 0 {name=M4 L=0.15 W=0.65 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 320 170 0 1 {name=l16 sig_type=std_logic lab=a}
+C {lab_pin.sym} 280 200 0 0 {name=l17 sig_type=std_logic lab=Tn}
+C {lab_pin.sym} 320 230 0 1 {name=l18 sig_type=std_logic lab=pa1}
+C {lab_pin.sym} 320 200 0 1 {name=l19 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 200 0 0 {name=M5 L=0.15 W=0.65 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 520 170 0 1 {name=l20 sig_type=std_logic lab=pa1}
+C {lab_pin.sym} 480 200 0 0 {name=l21 sig_type=std_logic lab=b}
+C {lab_pin.sym} 520 230 0 1 {name=l22 sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 520 200 0 1 {name=l23 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 200 0 0 {name=M6 L=0.15 W=0.65 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 720 170 0 1 {name=l24 sig_type=std_logic lab=a}
+C {lab_pin.sym} 680 200 0 0 {name=l25 sig_type=std_logic lab=Y0}
+C {lab_pin.sym} 720 230 0 1 {name=l26 sig_type=std_logic lab=pa2}
+C {lab_pin.sym} 720 200 0 1 {name=l27 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 200 0 0 {name=M7 L=0.15 W=0.65 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 920 170 0 1 {name=l28 sig_type=std_logic lab=pa2}
+C {lab_pin.sym} 880 200 0 0 {name=l29 sig_type=std_logic lab=T}
+C {lab_pin.sym} 920 230 0 1 {name=l30 sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 920 200 0 1 {name=l31 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 500 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 470 0 1 {name=l32 sig_type=std_logic lab=b}
+C {lab_pin.sym} 1080 500 0 0 {name=l33 sig_type=std_logic lab=Tn}
+C {lab_pin.sym} 1120 530 0 1 {name=l34 sig_type=std_logic lab=nb1}
+C {lab_pin.sym} 1120 500 0 1 {name=l35 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 500 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 470 0 1 {name=l36 sig_type=std_logic lab=nb1}
+C {lab_pin.sym} 1280 500 0 0 {name=l37 sig_type=std_logic lab=Y0}
+C {lab_pin.sym} 1320 530 0 1 {name=l38 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 1320 500 0 1 {name=l39 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 470 0 1 {name=l40 sig_type=std_logic lab=b}
+C {lab_pin.sym} 1480 500 0 0 {name=l41 sig_type=std_logic lab=Y1}
+C {lab_pin.sym} 1520 530 0 1 {name=l42 sig_type=std_logic lab=nb2}
+C {lab_pin.sym} 1520 500 0 1 {name=l43 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 500 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 470 0 1 {name=l44 sig_type=std_logic lab=nb2}
+C {lab_pin.sym} 1680 500 0 0 {name=l45 sig_type=std_logic lab=T}
+C {lab_pin.sym} 1720 530 0 1 {name=l46 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 1720 500 0 1 {name=l47 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 200 0 0 {name=M12 L=0.15 W=0.65 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1120 170 0 1 {name=l48 sig_type=std_logic lab=b}
+C {lab_pin.sym} 1080 200 0 0 {name=l49 sig_type=std_logic lab=Y0}
+C {lab_pin.sym} 1120 230 0 1 {name=l50 sig_type=std_logic lab=pb1}
+C {lab_pin.sym} 1120 200 0 1 {name=l51 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 200 0 0 {name=M13 L=0.15 W=0.65 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1320 170 0 1 {name=l52 sig_type=std_logic lab=pb1}
+C {lab_pin.sym} 1280 200 0 0 {name=l53 sig_type=std_logic lab=T}
+C {lab_pin.sym} 1320 230 0 1 {name=l54 sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 1320 200 0 1 {name=l55 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 200 0 0 {name=M14 L=0.15 W=0.65 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1520 170 0 1 {name=l56 sig_type=std_logic lab=b}
+C {lab_pin.sym} 1480 200 0 0 {name=l57 sig_type=std_logic lab=Tn}
+C {lab_pin.sym} 1520 230 0 1 {name=l58 sig_type=std_logic lab=pb2}
+C {lab_pin.sym} 1520 200 0 1 {name=l59 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1700 200 0 0 {name=M15 L=0.15 W=0.65 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1720 170 0 1 {name=l60 sig_type=std_logic lab=pb2}
+C {lab_pin.sym} 1680 200 0 0 {name=l61 sig_type=std_logic lab=Y1}
+C {lab_pin.sym} 1720 230 0 1 {name=l62 sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 1720 200 0 1 {name=l63 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 500 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 470 0 1 {name=l64 sig_type=std_logic lab=Tn}
+C {lab_pin.sym} 1880 500 0 0 {name=l65 sig_type=std_logic lab=T}
+C {lab_pin.sym} 1920 530 0 1 {name=l66 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 1920 500 0 1 {name=l67 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1900 200 0 0 {name=M17 L=0.15 W=0.65 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1920 170 0 1 {name=l68 sig_type=std_logic lab=Tn}
+C {lab_pin.sym} 1880 200 0 0 {name=l69 sig_type=std_logic lab=T}
+C {lab_pin.sym} 1920 230 0 1 {name=l70 sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 1920 200 0 1 {name=l71 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 500 0 0 {name=M18 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 470 0 1 {name=l72 sig_type=std_logic lab=Y0}
+C {lab_pin.sym} 2080 500 0 0 {name=l73 sig_type=std_logic lab=a}
+C {lab_pin.sym} 2120 530 0 1 {name=l74 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 2120 500 0 1 {name=l75 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 500 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 470 0 1 {name=l76 sig_type=std_logic lab=Y0}
+C {lab_pin.sym} 2280 500 0 0 {name=l77 sig_type=std_logic lab=R}
+C {lab_pin.sym} 2320 530 0 1 {name=l78 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 2320 500 0 1 {name=l79 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 200 0 0 {name=M20 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 2120 170 0 1 {name=l80 sig_type=std_logic lab=Y0}
+C {lab_pin.sym} 2080 200 0 0 {name=l81 sig_type=std_logic lab=a}
+C {lab_pin.sym} 2120 230 0 1 {name=l82 sig_type=std_logic lab=q}
+C {lab_pin.sym} 2120 200 0 1 {name=l83 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2300 200 0 0 {name=M21 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 2320 170 0 1 {name=l84 sig_type=std_logic lab=q}
+C {lab_pin.sym} 2280 200 0 0 {name=l85 sig_type=std_logic lab=R}
+C {lab_pin.sym} 2320 230 0 1 {name=l86 sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 2320 200 0 1 {name=l87 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 500 0 0 {name=M22 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 470 0 1 {name=l88 sig_type=std_logic lab=Y1}
+C {lab_pin.sym} 2480 500 0 0 {name=l89 sig_type=std_logic lab=b}
+C {lab_pin.sym} 2520 530 0 1 {name=l90 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 2520 500 0 1 {name=l91 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2500 200 0 0 {name=M23 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 2520 170 0 1 {name=l92 sig_type=std_logic lab=Y1}
+C {lab_pin.sym} 2480 200 0 0 {name=l93 sig_type=std_logic lab=b}
+C {lab_pin.sym} 2520 230 0 1 {name=l94 sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 2520 200 0 1 {name=l95 sig_type=std_logic lab=VPB}

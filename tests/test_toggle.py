@@ -1,0 +1,107 @@
+"""tog_1 without a layout: its behaviour model, the views derived from it, and the hand-drawn
+schematic simulated against the model at tt and ss (docs/tog_1.md: the layout is blocked)."""
+from pathlib import Path
+
+import pytest
+
+from idleringbench.cells.toggle import ToggleBehaviour
+from idleringbench.characterise.arcs import find_arcs
+from idleringbench.characterise.function import check_function, function_bench, walk
+from idleringbench.characterise.models import corner
+from idleringbench.characterise.run import PERIOD
+from idleringbench.characterise.spice import Run, run_session
+from idleringbench.check.lvs import SCHEMATICS, netlist_schematic
+from idleringbench.views.liberty import statetable
+from idleringbench.views.verilog import udp
+
+from conftest import TEST_BUILD
+
+GRAY = [(0, 0), (1, 0), (1, 1), (0, 1)]   # (Y0, Y1) after 0, 1, 2, 3 edges of T
+
+
+def gray_errors(cell) -> list[str]:
+    """Release the reset with T = 0, then 8 edges of T: the outputs must walk the Gray cycle."""
+    i = dict(cell.start_inputs())
+    o = cell.behaviour(i, None)
+    i["R"] = 0
+    o = cell.behaviour(i, o)
+    errors = []
+    for k in range(9):
+        if (o["Y0"], o["Y1"]) != GRAY[k % 4]:
+            errors.append(f"after {k} edges: {o}, expected {GRAY[k % 4]}")
+        i["T"] ^= 1
+        o = cell.behaviour(i, o)
+    return errors
+
+
+class SlaveOnWrongPhase(ToggleBehaviour):
+    """Seeded fault: the Y1 latch open while T = 1 (both latches on one phase)."""
+
+    def behaviour(self, inputs, prev):
+        o = super().behaviour(inputs, prev)
+        if prev is not None:
+            o["Y1"] = o["Y0"] if inputs["T"] else prev["Y1"]
+        return o
+
+
+def test_gray_sequence():
+    assert not gray_errors(ToggleBehaviour())
+    assert gray_errors(SlaveOnWrongPhase())
+
+
+def test_power_up_and_reset():
+    cell = ToggleBehaviour()
+    assert cell.behaviour(cell.start_inputs(), None) == {"Y0": 0, "Y1": 0}
+    for bad in ({"T": 1, "R": 0}, {"T": 1, "R": 1}, {"T": 0, "R": 0}):
+        with pytest.raises(ValueError):
+            cell.behaviour(bad, None)
+    # reset while T = 1 clears Y0 only; Y1 follows once T falls
+    assert cell.behaviour({"T": 1, "R": 1}, {"Y0": 0, "Y1": 1}) == {"Y0": 0, "Y1": 1}
+    assert cell.behaviour({"T": 0, "R": 1}, {"Y0": 0, "Y1": 1}) == {"Y0": 0, "Y1": 0}
+
+
+def test_arcs_and_views_of_two_outputs():
+    cell = ToggleBehaviour()
+    arcs = {(a.pin, a.out, a.in_rise, a.out_rise) for a in find_arcs(cell)}
+    # Y0 changes only on T rising, Y1 only on T falling, each both ways
+    t_arcs = {a for a in arcs if a[0] == "T"}
+    assert t_arcs == {("T", "Y0", True, True), ("T", "Y0", True, False),
+                      ("T", "Y1", False, True), ("T", "Y1", False, False)}
+    wrong = {(a.pin, a.out, a.in_rise, a.out_rise) for a in find_arcs(SlaveOnWrongPhase())}
+    assert {a for a in wrong if a[0] == "T"} != t_arcs
+    # every (input, other output, own output) row is defined: 2 x 2 x 2 x 2 per output
+    for out in cell.outputs:
+        assert sum(line.rstrip().endswith(";") and " : " in line for line in udp(cell, out)) == 16
+    lines, states = statetable(cell)
+    assert states == {"Y0": "IQ0", "Y1": "IQ1"}
+    assert len(lines[1].split('"')[1].split(",")) == 16
+
+
+@pytest.fixture(scope="module")
+def schematic_netlist(tmp_path_factory):
+    out = tmp_path_factory.mktemp("tog") / "tog_1.spice"
+    return netlist_schematic(SCHEMATICS / "tog_1.sch", out)
+
+
+def _simulate(cell, netlist: Path, corner_name: str, tag: str):
+    _, _, vdd = corner(corner_name)
+    bench, seq = function_bench(cell, netlist, "t_", PERIOD, vdd)
+    wave = run_session(corner_name, [bench], [Run(bench.stop)], TEST_BUILD / "tog" / tag,
+                       tag=f"tog_{tag}")[0]
+    return check_function(cell, seq, wave, "t_", PERIOD, vdd)
+
+
+@pytest.mark.parametrize("corner_name", ("tt", "ss"))
+def test_schematic_follows_model(schematic_netlist, corner_name):
+    """The hand-drawn schematic walks every (state, input edge) of the model's state graph."""
+    assert not _simulate(ToggleBehaviour(), schematic_netlist, corner_name, corner_name)
+
+
+def test_schematic_check_catches_a_swapped_clock(schematic_netlist, tmp_path):
+    """Seeded fault: the Y1 latch's n transfer device on T instead of Tn must fail the bench."""
+    text = schematic_netlist.read_text()
+    damaged = text.replace("b Tn nb1 VNB", "b T nb1 VNB")
+    assert damaged != text
+    bad = tmp_path / "tog_1.spice"
+    bad.write_text(damaged)
+    assert _simulate(ToggleBehaviour(), bad, "tt", "fault")
