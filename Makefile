@@ -1,4 +1,5 @@
-# idleringbench: `make` installs into build/venv and builds every cell; `make test` runs the checks.
+# idleringbench: `make` installs into build/venv and builds every cell; `make lib` writes the
+# library views (lib/, reports/datasheets/); `make test` runs the checks.
 VENV := build/venv
 PY := $(VENV)/bin/python
 
@@ -18,8 +19,10 @@ cells: $(VENV)/.installed
 lib: $(VENV)/.installed
 	$(VENV)/bin/idleringbench lib
 
+# the corners `make lib` does not write (tt and ss); e.g. `make corners CORNERS=ff`
+CORNERS ?= ff sf fs
 corners: $(VENV)/.installed
-	$(VENV)/bin/idleringbench characterise all --corner ff --corner sf --corner fs
+	$(VENV)/bin/idleringbench characterise all $(foreach c,$(CORNERS),--corner $(c))
 
 test: $(VENV)/.installed
 	$(PY) -m pytest -q

@@ -32,11 +32,14 @@ def run_corner(args):
     return corner_name, cells, characterise(cells, corner_name, BUILD, tables=tables)
 
 
-def main_characterise(names, corners, tables=True, write_lib=False) -> int:
+def characterise_corners(names, corners, tables=True, write_lib=False) -> tuple[int, dict]:
+    """Every corner in parallel (a process each); per corner a summary line per cell and, with
+    write_lib, lib/idleringbench__<corner>.lib. Returns (exit code, {corner: (cells, results)})."""
     t0 = time.time()
-    bad = []
+    bad, out = [], {}
     with ProcessPoolExecutor(max_workers=len(corners)) as pool:
         for corner_name, cells, res in pool.map(run_corner, [(names, c, tables) for c in corners]):
+            out[corner_name] = (cells, res)
             for c in cells:
                 r = res[c.name]
                 worst = max((p.delay for t in r.tables.values() for p in t.values() if p.delay),
@@ -53,30 +56,55 @@ def main_characterise(names, corners, tables=True, write_lib=False) -> int:
                 print(f"wrote {path.relative_to(ROOT)}")
     print(f"characterised {len(names)} cell(s) at {', '.join(corners)} in {time.time() - t0:.0f} s"
           + (f"; function failures: {', '.join(bad)}" if bad else ""), file=sys.stderr)
-    return 1 if bad else 0
+    return (1 if bad else 0), out
+
+
+def main_characterise(names, corners, tables=True, write_lib=False) -> int:
+    return characterise_corners(names, corners, tables, write_lib)[0]
+
+
+def write_views(cells, results: dict, build: Path = BUILD, root: Path = ROOT) -> list[Path]:
+    """LEF, Verilog (specify from the tt Liberty already written) and the datasheets.
+    results: {corner: {cell: CellResult}} with tt and ss."""
+    from .build import kit_sites
+    from .views.datasheet import KIT_REFS, write_datasheet
+    from .views.lef import write_lef
+    from .views.transient import function_run
+    from .views.verilog import write_verilog
+    lib = root / "lib"
+    names = [c.name for c in cells]
+    out = [write_lef(names, build / "cells", lib / "idleringbench.lef", build / "lef"),
+           write_verilog(cells, lib / "idleringbench__tt.lib", lib / "idleringbench.v")]
+    print("function benches for the datasheets (tt) ...", file=sys.stderr)
+    run = function_run(cells, "tt", build, build / "views" / "function")
+    kit = {k: kit_sites(k) for k in KIT_REFS}
+    for c in cells:
+        per = {k: results[k][c.name] for k in ("tt", "ss")}
+        out.append(write_datasheet(c, per, run, sites_from_build(c, build), kit,
+                                   root / "reports" / "datasheets"))
+    return out
 
 
 def main_lib(corners=("tt", "ss")) -> int:
     """`make lib`: every cell built and checked, characterised per corner, and the views written
-    (Liberty per corner, merged LEF, Verilog with specify delays from tt, the compare report)."""
+    (Liberty per corner, merged LEF, Verilog with specify delays from tt, datasheets, the compare
+    report)."""
     from .build import kit_sites, main_cells
     from .characterise.compare import REF, compare, write_report
-    from .views.lef import write_lef
-    from .views.verilog import write_verilog
     names = sorted(library.CELLS)
     rc = main_cells(["all"], report=ROOT / "reports" / "widths.md")
     if rc:
         return rc
-    rc = main_characterise(names, list(corners), tables=True, write_lib=True)
+    rc, res = characterise_corners(names, list(corners), tables=True, write_lib=True)
     if rc:
         return rc
-    write_lef(names, BUILD / "cells", LIB / "idleringbench.lef")
-    cells = [library.get(n) for n in names]
-    write_verilog(cells, LIB / "idleringbench__tt.lib", LIB / "idleringbench.v")
+    cells = res["tt"][0]
+    for p in write_views(cells, {k: r for k, (_, r) in res.items()}):
+        print(f"wrote {p.relative_to(ROOT)}")
     celems = [c for c in cells if set(c.inputs) == {"A", "B"} and c.outputs == ("Y",)
               and c.function == "Y = A.B + Y.(A+B)"]
     sites = {c.name: sites_from_build(c) for c in celems}
     sites[REF] = kit_sites(REF)
     write_report(compare(celems, BUILD), sites, ROOT / "reports" / "compare.md")
-    print("wrote lib/idleringbench.lef, lib/idleringbench.v, reports/compare.md")
+    print("wrote reports/compare.md")
     return 0

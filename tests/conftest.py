@@ -13,6 +13,8 @@ from idleringbench.check import faults
 from idleringbench.tech import site_size
 
 TEST_BUILD = BUILD / "test"
+CORNERS = ("tt", "ss")
+NAMES = sorted(library.CELLS)
 
 
 @pytest.fixture(scope="session")
@@ -40,3 +42,23 @@ def fault_results(built):
     with ProcessPoolExecutor(max_workers=os.cpu_count()) as pool:
         res = list(pool.map(_fault_job, jobs))
     return {(n, f): (fault, rep) for n, f, fault, rep in res}
+
+
+@pytest.fixture(scope="session")
+def characterised(built):
+    """{corner: ({cell: CellResult}, Liberty path)} for tt and ss, a process per corner."""
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        res = dict(zip(CORNERS, pool.map(_corner_job, CORNERS)))
+    return res
+
+
+def _corner_job(c):
+    from idleringbench.characterise.run import characterise
+    from idleringbench.library import sites_from_build
+    from idleringbench.views.liberty import write_liberty
+    cells = [library.get(n) for n in NAMES]
+    for cell in cells:
+        cell.sites = sites_from_build(cell, TEST_BUILD)
+    res = characterise(cells, c, TEST_BUILD)
+    path = write_liberty(cells, res, c, TEST_BUILD / "lib" / f"idleringbench__{c}.lib")
+    return res, path

@@ -15,28 +15,7 @@ from idleringbench.characterise.run import PERIOD, characterise, pex_path
 from idleringbench.characterise.spice import Run, run_session
 from idleringbench.views.liberty import write_liberty
 
-from conftest import TEST_BUILD
-
-CORNERS = ("tt", "ss")
-NAMES = sorted(library.CELLS)
-
-
-@pytest.fixture(scope="session")
-def characterised(built):
-    from concurrent.futures import ProcessPoolExecutor
-    with ProcessPoolExecutor(max_workers=2) as pool:
-        res = dict(zip(CORNERS, pool.map(_corner_job, CORNERS)))
-    return res
-
-
-def _corner_job(c):
-    from idleringbench.library import sites_from_build
-    cells = [library.get(n) for n in NAMES]
-    for cell in cells:
-        cell.sites = sites_from_build(cell, TEST_BUILD)
-    res = characterise(cells, c, TEST_BUILD)
-    path = write_liberty(cells, res, c, TEST_BUILD / "lib" / f"idleringbench__{c}.lib")
-    return res, path
+from conftest import CORNERS, NAMES, TEST_BUILD
 
 
 @pytest.mark.parametrize("corner_name", CORNERS)

@@ -78,6 +78,8 @@ ext2spice -o {cell}.lvs.spice
 ext2spice cthresh 0
 ext2spice -o {cell}.pex.spice
 load {cell}
+# lef write takes the selected cell if any (the flattened wrapper selected for DRC)
+select clear
 lef write {cell}.lef
 puts "DONE"
 """

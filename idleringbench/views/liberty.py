@@ -5,6 +5,7 @@ State-holding cells are written with a `statetable` derived from the cell's beha
 from __future__ import annotations
 
 import itertools
+import os
 from pathlib import Path
 
 from ..characterise.arcs import LOADS, SLEWS
@@ -135,7 +136,9 @@ def write_liberty(cells, results, corner_name: str, path: Path) -> Path:
         L.append("  }")
     L.append("}")
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(L) + "\n")
+    tmp = path.with_name(path.name + f".tmp{os.getpid()}")
+    tmp.write_text("\n".join(L) + "\n")
+    tmp.replace(path)
     return path
 
 

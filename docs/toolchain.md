@@ -22,3 +22,14 @@
 - OpenSTA 3.1 reads `statetable` + `state_function` without warnings and times through the
   output's timing arcs: the way our C-elements and mutexes are described.
 - A mutex grant into 68 fF takes over 1 ns at ss: arc set-up steps are 3 ns.
+- Magic `lef write` writes the *selected* cell when there is a selection (e.g. the flattened
+  wrapper after `select top cell` for DRC), whatever was loaded last: `select clear` first.
+- `lef write x.lef -toplayer` keeps only a pin's top layer in its PORT (VPWR/VGND on met1, as the
+  kit has them) and moves the layers below into OBS; a signal pin with a met1 route then loses its
+  li1. lib/idleringbench.lef takes the supply pins from the -toplayer write and the signal pins
+  (li1, and met1 where routed) from the plain write (views/lef.py).
+- Icarus Verilog 13: a sequential UDP starts at X; rows whose next value does not depend on the
+  current state need `?` in the current-state column, or the output stays X from power-up.
+  Module `specify` path delays are applied only with `-gspecify`.
+- Several ngspice sessions at once on the loaded 8-core machine cost far more CPU than the same
+  sessions one after another (13 function benches: 25 s serially, 70 s four at a time).
