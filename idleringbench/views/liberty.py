@@ -19,14 +19,14 @@ def _fmt(x: float) -> str:
     return f"{x:.6f}"
 
 
-def _table(name: str, tab, key) -> list[str]:
+def _table(name: str, tab, key, where: str = "") -> list[str]:
     rows = []
     for s in SLEWS:
         vals = []
         for l in LOADS:
             v = key(tab[(s, l)])
             if v is None:
-                raise ValueError(f"{name}: missing measurement at slew {s}, load {l}")
+                raise ValueError(f"{where}{name}: missing measurement at slew {s}, load {l}")
             vals.append(_fmt(v))
         rows.append('"' + ", ".join(vals) + '"')
     return [f"        {name} (nldm_5x5) {{",
@@ -86,60 +86,71 @@ def write_liberty(cells, results, corner_name: str, path: Path) -> Path:
          '    index_2 ("' + ", ".join(_fmt(l * 1e12) for l in LOADS) + '");', "  }"]
     for cell in sorted(cells, key=lambda c: c.name):
         res = results[cell.name]
-        area = cell.sites * to_um(w) * to_um(h)
-        L += [f'  cell ("{cell.name}") {{', f"    area : {area:.4f};",
-              f"    cell_leakage_power : {res.leakage * 1e9:.6f};"]
-        for pg, typ in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"),
-                        ("VPWR", "primary_power")):
-            L.append(f'    pg_pin ("{pg}") {{ pg_type : {typ}; voltage_name : "{pg}"; }}')
-        st_lines, state_of = statetable(cell)
-        L += st_lines
-        for p in cell.inputs:
-            L += [f'    pin ("{p}") {{', "      direction : input;",
-                  f"      capacitance : {res.pin_cap.get(p, 0.0) * 1e12:.6f};",
-                  '      related_power_pin : "VPWR"; related_ground_pin : "VGND";', "    }"]
-        for o in cell.outputs:
-            L += [f'    pin ("{o}") {{', "      direction : output;",
-                  f'      state_function : "{state_of[o]}";',
-                  f"      max_capacitance : {_fmt(max(LOADS) * 1e12)};",
-                  '      related_power_pin : "VPWR"; related_ground_pin : "VGND";']
-            arcs = [a for a in res.tables if a.out == o]
-            for p in sorted({a.pin for a in arcs}):
-                rise = next((a for a in arcs if a.pin == p and a.out_rise), None)
-                fall = next((a for a in arcs if a.pin == p and not a.out_rise), None)
-                senses = {a.in_rise == a.out_rise for a in (rise, fall) if a}
-                sense = ("positive_unate" if senses == {True} else
-                         "negative_unate" if senses == {False} else "non_unate")
-                L += ["      timing () {", f'        related_pin : "{p}";',
-                      f"        timing_sense : {sense};"]
-                if rise:
-                    t = res.tables[rise]
-                    L += _table("cell_rise", t, lambda x: x.delay and x.delay * 1e9)
-                    L += _table("rise_transition", t, lambda x: x.transition and x.transition * 1e9)
-                if fall:
-                    t = res.tables[fall]
-                    L += _table("cell_fall", t, lambda x: x.delay and x.delay * 1e9)
-                    L += _table("fall_transition", t, lambda x: x.transition and x.transition * 1e9)
-                L.append("      }")
-                # energy per transition less the load's own C.V^2 on a rising output
-                L += ["      internal_power () {", f'        related_pin : "{p}";']
-                if rise:
-                    L += [x.replace("nldm_5x5", "energy_5x5") for x in _table(
-                        "rise_power", res.tables[rise],
-                        lambda x, t=res.tables[rise]: _internal(x, t, vdd, True))]
-                if fall:
-                    L += [x.replace("nldm_5x5", "energy_5x5") for x in _table(
-                        "fall_power", res.tables[fall],
-                        lambda x, t=res.tables[fall]: _internal(x, t, vdd, False))]
-                L.append("      }")
-            L.append("    }")
-        L.append("  }")
+        try:
+            L += _cell(cell, res, corner_name, w, h, vdd)
+        except ValueError as e:
+            raise ValueError(f"{cell.name} at {corner_name}: {e}") from None
     L.append("}")
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(path.name + f".tmp{os.getpid()}")
     tmp.write_text("\n".join(L) + "\n")
     tmp.replace(path)
     return path
+
+
+def _cell(cell, res, corner_name, w, h, vdd) -> list[str]:
+    """One cell group: pins, statetable, a timing and an internal_power group per arc."""
+    L = []
+    area = cell.sites * to_um(w) * to_um(h)
+    L += [f'  cell ("{cell.name}") {{', f"    area : {area:.4f};",
+          f"    cell_leakage_power : {res.leakage * 1e9:.6f};"]
+    for pg, typ in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"),
+                    ("VPWR", "primary_power")):
+        L.append(f'    pg_pin ("{pg}") {{ pg_type : {typ}; voltage_name : "{pg}"; }}')
+    st_lines, state_of = statetable(cell)
+    L += st_lines
+    for p in cell.inputs:
+        L += [f'    pin ("{p}") {{', "      direction : input;",
+              f"      capacitance : {res.pin_cap.get(p, 0.0) * 1e12:.6f};",
+              '      related_power_pin : "VPWR"; related_ground_pin : "VGND";', "    }"]
+    for o in cell.outputs:
+        L += [f'    pin ("{o}") {{', "      direction : output;",
+              f'      state_function : "{state_of[o]}";',
+              f"      max_capacitance : {_fmt(max(LOADS) * 1e12)};",
+              '      related_power_pin : "VPWR"; related_ground_pin : "VGND";']
+        arcs = [a for a in res.tables if a.out == o]
+        for p in sorted({a.pin for a in arcs}):
+            rise = next((a for a in arcs if a.pin == p and a.out_rise), None)
+            fall = next((a for a in arcs if a.pin == p and not a.out_rise), None)
+            senses = {a.in_rise == a.out_rise for a in (rise, fall) if a}
+            sense = ("positive_unate" if senses == {True} else
+                     "negative_unate" if senses == {False} else "non_unate")
+            where = f"{p}->{o}: "
+            L += ["      timing () {", f'        related_pin : "{p}";',
+                  f"        timing_sense : {sense};"]
+            if rise:
+                t = res.tables[rise]
+                L += _table("cell_rise", t, lambda x: x.delay and x.delay * 1e9, where)
+                L += _table("rise_transition", t, lambda x: x.transition and x.transition * 1e9, where)
+            if fall:
+                t = res.tables[fall]
+                L += _table("cell_fall", t, lambda x: x.delay and x.delay * 1e9, where)
+                L += _table("fall_transition", t, lambda x: x.transition and x.transition * 1e9, where)
+            L.append("      }")
+            # energy per transition less the load's own C.V^2 on a rising output
+            L += ["      internal_power () {", f'        related_pin : "{p}";']
+            if rise:
+                L += [x.replace("nldm_5x5", "energy_5x5") for x in _table(
+                    "rise_power", res.tables[rise],
+                    lambda x, t=res.tables[rise]: _internal(x, t, vdd, True))]
+            if fall:
+                L += [x.replace("nldm_5x5", "energy_5x5") for x in _table(
+                    "fall_power", res.tables[fall],
+                    lambda x, t=res.tables[fall]: _internal(x, t, vdd, False))]
+            L.append("      }")
+        L.append("    }")
+    L.append("  }")
+    return L
 
 
 def _internal(point, table, vdd, rising):
