@@ -1,4 +1,7 @@
-"""idleringbench command line: a thin layer over the library functions."""
+"""idleringbench command line: a thin layer over the library functions.
+
+Bad input (an unknown cell, corner or block, impossible structure parameters, missing inputs)
+is one line on stderr and exit code 2; a failed check is exit code 1."""
 from __future__ import annotations
 
 import argparse
@@ -8,198 +11,212 @@ from pathlib import Path
 from . import cells as library
 
 
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="idleringbench", description=__doc__)
-    sub = ap.add_subparsers(dest="cmd", required=True)
-    c = sub.add_parser("cells", help="write .mag, run DRC (Magic, KLayout), extract, LVS")
-    c.add_argument("names", nargs="+", help="cell names, or 'all'")
-    c.add_argument("-j", "--jobs", type=int, default=None, help="parallel cells (default: cores)")
-    ch = sub.add_parser("characterise", help="post-layout function and NLDM tables; Liberty")
-    ch.add_argument("names", nargs="*", default=["all"], help="cell names (default: all)")
-    ch.add_argument("--corner", action="append", default=None,
-                    help="corner (tt, ss, ff, sf, fs or a kit point such as ss_n40C_1v60); "
-                         "repeatable; default tt and ss")
-    ch.add_argument("--remaining-corners", action="store_true",
-                    help="every corner but tt and ss (`make corners`)")
-    ch.add_argument("--no-tables", action="store_true", help="function benches only")
-    o = sub.add_parser("originality", help="KLayout XOR of each built cell against the kit's hd "
-                       "cells of the same width; writes reports/originality.md")
-    o.add_argument("names", nargs="*", default=["all"], help="cell names (default: all)")
-    fa = sub.add_parser("faults", help="seeded-fault campaign: every fault on every cell where "
-                        "it applies must be caught by DRC or LVS")
-    fa.add_argument("names", nargs="*", default=["all"], help="cell names (default: all)")
-    fa.add_argument("--report", action="store_true", help="write reports/faults.md (all cells)")
-    fa.add_argument("-j", "--jobs", type=int, default=None, help="parallel checks (default: cores)")
-    sub.add_parser("lib", help="cells, characterisation at tt and ss, LEF, Liberty, Verilog")
-    pb = sub.add_parser("padbuffer", help="measure gamma, size and simulate tapered pad buffers")
-    pb.add_argument("--load", default="10p", help="pad load capacitance (default 10p)")
-    mt = sub.add_parser("mutex-tau", help="mutex resolution time constant and grant overlap")
-    mt.add_argument("--cells", nargs="+", default=["mutex2_1", "mutex2_2"])
-    sub.add_parser("margins", help="c2d_1 keeper hold under leakage, c2k_1 overwrite strength")
-    for p in (pb, mt, sub.choices["margins"]):
-        p.add_argument("--corner", action="append", default=None,
-                       help="corner (tt, ss, ff, sf, fs); repeatable; default tt")
-    b = sub.add_parser("block", help="place and route a block (ORFS, sky130hd); DRC, LVS, STA")
-    b.add_argument("names", nargs="+", help="ring, every, or all")
-    b.add_argument("--liberty", type=Path, default=None,
-                   help="our tt Liberty (default lib/idleringbench__tt.lib, else build/lib/)")
-    b.add_argument("--cores", type=int, default=2, help="NUM_CORES for ORFS (default 2, as CI)")
-    r = sub.add_parser("ring", help="token ring of mpstage_1 beside a kit inverter ring")
-    r.add_argument("--stages", type=int, default=9)
-    r.add_argument("--tokens", type=int, default=3, help="4-phase tokens (valid + empty)")
-    r.add_argument("--sweep", action="store_true", help="every token count 1 .. stages-1")
-    r.add_argument("--divide", type=int, default=3, help="divide-by-2 flip-flops (default 3)")
-    r.add_argument("--corner", default="tt")
-    k = sub.add_parser("chain", help="delay chain of a C-element, inputs tied; vs its Liberty")
-    k.add_argument("--cell", default="c2_1")
-    k.add_argument("--length", type=int, default=32)
-    k.add_argument("--corner", default="tt")
-    a = sub.add_parser("array", help="addressable array with kit decoder and mux")
-    a.add_argument("--rows", type=int, default=8)
-    a.add_argument("--cols", type=int, default=8)
-    a.add_argument("--dut", default="c2r_1")
-    a.add_argument("--corner", default="tt")
-    args = ap.parse_args(argv)
-    if args.cmd in ("padbuffer", "mutex-tau", "margins"):
-        return structure(args)
-    if args.cmd == "block":
-        from .flow.block import main_block
-        from .flow.netlist import BLOCKS, UnknownBlock, get_block
-        names = list(BLOCKS) if args.names == ["all"] else args.names
-        try:
-            for n in names:
-                get_block(n)
-        except UnknownBlock as e:
-            print(f"idleringbench: {e}", file=sys.stderr)
-            return 2
-        if args.liberty is not None and not args.liberty.exists():
-            print(f"idleringbench: no Liberty {args.liberty}", file=sys.stderr)
-            return 2
-        return main_block(names, args.liberty, args.cores)
-    if args.cmd in ("ring", "chain", "array"):
-        return main_structure(args)
-    if args.cmd == "lib":
-        from .library import main_lib
-        return main_lib()
-    if args.cmd == "characterise":
-        from .characterise.models import UnknownCorner, corner
-        from .library import main_characterise
-        try:
-            from .characterise.models import CORNERS
-            corners = args.corner or ["tt", "ss"]
-            if args.remaining_corners:
-                corners = [c for c in CORNERS if c not in ("tt", "ss")]
-            for c in corners:
-                corner(c)
-            names = sorted(library.CELLS) if args.names == ["all"] else args.names
-            for n in names:
-                library.get(n)
-        except (UnknownCorner, library.UnknownCell) as e:
-            print(f"idleringbench: {e}", file=sys.stderr)
-            return 2
-        return main_characterise(names, corners, tables=not args.no_tables,
-                                 write_lib=args.names == ["all"])
-    if args.cmd == "originality":
-        from .build import BUILD, ROOT
-        from .check.originality import main_originality
-        try:
-            names = sorted(library.CELLS) if args.names == ["all"] else args.names
-            for n in names:
-                library.get(n)
-        except library.UnknownCell as e:
-            print(f"idleringbench: {e}", file=sys.stderr)
-            return 2
-        try:
-            return main_originality(names, BUILD / "cells",
-                                    ROOT / "reports" / "originality.md" if args.names == ["all"] else None)
-        except FileNotFoundError as e:
-            print(f"idleringbench: {e}", file=sys.stderr)
-            return 2
-    if args.cmd == "faults":
-        from .build import BUILD, ROOT
-        from .check.faults import main_faults
-        try:
-            names = sorted(library.CELLS) if args.names == ["all"] else args.names
-            for n in names:
-                library.get(n)
-        except library.UnknownCell as e:
-            print(f"idleringbench: {e}", file=sys.stderr)
-            return 2
-        if args.report and args.names != ["all"]:
-            print("idleringbench: --report covers all cells; give no names", file=sys.stderr)
-            return 2
-        return main_faults(names, ROOT / "reports" / "faults.md" if args.report else None,
-                           BUILD / "faults", ROOT / "tests" / "test_views.py", args.jobs)
-    if args.cmd == "cells":
-        from .build import ROOT, main_cells
-        try:
-            for n in args.names:
-                if n != "all":
-                    library.get(n)
-        except library.UnknownCell as e:
-            print(f"idleringbench: {e}", file=sys.stderr)
-            return 2
-        report = ROOT / "reports" / "widths.md" if args.names == ["all"] else None
-        return main_cells(args.names, args.jobs, report)
-    return 2
+class UsageError(ValueError):
+    pass
 
 
-def structure(args) -> int:
-    """The test structures: check the arguments, then run (errors are clear, exit code 2)."""
-    from .characterise.models import UnknownCorner, corner
-    corners = args.corner or ["tt"]
-    try:
-        for c in corners:
-            corner(c)
-        if args.cmd == "padbuffer":
-            from .structures import padbuffer
-            from .structures.common import parse_si
-            load = parse_si(args.load)
-            if not load > 0:
-                raise ValueError(f"pad load must be positive, got {args.load}")
-            return padbuffer.main(corners, load)
-        if args.cmd == "mutex-tau":
-            from .structures import mutex_tau
-            for n in args.cells:
-                if not getattr(library.get(n), "filter_outputs", None):
-                    raise ValueError(f"{n} is not a mutex")
-            return mutex_tau.main(corners, args.cells)
-        from .structures import margins
-        return margins.main(corners)
-    except (UnknownCorner, library.UnknownCell, ValueError, FileNotFoundError) as e:
-        print(f"idleringbench: {e}", file=sys.stderr)
-        return 2
-
-
-def main_structure(args) -> int:
-    """Bad parameters, corners or cells: one line and exit code 2; a failed check: exit code 1."""
-    from .build import BUILD, ROOT
+def _user_errors():
+    """Everything a user's input can raise, as one tuple (imported late: modules are heavy)."""
     from .characterise.models import UnknownCorner
+    from .flow.netlist import UnknownBlock
     from .structures.netlist import StructureError
-    reports = ROOT / "reports" / "structures"
-    try:
-        if args.cmd == "ring":
-            from .structures.ring import run_ring
-            res, path = run_ring(args.stages, None if args.sweep else args.tokens, args.corner,
-                                 BUILD, reports, sweep=args.sweep, divide=args.divide)
-            errors = [e for x in res for e in x.errors]
-        elif args.cmd == "chain":
-            from .structures.chain import run_chain
-            res, _, path = run_chain(args.cell, args.length, args.corner, BUILD, reports,
-                                     [ROOT / "lib" / f"idleringbench__{args.corner}.lib"])
-            errors = res.errors
-        else:
-            from .structures.array import run_array
-            res, path = run_array(args.rows, args.cols, args.dut, args.corner, BUILD, reports)
-            errors = res.errors
-    except (StructureError, UnknownCorner, library.UnknownCell, FileNotFoundError) as e:
-        print(f"idleringbench: {e}", file=sys.stderr)
-        return 2
+    return (UsageError, library.UnknownCell, UnknownCorner, UnknownBlock, StructureError,
+            ValueError, FileNotFoundError)
+
+
+def _cells(names: list[str]) -> list[str]:
+    """Cell names ('all' for every cell), each checked before any work starts."""
+    names = sorted(library.CELLS) if names in (["all"], []) else names
+    for n in names:
+        library.get(n)
+    return names
+
+
+def _corners(names: list[str] | None, default: list[str]) -> list[str]:
+    from .characterise.models import corner
+    names = names or default
+    for c in names:
+        corner(c)
+    return names
+
+
+def cmd_cells(a):
+    from .build import ROOT, main_cells
+    _cells(a.names)
+    report = ROOT / "reports" / "widths.md" if a.names == ["all"] else None
+    return main_cells(a.names, a.jobs, report)
+
+
+def cmd_characterise(a):
+    from .characterise.models import CORNERS
+    from .library import main_characterise
+    corners = ([c for c in CORNERS if c not in ("tt", "ss")] if a.remaining_corners
+               else _corners(a.corner, ["tt", "ss"]))
+    return main_characterise(_cells(a.names), corners, tables=not a.no_tables,
+                             write_lib=a.names == ["all"])
+
+
+def cmd_lib(a):
+    from .library import main_lib
+    return main_lib()
+
+
+def cmd_originality(a):
+    from .build import BUILD, ROOT
+    from .check.originality import main_originality
+    report = ROOT / "reports" / "originality.md" if a.names == ["all"] else None
+    return main_originality(_cells(a.names), BUILD / "cells", report)
+
+
+def cmd_faults(a):
+    from .build import BUILD, ROOT
+    from .check.faults import main_faults
+    names = _cells(a.names)
+    if a.report and a.names != ["all"]:
+        raise UsageError("--report covers all cells; give no names")
+    return main_faults(names, ROOT / "reports" / "faults.md" if a.report else None,
+                       BUILD / "faults", ROOT / "tests" / "test_views.py", a.jobs)
+
+
+def cmd_padbuffer(a):
+    from .structures import padbuffer
+    from .structures.common import parse_si
+    load = parse_si(a.load)
+    if not load > 0:
+        raise UsageError(f"pad load must be positive, got {a.load}")
+    return padbuffer.main(_corners(a.corner, ["tt"]), load)
+
+
+def cmd_mutex_tau(a):
+    from .structures import mutex_tau
+    for n in _cells(a.cells):
+        if not getattr(library.get(n), "filter_outputs", None):
+            raise UsageError(f"{n} is not a mutex")
+    return mutex_tau.main(_corners(a.corner, ["tt"]), a.cells)
+
+
+def cmd_margins(a):
+    from .structures import margins
+    return margins.main(_corners(a.corner, ["tt"]))
+
+
+def _report(path, errors) -> int:
+    from .build import ROOT
     if path:
         print(f"wrote {path.relative_to(ROOT)}")
     for e in errors:
         print(f"  {e}")
     return 1 if errors else 0
+
+
+def cmd_ring(a):
+    from .build import BUILD, ROOT
+    from .structures.ring import run_ring
+    res, path = run_ring(a.stages, None if a.sweep else a.tokens, a.corner, BUILD,
+                         ROOT / "reports" / "structures", sweep=a.sweep, divide=a.divide)
+    return _report(path, [e for x in res for e in x.errors])
+
+
+def cmd_chain(a):
+    from .build import BUILD, ROOT
+    from .structures.chain import run_chain
+    res, _, path = run_chain(a.cell, a.length, a.corner, BUILD, ROOT / "reports" / "structures",
+                             [ROOT / "lib" / f"idleringbench__{a.corner}.lib"])
+    return _report(path, res.errors)
+
+
+def cmd_array(a):
+    from .build import BUILD, ROOT
+    from .structures.array import run_array
+    res, path = run_array(a.rows, a.cols, a.dut, a.corner, BUILD, ROOT / "reports" / "structures")
+    return _report(path, res.errors)
+
+
+def cmd_block(a):
+    from .flow.block import main_block
+    from .flow.netlist import BLOCKS, get_block
+    names = list(BLOCKS) if a.names == ["all"] else a.names
+    for n in names:
+        get_block(n)
+    if a.liberty is not None and not a.liberty.exists():
+        raise UsageError(f"no Liberty {a.liberty}")
+    return main_block(names, a.liberty, a.cores)
+
+
+def parser() -> argparse.ArgumentParser:
+    ap = argparse.ArgumentParser(prog="idleringbench", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+
+    def add(name, func, help_):
+        p = sub.add_parser(name, help=help_)
+        p.set_defaults(func=func)
+        return p
+
+    def names(p, required=False):
+        p.add_argument("names", nargs="+" if required else "*", default=["all"],
+                       help="cell names, or 'all'" + ("" if required else " (default)"))
+
+    def corners(p, default):
+        p.add_argument("--corner", action="append", default=None,
+                       help=f"corner (tt, ss, ff, sf, fs or a kit point such as ss_n40C_1v60); "
+                            f"repeatable; default {default}")
+
+    p = add("cells", cmd_cells, "write .mag, run DRC (Magic, KLayout), extract, LVS")
+    names(p, required=True)
+    p.add_argument("-j", "--jobs", type=int, default=None, help="parallel cells (default: cores)")
+    p = add("characterise", cmd_characterise, "post-layout function and NLDM tables; Liberty")
+    names(p)
+    corners(p, "tt and ss")
+    p.add_argument("--remaining-corners", action="store_true",
+                   help="every corner but tt and ss (`make corners`)")
+    p.add_argument("--no-tables", action="store_true", help="function benches only")
+    add("lib", cmd_lib, "cells, characterisation at tt and ss, LEF, Liberty, Verilog, datasheets")
+    p = add("originality", cmd_originality, "KLayout XOR of each built cell against the kit's hd "
+            "cells of the same width; writes reports/originality.md")
+    names(p)
+    p = add("faults", cmd_faults, "seeded-fault campaign: every fault on every cell where it "
+            "applies must be caught by DRC or LVS")
+    names(p)
+    p.add_argument("--report", action="store_true", help="write reports/faults.md (all cells)")
+    p.add_argument("-j", "--jobs", type=int, default=None, help="parallel checks (default: cores)")
+    p = add("padbuffer", cmd_padbuffer, "measure gamma, size and simulate tapered pad buffers")
+    p.add_argument("--load", default="10p", help="pad load capacitance (default 10p)")
+    corners(p, "tt")
+    p = add("mutex-tau", cmd_mutex_tau, "mutex resolution time constant and grant overlap")
+    p.add_argument("--cells", nargs="+", default=["mutex2_1", "mutex2_2"])
+    corners(p, "tt")
+    p = add("margins", cmd_margins, "c2d_1 keeper hold under leakage, c2k_1 overwrite strength")
+    corners(p, "tt")
+    p = add("ring", cmd_ring, "token ring of mpstage_1 beside a kit inverter ring")
+    p.add_argument("--stages", type=int, default=9)
+    p.add_argument("--tokens", type=int, default=3, help="4-phase tokens (valid + empty)")
+    p.add_argument("--sweep", action="store_true", help="every token count 1 .. stages-1")
+    p.add_argument("--divide", type=int, default=3, help="divide-by-2 flip-flops (default 3)")
+    p.add_argument("--corner", default="tt")
+    p = add("chain", cmd_chain, "delay chain of a C-element, inputs tied; vs its Liberty")
+    p.add_argument("--cell", default="c2_1")
+    p.add_argument("--length", type=int, default=32)
+    p.add_argument("--corner", default="tt")
+    p = add("array", cmd_array, "addressable array with kit decoder and mux")
+    p.add_argument("--rows", type=int, default=8)
+    p.add_argument("--cols", type=int, default=8)
+    p.add_argument("--dut", default="c2r_1")
+    p.add_argument("--corner", default="tt")
+    p = add("block", cmd_block, "place and route a block (ORFS, sky130hd); DRC, LVS, STA")
+    p.add_argument("names", nargs="+", help="ring, every, or all")
+    p.add_argument("--liberty", type=Path, default=None,
+                   help="our tt Liberty (default lib/idleringbench__tt.lib, else build/lib/)")
+    p.add_argument("--cores", type=int, default=2, help="NUM_CORES for ORFS (default 2, as CI)")
+    return ap
+
+
+def main(argv=None) -> int:
+    args = parser().parse_args(argv)
+    try:
+        return args.func(args)
+    except _user_errors() as e:
+        print(f"idleringbench: {e}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":
