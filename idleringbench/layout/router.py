@@ -469,6 +469,30 @@ class CellRouter:
                     continue
                 if self.sh.clear(layer, fill, na):
                     fills.append((fill, na))
-            for fill, net in fills:
+            for fill, net in fills + self._necks(layer):
                 self.sh.add(layer, fill, net)
                 self.added.append((layer, fill, net))
+
+    def _necks(self, layer):
+        """Squares of minimum width over each corner overlap of two shapes of one net that is
+        narrower than the width rule across its diagonal (two concave corners closer than li.1 /
+        m1.1: Magic and KLayout measure width euclidean), where the square keeps clear of other
+        nets."""
+        mw = {"locali": R.li_w, "metal1": R.m1_w}[layer]
+        fills = []
+        for (a, na), (b, nb) in itertools.combinations(list(self.sh.by_layer[layer]), 2):
+            if na != nb or not a.touches(b):
+                continue
+            i = Rect(max(a.x0, b.x0), max(a.y0, b.y0), min(a.x1, b.x1), min(a.y1, b.y1))
+            if i.w >= mw or i.h >= mw or i.w ** 2 + i.h ** 2 >= mw ** 2:
+                continue
+            for x0 in (i.x0, i.x1 - mw):
+                for y0 in (i.y0, i.y1 - mw):
+                    sq = Rect(x0, y0, x0 + mw, y0 + mw)
+                    if self.sh.clear(layer, sq, na):
+                        fills.append((sq, na))
+                        break
+                else:
+                    continue
+                break
+        return fills
