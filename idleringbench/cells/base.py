@@ -9,7 +9,7 @@ from ..layout.geometry import Rect, box
 from ..layout.magfile import Label, MagCell
 from ..layout.router import CellRouter, RouteError
 from ..layout.stack import Stack, place
-from ..tech import RULES as R, row as hd_row
+from ..tech import RULES as R, row as hd_row, to_um
 
 SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")   # kit order between inputs and outputs
 
@@ -34,6 +34,14 @@ class InverterRef:
 REF = InverterRef(wn=0.325, wp=0.5)
 # Output stage of a _1 cell: the kit's sky130_fd_sc_hd__inv_1 widths.
 OUT1 = InverterRef(wn=0.65, wp=1.0)
+# Reference inverter for the internal node x of a _1 cell, whose only load is OUT1's gate
+# (1.65 um): 0.21/0.32 um (inv_1's p/n ratio) gives x a fanout of 1.65 / 0.53 = 3.1, near lecture
+# 4's logical-effort optimum of about 4 (REF's 0.825 um gives 2: a twice larger, slower-to-drive
+# input and x node for no gain at the output).  Its two-deep stacks are 0.42/0.64 um.
+REF1 = InverterRef(wn=0.21, wp=0.32)
+# Hold branches (devices that only keep a node that the switching stack has already driven, never
+# fighting it) need no drive: minimum width, the least load on the inputs, x and Y.
+HOLD = InverterRef(wn=to_um(R.nfet_wmin), wp=to_um(R.pfet_wmin))
 
 
 def c_element(ins: list[int], prev: int | None) -> int:
