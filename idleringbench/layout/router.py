@@ -39,18 +39,53 @@ class RouteError(RuntimeError):
         self.net, self.col = net, col
 
 
+BUCKET = 64   # spatial index cell (units): spacing queries look only at shapes in nearby cells
+
+
 @dataclass
 class Shapes:
     by_layer: dict = field(default_factory=lambda: defaultdict(list))  # layer -> [(rect, owner)]
+    _index: dict = field(default_factory=dict)  # layer -> [count indexed, {(bx, by): [i, ...]}]
 
     def add(self, layer, rect, owner):
-        self.by_layer[layer].append((rect, owner))
+        lst = self.by_layer[layer]
+        lst.append((rect, owner))
+        idx = self._index.get(layer)
+        if idx is not None:
+            if idx[0] == len(lst) - 1:
+                self._put(idx[1], len(lst) - 1, rect)
+                idx[0] += 1
+            else:   # the list was cut since indexing (reserve_gates backtracks): re-index later
+                del self._index[layer]
+
+    @staticmethod
+    def _put(buckets, i, r):
+        for bx in range(r.x0 // BUCKET, r.x1 // BUCKET + 1):
+            for by in range(r.y0 // BUCKET, r.y1 // BUCKET + 1):
+                buckets.setdefault((bx, by), []).append(i)
+
+    def near(self, layer, rect, margin):
+        """The shapes of `layer` that may lie closer than `margin` to `rect` (a superset), from a
+        bucket index rebuilt whenever the list was changed other than by add()."""
+        lst = self.by_layer[layer]
+        idx = self._index.get(layer)
+        if idx is None or idx[0] != len(lst):
+            idx = [len(lst), {}]
+            for i, (r, _) in enumerate(lst):
+                self._put(idx[1], i, r)
+            self._index[layer] = idx
+        b = idx[1]
+        found = set()
+        for bx in range((rect.x0 - margin) // BUCKET, (rect.x1 + margin) // BUCKET + 1):
+            for by in range((rect.y0 - margin) // BUCKET, (rect.y1 + margin) // BUCKET + 1):
+                found.update(b.get((bx, by), ()))
+        return [lst[i] for i in sorted(found)]
 
     def clear(self, layer, rect, owner, space=None, same_ok=True) -> bool:
         """True when `rect` may be painted on `layer` for `owner`: other owners keep the spacing.
         Own shapes may come close (a path is contiguous); `heal` fills any gap left between them."""
         s = SPACE[layer] if space is None else space
-        for r, o in self.by_layer[layer]:
+        for r, o in self.near(layer, rect, s):
             if o == owner and same_ok:
                 # contacts (licon, mcon) merge only where they coincide; two of one net side by
                 # side still need ct.2/licon.2 spacing
@@ -63,7 +98,11 @@ class Shapes:
     def clear_group(self, layer, rects, owner) -> bool:
         """`clear` for shapes painted together: an own shape near any of them must touch one."""
         s = SPACE[layer]
-        for r, o in self.by_layer[layer]:
+        cand = {}
+        for x in rects:
+            for r, o in self.near(layer, x, s):
+                cand[(r, o)] = None
+        for r, o in cand:
             near = [x for x in rects if r.gap(x) < s]
             if not near:
                 continue
@@ -73,7 +112,7 @@ class Shapes:
 
     def away(self, layer, rect, dist) -> bool:
         """True when `rect` keeps `dist` from every shape on `layer` (any owner)."""
-        return all(r.gap(rect) >= dist for r, _ in self.by_layer[layer])
+        return all(r.gap(rect) >= dist for r, _ in self.near(layer, rect, dist))
 
 
 @dataclass
@@ -131,6 +170,9 @@ class CellRouter:
                 ys.add(rect.y0 - R.polycont_pdiff_s - R.licon // 2)
         self.ys = sorted(y for y in ys if lo <= y <= hi)
         self.added = []  # (layer, rect, net) committed by routing
+        # hard-obstacle answers per (edge, net): device geometry, straps, pads and rails do not
+        # change while nets are negotiated, so each is computed once per route()
+        self._hard = {}
         self.soft = Shapes()
         self.hist = defaultdict(float)
         self.pres = 0.5
@@ -147,29 +189,35 @@ class CellRouter:
 
     def _via_shapes(self, node, net):
         """Hard-feasible via at node: (shapes, soft conflicts) or None."""
-        x, y = self._xy(node)
-        mc = box(x, y, R.mcon, R.mcon)
-        li = box(x, y, R.li_w, R.li_w)
-        if not (self.sh.clear("viali", mc, net) and self.sh.clear("locali", li, net)):
+        key = ("via", node, net)
+        if key not in self._hard:
+            x, y = self._xy(node)
+            mc = box(x, y, R.mcon, R.mcon)
+            li = box(x, y, R.li_w, R.li_w)
+            ok = []
+            if self.sh.clear("viali", mc, net) and self.sh.clear("locali", li, net):
+                ok = [[("viali", mc), ("locali", li), ("metal1", box(x, y, pw, ph))]
+                      for pw, ph in M1_PADS if self.sh.clear("metal1", box(x, y, pw, ph), net)]
+            self._hard[key] = ok
+        ok = self._hard[key]
+        if not ok:
             return None
+        mc = ok[0][0][1]
         if any(o == net and not r.overlaps(mc) and r.gap(mc) < R.mcon_s
-               for r, o in self.soft.by_layer["viali"]):
+               for r, o in self.soft.near("viali", mc, R.mcon_s)):
             return None
         best = None
-        for pw, ph in M1_PADS:
-            m1 = box(x, y, pw, ph)
-            if self.sh.clear("metal1", m1, net):
-                shapes = [("viali", mc), ("locali", li), ("metal1", m1)]
-                c = self._soft(shapes, net)
-                if best is None or c < best[1]:
-                    best = (shapes, c)
+        for shapes in ok:
+            c = self._soft(shapes, net)
+            if best is None or c < best[1]:
+                best = (shapes, c)
         return best
 
     def _soft(self, shapes, net):
         """Number of other nets' routed shapes these shapes would violate."""
         n = 0
         for layer, r in shapes:
-            for other, o in self.soft.by_layer[layer]:
+            for other, o in self.soft.near(layer, r, SPACE[layer]):
                 if o != net and other.gap(r) < SPACE[layer]:
                     n += 1
         return n
@@ -261,8 +309,12 @@ class CellRouter:
             base = 40
         else:
             layer = LAYER[a[0]]
-            wr = self._wire(a, b)
-            if not self.sh.clear(layer, wr, net):
+            key = (a, b, net)
+            if key not in self._hard:
+                wr = self._wire(a, b)
+                self._hard[key] = wr if self.sh.clear(layer, wr, net) else None
+            wr = self._hard[key]
+            if wr is None:
                 return None, None
             shapes = [(layer, wr)]
             conflicts = self._soft(shapes, net)
@@ -420,6 +472,7 @@ class CellRouter:
 
     def route(self, nets: dict[str, tuple[list, list]], order=None, rounds=40):
         self.reserve_gates([st for _, (_, stripes) in nets.items() for st in stripes])
+        self._hard = {}
         order = list(order or nets)
         self.hist = defaultdict(float)
         self.pres = 0.5
