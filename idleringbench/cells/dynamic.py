@@ -7,11 +7,7 @@ ss 1.6 V 100 C, sf 1.8 V 27 C, fs 1.8 V 27 C, ff 1.95 V -40 C; ff_mm/sf_mm for m
 from __future__ import annotations
 
 from ..layout.stack import Stack
-from .base import Cell, OUT1, REF, c_element
-
-# Smallest width at which the generator accepts a long-channel or contacted nfet without the
-# special_nfet model (docs/design.md): the keeper devices are hold paths, not switching paths.
-W_KEEP = 0.42
+from .base import Cell, HOLD, OUT1, REF1, c_element
 
 
 class C2D_1(Cell):
@@ -23,9 +19,11 @@ class C2D_1(Cell):
 
     Why the keeper is split by side (corner sweep, see the module docstring):
     - x high (Y = 0) is held by a weak pfet x-[Y]-VPWR, W = 0.42, L = 0.15.  The n stack
-      (2 x 0.65 um) overwrites it with a margin: worst In/Ikp over the part of the swing where the
-      keeper is still on (DC sweep of x, Y from the output inverter) is 3.5 tt, 3.5 ss, 5.1 sf,
-      2.6 fs, 4.0 ff (fs: In 140 uA against Ikp 55 uA at x = 0.99 V).
+      (2 x 0.42 um) overwrites it: worst In/Ikp over the part of the swing where the keeper is
+      still on (DC sweep of x, Y from the output inverter) is 2.20 tt, 1.96 ss, 3.36 sf,
+      1.48 fs, 2.50 ff (fs: In 81 uA against Ikp 55 uA at x = 0.99 V).  A longer keeper
+      (L = 0.25 um: 2.00 at fs) would need its column's nfet at 0.42 um (special_nfet has only
+      L = 0.15 bins), and that width jog costs the eighth site.
     - x low (Y = 1) cannot be held by a ratioed nfet within the area: the hvt p stack
       (2 x 1.00 um, the row's widest) gives only 55 uA (tt) / 71 uA (ff -40 C) into x, so the
       overwrite ratio p stack : nfet keeper (W = 0.42) is, by L: L = 1.1 (the longest that fits 7
@@ -37,20 +35,17 @@ class C2D_1(Cell):
       So the low side is a keeper clocked off by both inputs, x-[Y]-kn-[A|B]-VGND: it is on only
       in the states where x must stay low (Y = 1 and A or B high) and off in 00, so the p stack
       never fights it (no ratio to meet) and it holds x at 0 V at every corner.
-    Sizing: stacks are two deep, 2 x REF (0.65/1.00 um, the row maximum); keeper devices are hold
-    paths, so minimum width (0.42 um) to keep the inputs' load small; output stage OUT1.
-    Euler order Y -x- VGND -A- . -B- x -Y- kn -A- VGND -B- kn: the output inverter shares the rail
+    Sizing: stacks are two deep, 2 x REF1 (0.42/0.64 um; x's load is OUT1 and the keeper, see
+    REF1); the low-side keeper devices are hold paths, so minimum width (HOLD, 0.36 um) to keep
+    the inputs' load small; output stage OUT1.
+    Euler order Y -x- VGND -A- m -B- x -Y- kn -A- VGND -B- kn: the output inverter shares the rail
     contact with the stacks, the stacks share x with the keeper, and the keeper's A|B pair shares
-    kn and VGND (n-only columns); x feeds through the channel in li1 so Y and kn cross it.
+    kn and VGND (n-only columns); the narrow keeper columns leave the channel room for two rows
+    of poly contacts, so x needs no li1 feed-through.
     """
 
     name = "c2d_1"
     target_sites = 7
-    width_note = ("a ratioed nfet keeper on the low side needs L >= 1.5 um (hvt p stack too weak, "
-                  "see the class docstring; L = 1.1 um fits 7 sites but fails under mismatch at "
-                  "ff): 8 sites, as c2k_1. The input-clocked low-side keeper used instead adds "
-                  "two n-only columns (A, B) and x must feed through the channel in li1 to cross "
-                  "Y and the keeper: 8 sites")
     inputs = ("A", "B")
     outputs = ("Y",)
     function = "Y = A.B + Y.(A+B)"
@@ -59,8 +54,8 @@ class C2D_1(Cell):
         return {"Y": c_element([inputs["A"], inputs["B"]], prev and prev["Y"])}
 
     stack = Stack(
-        n="Y x VGND A . B x! Y kn A VGND B kn",
-        p="Y x VPWR A . B x! Y VPWR - _ - _",
-        wn=(OUT1.n(), REF.n(2), REF.n(2), W_KEEP, W_KEEP, W_KEEP),
-        wp=(OUT1.p(), REF.p(2), REF.p(2), W_KEEP, 0, 0),
+        n="Y x VGND A m B x Y kn A VGND B kn",
+        p="Y x VPWR A mp B x Y VPWR - _ - _",
+        wn=(OUT1.n(), REF1.n(2), REF1.n(2), HOLD.n(), HOLD.n(), HOLD.n()),
+        wp=(OUT1.p(), REF1.p(2), REF1.p(2), HOLD.p(), 0, 0),
     )
