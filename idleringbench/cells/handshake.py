@@ -41,7 +41,12 @@ class MPSTAGE_1(Cell):
     target_sites = 8
     width_note = ("the keeper must be long-channel as in c2k_1 (L = 1.5 um; at 8 sites the "
                   "longest stripe that fits is L = 1.0 um, which the hvt p stack cannot overwrite "
-                  "at ff -40 C), and the B inverter adds one column: 9 sites")
+                  "at ff -40 C), and the B inverter adds one column: 9 sites. The keeper-free "
+                  "forms need a diffusion break instead: a static mirror (as c2_1) or a split "
+                  "keeper (as c2d_1) plus the B inverter gives an n graph with four odd-degree "
+                  "nodes (VGND 5, kn 3, Bn 1, Y 1), so the n row needs a break, and the best of "
+                  "the 792 mirror orders (a break in each row) places in 9 sites (seven gate columns, "
+                  "two island ends and difftap.3) before any contact is drawn")
     inputs = ("A", "B")
     outputs = ("Y",)
     function = "Y = A.!B + Y.(A + !B)"
