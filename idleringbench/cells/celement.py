@@ -141,23 +141,24 @@ class C3_1(Cell):
     holds otherwise.  The function is self-dual, so the p network is the same graph as the n
     network (mirror form): series A-B-C from the rail to x, and Y in series with A||B||C.
     C is the late input (the acknowledge that closes the cycle, as B in C2_1) and sits next to x.
-    Sizing (lecture 4): the A-B-C stack is three deep and would want 3 x REF = 0.975/1.50 um, but
-    the row caps widths at 0.655/1.005 um (implant bands); it stays at 2 x REF = 0.65/1.00 um like
-    every other device here (0.655/1.005 would buy under 1 % and the width jog costs poly.7 space),
-    so the all-agree transition through it is 1.5x slower than the reference pull.  The feedback
-    branch (Y + one of A/B/C) is two deep: 0.65/1.00 um.  Output stage OUT1.
+    Sizing (lecture 4): the A-B-C stacks are the only switching paths and three deep, so
+    3 x REF1 = 0.63/0.96 um, inside the row's 0.655/1.005 um bands (x's only load is OUT1, see
+    REF1).  The hold branch (Y and the A|B|C devices) never drives x: minimum width (HOLD).
+    Output stage OUT1.
     Euler order Y -x- G -B- k -Y- x -C- . -B- . -A- G -A- k -C- G (x feeds through the channel in
-    li1, as in C2_1, so that the met1 wires can cross it).
+    li1 so that the met1 wires can cross it).
     """
 
     name = "c3_1"
     target_sites = 9
-    width_note = ("16 devices in eight gate columns, three of them at poly pitch in the A-B-C "
-                  "stack, leave one poly-contact row in the channel between 0.65/1.00 um devices; "
-                  "unpadded the placement is 9 sites, but no Euler order (48 tried, with and "
-                  "without an x feed-through) gets every stripe its contact and a crossing-free "
-                  "met1 plan without the placer opening 0.4-0.5 um of gaps (licon.14/licon.9 "
-                  "contact rows, li.3 beside the feed-through): 10 sites")
+    width_note = ("16 devices in eight gate columns place unpadded in 9 sites (4.01 of 4.14 um), "
+                  "but the middle stripe of the three-deep A-B-C stack takes a poly contact only "
+                  "with both neighbours 0.42 um away (licon.8 pad 0.27 um + poly.2 0.21 um), and "
+                  "x must cross kn, Y and the inputs through an li1 feed-through whose neighbours' "
+                  "contacts step aside (li.3): the placer opens 0.42 um of such gaps, 10 sites. "
+                  "Without the feed-through none of the 26 single-strip Euler orders routed: with "
+                  "the stack at 0.42/0.64 um the 40 negotiation rounds leave x in conflict, at "
+                  "0.63/0.96 um the contact search alone runs past 200 s")
     inputs = ("A", "B", "C")
     outputs = ("Y",)
     function = "Y = A.B.C + Y.(A+B+C)"
@@ -167,6 +168,6 @@ class C3_1(Cell):
     stack = Stack(
         n="Y x VGND B kn Y x! C . B . A VGND A kn C VGND",
         p="Y x VPWR B kp Y x! C . B . A VPWR A kp C VPWR",
-        wn=(OUT1.n(),) + (REF.n(2),) * 7,
-        wp=(OUT1.p(),) + (REF.p(2),) * 7,
+        wn=(OUT1.n(), HOLD.n(), HOLD.n()) + (REF1.n(3),) * 3 + (HOLD.n(),) * 2,
+        wp=(OUT1.p(), HOLD.p(), HOLD.p()) + (REF1.p(3),) * 3 + (HOLD.p(),) * 2,
     )
