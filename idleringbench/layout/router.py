@@ -507,24 +507,61 @@ class CellRouter:
 
     def heal(self):
         """Fill the gap between two shapes of one net closer than the layer's spacing (a notch
-        that Magic would flag as li.3/m1.2), where the fill keeps clear of other nets."""
+        that Magic would flag as li.3/m1.2), where the fill keeps clear of other nets.  A fill
+        can itself leave a sliver beside a third shape, so the fills of one pass are checked
+        against the rest again (a few passes; a fill inside a shape of its net is dropped).
+        Minimum-width squares over narrow corner overlaps (necks) are added in the first pass."""
         for layer in ("locali", "metal1"):
-            shapes = self.sh.by_layer[layer]
-            fills = []
-            for (a, na), (b, nb) in itertools.combinations(list(shapes), 2):
-                if na != nb or a.touches(b) or a.gap(b) >= SPACE[layer]:
+            fresh = None   # first pass: every pair
+            for _ in range(4):
+                new = self._gap_fills(layer, fresh)
+                if fresh is None:
+                    new += self._necks(layer)
+                if not new:
+                    break
+                for fill, net in new:
+                    self.sh.add(layer, fill, net)
+                    self.added.append((layer, fill, net))
+                fresh = set(new)
+
+    def _pairs(self, layer, fresh, margin):
+        """Pairs of shapes of one net within `margin` of each other (each pair once), or only
+        those that involve a shape of `fresh`; found through the bucket index."""
+        shapes = list(self.sh.by_layer[layer])
+        order = {}
+        for k, item in enumerate(shapes):
+            order.setdefault(item, k)
+        firsts = shapes if fresh is None else [x for x in shapes if x in fresh]
+        seen = set()
+        for a, na in firsts:
+            ka = order[(a, na)]
+            for b, nb in self.sh.near(layer, a, margin):
+                if nb != na:
                     continue
-                fill = Rect(min(a.x1, b.x1) if a.x1 < b.x0 or b.x1 < a.x0 else max(a.x0, b.x0),
-                            min(a.y1, b.y1) if a.y1 < b.y0 or b.y1 < a.y0 else max(a.y0, b.y0),
-                            max(a.x0, b.x0) if a.x1 < b.x0 or b.x1 < a.x0 else min(a.x1, b.x1),
-                            max(a.y0, b.y0) if a.y1 < b.y0 or b.y1 < a.y0 else min(a.y1, b.y1))
-                if fill.w == 0 or fill.h == 0:
+                kb = order[(b, nb)]
+                key = (min(ka, kb), max(ka, kb))
+                if ka == kb or key in seen:
                     continue
-                if self.sh.clear(layer, fill, na):
-                    fills.append((fill, na))
-            for fill, net in fills + self._necks(layer):
-                self.sh.add(layer, fill, net)
-                self.added.append((layer, fill, net))
+                seen.add(key)
+                yield shapes[key[0]], shapes[key[1]]
+
+    def _gap_fills(self, layer, fresh=None):
+        fills = []
+        for (a, na), (b, nb) in self._pairs(layer, fresh, SPACE[layer]):
+            if a.touches(b) or a.gap(b) >= SPACE[layer]:
+                continue
+            fill = Rect(min(a.x1, b.x1) if a.x1 < b.x0 or b.x1 < a.x0 else max(a.x0, b.x0),
+                        min(a.y1, b.y1) if a.y1 < b.y0 or b.y1 < a.y0 else max(a.y0, b.y0),
+                        max(a.x0, b.x0) if a.x1 < b.x0 or b.x1 < a.x0 else min(a.x1, b.x1),
+                        max(a.y0, b.y0) if a.y1 < b.y0 or b.y1 < a.y0 else min(a.y1, b.y1))
+            if fill.w == 0 or fill.h == 0 or (fill, na) in fills:
+                continue
+            if any(o == na and r.x0 <= fill.x0 and fill.x1 <= r.x1 and r.y0 <= fill.y0
+                   and fill.y1 <= r.y1 for r, o in self.sh.near(layer, fill, 0)):
+                continue
+            if self.sh.clear(layer, fill, na):
+                fills.append((fill, na))
+        return fills
 
     def _necks(self, layer):
         """Squares of minimum width over each corner overlap of two shapes of one net that is
@@ -533,8 +570,8 @@ class CellRouter:
         nets."""
         mw = {"locali": R.li_w, "metal1": R.m1_w}[layer]
         fills = []
-        for (a, na), (b, nb) in itertools.combinations(list(self.sh.by_layer[layer]), 2):
-            if na != nb or not a.touches(b):
+        for (a, na), (b, nb) in self._pairs(layer, None, 0):
+            if not a.touches(b):
                 continue
             i = Rect(max(a.x0, b.x0), max(a.y0, b.y0), min(a.x1, b.x1), min(a.y1, b.y1))
             if i.w >= mw or i.h >= mw or i.w ** 2 + i.h ** 2 >= mw ** 2:
