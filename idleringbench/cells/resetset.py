@@ -17,7 +17,7 @@ R and S are static control inputs and sit at the rail side.
 from __future__ import annotations
 
 from ..layout.stack import Stack
-from .base import Cell, HOLD, OUT1, REF, REF1, c_element
+from .base import Cell, HOLD, OUT1, REF1, c_element
 
 
 # A device that acts only while a reset or set is asserted (an initialisation, not a handshake
@@ -72,12 +72,10 @@ class C2S_1(Cell):
     x = !(S + A.B + Y.(A+B)), Y = !x: an nfet S pulls x to VGND in parallel with the mirror's
     pull-down, and a pfet S between VPWR and the node ps cuts both pull-up branches of the mirror
     (which hang from ps instead of VPWR), so S = 1 gives x = 0, Y = 1 with no fight.
-    Sizing (lecture 4): the mirror pull-down is two deep, REF.n(2) = 0.65 um; the set nfet alone
-    would need REF.n(1) = 0.325 um and is drawn 0.65 um because a narrower device beside 0.65 um
-    ones needs the poly.7/poly.4 jog clearance (and a strong set is free here).  The pull-up is
-    now three deep (S, then A-B or A|B-Y) and would need REF.p(3) = 1.50 um, but the row's psdm
-    band caps a pfet at 1.005 um: all p devices are 1.00 um, so x rises (Y falls) at 2/3 of the
-    reference strength.  Output inverter OUT1 0.65/1.00 um.
+    Sizing (lecture 4): the mirror pull-down A-B is two deep, 2 x REF1 = 0.42 um; the pull-up
+    S-A-B is three deep, 3 x REF1 = 0.96 um (the S pfet carries every pull-up path); the hold
+    branch (Y and the A|B devices) is minimum (HOLD); the set nfet only initialises x, so it is
+    minimum too (W_RESET).  Output inverter OUT1 0.65/1.00 um.
     Euler order (gate columns x S B A A B Y; the n graph has four odd nodes VGND, kn, x, Y, so
     one diffusion break is unavoidable; it is put after the inverter and the set nfet):
     n  Y -x- VGND -S- x | VGND -B- kn -A- VGND -A- i -B- x! -Y- kn,
@@ -86,12 +84,13 @@ class C2S_1(Cell):
 
     name = "c2s_1"
     target_sites = 8
-    width_note = ("14 devices in seven gate columns plus one diffusion break (difftap.3 between "
-                  "islands: the n graph of the mirror plus the set nfet and the inverter has four "
-                  "odd-degree nodes, so no single-strip Euler path exists) place in 9 sites; as "
-                  "in C2_1 x must cross kn, Y and B and only routes through the li1 feed-through "
-                  "across the channel, whose neighbouring poly contacts need room (licon.8a pad "
-                  "overhang + li.3): 10 sites. No 9-site order tried routed")
+    width_note = ("the n graph of the mirror plus the set nfet and the inverter has four "
+                  "odd-degree nodes (VGND 5, kn 3, x 3, Y 1), so one diffusion break (difftap.3 "
+                  "between two island ends) is unavoidable, and the best of the 46 one-break "
+                  "orders places in 9 sites (7 gate columns, 3.68 um is 8 sites) before any "
+                  "contact is drawn; at 9 sites x must cross kn, Y and B and the orders tried "
+                  "route only with the li1 feed-through across the channel, whose neighbouring "
+                  "poly contacts need room (licon.8a pad overhang + li.3): 10 sites")
     inputs = ("A", "B", "S")
     outputs = ("Y",)
     function = "Y = S + A.B + Y.(A+B) (S = 1 forces Y = 1)"
@@ -107,6 +106,6 @@ class C2S_1(Cell):
     stack = Stack(
         n="Y x VGND S x|VGND B kn A VGND A i B x! Y kn",
         p="Y x VPWR S ps B kp A ps A j B x! Y kp",
-        wn=(OUT1.n(),) + (REF.n(2),) * 6,
-        wp=(OUT1.p(),) + (REF.p(2),) * 6,
+        wn=(OUT1.n(), W_RESET, HOLD.n(), HOLD.n(), REF1.n(2), REF1.n(2), HOLD.n()),
+        wp=(OUT1.p(), REF1.p(3), HOLD.p(), HOLD.p(), REF1.p(3), REF1.p(3), HOLD.p()),
     )
