@@ -16,9 +16,10 @@ class C2_1(Cell):
 
     x = !(A.B + Y.(A+B)), Y = !x: Y follows A and B when they agree and holds otherwise.
     Switching paths (lecture 4 sizing): x is driven only through the two-deep A-B stacks, so they
-    are 2 x REF1 = 0.42/0.64 um (x's only load is OUT1, fanout 3.1, see REF1).  Hold branch: the
-    Y devices and the kn/kp devices (gates A, B) turn on only once x has already reached the level
-    they hold (Y = !x), so they never switch x nor fight the stack: minimum width (HOLD,
+    are 2 x REF1 = 0.42/0.64 um (x's only load is OUT1, fanout 3.1, see REF1).  Hold branch: a
+    hold path conducts only through its Y device, which turns on once x has already reached the
+    level it holds (Y = !x); so it never switches x, and against the stack it conducts only while
+    the input edge itself passes, as in any complementary gate: minimum width (HOLD,
     0.36/0.42 um).  Output inverter OUT1 (the kit's inv_1).  B is late, next to x.
     Euler order G -x- Y -B- k -Y- x -B- . -A- G -A- k (k: kn/kp): the inverter shares the rail
     contact with the hold branch, and the narrow hold columns leave a channel tall enough for

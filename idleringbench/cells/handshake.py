@@ -45,8 +45,8 @@ class MPSTAGE_1(Cell):
                   "forms need a diffusion break instead: a static mirror (as c2_1) or a split "
                   "keeper (as c2d_1) plus the B inverter gives an n graph with four odd-degree "
                   "nodes (VGND 5, kn 3, Bn 1, Y 1), so the n row needs a break, and the best of "
-                  "the 792 mirror orders (a break in each row) places in 9 sites (seven gate columns, "
-                  "two island ends and difftap.3) before any contact is drawn")
+                  "the 792 mirror orders (a break in each row) places in 9 sites (seven gate "
+                  "columns, two island ends and difftap.3) before any contact is drawn")
     inputs = ("A", "B")
     outputs = ("Y",)
     function = "Y = A.!B + Y.(A + !B)"

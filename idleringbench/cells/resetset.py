@@ -87,10 +87,11 @@ class C2S_1(Cell):
     width_note = ("the n graph of the mirror plus the set nfet and the inverter has four "
                   "odd-degree nodes (VGND 5, kn 3, x 3, Y 1), so one diffusion break (difftap.3 "
                   "between two island ends) is unavoidable, and the best of the 46 one-break "
-                  "orders places in 9 sites (7 gate columns, 3.68 um is 8 sites) before any "
-                  "contact is drawn; at 9 sites x must cross kn, Y and B and the orders tried "
-                  "route only with the li1 feed-through across the channel, whose neighbouring "
-                  "poly contacts need room (licon.8a pad overhang + li.3): 10 sites")
+                  "orders places in 9 sites before any contact is drawn (seven gate columns, two "
+                  "island ends and difftap.3 exceed 3.68 um); at 9 sites x must cross kn, Y and "
+                  "B, and the orders tried route only with the li1 feed-through across the "
+                  "channel, whose neighbouring poly contacts need room (licon.8a pad overhang + "
+                  "li.3): 10 sites")
     inputs = ("A", "B", "S")
     outputs = ("Y",)
     function = "Y = S + A.B + Y.(A+B) (S = 1 forces Y = 1)"

@@ -34,8 +34,16 @@ and the gates beside it keep their contacts clear of it.
 
 ## Sizing (lecture 4 and 5)
 
-- Reference inverter for internal nodes: 0.325/0.50 um (half the kit's inv_1), so two-deep stacks
-  are 0.65/1.00 um, the widest the row allows.
+- Reference inverter for the internal node x of a _1 C-element (`REF1`): 0.21/0.32 um, inv_1's
+  p/n ratio, giving x (whose only load is the inv_1 output stage, 1.65 um of gate) a fanout of
+  3.1 (logical effort, near the optimum of about 4). Two-deep stacks are 0.42/0.64 um, three-deep
+  0.63/0.96 um (inside the row's bands). The _2/_4 cells, whose x drives two or four output
+  fingers, and the keeper cells, whose p stack must overwrite a keeper, keep `REF` = 0.325/0.50 um
+  (two-deep 0.65/1.00 um, the widest the row allows).
+- Hold branches (the mirror's Y-gated and kn/kp devices, which only keep a level the switching
+  stack has already set) and reset/set devices (initialisation only) are minimum width (`HOLD`,
+  0.36/0.42 um). Their columns leave a channel tall enough for two rows of poly contacts, which is
+  what lets c2_1, c2r_1 and c2d_1 route without an li1 feed-through of x.
 - Output stage of a _1 cell: the kit's inv_1 widths, 0.65/1.00 um.
 - Late input B next to the output node in every stack (lecture 4, reordering).
 - Keepers as ratioed overwrite paths (lecture 5, data write): see `C2K_1`'s docstring for the

@@ -22,3 +22,9 @@
 - OpenSTA 3.1 reads `statetable` + `state_function` without warnings and times through the
   output's timing arcs: the way our C-elements and mutexes are described.
 - A mutex grant into 68 fF takes over 1 ns at ss: arc set-up steps are 3 ns.
+- Magic (met1.1/li.1) and KLayout (m1.1) measure width euclidean across the inside of a merged
+  polygon: two rectangles of one net overlapping only at a corner (a via pad and a wire one grid
+  step off) leave two concave corners closer than the width rule even though each rectangle is
+  wide enough. The router's heal step puts a minimum-width square over such overlaps. A fill can
+  also leave a 5 nm slot to a third shape of its net, which Magic reports as met1.2 and KLayout as
+  m1.2 plus an m1.7 hole; heal repeats its gap fills on the new fills.
