@@ -8,27 +8,26 @@ internal node is already discharged when the late one switches).
 from __future__ import annotations
 
 from ..layout.stack import Stack
-from .base import Cell, OUT1, REF, c_element
+from .base import Cell, HOLD, OUT1, REF, REF1, c_element
 
 
 class C2_1(Cell):
     """Static symmetric C-element as a mirror majority gate with the output fed back.
 
     x = !(A.B + Y.(A+B)), Y = !x: Y follows A and B when they agree and holds otherwise.
-    Every branch of the mirror stack is two devices deep, so each device is 2x the reference.
-    The output inverter shares the rail contact with the stack's Euler path
-    G -B- k -A- G -A- . -B- x -Y- k (k: kn/kp, the branch nodes), so both A gates sit side by side
-    on one poly contact; x feeds through the channel in li1 so that Y, kn and B cross it on met1.
+    Switching paths (lecture 4 sizing): x is driven only through the two-deep A-B stacks, so they
+    are 2 x REF1 = 0.42/0.64 um (x's only load is OUT1, fanout 3.1, see REF1).  Hold branch: a
+    hold path conducts only through its Y device, which turns on once x has already reached the
+    level it holds (Y = !x); so it never switches x, and against the stack it conducts only while
+    the input edge itself passes, as in any complementary gate: minimum width (HOLD,
+    0.36/0.42 um).  Output inverter OUT1 (the kit's inv_1).  B is late, next to x.
+    Euler order G -x- Y -B- k -Y- x -B- . -A- G -A- k (k: kn/kp): the inverter shares the rail
+    contact with the hold branch, and the narrow hold columns leave a channel tall enough for
+    two rows of poly contacts, so every net routes without an li1 feed-through.
     """
 
     name = "c2_1"
     target_sites = 7
-    width_note = ("12 devices in six gate columns at the row's widest devices (0.65/1.00 um) leave "
-                  "one poly-contact row in the channel; A and B each need two stripes joined on "
-                  "met1; x must cross kn, Y and B, which met1 cannot do, so it feeds through the "
-                  "channel in li1 and the contacts beside it step aside (licon.8a pad overhang + "
-                  "li.3): 8 sites. Without the feed-through (7 sites) the router finds no "
-                  "crossing-free met1 plan")
     inputs = ("A", "B")
     outputs = ("Y",)
     function = "Y = A.B + Y.(A+B)"
@@ -36,10 +35,10 @@ class C2_1(Cell):
     def behaviour(self, inputs, prev):
         return {"Y": c_element([inputs["A"], inputs["B"]], prev and prev["Y"])}
     stack = Stack(
-        n="Y x VGND B kn A VGND A . B x! Y kn",
-        p="Y x VPWR B kp A VPWR A . B x! Y kp",
-        wn=(REF.n(2),) * 5 + (OUT1.n(),),
-        wp=(REF.p(2),) * 5 + (OUT1.p(),),
+        n="Y x VGND B kn Y x B . A VGND A kn",
+        p="Y x VPWR B kp Y x B . A VPWR A kp",
+        wn=(OUT1.n(), HOLD.n(), HOLD.n(), REF1.n(2), REF1.n(2), HOLD.n()),
+        wp=(OUT1.p(), HOLD.p(), HOLD.p(), REF1.p(2), REF1.p(2), HOLD.p()),
     )
 
 
@@ -143,23 +142,24 @@ class C3_1(Cell):
     holds otherwise.  The function is self-dual, so the p network is the same graph as the n
     network (mirror form): series A-B-C from the rail to x, and Y in series with A||B||C.
     C is the late input (the acknowledge that closes the cycle, as B in C2_1) and sits next to x.
-    Sizing (lecture 4): the A-B-C stack is three deep and would want 3 x REF = 0.975/1.50 um, but
-    the row caps widths at 0.655/1.005 um (implant bands); it stays at 2 x REF = 0.65/1.00 um like
-    every other device here (0.655/1.005 would buy under 1 % and the width jog costs poly.7 space),
-    so the all-agree transition through it is 1.5x slower than the reference pull.  The feedback
-    branch (Y + one of A/B/C) is two deep: 0.65/1.00 um.  Output stage OUT1.
+    Sizing (lecture 4): the A-B-C stacks are the only switching paths and three deep, so
+    3 x REF1 = 0.63/0.96 um, inside the row's 0.655/1.005 um bands (x's only load is OUT1, see
+    REF1).  The hold branch (Y and the A|B|C devices) never drives x: minimum width (HOLD).
+    Output stage OUT1.
     Euler order Y -x- G -B- k -Y- x -C- . -B- . -A- G -A- k -C- G (x feeds through the channel in
-    li1, as in C2_1, so that the met1 wires can cross it).
+    li1 so that the met1 wires can cross it).
     """
 
     name = "c3_1"
     target_sites = 9
-    width_note = ("16 devices in eight gate columns, three of them at poly pitch in the A-B-C "
-                  "stack, leave one poly-contact row in the channel between 0.65/1.00 um devices; "
-                  "unpadded the placement is 9 sites, but no Euler order (48 tried, with and "
-                  "without an x feed-through) gets every stripe its contact and a crossing-free "
-                  "met1 plan without the placer opening 0.4-0.5 um of gaps (licon.14/licon.9 "
-                  "contact rows, li.3 beside the feed-through): 10 sites")
+    width_note = ("16 devices in eight gate columns place unpadded in 9 sites (4.01 of 4.14 um), "
+                  "but the middle stripe of the three-deep A-B-C stack takes a poly contact only "
+                  "with both neighbours 0.42 um away (licon.8 pad 0.27 um + poly.2 0.21 um), and "
+                  "x must cross kn, Y and the inputs through an li1 feed-through whose neighbours' "
+                  "contacts step aside (li.3): the placer opens 0.42 um of such gaps, 10 sites. "
+                  "Without the feed-through none of the 26 single-strip Euler orders routed: with "
+                  "the stack at 0.42/0.64 um the 40 negotiation rounds leave x in conflict, at "
+                  "0.63/0.96 um the contact search alone runs past 200 s")
     inputs = ("A", "B", "C")
     outputs = ("Y",)
     function = "Y = A.B.C + Y.(A+B+C)"
@@ -169,6 +169,6 @@ class C3_1(Cell):
     stack = Stack(
         n="Y x VGND B kn Y x! C . B . A VGND A kn C VGND",
         p="Y x VPWR B kp Y x! C . B . A VPWR A kp C VPWR",
-        wn=(OUT1.n(),) + (REF.n(2),) * 7,
-        wp=(OUT1.p(),) + (REF.p(2),) * 7,
+        wn=(OUT1.n(), HOLD.n(), HOLD.n()) + (REF1.n(3),) * 3 + (HOLD.n(),) * 2,
+        wp=(OUT1.p(), HOLD.p(), HOLD.p()) + (REF1.p(3),) * 3 + (HOLD.p(),) * 2,
     )

@@ -39,18 +39,53 @@ class RouteError(RuntimeError):
         self.net, self.col = net, col
 
 
+BUCKET = 64   # spatial index cell (units): spacing queries look only at shapes in nearby cells
+
+
 @dataclass
 class Shapes:
     by_layer: dict = field(default_factory=lambda: defaultdict(list))  # layer -> [(rect, owner)]
+    _index: dict = field(default_factory=dict)  # layer -> [count indexed, {(bx, by): [i, ...]}]
 
     def add(self, layer, rect, owner):
-        self.by_layer[layer].append((rect, owner))
+        lst = self.by_layer[layer]
+        lst.append((rect, owner))
+        idx = self._index.get(layer)
+        if idx is not None:
+            if idx[0] == len(lst) - 1:
+                self._put(idx[1], len(lst) - 1, rect)
+                idx[0] += 1
+            else:   # the list was cut since indexing (reserve_gates backtracks): re-index later
+                del self._index[layer]
+
+    @staticmethod
+    def _put(buckets, i, r):
+        for bx in range(r.x0 // BUCKET, r.x1 // BUCKET + 1):
+            for by in range(r.y0 // BUCKET, r.y1 // BUCKET + 1):
+                buckets.setdefault((bx, by), []).append(i)
+
+    def near(self, layer, rect, margin):
+        """The shapes of `layer` that may lie closer than `margin` to `rect` (a superset), from a
+        bucket index rebuilt whenever the list was changed other than by add()."""
+        lst = self.by_layer[layer]
+        idx = self._index.get(layer)
+        if idx is None or idx[0] != len(lst):
+            idx = [len(lst), {}]
+            for i, (r, _) in enumerate(lst):
+                self._put(idx[1], i, r)
+            self._index[layer] = idx
+        b = idx[1]
+        found = set()
+        for bx in range((rect.x0 - margin) // BUCKET, (rect.x1 + margin) // BUCKET + 1):
+            for by in range((rect.y0 - margin) // BUCKET, (rect.y1 + margin) // BUCKET + 1):
+                found.update(b.get((bx, by), ()))
+        return [lst[i] for i in sorted(found)]
 
     def clear(self, layer, rect, owner, space=None, same_ok=True) -> bool:
         """True when `rect` may be painted on `layer` for `owner`: other owners keep the spacing.
         Own shapes may come close (a path is contiguous); `heal` fills any gap left between them."""
         s = SPACE[layer] if space is None else space
-        for r, o in self.by_layer[layer]:
+        for r, o in self.near(layer, rect, s):
             if o == owner and same_ok:
                 # contacts (licon, mcon) merge only where they coincide; two of one net side by
                 # side still need ct.2/licon.2 spacing
@@ -63,7 +98,11 @@ class Shapes:
     def clear_group(self, layer, rects, owner) -> bool:
         """`clear` for shapes painted together: an own shape near any of them must touch one."""
         s = SPACE[layer]
-        for r, o in self.by_layer[layer]:
+        cand = {}
+        for x in rects:
+            for r, o in self.near(layer, x, s):
+                cand[(r, o)] = None
+        for r, o in cand:
             near = [x for x in rects if r.gap(x) < s]
             if not near:
                 continue
@@ -73,7 +112,7 @@ class Shapes:
 
     def away(self, layer, rect, dist) -> bool:
         """True when `rect` keeps `dist` from every shape on `layer` (any owner)."""
-        return all(r.gap(rect) >= dist for r, _ in self.by_layer[layer])
+        return all(r.gap(rect) >= dist for r, _ in self.near(layer, rect, dist))
 
 
 @dataclass
@@ -131,6 +170,9 @@ class CellRouter:
                 ys.add(rect.y0 - R.polycont_pdiff_s - R.licon // 2)
         self.ys = sorted(y for y in ys if lo <= y <= hi)
         self.added = []  # (layer, rect, net) committed by routing
+        # hard-obstacle answers per (edge, net): device geometry, straps, pads and rails do not
+        # change while nets are negotiated, so each is computed once per route()
+        self._hard = {}
         self.soft = Shapes()
         self.hist = defaultdict(float)
         self.pres = 0.5
@@ -147,29 +189,35 @@ class CellRouter:
 
     def _via_shapes(self, node, net):
         """Hard-feasible via at node: (shapes, soft conflicts) or None."""
-        x, y = self._xy(node)
-        mc = box(x, y, R.mcon, R.mcon)
-        li = box(x, y, R.li_w, R.li_w)
-        if not (self.sh.clear("viali", mc, net) and self.sh.clear("locali", li, net)):
+        key = ("via", node, net)
+        if key not in self._hard:
+            x, y = self._xy(node)
+            mc = box(x, y, R.mcon, R.mcon)
+            li = box(x, y, R.li_w, R.li_w)
+            ok = []
+            if self.sh.clear("viali", mc, net) and self.sh.clear("locali", li, net):
+                ok = [[("viali", mc), ("locali", li), ("metal1", box(x, y, pw, ph))]
+                      for pw, ph in M1_PADS if self.sh.clear("metal1", box(x, y, pw, ph), net)]
+            self._hard[key] = ok
+        ok = self._hard[key]
+        if not ok:
             return None
+        mc = ok[0][0][1]
         if any(o == net and not r.overlaps(mc) and r.gap(mc) < R.mcon_s
-               for r, o in self.soft.by_layer["viali"]):
+               for r, o in self.soft.near("viali", mc, R.mcon_s)):
             return None
         best = None
-        for pw, ph in M1_PADS:
-            m1 = box(x, y, pw, ph)
-            if self.sh.clear("metal1", m1, net):
-                shapes = [("viali", mc), ("locali", li), ("metal1", m1)]
-                c = self._soft(shapes, net)
-                if best is None or c < best[1]:
-                    best = (shapes, c)
+        for shapes in ok:
+            c = self._soft(shapes, net)
+            if best is None or c < best[1]:
+                best = (shapes, c)
         return best
 
     def _soft(self, shapes, net):
         """Number of other nets' routed shapes these shapes would violate."""
         n = 0
         for layer, r in shapes:
-            for other, o in self.soft.by_layer[layer]:
+            for other, o in self.soft.near(layer, r, SPACE[layer]):
                 if o != net and other.gap(r) < SPACE[layer]:
                     n += 1
         return n
@@ -261,8 +309,12 @@ class CellRouter:
             base = 40
         else:
             layer = LAYER[a[0]]
-            wr = self._wire(a, b)
-            if not self.sh.clear(layer, wr, net):
+            key = (a, b, net)
+            if key not in self._hard:
+                wr = self._wire(a, b)
+                self._hard[key] = wr if self.sh.clear(layer, wr, net) else None
+            wr = self._hard[key]
+            if wr is None:
                 return None, None
             shapes = [(layer, wr)]
             conflicts = self._soft(shapes, net)
@@ -420,6 +472,7 @@ class CellRouter:
 
     def route(self, nets: dict[str, tuple[list, list]], order=None, rounds=40):
         self.reserve_gates([st for _, (_, stripes) in nets.items() for st in stripes])
+        self._hard = {}
         order = list(order or nets)
         self.hist = defaultdict(float)
         self.pres = 0.5
@@ -454,21 +507,82 @@ class CellRouter:
 
     def heal(self):
         """Fill the gap between two shapes of one net closer than the layer's spacing (a notch
-        that Magic would flag as li.3/m1.2), where the fill keeps clear of other nets."""
+        that Magic would flag as li.3/m1.2), where the fill keeps clear of other nets.  A fill
+        can itself leave a sliver beside a third shape, so the fills of one pass are checked
+        against the rest again (a few passes; a fill inside a shape of its net is dropped).
+        Minimum-width squares over narrow corner overlaps (necks) are added in the first pass."""
         for layer in ("locali", "metal1"):
-            shapes = self.sh.by_layer[layer]
-            fills = []
-            for (a, na), (b, nb) in itertools.combinations(list(shapes), 2):
-                if na != nb or a.touches(b) or a.gap(b) >= SPACE[layer]:
+            fresh = None   # first pass: every pair
+            for _ in range(4):
+                new = self._gap_fills(layer, fresh)
+                if fresh is None:
+                    new += self._necks(layer)
+                if not new:
+                    break
+                for fill, net in new:
+                    self.sh.add(layer, fill, net)
+                    self.added.append((layer, fill, net))
+                fresh = set(new)
+
+    def _pairs(self, layer, fresh, margin):
+        """Pairs of shapes of one net within `margin` of each other (each pair once), or only
+        those that involve a shape of `fresh`; found through the bucket index."""
+        shapes = list(self.sh.by_layer[layer])
+        order = {}
+        for k, item in enumerate(shapes):
+            order.setdefault(item, k)
+        firsts = shapes if fresh is None else [x for x in shapes if x in fresh]
+        seen = set()
+        for a, na in firsts:
+            ka = order[(a, na)]
+            for b, nb in self.sh.near(layer, a, margin):
+                if nb != na:
                     continue
-                fill = Rect(min(a.x1, b.x1) if a.x1 < b.x0 or b.x1 < a.x0 else max(a.x0, b.x0),
-                            min(a.y1, b.y1) if a.y1 < b.y0 or b.y1 < a.y0 else max(a.y0, b.y0),
-                            max(a.x0, b.x0) if a.x1 < b.x0 or b.x1 < a.x0 else min(a.x1, b.x1),
-                            max(a.y0, b.y0) if a.y1 < b.y0 or b.y1 < a.y0 else min(a.y1, b.y1))
-                if fill.w == 0 or fill.h == 0:
+                kb = order[(b, nb)]
+                key = (min(ka, kb), max(ka, kb))
+                if ka == kb or key in seen:
                     continue
-                if self.sh.clear(layer, fill, na):
-                    fills.append((fill, na))
-            for fill, net in fills:
-                self.sh.add(layer, fill, net)
-                self.added.append((layer, fill, net))
+                seen.add(key)
+                yield shapes[key[0]], shapes[key[1]]
+
+    def _gap_fills(self, layer, fresh=None):
+        fills = []
+        for (a, na), (b, nb) in self._pairs(layer, fresh, SPACE[layer]):
+            if a.touches(b) or a.gap(b) >= SPACE[layer]:
+                continue
+            fill = Rect(min(a.x1, b.x1) if a.x1 < b.x0 or b.x1 < a.x0 else max(a.x0, b.x0),
+                        min(a.y1, b.y1) if a.y1 < b.y0 or b.y1 < a.y0 else max(a.y0, b.y0),
+                        max(a.x0, b.x0) if a.x1 < b.x0 or b.x1 < a.x0 else min(a.x1, b.x1),
+                        max(a.y0, b.y0) if a.y1 < b.y0 or b.y1 < a.y0 else min(a.y1, b.y1))
+            if fill.w == 0 or fill.h == 0 or (fill, na) in fills:
+                continue
+            if any(o == na and r.x0 <= fill.x0 and fill.x1 <= r.x1 and r.y0 <= fill.y0
+                   and fill.y1 <= r.y1 for r, o in self.sh.near(layer, fill, 0)):
+                continue
+            if self.sh.clear(layer, fill, na):
+                fills.append((fill, na))
+        return fills
+
+    def _necks(self, layer):
+        """Squares of minimum width over each corner overlap of two shapes of one net that is
+        narrower than the width rule across its diagonal (two concave corners closer than li.1 /
+        m1.1: Magic and KLayout measure width euclidean), where the square keeps clear of other
+        nets."""
+        mw = {"locali": R.li_w, "metal1": R.m1_w}[layer]
+        fills = []
+        for (a, na), (b, nb) in self._pairs(layer, None, 0):
+            if not a.touches(b):
+                continue
+            i = Rect(max(a.x0, b.x0), max(a.y0, b.y0), min(a.x1, b.x1), min(a.y1, b.y1))
+            if i.w >= mw or i.h >= mw or i.w ** 2 + i.h ** 2 >= mw ** 2:
+                continue
+            for x0 in (i.x0, i.x1 - mw):
+                for y0 in (i.y0, i.y1 - mw):
+                    sq = Rect(x0, y0, x0 + mw, y0 + mw)
+                    if self.sh.clear(layer, sq, na):
+                        fills.append((sq, na))
+                        break
+                else:
+                    continue
+                break
+        return fills

@@ -109,3 +109,9 @@
   Module `specify` path delays are applied only with `-gspecify`.
 - Several ngspice sessions at once on the loaded 8-core machine cost far more CPU than the same
   sessions one after another (13 function benches: 25 s serially, 70 s four at a time).
+- Magic (met1.1/li.1) and KLayout (m1.1) measure width euclidean across the inside of a merged
+  polygon: two rectangles of one net overlapping only at a corner (a via pad and a wire one grid
+  step off) leave two concave corners closer than the width rule even though each rectangle is
+  wide enough. The router's heal step puts a minimum-width square over such overlaps. A fill can
+  also leave a 5 nm slot to a third shape of its net, which Magic reports as met1.2 and KLayout as
+  m1.2 plus an m1.7 hole; heal repeats its gap fills on the new fills.
