@@ -17,7 +17,8 @@ LOADS = (0.0005e-12, 0.0036e-12, 0.0095e-12, 0.0254e-12, 0.0679e-12)
 FAST = 20e-12        # set-up edges (not measured)
 T_START = 0.3e-9     # first set-up edge
 SETUP_SLOT = 1.0e-9  # per set-up edge: internal nodes settle (the outputs hold through them)
-MEASURE_WINDOW = 3.0e-9   # after the measured edge: output settles at the largest load, any corner
+MEASURE_WINDOW = 5.0e-9   # after the measured edge: the slowest output (c2r_1 rising through its NOR's
+# two series pfets into 68 fF at ss: 10-90 % 3.1 ns, 90 % reached 3.6 ns after the edge) settles
 
 
 class ArcError(RuntimeError):
