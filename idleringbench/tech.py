@@ -77,6 +77,11 @@ class Rules:
     licon_poly_enc2: int = um(0.08)   # licon.8a (one pair of opposite sides)
     polycont_diff_s: int = um(0.19)   # licon.14 (to n-diffusion)
     polycont_pdiff_s: int = um(0.235)  # licon.9 + psdm.5a (to p-diffusion)
+    # npc (nitride poly cut) around poly contacts
+    npc_enc: int = um(0.1)            # licon.15
+    npc_s: int = um(0.27)             # npc.2
+    npc_gate_s: int = um(0.09)        # npc.4
+    npc_difflicon_s: int = um(0.09)   # licon.13
     # li1
     li_w: int = um(0.17)              # li.1
     li_s: int = um(0.17)              # li.3
@@ -115,6 +120,10 @@ class Row:
     hvtp_bot: int = um(1.25)
     band_ovh: int = um(0.19)
     diff_edge: int = um(0.135)      # half of difftap.3 between abutting cells
+    # met1 routing tracks of the block (ORFS sky130hd make_tracks.tcl: offset 0.17, pitch 0.34 in
+    # x and y); a pin landing on a track is one the detailed router finds first
+    m1_track_off: int = um(0.17)
+    m1_track: int = um(0.34)
 
     def width(self, sites: int) -> int:
         return sites * self.site_w

@@ -102,10 +102,48 @@ class Cell:
             "MASKHINTS_PSDM": f"0 {row.psdm_bot} {pl.width} {row.height + row.band_ovh}",
             "MASKHINTS_HVTP": f"0 {row.hvtp_bot} {pl.width} {row.height}",
         })
+        npc = self._npc_bands(pl, added)
+        if npc:
+            mag.properties["MASKHINTS_NPC"] = " ".join(f"{r.x0} {r.y0} {r.x1} {r.y1}" for r in npc)
         self.sites = pl.width // row.site_w
         return mag
 
     # ---------------------------------------------------------------- steps of create_layout
+    @staticmethod
+    def _npc_bands(pl, added) -> list[Rect]:
+        """npc as full-width bands over the poly-contact rows, as the kit's logic cells draw it
+        (inv_1: y 0.975-1.345), so that it joins a neighbour's band at the shared edge instead of
+        ending short of it (npc.2 across the edge). A row's band is drawn only where it keeps
+        npc.4 from every gate and licon.13 from every diffusion contact (Magic subtracts its
+        diffcutarea from generated npc, but not from mask hints); other contacts keep Magic's own
+        npc around them."""
+        rows: list[list[int]] = []
+        for y0, y1 in sorted({(r.y0, r.y1) for l, r, _ in added if l == "polycont"}):
+            if rows and y0 <= rows[-1][1]:
+                rows[-1][1] = max(rows[-1][1], y1)
+            else:
+                rows.append([y0, y1])
+        diff = [r for l, r, _ in pl.shapes if l in ("ndiff", "pdiff")]
+        gates = [Rect(max(s.rect.x0, d.x0), max(s.rect.y0, d.y0), min(s.rect.x1, d.x1),
+                      min(s.rect.y1, d.y1)) for s in pl.stripes for d in diff if s.rect.overlaps(d)]
+        cuts = [r for l, r, _ in pl.shapes if l in ("ndiffc", "pdiffc")]
+        def clear(band):
+            return all(band.gap(g) >= R.npc_gate_s for g in gates) and \
+                all(band.gap(c) >= R.npc_difflicon_s for c in cuts)
+
+        out = []
+        for y0, y1 in rows:
+            band = Rect(0, y0 - R.npc_enc, pl.width, y1 + R.npc_enc)
+            if not clear(band):
+                continue
+            if out and band.y0 - out[-1].y1 < R.npc_s:   # closer than npc.2: one band or none
+                both = Rect(0, out[-1].y0, pl.width, band.y1)
+                if clear(both):
+                    out[-1] = both
+                continue
+            out.append(band)
+        return out
+
     def _terminals(self, pl):
         nets: dict[str, tuple[list, list]] = {}
         for s in pl.straps:
@@ -163,25 +201,48 @@ class Cell:
         return None
 
     def _route(self, pl, row, nets):
+        """Route; then keep a met1 landing free on every signal pin that was left without one
+        (an li1-only pin hemmed in by the cell's own met1: DRT-0073 in a block) and route again,
+        the keep-out growing once if a notch fill still reached it."""
+        pins = list(self.inputs + self.outputs)
+        need: dict[str, int] = {}
+        first = ()
+        for _ in range(2 * len(pins) + 1):
+            added, router = self._route_order(pl, row, nets, need, first)
+            first = first or added
+            lacking = router.without_access(pins)
+            if not lacking:
+                return added
+            for p in lacking:
+                if need.get(p, -1) >= 1:
+                    raise RouteError(f"{self.name}: pin {p} keeps no met1 landing", p)
+                need[p] = need.get(p, -1) + 1
+        raise RouteError(f"{self.name}: pins {lacking} keep no met1 landing", lacking[0])
+
+    def _route_order(self, pl, row, nets, landings, avoid):
         """Route nets, most terminals first; on failure retry with the failing net moved up."""
         order = sorted(nets, key=lambda n: -(len(nets[n][0]) + len(nets[n][1])))
-        errors = []
+        errors, tried = [], []
         for _ in range(2 * len(order) + 1):
+            tried.append(order)
             router = CellRouter(pl, row)
             try:
-                added = router.route(nets, order)
+                added = router.route(nets, order, landings=landings, avoid=avoid)
                 self._pin_rects = router.pins
                 for s in pl.straps:
                     self._pin_rects.setdefault(s.net, s.li)
-                return added
+                return added, router
             except RouteError as err:
                 e = err
                 errors.append(str(e))
                 bad = str(e).split(":")[0]
-                if order[0] == bad:
+                # the failing net first; when it already was, the next net not yet tried first
+                firsts = [bad] * (bad in order) + [n for n in order if n != bad]
+                nxt = next((o for o in ([f] + [n for n in order if n != f] for f in firsts)
+                            if o not in tried), None)
+                if nxt is None:
                     break
-                order.remove(bad)
-                order.insert(0, bad)
+                order = nxt
         raise RouteError(f"{self.name}: cannot route: " + "; ".join(errors),
                          getattr(e, "net", None), getattr(e, "col", None))
 

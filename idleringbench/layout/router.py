@@ -12,7 +12,7 @@ from __future__ import annotations
 import heapq
 import itertools
 from collections import defaultdict
-from dataclasses import dataclass, field
+from dataclasses import astuple, dataclass, field
 
 from ..tech import RULES as R, Row
 from .geometry import Rect, box, span
@@ -31,6 +31,10 @@ LI_PADS = ((R.licon, R.licon + 2 * R.li_enc2), (R.licon + 2 * R.li_enc2, R.licon
 # poly pad on a poly contact: 0.05 all round, 0.08 on one pair of opposite sides (licon.8, .8a)
 POLY_PADS = ((R.licon + 2 * R.licon_poly_enc, R.licon + 2 * R.licon_poly_enc2),
              (R.licon + 2 * R.licon_poly_enc2, R.licon + 2 * R.licon_poly_enc))
+
+
+# a landing that displaces another net's met1 costs as much as this much li1 to reach a free one
+LANDING_NET_COST = 2 * R.li_w + 2 * R.li_s
 
 
 class RouteError(RuntimeError):
@@ -277,7 +281,7 @@ class CellRouter:
         cost = (base + self.hist[b] * 20) * (1 + conflicts * self.pres)
         return cost, shapes
 
-    def _search(self, net, sources, targets):
+    def _search(self, net, sources, targets, li_only=False):
         """A* (Dijkstra) from any source node to any target node; returns shapes of the path."""
         tie = itertools.count()
         heap = []
@@ -299,6 +303,8 @@ class CellRouter:
                     n = p
                 return node, path
             for nb, kind in self._neighbours(node):
+                if li_only and kind == "via":
+                    continue
                 cost, shapes = self._edge(node, nb, kind, net)
                 if cost is None:
                     continue
@@ -376,10 +382,14 @@ class CellRouter:
                 self.pins[st.net] = next(r for l, r, n in self.added
                                          if l == "locali" and n == st.net and r.touches(Rect(x, y, x, y)))
 
+    def _terms(self, net, straps, stripes):
+        """The net's terminals: node sets along its straps, its gates' contact nodes."""
+        terms = [self._strap_nodes(s) for s in straps]
+        return terms + [{self.gate_node[id(st)]} for st in stripes if self.gate_node.get(id(st))]
+
     def route_net(self, net, straps, stripes):
         """Route one net over the current soft shapes; returns [(node, shapes)] of its wires."""
-        terms = [self._strap_nodes(s) for s in straps]
-        terms += [{self.gate_node[id(st)]} for st in stripes if self.gate_node.get(id(st))]
+        terms = self._terms(net, straps, stripes)
         steps = []
         if not terms:
             return steps
@@ -397,6 +407,19 @@ class CellRouter:
             steps.extend(path)
             tree |= t
             tree |= self._covered(path)
+        # a landing hangs on the pin's own li1 (a gate pad or strap), on li1 only: reached on
+        # met1 it would leave a lone via pad (m1.6) or li1 square (li.6)
+        pin = set().union(*terms)
+        for t in self.extra.get(net, []):
+            if pin & t:
+                continue
+            end, path = self._search(net, pin, t, li_only=True)
+            if end is None:
+                raise RouteError(f"{net}: cannot reach its landing", net)
+            for node, shapes in path:
+                for layer, r in shapes:
+                    self.soft.add(layer, r, net)
+            steps.extend(path)
         return steps
 
     def _added_poly_of(self, net):
@@ -418,8 +441,94 @@ class CellRouter:
                                 out.add((l, i, j))
         return out
 
-    def route(self, nets: dict[str, tuple[list, list]], order=None, rounds=40):
+    def landing_sites(self, net, straps):
+        """Where a block router could drop an mcon with its met1 pad (the kit's L1M1_PR, the sizes
+        of M1_PADS) on the pin's li1: its gate pads and straps. On-track spots first, then the ones
+        that take the fewest met1 grid nodes from the cell's own wiring."""
+        t0, tp = self.row.m1_track_off, self.row.m1_track
+        lis = [r for l, r, n in self.added if l == "locali" and n == net]
+        lis += [s.li for s in straps if s.net == net]
+        h = R.mcon // 2
+        out = []
+        for r in lis:
+            def axis(a0, a1):
+                lo, hi = a0 + h, a1 - h
+                on = {t0 + k * tp for k in range((lo - t0) // tp, (hi - t0) // tp + 2)}
+                return sorted({lo, (lo + hi) // 2, hi} | {v for v in on if lo <= v <= hi})
+            for x in axis(r.x0, r.x1):
+                for y in axis(r.y0, r.y1):
+                    for pw, ph in M1_PADS:
+                        pad = box(x, y, pw, ph)
+                        if not self.sh.clear("metal1", pad, net):
+                            continue
+                        keep = pad.grow(R.m1_s + WIRE_HALF[M1] - 1)
+                        taken = sum(keep.x0 <= xx <= keep.x1 for xx in self.xs) * \
+                            sum(keep.y0 <= yy <= keep.y1 for yy in self.ys)
+                        off = ((x - t0) % tp != 0) + ((y - t0) % tp != 0)
+                        out.append(((off, taken), pad))
+        out.sort(key=lambda c: c[0])
+        return [pad for _, pad in out]
+
+    def landing_nodes(self, net, avoid):
+        """Grid nodes where the pin of `net` could get its landing, best first: an mcon with an
+        L1M1_PR-size met1 pad that fits beside the device geometry and rails, near the pin's li1
+        and clear of the met1 that the earlier routing `avoid` ((layer, rect, net), without
+        landings) gave other nets (each net displaced costs LANDING_NET_COST of li1 length), on a
+        met1 track if equal."""
+        t0, tp = self.row.m1_track_off, self.row.m1_track
+        own = [r for l, r, n in self.added if l == "locali" and n == net]
+        own += [s.li for s in self.straps if s.net == net]
+        other = [(r, n) for l, r, n in avoid if l == "metal1" and n != net]
+        out = []
+        for i, x in enumerate(self.xs):
+            for j, y in enumerate(self.ys):
+                mc, li = box(x, y, R.mcon, R.mcon), box(x, y, R.li_w, R.li_w)
+                if not (self.sh.clear("viali", mc, net) and self.sh.clear("locali", li, net)):
+                    continue
+                for pw, ph in M1_PADS:
+                    pad = box(x, y, pw, ph)
+                    if not self.sh.clear("metal1", pad, net):
+                        continue
+                    hits = len({n for r, n in other if r.gap(pad) < R.m1_s})
+                    dist = min(abs(x - min(max(x, r.x0 + R.mcon // 2), r.x1 - R.mcon // 2)) +
+                               abs(y - min(max(y, r.y0 + R.mcon // 2), r.y1 - R.mcon // 2))
+                               for r in own)
+                    off = ((x - t0) % tp != 0) + ((y - t0) % tp != 0)
+                    out.append(((hits * LANDING_NET_COST + dist, off), (LI, i, j), pad))
+        out.sort(key=lambda c: c[0])
+        return out
+
+    def reserve_landings(self, landings, terms, avoid=()):
+        """Keep one met1 landing free for each pin of `landings` (net -> margin), so that a pin
+        drawn on li1 only still has an access point in a block (DRT-0073 otherwise): the pad is a
+        hard met1 obstacle owned by the pin's net, never drawn, and its node a terminal of the net.
+        With margin 1 the keep-out grows by m1.2 once more: the notch fills `heal` lays between
+        two wires of another net (each narrower than m1.2) then cannot reach the pad either."""
+        self.landings, self.extra = {}, defaultdict(list)
+        for net, margin in landings.items():
+            pin = set().union(*terms[net])
+            # the first that the pin's li1 can reach past the device geometry
+            node, pad = next(((n, p) for _, n, p in self.landing_nodes(net, avoid)
+                              if n in pin or self._search(net, pin, {n}, li_only=True)[0]),
+                             (None, None))
+            if node is None:
+                raise RouteError(f"{net}: no met1 landing fits in the cell", net)
+            keep = pad.grow(margin * R.m1_s)
+            self.sh.add("metal1", keep, net)
+            self.landings[net] = keep
+            self.extra[net].append({node})
+
+    def without_access(self, pins):
+        """The pins a block router could not land on: no met1 of their own and no free landing."""
+        has_m1 = {n for l, _, n in self.added if l == "metal1"}
+        return [p for p in pins if p not in has_m1 and not self.landing_sites(p, self.straps)]
+
+    def route(self, nets: dict[str, tuple[list, list]], order=None, rounds=40, landings=None,
+              avoid=()):
         self.reserve_gates([st for _, (_, stripes) in nets.items() for st in stripes])
+        self.straps = [s for _, (straps, _) in nets.items() for s in straps]
+        self.reserve_landings(landings or {}, {n: self._terms(n, *nets[n]) for n in landings or {}},
+                              avoid)
         order = list(order or nets)
         self.hist = defaultdict(float)
         self.pres = 0.5
@@ -440,6 +549,9 @@ class CellRouter:
             for _, shapes in path:
                 for layer, r in shapes:
                     self._commit(layer, r, net)
+        # the landings are kept free; the notch fills judge drawn metal only
+        keep = {id(r) for r in self.landings.values()}
+        self.sh.by_layer["metal1"] = [(r, n) for r, n in self.sh.by_layer["metal1"] if id(r) not in keep]
         self.heal()
         return self.added
 
@@ -454,7 +566,15 @@ class CellRouter:
 
     def heal(self):
         """Fill the gap between two shapes of one net closer than the layer's spacing (a notch
-        that Magic would flag as li.3/m1.2), where the fill keeps clear of other nets."""
+        that Magic would flag as li.3/m1.2), where the fill keeps clear of other nets; again
+        until no gap is left, since a fill can leave a new notch beside a third shape."""
+        done = set()
+        for _ in range(4):
+            if not self._heal_pass(done):
+                break
+
+    def _heal_pass(self, done):
+        n = 0
         for layer in ("locali", "metal1"):
             shapes = self.sh.by_layer[layer]
             fills = []
@@ -465,10 +585,13 @@ class CellRouter:
                             min(a.y1, b.y1) if a.y1 < b.y0 or b.y1 < a.y0 else max(a.y0, b.y0),
                             max(a.x0, b.x0) if a.x1 < b.x0 or b.x1 < a.x0 else min(a.x1, b.x1),
                             max(a.y0, b.y0) if a.y1 < b.y0 or b.y1 < a.y0 else min(a.y1, b.y1))
-                if fill.w == 0 or fill.h == 0:
+                if fill.w == 0 or fill.h == 0 or (layer, astuple(fill)) in done:
                     continue
                 if self.sh.clear(layer, fill, na):
+                    done.add((layer, astuple(fill)))
                     fills.append((fill, na))
             for fill, net in fills:
                 self.sh.add(layer, fill, net)
                 self.added.append((layer, fill, net))
+            n += len(fills)
+        return n
