@@ -120,10 +120,17 @@ class Row:
     hvtp_bot: int = um(1.25)
     band_ovh: int = um(0.19)
     diff_edge: int = um(0.135)      # half of difftap.3 between abutting cells
-    # met1 routing tracks of the block (ORFS sky130hd make_tracks.tcl: offset 0.17, pitch 0.34 in
-    # x and y); a pin landing on a track is one the detailed router finds first
+    # routing tracks of a block (ORFS sky130hd make_tracks.tcl): li1 x 0.23 + k 0.46, met1 y
+    # 0.17 + k 0.34. OpenROAD's pin access tries an li1 pin's x on li1 tracks, its centre and its
+    # edges less half a cut, its y on met1 tracks and half tracks, centre and edges likewise
+    li_track_off: int = um(0.23)
+    li_track: int = um(0.46)
     m1_track_off: int = um(0.17)
     m1_track: int = um(0.34)
+    # and keeps an access point only when a met1 wire can leave its via pad in some direction:
+    # measured with `pin_access` (OpenROAD 26Q2), met1 of the cell must stay 0.61-0.63 um from
+    # the point along the way out, i.e. a wire 0.49 um long (end included) at m1.2
+    pa_exit: int = um(0.49)
 
     def width(self, sites: int) -> int:
         return sites * self.site_w

@@ -59,3 +59,44 @@ def test_tapped_row_keeps_pairs_and_pitch():
         assert run <= um(TAP_PITCH_UM)
     pairs = {frozenset(p) for p in zip(row, row[1:])}
     assert all(frozenset(p) in pairs for p in zip(seq, seq[1:]))
+
+
+# ---------------------------------------------------------------- beside kit logic cells
+# Kit taps carry no npc; kit logic cells draw it edge to edge (inv_1: y 0.975-1.345), so each cell
+# also stands between two sky130_fd_sc_hd__inv_1, two rows flipped and mirrored, both decks.
+@pytest.mark.parametrize("name", sorted(library.CELLS))
+def test_cell_beside_kit_inverters_is_clean(built, name):
+    from idleringbench.flow.neighbours import check_neighbours
+    magic, klayout, reasons = check_neighbours(name, TEST_BUILD / "cells",
+                                               TEST_BUILD / "kit_neighbours" / name)
+    assert (magic, klayout) == (0, 0), reasons
+
+
+def test_kit_neighbour_check_catches_npc_near_the_edge(tmp_path):
+    """Seeded fault (tests/cases/flow/npcedge_1): a poly contact whose npc ends 0.19 um from the
+    cell's right edge is flagged npc.2 beside inv_1; the same cell 0.46 um wider is not."""
+    from idleringbench.flow.neighbours import check_neighbours
+    from idleringbench.build import ROOT
+    case = ROOT / "tests" / "cases" / "flow"
+    _, k, reasons = check_neighbours("npcedge_1", case, tmp_path / "near")
+    assert any(r.startswith("npc.2") for r in reasons), reasons
+    wide = tmp_path / "cells" / "npcedge_1"
+    wide.mkdir(parents=True)
+    text = (case / "npcedge_1" / "npcedge_1.mag").read_text()
+    (wide / "npcedge_1.mag").write_text(text.replace("FIXED_BBOX 0 0 184", "FIXED_BBOX 0 0 276"))
+    _, _, reasons = check_neighbours("npcedge_1", tmp_path / "cells", tmp_path / "far")
+    assert not any(r.startswith("npc.2") for r in reasons), reasons
+
+
+def test_npc_band_is_what_keeps_a_cell_clean_beside_kit_cells(built, tmp_path):
+    """Seeded fault: c2k_1 (a poly contact 0.245 um from its edge) without its full-width npc
+    band (MASKHINTS_NPC) is flagged npc.2 beside inv_1 again."""
+    import re
+    from idleringbench.flow.neighbours import check_neighbours
+    src = (TEST_BUILD / "cells" / "c2k_1" / "c2k_1.mag").read_text()
+    assert "MASKHINTS_NPC" in src
+    cut = tmp_path / "cells" / "c2k_1"
+    cut.mkdir(parents=True)
+    (cut / "c2k_1.mag").write_text(re.sub(r"^string MASKHINTS_NPC .*\n", "", src, flags=re.M))
+    _, _, reasons = check_neighbours("c2k_1", tmp_path / "cells", tmp_path / "nb")
+    assert any(r.startswith("npc.2") for r in reasons), reasons

@@ -95,45 +95,34 @@ def test_pin_access_catches_a_crowded_pin():
     assert access_points(body(1.60))["A"] > 0
 
 
-@pytest.mark.xfail(strict=True, reason="the cell router leaves no met1 landing on some li1 input "
-                   "pins (e.g. mpstage_1/B): ORFS stops with DRT-0073; fix in layout/router.py")
 def test_pins_of_our_cells_are_reachable(built):
     from idleringbench.flow.orfs import merged_lef
     lef = merged_lef(sorted(library.CELLS), TEST_BUILD / "cells", BLOCKS_DIR / "lef" / "all.lef")
     assert unreachable_pins(lef) == {}
 
 
-# ---------------------------------------------------------------- beside kit cells
-# npc of these cells ends 0.245-0.26 um from an edge; a kit neighbour's npc reaches its edge
-# (inv_1, clkbuf_1, dfxtp_1...), so npc.2 (0.27 um) fails in a block: fix in the cell generator
-# (an npc mask band to the edge, as for nsdm/psdm/hvtp, or 0.27 um clearance).
-NPC_TOO_CLOSE = {"ac2m_1", "ac2p_1", "c2_2", "c2k_1", "c2r_1", "mpstage_1"}
+def _crowd(lef_text, cell, pin):
+    """A met1 obstruction over the first li1 rectangle of `cell`/`pin` (a seeded fault)."""
+    m = re.search(rf"^MACRO {cell}\n.*?^END {cell}\n", lef_text, re.S | re.M)
+    body = m.group(0)
+    pm = re.search(rf"^\s*PIN {pin}\n.*?LAYER li1 ;\s*RECT ([\d. ]+);", body, re.S | re.M)
+    x0, y0, x1, y1 = (float(v) for v in pm.group(1).split())
+    obs = f"  OBS\n      LAYER met1 ;\n        RECT {x0 - 0.05:.3f} {y0:.3f} {x1 + 0.05:.3f} {y1:.3f} ;\n"
+    new = re.sub(r"^  OBS\n", obs, body, count=1, flags=re.M) if re.search(r"^  OBS$", body, re.M) \
+        else body.replace(f"END {cell}\n", obs + f"  END\nEND {cell}\n")
+    return lef_text.replace(body, new)
 
 
-@pytest.mark.parametrize("name", [
-    pytest.param(n, marks=pytest.mark.xfail(strict=True, reason="npc.2 beside a kit cell"))
-    if n in NPC_TOO_CLOSE else n for n in sorted(library.CELLS)])
-def test_cell_beside_kit_inverters_is_clean(built, name):
-    from idleringbench.flow.neighbours import check_neighbours
-    magic, klayout, reasons = check_neighbours(name, TEST_BUILD / "cells",
-                                               BLOCKS_DIR / "kit_neighbours" / name)
-    assert (magic, klayout) == (0, 0), reasons
-
-
-def test_kit_neighbour_check_catches_npc_near_the_edge(tmp_path):
-    """Seeded fault (tests/cases/flow/npcedge_1): a poly contact whose npc ends 0.19 um from the
-    cell's right edge is flagged npc.2 beside inv_1; the same cell 0.46 um wider is not."""
-    from idleringbench.flow.neighbours import check_neighbours
-    from idleringbench.build import ROOT
-    case = ROOT / "tests" / "cases" / "flow"
-    _, k, reasons = check_neighbours("npcedge_1", case, tmp_path / "near")
-    assert any(r.startswith("npc.2") for r in reasons), reasons
-    wide = tmp_path / "cells" / "npcedge_1"
-    wide.mkdir(parents=True)
-    text = (case / "npcedge_1" / "npcedge_1.mag").read_text()
-    (wide / "npcedge_1.mag").write_text(text.replace("FIXED_BBOX 0 0 184", "FIXED_BBOX 0 0 276"))
-    _, _, reasons = check_neighbours("npcedge_1", tmp_path / "cells", tmp_path / "far")
-    assert not any(r.startswith("npc.2") for r in reasons), reasons
+def test_openroad_pin_access_of_our_cells(built, tmp_path):
+    """The ground truth the LEF check models: OpenROAD's pin_access (DRT-0073) on every cell,
+    placed and flipped. Seeded fault: met1 over c2r_1's li1-only pin R is found by both."""
+    from idleringbench.flow.orfs import merged_lef, openroad_pin_access
+    lef = merged_lef(sorted(library.CELLS), TEST_BUILD / "cells", BLOCKS_DIR / "lef" / "all.lef")
+    assert openroad_pin_access(lef, tmp_path / "ok") == {}
+    bad = tmp_path / "crowded.lef"
+    bad.write_text(_crowd(lef.read_text(), "c2r_1", "R"))
+    assert openroad_pin_access(bad, tmp_path / "bad") == {"c2r_1": ["R"]}
+    assert unreachable_pins(bad) == {"c2r_1": ["R"]}
 
 
 # ---------------------------------------------------------------- Liberty and STA

@@ -89,6 +89,55 @@ def block_views(block: Block, liberty: Path, cells_dir: Path, out: Path) -> View
                  {n: cells_dir / n for n in used})
 
 
+def openroad_pin_access(lef: Path, folder: Path) -> dict[str, list[str]]:
+    """{macro: [pins]} that OpenROAD's own `pin_access` finds no access point for (DRT-0073), each
+    macro of `lef` placed in a row as placed (N) and flipped (FS) on the platform's tracks: the
+    ground truth that flow/access.py models, in a few seconds instead of a block's flow."""
+    import re
+    folder.mkdir(parents=True, exist_ok=True)
+    text = lef.read_text()
+    macros = re.findall(r"^MACRO (\S+)(.*?)^END \1\s*$", text, re.S | re.M)
+    sw, sh = (to_um(v) for v in site_size())
+    v, place, x = ["module pa_top ();"], [], 2 * sw
+    for name, body in macros:
+        pins = [p for p in re.findall(r"^\s*PIN (\S+)", body, re.M)
+                if p not in ("VPWR", "VGND", "VPB", "VNB")]
+        w = macro_sizes(lef)[name][0]
+        for k, orient in enumerate(("R0", "MX")):
+            inst = f"u_{name}_{k}"
+            v += [f"  wire {inst}_{p};" for p in pins]
+            v.append(f"  {name} {inst} (" + ", ".join(f".{p}({inst}_{p})" for p in pins) + ");")
+            place.append(f"place_inst -name {inst} -location {{{x:.2f} {(2 + k) * sh:.2f}}} "
+                         f"-orientation {orient} -status FIRM")
+        x += math.ceil(w / sw) * sw + 2 * sw
+    v.append("endmodule")
+    (folder / "pa_top.v").write_text("\n".join(v) + "\n")
+    plat = FLOW_HOME / "platforms" / PLATFORM
+    tcl = folder / "pa.tcl"
+    tcl.write_text("\n".join([
+        f"read_lef {plat / 'lef' / 'sky130_fd_sc_hd.tlef'}",
+        f"read_lef {plat / 'lef' / 'sky130_fd_sc_hd_merged.lef'}",
+        f"read_lef {lef}",
+        f"read_verilog {folder / 'pa_top.v'}",
+        "link_design pa_top",
+        f"initialize_floorplan -die_area {{0 0 {x + 2 * sw:.2f} {6 * sh:.2f}}} "
+        f"-core_area {{0 0 {x + 2 * sw:.2f} {6 * sh:.2f}}} -site unithd",
+        f"source {plat / 'make_tracks.tcl'}",
+        *place,
+        'if {[catch {pin_access} e]} { puts "PA_FAILED $e" } else { puts "PA_DONE" }',
+    ]) + "\n")
+    proc = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True,
+                          text=True, cwd=folder, timeout=600)
+    out = proc.stdout + proc.stderr
+    (folder / "pa.log").write_text(out)
+    if "PA_DONE" not in out and "PA_FAILED" not in out:
+        raise ToolError(f"openroad pin_access did not run; see {folder / 'pa.log'}")
+    bad: dict[str, set] = {}
+    for inst, pin, cell in re.findall(r"DRT-0073\] No access point for (\S+)/(\S+) \((\S+)\)", out):
+        bad.setdefault(cell, set()).add(pin)
+    return {c: sorted(p) for c, p in bad.items()}
+
+
 def floorplan(block: Block, lef: Path) -> tuple[str, str]:
     """DIE_AREA and CORE_AREA (um) from the cell area: a square core, on the site grid."""
     sw, sh = (to_um(v) for v in site_size())

@@ -15,6 +15,7 @@ from collections import defaultdict
 from dataclasses import astuple, dataclass, field
 
 from ..tech import RULES as R, Row
+from . import pinaccess
 from .geometry import Rect, box, span
 from .stack import Placement, Strap, Stripe
 
@@ -23,9 +24,7 @@ LAYER = {LI: "locali", M1: "metal1"}
 WIRE_HALF = {LI: R.li_w // 2, M1: R.m1_w // 2}
 SPACE = {"locali": R.li_s, "metal1": R.m1_s, "poly": R.poly_s, "licon": R.licon_s,
          "viali": R.mcon_s}
-# met1 pad on an mcon: 0.03 all round, 0.06 on one pair of opposite sides (m1.4, m1.5)
-M1_PADS = ((R.mcon + 2 * R.m1_enc2, R.mcon + 2 * R.m1_enc),
-           (R.mcon + 2 * R.m1_enc, R.mcon + 2 * R.m1_enc2))
+M1_PADS = pinaccess.PADS
 # li1 pad on a poly contact: 0.08 on one pair of opposite sides (li.5)
 LI_PADS = ((R.licon, R.licon + 2 * R.li_enc2), (R.licon + 2 * R.li_enc2, R.licon))
 # poly pad on a poly contact: 0.05 all round, 0.08 on one pair of opposite sides (licon.8, .8a)
@@ -441,40 +440,12 @@ class CellRouter:
                                 out.add((l, i, j))
         return out
 
-    def landing_sites(self, net, straps):
-        """Where a block router could drop an mcon with its met1 pad (the kit's L1M1_PR, the sizes
-        of M1_PADS) on the pin's li1: its gate pads and straps. On-track spots first, then the ones
-        that take the fewest met1 grid nodes from the cell's own wiring."""
-        t0, tp = self.row.m1_track_off, self.row.m1_track
-        lis = [r for l, r, n in self.added if l == "locali" and n == net]
-        lis += [s.li for s in straps if s.net == net]
-        h = R.mcon // 2
-        out = []
-        for r in lis:
-            def axis(a0, a1):
-                lo, hi = a0 + h, a1 - h
-                on = {t0 + k * tp for k in range((lo - t0) // tp, (hi - t0) // tp + 2)}
-                return sorted({lo, (lo + hi) // 2, hi} | {v for v in on if lo <= v <= hi})
-            for x in axis(r.x0, r.x1):
-                for y in axis(r.y0, r.y1):
-                    for pw, ph in M1_PADS:
-                        pad = box(x, y, pw, ph)
-                        if not self.sh.clear("metal1", pad, net):
-                            continue
-                        keep = pad.grow(R.m1_s + WIRE_HALF[M1] - 1)
-                        taken = sum(keep.x0 <= xx <= keep.x1 for xx in self.xs) * \
-                            sum(keep.y0 <= yy <= keep.y1 for yy in self.ys)
-                        off = ((x - t0) % tp != 0) + ((y - t0) % tp != 0)
-                        out.append(((off, taken), pad))
-        out.sort(key=lambda c: c[0])
-        return [pad for _, pad in out]
-
     def landing_nodes(self, net, avoid):
-        """Grid nodes where the pin of `net` could get its landing, best first: an mcon with an
-        L1M1_PR-size met1 pad that fits beside the device geometry and rails, near the pin's li1
-        and clear of the met1 that the earlier routing `avoid` ((layer, rect, net), without
-        landings) gave other nets (each net displaced costs LANDING_NET_COST of li1 length), on a
-        met1 track if equal."""
+        """Where the pin of `net` could get its access point (layout.pinaccess), best first, as
+        (cost, node, keep-out): a grid node on a met1 track or half track, an L1M1_PR pad and a
+        way out that fit beside the device geometry and rails, near the pin's li1 and clear of the
+        met1 that the earlier routing `avoid` ((layer, rect, net), without landings) gave other
+        nets (each net displaced costs LANDING_NET_COST of li1 length), on a met1 track if equal."""
         t0, tp = self.row.m1_track_off, self.row.m1_track
         own = [r for l, r, n in self.added if l == "locali" and n == net]
         own += [s.li for s in self.straps if s.net == net]
@@ -482,46 +453,63 @@ class CellRouter:
         out = []
         for i, x in enumerate(self.xs):
             for j, y in enumerate(self.ys):
+                if (y - t0) % (tp // 2):
+                    continue
                 mc, li = box(x, y, R.mcon, R.mcon), box(x, y, R.li_w, R.li_w)
                 if not (self.sh.clear("viali", mc, net) and self.sh.clear("locali", li, net)):
                     continue
-                for pw, ph in M1_PADS:
+                dist = min(abs(x - min(max(x, r.x0 + R.mcon // 2), r.x1 - R.mcon // 2)) +
+                           abs(y - min(max(y, r.y0 + R.mcon // 2), r.y1 - R.mcon // 2))
+                           for r in own)
+                off = (y - t0) % tp != 0
+                for pw, ph in pinaccess.PADS:
                     pad = box(x, y, pw, ph)
                     if not self.sh.clear("metal1", pad, net):
                         continue
-                    hits = len({n for r, n in other if r.gap(pad) < R.m1_s})
-                    dist = min(abs(x - min(max(x, r.x0 + R.mcon // 2), r.x1 - R.mcon // 2)) +
-                               abs(y - min(max(y, r.y0 + R.mcon // 2), r.y1 - R.mcon // 2))
-                               for r in own)
-                    off = ((x - t0) % tp != 0) + ((y - t0) % tp != 0)
-                    out.append(((hits * LANDING_NET_COST + dist, off), (LI, i, j), pad))
+                    for way in pinaccess.exits(x, y, self.row):
+                        if not self.sh.clear("metal1", way, net):
+                            continue
+                        hits = len({n for r, n in other
+                                    if r.gap(pad) < R.m1_s or r.gap(way) < R.m1_s})
+                        out.append(((hits * LANDING_NET_COST + dist, off), (LI, i, j), [pad, way]))
         out.sort(key=lambda c: c[0])
         return out
 
     def reserve_landings(self, landings, terms, avoid=()):
-        """Keep one met1 landing free for each pin of `landings` (net -> margin), so that a pin
-        drawn on li1 only still has an access point in a block (DRT-0073 otherwise): the pad is a
-        hard met1 obstacle owned by the pin's net, never drawn, and its node a terminal of the net.
-        With margin 1 the keep-out grows by m1.2 once more: the notch fills `heal` lays between
-        two wires of another net (each narrower than m1.2) then cannot reach the pad either."""
+        """Keep one access point free for each pin of `landings` (net -> margin), so that a pin
+        drawn on li1 only can still be reached in a block (DRT-0073 otherwise): its pad and way
+        out are hard met1 obstacles owned by the pin's net, never drawn, and its node is reached
+        from the pin on li1. With margin 1 the keep-out grows by m1.2 once more: the notch fills
+        `heal` lays between two wires of another net (each narrower than m1.2) then cannot reach
+        it either."""
         self.landings, self.extra = {}, defaultdict(list)
         for net, margin in landings.items():
             pin = set().union(*terms[net])
             # the first that the pin's li1 can reach past the device geometry
-            node, pad = next(((n, p) for _, n, p in self.landing_nodes(net, avoid)
-                              if n in pin or self._search(net, pin, {n}, li_only=True)[0]),
-                             (None, None))
+            node, keep = next(((n, k) for _, n, k in self.landing_nodes(net, avoid)
+                               if n in pin or self._search(net, pin, {n}, li_only=True)[0]),
+                              (None, None))
             if node is None:
-                raise RouteError(f"{net}: no met1 landing fits in the cell", net)
-            keep = pad.grow(margin * R.m1_s)
-            self.sh.add("metal1", keep, net)
+                raise RouteError(f"{net}: no access point fits in the cell", net)
+            keep = [r.grow(margin * R.m1_s) for r in keep]
+            for r in keep:
+                self.sh.add("metal1", r, net)
             self.landings[net] = keep
             self.extra[net].append({node})
 
     def without_access(self, pins):
-        """The pins a block router could not land on: no met1 of their own and no free landing."""
+        """The pins a block router could not reach: no met1 of their own, no access point."""
         has_m1 = {n for l, _, n in self.added if l == "metal1"}
-        return [p for p in pins if p not in has_m1 and not self.landing_sites(p, self.straps)]
+        out = []
+        for p in pins:
+            if p in has_m1:
+                continue
+            li = [r for l, r, n in self.added if l == "locali" and n == p]
+            li += [s.li for s in self.straps if s.net == p]
+            foreign = [r for r, n in self.sh.by_layer["metal1"] if n != p]
+            if not pinaccess.count(li, foreign, self.row, first=True):
+                out.append(p)
+        return out
 
     def route(self, nets: dict[str, tuple[list, list]], order=None, rounds=40, landings=None,
               avoid=()):
@@ -550,7 +538,7 @@ class CellRouter:
                 for layer, r in shapes:
                     self._commit(layer, r, net)
         # the landings are kept free; the notch fills judge drawn metal only
-        keep = {id(r) for r in self.landings.values()}
+        keep = {id(r) for rs in self.landings.values() for r in rs}
         self.sh.by_layer["metal1"] = [(r, n) for r, n in self.sh.by_layer["metal1"] if id(r) not in keep]
         self.heal()
         return self.added

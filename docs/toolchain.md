@@ -49,6 +49,14 @@
   place for an mcon with its met1 pad (L1M1_PR: 0.29 x 0.23 um) at m1.2 spacing from the cell's
   other met1. The error names one instance per orientation/offset class, not every instance.
   `idleringbench.flow.access` finds such pins from the LEF in a second; every kit hd cell passes.
+  Magic's LEF puts every shape connected to a pin's label in the PIN, so a pin whose net has met1
+  is reached on met1; an li1-only pin needs a free landing. The cell router now routes once, then
+  reserves a landing (an undrawn met1 keep-out owned by the pin's net, reached on li1 from the
+  pin) for each pin left without one and routes again.
+- The router's notch fills (`heal`) between two wires of one net can reach within m1.2 of a
+  keep-out the wires themselves respected, and one pass of fills can leave a new notch between a
+  fill and a third shape (Magic met1.2): fills are repeated until none is added, and the landing
+  is checked again on the finished cell.
 - OpenSTA 3.1 `check_setup -loops` lists every structural combinational loop even after
   `set_disable_timing` has cut it; `report_disabled_edges` shows the cuts ("constraint"). A loop is
   handled when one of its cell arcs is disabled. `set_max_delay -from/-to` internal pins warns
@@ -64,5 +72,11 @@
   dfxtp_1: 0.685-1.925). A neighbour's npc must then reach the shared edge or keep npc.2's 0.27 um
   from it; the kit deck flags npc.2, Magic's drc(full) does not. Taps carry no npc, so a cell
   checked only between taps can pass and still fail in a placed block.
+- Magic's sky130A npc rule is `grow 100; bridge; and-not diffcutarea; ...; mask-hints NPC`: the
+  `MASKHINTS_NPC` property (x0 y0 x1 y1 in internal units, several rectangles allowed) is ORed in
+  after the diffusion-contact subtraction, so a hint band must itself keep licon.13 (0.09 um) from
+  diffusion contacts and npc.4 (0.09 um) from gates. Our cells draw one full-width band over the
+  poly-contact row (y 0.98-1.35, overlapping inv_1's 0.975-1.345: the union is one polygon, which
+  npc.2's `isolated` does not check inside).
 - Characterising one cell per ngspice session (a few benches each) took 15-260 s a cell under load;
   all 13 cells in one session (73 benches) ran 38 min and wrote 15 of 26 runs.
