@@ -31,8 +31,36 @@ def test_cell_fits_the_row(built, name):
     assert f"string FIXED_BBOX 0 0 {width} {h}" in text
     assert "<< scnmos >>" in text and "<< scpmoshvt >>" in text
     assert "<< nmos >>" not in text and "<< pmoshvt >>" not in text
-    for hint in ("MASKHINTS_NSDM", "MASKHINTS_PSDM", "MASKHINTS_HVTP"):
+    for hint in ("MASKHINTS_NSDM", "MASKHINTS_PSDM", "MASKHINTS_HVTP", "MASKHINTS_NPC"):
         assert hint in text
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_lef_lists_every_mcon(built, name):
+    """OpenROAD must see the cell's mcons (ct.2 against its own vias): each one in the LEF."""
+    import re
+    mag = (built[name].folder / f"{name}.mag").read_text()
+    cuts = re.search(r"^<< viali >>\n((?:rect .*\n)+)", mag, re.M).group(1).count("rect")
+    lef = (built[name].folder / f"{name}.lef").read_text()
+    m = re.search(r"LAYER mcon ;\n((?:\s+RECT .*\n)+)", lef)
+    assert m and m.group(1).count("RECT") == cuts
+
+
+def test_cut_obstructions_are_added_where_magic_leaves_none(tmp_path):
+    """Seeded case: a macro without OBS gets one with its mcons; one with OBS keeps its shapes."""
+    from idleringbench.views.lef import add_cut_obstructions
+    mag = tmp_path / "x.mag"
+    mag.write_text("magic\n<< locali >>\nrect 0 0 34 34\n<< viali >>\nrect 0 0 34 34\n<< end >>\n")
+    lef = tmp_path / "x.lef"
+    lef.write_text("MACRO x\n  SIZE 0.460 BY 2.720 ;\nEND x\nEND LIBRARY\n")
+    add_cut_obstructions(lef, mag)
+    assert "  OBS\n      LAYER mcon ;\n        RECT 0.000 0.000 0.170 0.170 ;\n  END\nEND x\n" \
+        in lef.read_text()
+    lef.write_text("MACRO x\n  OBS\n      LAYER li1 ;\n        RECT 0 0 1 1 ;\n  END\nEND x\n")
+    add_cut_obstructions(lef, mag)
+    assert lef.read_text() == ("MACRO x\n  OBS\n      LAYER li1 ;\n        RECT 0 0 1 1 ;\n"
+                               "      LAYER mcon ;\n        RECT 0.000 0.000 0.170 0.170 ;\n"
+                               "  END\nEND x\n")
 
 
 @pytest.mark.parametrize("name", NAMES)

@@ -15,6 +15,33 @@ def macro_text(lef: Path) -> str:
     return m.group(0).rstrip() + "\n"
 
 
+def add_cut_obstructions(lef: Path, mag: Path) -> None:
+    """Add every mcon of the cell to its macro's OBS. Magic 8.3.629's `lef write` leaves contacts
+    out (fixed in 8.3.684), so OpenROAD cannot see the cell's own mcons and may drop an L1M1 via
+    against one (a 0.17 x 0.34 mcon: ct.1/ct.2 in the block); the kit's LEFs list them too."""
+    from ..tech import to_um
+    text, cuts, layer = mag.read_text(), [], None
+    for line in text.splitlines():
+        if line.startswith("<< "):
+            layer = line[3:-3]
+        elif layer == "viali" and line.startswith("rect "):
+            cuts.append([to_um(int(v)) for v in line.split()[1:5]])
+    if not cuts:
+        return
+    body = "      LAYER mcon ;\n" + "".join(
+        f"        RECT {a:.3f} {b:.3f} {c:.3f} {d:.3f} ;\n" for a, b, c, d in cuts)
+    out = lef.read_text()
+    m = re.search(r"^  OBS[ \t]*\n(.*?)^  END[ \t]*$", out, re.S | re.M)
+    if m:
+        out = out[:m.end(1)] + body + out[m.end(1):]
+    else:
+        end = re.search(r"^END (?!LIBRARY)\S+[ \t]*$", out, re.M).start()
+        out = out[:end] + "  OBS\n" + body + "  END\n" + out[end:]
+    tmp = lef.with_suffix(".lef.tmp")
+    tmp.write_text(out)
+    tmp.replace(lef)
+
+
 def write_lef(names: list[str], cell_dir: Path, path: Path) -> Path:
     parts = ["\n".join(HEADER), ""]
     for n in sorted(names):

@@ -53,6 +53,15 @@
   is reached on met1; an li1-only pin needs a free landing. The cell router now routes once, then
   reserves a landing (an undrawn met1 keep-out owned by the pin's net, reached on li1 from the
   pin) for each pin left without one and routes again.
+- What OpenROAD 26Q2 `pin_access` accepts (measured on one-pin test macros, layout/pinaccess.py):
+  it tries only a few points per pin rectangle: x on li1 tracks (0.23 + k 0.46), the centre and the
+  edges less half a cut; y on met1 tracks and half tracks (0.17 + k 0.17), centre, edges less half
+  a cut (the cut may overhang the pin). The point needs L1M1_PR or L1M1_PR_R clear at m1.2, and a
+  met1 way out: in some direction no met1 of the cell within 0.61-0.63 um of the point along a
+  0.14 wire. A pad with 0.3 um free all round but met1 0.3-0.45 um away on all four sides fails.
+  A free spot anywhere on the 5 nm grid is not enough (the first check said 33 points for c2r_1/R
+  where DRT found none). `orfs.openroad_pin_access` runs the real `pin_access` on a LEF in ~25 s
+  (`read_lef`s, `initialize_floorplan`, `make_tracks.tcl`, `place_inst`, `pin_access`).
 - The router's notch fills (`heal`) between two wires of one net can reach within m1.2 of a
   keep-out the wires themselves respected, and one pass of fills can leave a new notch between a
   fill and a third shape (Magic met1.2): fills are repeated until none is added, and the landing
