@@ -44,8 +44,8 @@ def liberty_cells(lib: Path) -> set[str]:
 class PinAccessError(ToolError):
     def __init__(self, bad: dict[str, list[str]]):
         self.bad = bad
-        super().__init__("no met1 landing (mcon + pad at m1.2 spacing from the cell's other met1) "
-                         "on pins: " + ", ".join(f"{m}/{p}" for m, ps in sorted(bad.items())
+        super().__init__("no access point (mcon + L1M1_PR pad at m1.2 from the cell's other met1 "
+                         "and a met1 way out, layout/pinaccess.py) on pins: " + ", ".join(f"{m}/{p}" for m, ps in sorted(bad.items())
                                                  for p in ps))
 
 

@@ -89,3 +89,10 @@
   npc.2's `isolated` does not check inside).
 - Characterising one cell per ngspice session (a few benches each) took 15-260 s a cell under load;
   all 13 cells in one session (73 benches) ran 38 min and wrote 15 of 26 runs.
+- Magic 8.3.629's `lef write` leaves contacts (mcon) out of the LEF (fixed in 8.3.684). OpenROAD
+  then cannot see a cell's own mcons and dropped an L1M1 via against one on an output strap in the
+  every block (two cuts merged into 0.17 x 0.34: KLayout ct.1_b). views/lef.add_cut_obstructions
+  adds every mcon of the cell to its OBS, as the kit's LEFs list them.
+- Keeping a landing free costs routing time: a second negotiated routing for the cells with a
+  hemmed-in pin, and failed orders cost 40 rounds each. Cold build of the 13 cells (8 workers,
+  shared machine): 15.6 CPU-min, 4.5 min wall, against 7.7 CPU-min, 2.2 min before.
