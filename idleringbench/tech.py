@@ -77,6 +77,11 @@ class Rules:
     licon_poly_enc2: int = um(0.08)   # licon.8a (one pair of opposite sides)
     polycont_diff_s: int = um(0.19)   # licon.14 (to n-diffusion)
     polycont_pdiff_s: int = um(0.235)  # licon.9 + psdm.5a (to p-diffusion)
+    # npc (nitride poly cut) around poly contacts
+    npc_enc: int = um(0.1)            # licon.15
+    npc_s: int = um(0.27)             # npc.2
+    npc_gate_s: int = um(0.09)        # npc.4
+    npc_difflicon_s: int = um(0.09)   # licon.13
     # li1
     li_w: int = um(0.17)              # li.1
     li_s: int = um(0.17)              # li.3
@@ -115,6 +120,17 @@ class Row:
     hvtp_bot: int = um(1.25)
     band_ovh: int = um(0.19)
     diff_edge: int = um(0.135)      # half of difftap.3 between abutting cells
+    # routing tracks of a block (ORFS sky130hd make_tracks.tcl): li1 x 0.23 + k 0.46, met1 y
+    # 0.17 + k 0.34. OpenROAD's pin access tries an li1 pin's x on li1 tracks, its centre and its
+    # edges less half a cut, its y on met1 tracks and half tracks, centre and edges likewise
+    li_track_off: int = um(0.23)
+    li_track: int = um(0.46)
+    m1_track_off: int = um(0.17)
+    m1_track: int = um(0.34)
+    # and keeps an access point only when a met1 wire can leave its via pad in some direction:
+    # measured with `pin_access` (OpenROAD 26Q2), met1 of the cell must stay 0.61-0.63 um from
+    # the point along the way out, i.e. a wire 0.49 um long (end included) at m1.2
+    pa_exit: int = um(0.49)
 
     def width(self, sites: int) -> int:
         return sites * self.site_w

@@ -15,6 +15,7 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 
 from ..tech import RULES as R, Row
+from . import pinaccess
 from .geometry import Rect, box, span
 from .stack import Placement, Strap, Stripe
 
@@ -23,14 +24,16 @@ LAYER = {LI: "locali", M1: "metal1"}
 WIRE_HALF = {LI: R.li_w // 2, M1: R.m1_w // 2}
 SPACE = {"locali": R.li_s, "metal1": R.m1_s, "poly": R.poly_s, "licon": R.licon_s,
          "viali": R.mcon_s}
-# met1 pad on an mcon: 0.03 all round, 0.06 on one pair of opposite sides (m1.4, m1.5)
-M1_PADS = ((R.mcon + 2 * R.m1_enc2, R.mcon + 2 * R.m1_enc),
-           (R.mcon + 2 * R.m1_enc, R.mcon + 2 * R.m1_enc2))
+M1_PADS = pinaccess.PADS
 # li1 pad on a poly contact: 0.08 on one pair of opposite sides (li.5)
 LI_PADS = ((R.licon, R.licon + 2 * R.li_enc2), (R.licon + 2 * R.li_enc2, R.licon))
 # poly pad on a poly contact: 0.05 all round, 0.08 on one pair of opposite sides (licon.8, .8a)
 POLY_PADS = ((R.licon + 2 * R.licon_poly_enc, R.licon + 2 * R.licon_poly_enc2),
              (R.licon + 2 * R.licon_poly_enc2, R.licon + 2 * R.licon_poly_enc))
+
+
+# a landing that displaces another net's met1 costs as much as this much li1 to reach a free one
+LANDING_NET_COST = 2 * R.li_w + 2 * R.li_s
 
 
 class RouteError(RuntimeError):
@@ -329,7 +332,7 @@ class CellRouter:
         cost = (base + self.hist[b] * 20) * (1 + conflicts * self.pres)
         return cost, shapes
 
-    def _search(self, net, sources, targets):
+    def _search(self, net, sources, targets, li_only=False):
         """A* (Dijkstra) from any source node to any target node; returns shapes of the path."""
         tie = itertools.count()
         heap = []
@@ -351,6 +354,8 @@ class CellRouter:
                     n = p
                 return node, path
             for nb, kind in self._neighbours(node):
+                if li_only and kind == "via":
+                    continue
                 cost, shapes = self._edge(node, nb, kind, net)
                 if cost is None:
                     continue
@@ -428,10 +433,14 @@ class CellRouter:
                 self.pins[st.net] = next(r for l, r, n in self.added
                                          if l == "locali" and n == st.net and r.touches(Rect(x, y, x, y)))
 
+    def _terms(self, net, straps, stripes):
+        """The net's terminals: node sets along its straps, its gates' contact nodes."""
+        terms = [self._strap_nodes(s) for s in straps]
+        return terms + [{self.gate_node[id(st)]} for st in stripes if self.gate_node.get(id(st))]
+
     def route_net(self, net, straps, stripes):
         """Route one net over the current soft shapes; returns [(node, shapes)] of its wires."""
-        terms = [self._strap_nodes(s) for s in straps]
-        terms += [{self.gate_node[id(st)]} for st in stripes if self.gate_node.get(id(st))]
+        terms = self._terms(net, straps, stripes)
         steps = []
         if not terms:
             return steps
@@ -449,6 +458,19 @@ class CellRouter:
             steps.extend(path)
             tree |= t
             tree |= self._covered(path)
+        # a landing hangs on the pin's own li1 (a gate pad or strap), on li1 only: reached on
+        # met1 it would leave a lone via pad (m1.6) or li1 square (li.6)
+        pin = set().union(*terms)
+        for t in self.extra.get(net, []):
+            if pin & t:
+                continue
+            end, path = self._search(net, pin, t, li_only=True)
+            if end is None:
+                raise RouteError(f"{net}: cannot reach its landing", net)
+            for node, shapes in path:
+                for layer, r in shapes:
+                    self.soft.add(layer, r, net)
+            steps.extend(path)
         return steps
 
     def _added_poly_of(self, net):
@@ -470,9 +492,85 @@ class CellRouter:
                                 out.add((l, i, j))
         return out
 
-    def route(self, nets: dict[str, tuple[list, list]], order=None, rounds=40):
+    def landing_nodes(self, net, avoid):
+        """Where the pin of `net` could get its access point (layout.pinaccess), best first, as
+        (cost, node, keep-out): a grid node on a met1 track or half track, an L1M1_PR pad and a
+        way out that fit beside the device geometry and rails, near the pin's li1 and clear of the
+        met1 that the earlier routing `avoid` ((layer, rect, net), without landings) gave other
+        nets (each net displaced costs LANDING_NET_COST of li1 length), on a met1 track if equal."""
+        t0, tp = self.row.m1_track_off, self.row.m1_track
+        own = [r for l, r, n in self.added if l == "locali" and n == net]
+        own += [s.li for s in self.straps if s.net == net]
+        other = [(r, n) for l, r, n in avoid if l == "metal1" and n != net]
+        out = []
+        for i, x in enumerate(self.xs):
+            for j, y in enumerate(self.ys):
+                if (y - t0) % (tp // 2):
+                    continue
+                mc, li = box(x, y, R.mcon, R.mcon), box(x, y, R.li_w, R.li_w)
+                if not (self.sh.clear("viali", mc, net) and self.sh.clear("locali", li, net)):
+                    continue
+                dist = min(abs(x - min(max(x, r.x0 + R.mcon // 2), r.x1 - R.mcon // 2)) +
+                           abs(y - min(max(y, r.y0 + R.mcon // 2), r.y1 - R.mcon // 2))
+                           for r in own)
+                off = (y - t0) % tp != 0
+                for pw, ph in pinaccess.PADS:
+                    pad = box(x, y, pw, ph)
+                    if not self.sh.clear("metal1", pad, net):
+                        continue
+                    for way in pinaccess.exits(x, y, self.row):
+                        if not self.sh.clear("metal1", way, net):
+                            continue
+                        hits = len({n for r, n in other
+                                    if r.gap(pad) < R.m1_s or r.gap(way) < R.m1_s})
+                        out.append(((hits * LANDING_NET_COST + dist, off), (LI, i, j), [pad, way]))
+        out.sort(key=lambda c: c[0])
+        return out
+
+    def reserve_landings(self, landings, terms, avoid=()):
+        """Keep one access point free for each pin of `landings` (net -> margin), so that a pin
+        drawn on li1 only can still be reached in a block (DRT-0073 otherwise): its pad and way
+        out are hard met1 obstacles owned by the pin's net, never drawn, and its node is reached
+        from the pin on li1. With margin 1 the keep-out grows by m1.2 once more: the notch fills
+        `heal` lays between two wires of another net (each narrower than m1.2) then cannot reach
+        it either."""
+        self.landings, self.extra = {}, defaultdict(list)
+        for net, margin in landings.items():
+            pin = set().union(*terms[net])
+            # the first that the pin's li1 can reach past the device geometry
+            node, keep = next(((n, k) for _, n, k in self.landing_nodes(net, avoid)
+                               if n in pin or self._search(net, pin, {n}, li_only=True)[0]),
+                              (None, None))
+            if node is None:
+                raise RouteError(f"{net}: no access point fits in the cell", net)
+            keep = [r.grow(margin * R.m1_s) for r in keep]
+            for r in keep:
+                self.sh.add("metal1", r, net)
+            self.landings[net] = keep
+            self.extra[net].append({node})
+
+    def without_access(self, pins):
+        """The pins a block router could not reach: no met1 of their own, no access point."""
+        has_m1 = {n for l, _, n in self.added if l == "metal1"}
+        out = []
+        for p in pins:
+            if p in has_m1:
+                continue
+            li = [r for l, r, n in self.added if l == "locali" and n == p]
+            li += [s.li for s in self.straps if s.net == p]
+            foreign = [r for r, n in self.sh.by_layer["metal1"] if n != p]
+            if not pinaccess.count(li, foreign, self.row, first=True):
+                out.append(p)
+        return out
+
+    def route(self, nets: dict[str, tuple[list, list]], order=None, rounds=40, landings=None,
+              avoid=()):
         self.reserve_gates([st for _, (_, stripes) in nets.items() for st in stripes])
         self._hard = {}
+        self.straps = [s for _, (straps, _) in nets.items() for s in straps]
+        self.reserve_landings(landings or {}, {n: self._terms(n, *nets[n]) for n in landings or {}},
+                              avoid)
+        self._hard = {}   # the landings are hard obstacles now
         order = list(order or nets)
         self.hist = defaultdict(float)
         self.pres = 0.5
@@ -493,6 +591,9 @@ class CellRouter:
             for _, shapes in path:
                 for layer, r in shapes:
                     self._commit(layer, r, net)
+        # the landings are kept free; the notch fills judge drawn metal only
+        keep = {id(r) for rs in self.landings.values() for r in rs}
+        self.sh.by_layer["metal1"] = [(r, n) for r, n in self.sh.by_layer["metal1"] if id(r) not in keep]
         self.heal()
         return self.added
 

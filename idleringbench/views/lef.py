@@ -28,6 +28,33 @@ class Pin:
     ports: dict[str, list[Rect]] = field(default_factory=dict)   # layer -> rects
 
 
+def add_cut_obstructions(lef: Path, mag: Path) -> None:
+    """Add every mcon of the cell to its macro's OBS. Magic 8.3.629's `lef write` leaves contacts
+    out (fixed in 8.3.684), so OpenROAD cannot see the cell's own mcons and may drop an L1M1 via
+    against one (a 0.17 x 0.34 mcon: ct.1/ct.2 in the block); the kit's LEFs list them too."""
+    from ..tech import to_um
+    text, cuts, layer = mag.read_text(), [], None
+    for line in text.splitlines():
+        if line.startswith("<< "):
+            layer = line[3:-3]
+        elif layer == "viali" and line.startswith("rect "):
+            cuts.append([to_um(int(v)) for v in line.split()[1:5]])
+    if not cuts:
+        return
+    body = "      LAYER mcon ;\n" + "".join(
+        f"        RECT {a:.3f} {b:.3f} {c:.3f} {d:.3f} ;\n" for a, b, c, d in cuts)
+    out = lef.read_text()
+    m = re.search(r"^  OBS[ \t]*\n(.*?)^  END[ \t]*$", out, re.S | re.M)
+    if m:
+        out = out[:m.end(1)] + body + out[m.end(1):]
+    else:
+        end = re.search(r"^END (?!LIBRARY)\S+[ \t]*$", out, re.M).start()
+        out = out[:end] + "  OBS\n" + body + "  END\n" + out[end:]
+    tmp = lef.with_suffix(".lef.tmp")
+    tmp.write_text(out)
+    tmp.replace(lef)
+
+
 @dataclass
 class Macro:
     name: str
@@ -145,6 +172,8 @@ def merged_macro(name: str, plain: Path, top: Path) -> Macro:
 def write_lef(names: list[str], cell_dir: Path, path: Path, work: Path) -> Path:
     """The library LEF (atomically: a temp file renamed over the old one)."""
     files = magic_lef(sorted(names), cell_dir, work)
+    for n, (plain, _) in files.items():
+        add_cut_obstructions(plain, cell_dir / n / f"{n}.mag")
     parts = ["\n".join(HEADER)]
     for n in sorted(names):
         parts.append(merged_macro(n, *files[n]).text().rstrip("\n"))

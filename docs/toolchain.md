@@ -49,6 +49,23 @@
   place for an mcon with its met1 pad (L1M1_PR: 0.29 x 0.23 um) at m1.2 spacing from the cell's
   other met1. The error names one instance per orientation/offset class, not every instance.
   `idleringbench.flow.access` finds such pins from the LEF in a second; every kit hd cell passes.
+  Magic's LEF puts every shape connected to a pin's label in the PIN, so a pin whose net has met1
+  is reached on met1; an li1-only pin needs a free landing. The cell router now routes once, then
+  reserves a landing (an undrawn met1 keep-out owned by the pin's net, reached on li1 from the
+  pin) for each pin left without one and routes again.
+- What OpenROAD 26Q2 `pin_access` accepts (measured on one-pin test macros, layout/pinaccess.py):
+  it tries only a few points per pin rectangle: x on li1 tracks (0.23 + k 0.46), the centre and the
+  edges less half a cut; y on met1 tracks and half tracks (0.17 + k 0.17), centre, edges less half
+  a cut (the cut may overhang the pin). The point needs L1M1_PR or L1M1_PR_R clear at m1.2, and a
+  met1 way out: in some direction no met1 of the cell within 0.61-0.63 um of the point along a
+  0.14 wire. A pad with 0.3 um free all round but met1 0.3-0.45 um away on all four sides fails.
+  A free spot anywhere on the 5 nm grid is not enough (the first check said 33 points for c2r_1/R
+  where DRT found none). `orfs.openroad_pin_access` runs the real `pin_access` on a LEF in ~25 s
+  (`read_lef`s, `initialize_floorplan`, `make_tracks.tcl`, `place_inst`, `pin_access`).
+- The router's notch fills (`heal`) between two wires of one net can reach within m1.2 of a
+  keep-out the wires themselves respected, and one pass of fills can leave a new notch between a
+  fill and a third shape (Magic met1.2): fills are repeated until none is added, and the landing
+  is checked again on the finished cell.
 - OpenSTA 3.1 `check_setup -loops` lists every structural combinational loop even after
   `set_disable_timing` has cut it; `report_disabled_edges` shows the cuts ("constraint"). A loop is
   handled when one of its cell arcs is disabled. `set_max_delay -from/-to` internal pins warns
@@ -64,6 +81,12 @@
   dfxtp_1: 0.685-1.925). A neighbour's npc must then reach the shared edge or keep npc.2's 0.27 um
   from it; the kit deck flags npc.2, Magic's drc(full) does not. Taps carry no npc, so a cell
   checked only between taps can pass and still fail in a placed block.
+- Magic's sky130A npc rule is `grow 100; bridge; and-not diffcutarea; ...; mask-hints NPC`: the
+  `MASKHINTS_NPC` property (x0 y0 x1 y1 in internal units, several rectangles allowed) is ORed in
+  after the diffusion-contact subtraction, so a hint band must itself keep licon.13 (0.09 um) from
+  diffusion contacts and npc.4 (0.09 um) from gates. Our cells draw one full-width band over the
+  poly-contact row (y 0.98-1.35, overlapping inv_1's 0.975-1.345: the union is one polygon, which
+  npc.2's `isolated` does not check inside).
 - Characterising one cell per ngspice session (a few benches each) took 15-260 s a cell under load;
   all 13 cells in one session (73 benches) ran 38 min and wrote 15 of 26 runs.
 - ngspice `.ic` reaches a subcircuit's internal node as `v(xinst.node)`, Magic's extracted names
@@ -115,3 +138,10 @@
   wide enough. The router's heal step puts a minimum-width square over such overlaps. A fill can
   also leave a 5 nm slot to a third shape of its net, which Magic reports as met1.2 and KLayout as
   m1.2 plus an m1.7 hole; heal repeats its gap fills on the new fills.
+- Magic 8.3.629's `lef write` leaves contacts (mcon) out of the LEF (fixed in 8.3.684). OpenROAD
+  then cannot see a cell's own mcons and dropped an L1M1 via against one on an output strap in the
+  every block (two cuts merged into 0.17 x 0.34: KLayout ct.1_b). views/lef.add_cut_obstructions
+  adds every mcon of the cell to its OBS, as the kit's LEFs list them.
+- Keeping a landing free costs routing time: a second negotiated routing for the cells with a
+  hemmed-in pin, and failed orders cost 40 rounds each. Cold build of the 13 cells (8 workers,
+  shared machine): 15.6 CPU-min, 4.5 min wall, against 7.7 CPU-min, 2.2 min before.
