@@ -14,6 +14,7 @@ from . import cells as library
 from .check.klayout_drc import run_klayout_drc
 from .check.lvs import run_lvs
 from .check.magic import check_cell
+from .parallel import cores
 from .tech import HD, site_size
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -90,7 +91,7 @@ def build_cell(name: str, out: Path | None = None) -> CellReport:
 def build_cells(names: list[str], jobs: int | None = None, progress=print) -> list[CellReport]:
     for n in names:
         library.get(n)  # unknown names fail before any work starts
-    jobs = jobs or min(len(names), os.cpu_count() or 1)
+    jobs = jobs or min(len(names), cores())
     reports = []
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         for rep in pool.map(build_cell, names):
@@ -134,7 +135,7 @@ def main_cells(names: list[str], jobs: int | None = None, report: Path | None = 
     if names == ["all"]:
         names = sorted(library.CELLS)
     t0 = time.time()
-    print(f"building {len(names)} cell(s) on {jobs or min(len(names), os.cpu_count() or 1)} worker(s)",
+    print(f"building {len(names)} cell(s) on {jobs or min(len(names), cores())} worker(s)",
           file=sys.stderr)
     reps = build_cells(names, jobs)
     if report:

@@ -10,6 +10,7 @@ import pytest
 from idleringbench import cells as library
 from idleringbench.build import BUILD, build_cell
 from idleringbench.check import faults
+from idleringbench.parallel import cores
 
 TEST_BUILD = BUILD / "test"
 CORNERS = ("tt", "ss")
@@ -20,7 +21,7 @@ NAMES = sorted(library.CELLS)
 def built():
     names = sorted(library.CELLS)
     out = TEST_BUILD / "cells"
-    with ProcessPoolExecutor(max_workers=os.cpu_count()) as pool:
+    with ProcessPoolExecutor(max_workers=cores()) as pool:
         reps = list(pool.map(build_cell, names, [out] * len(names)))
     return {r.name: r for r in reps}
 

@@ -18,6 +18,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..layout.geometry import Rect
+from ..parallel import cores
 from ..tech import RULES as R
 
 
@@ -282,7 +283,7 @@ def run_job(job: Job, out: Path) -> Outcome:
 
 def run_campaign(jobs: list[Job], out: Path, workers: int | None = None,
                  progress=None) -> list[Outcome]:
-    workers = workers or min(len(jobs), os.cpu_count() or 1)
+    workers = workers or min(len(jobs), cores())
     results = []
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for i, r in enumerate(pool.map(run_job, jobs, [out] * len(jobs)), 1):
@@ -360,7 +361,7 @@ def main_faults(names: list[str] | None, report: Path | None, out: Path,
     t0 = time.time()
     jobs = campaign(names)
     print(f"fault campaign: {len(jobs)} damaged copies on "
-          f"{workers or min(len(jobs), os.cpu_count() or 1)} worker(s)", file=sys.stderr)
+          f"{workers or min(len(jobs), cores())} worker(s)", file=sys.stderr)
     res = run_campaign(jobs, out, workers, progress=lambda s: print(s, file=sys.stderr))
     if report:
         write_report(res, report, views_tests)

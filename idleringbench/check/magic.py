@@ -8,7 +8,6 @@ from pathlib import Path
 
 from ..layout.magfile import MagCell, Use
 from ..tech import HD, MAGICRC, TAP_CELL, site_size
-from ..views.lef import add_cut_obstructions
 
 TAP_PATH = HD / "mag"
 
@@ -91,6 +90,7 @@ puts "DONE"
     if not m or "DONE" not in out:
         raise ToolError(f"{cell}: Magic did not finish; see {folder / (cell + '.magic.log')}")
     errors = re.findall(r"DRCERR: (.*)", out)
+    from ..views.lef import add_cut_obstructions   # (views.lef imports this module)
     add_cut_obstructions(folder / f"{cell}.lef", folder / f"{cell}.mag")
     return MagicResult(int(m.group(1)), errors, folder / f"{top}.gds",
                        folder / f"{cell}.lvs.spice", folder / f"{cell}.pex.spice")
