@@ -19,10 +19,10 @@ cells: $(VENV)/.installed
 lib: $(VENV)/.installed
 	$(VENV)/bin/idleringbench lib
 
-# the corners `make lib` does not write (tt and ss); e.g. `make corners CORNERS=ff`
-CORNERS ?= ff sf fs
+# every corner `make lib` does not write (it writes tt and ss), or those named: `make corners CORNERS=ff`
+CORNERS ?=
 corners: $(VENV)/.installed
-	$(VENV)/bin/idleringbench characterise all --remaining-corners
+	$(VENV)/bin/idleringbench characterise all $(if $(CORNERS),$(foreach c,$(CORNERS),--corner $(c)),--remaining-corners)
 
 test: $(VENV)/.installed
 	$(PY) -m pytest -q
