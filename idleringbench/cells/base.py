@@ -209,33 +209,49 @@ class Cell:
         return None
 
     def _route(self, pl, row, nets):
-        """Route; then keep a met1 landing free on every signal pin that was left without one
+        """Route; then keep a met1 access point on every signal pin that was left without one
         (an li1-only pin hemmed in by the cell's own met1: DRT-0073 in a block) and route again,
         the keep-out growing once if a notch fill still reached it."""
         pins = list(self.inputs + self.outputs)
         need: dict[str, int] = {}
-        first = ()
+        first, router = self._route_order(pl, row, nets, {}, ())
+        added, paths, lacking = first, router.paths, router.without_access(pins)
+        crowd: set[str] = set()
         for _ in range(2 * len(pins) + 1):
-            added, router = self._route_order(pl, row, nets, need, first)
-            first = first or added
-            lacking = router.without_access(pins)
             if not lacking:
                 return added
             for p in lacking:
                 if need.get(p, -1) >= 1:
                     raise RouteError(f"{self.name}: pin {p} keeps no met1 landing", p)
                 need[p] = need.get(p, -1) + 1
+            crowd |= router.crowding(lacking)
+            added, router = self._route_landings(pl, row, nets, need, first, paths, crowd)
+            lacking = router.without_access(pins)
         raise RouteError(f"{self.name}: pins {lacking} keep no met1 landing", lacking[0])
 
-    def _route_order(self, pl, row, nets, landings, avoid):
+    def _route_landings(self, pl, row, nets, need, first, paths, crowd):
+        """Route with access points for the pins of `need`: first re-routing only those pins and
+        the nets whose met1 crowds them (the rest keep the first routing's wires), then, if that
+        fails, every net."""
+        keep = {n: p for n, p in paths.items() if n not in need and n not in crowd}
+        err = None
+        for fixed in ([keep] if keep else []) + [{}]:
+            try:
+                return self._route_order(pl, row, nets, need, first, fixed)
+            except RouteError as e:
+                err = e
+        raise err
+
+    def _route_order(self, pl, row, nets, landings, avoid, fixed=None):
         """Route nets, most terminals first; on failure retry with the failing net moved up."""
         order = sorted(nets, key=lambda n: -(len(nets[n][0]) + len(nets[n][1])))
+        order = [n for n in order if n not in (fixed or {})]
         errors, tried = [], []
         for _ in range(2 * len(order) + 1):
             tried.append(order)
             router = CellRouter(pl, row)
             try:
-                added = router.route(nets, order, landings=landings, avoid=avoid)
+                added = router.route(nets, order, landings=landings, avoid=avoid, fixed=fixed)
                 self._pin_rects = router.pins
                 for s in pl.straps:
                     self._pin_rects.setdefault(s.net, s.li)

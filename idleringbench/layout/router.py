@@ -36,6 +36,14 @@ POLY_PADS = ((R.licon + 2 * R.licon_poly_enc, R.licon + 2 * R.licon_poly_enc2),
 LANDING_NET_COST = 2 * R.li_w + 2 * R.li_s
 
 
+def _fill(a: Rect, b: Rect) -> Rect:
+    """The rectangle bridging the gap between a and b (heal's notch fill)."""
+    return Rect(min(a.x1, b.x1) if a.x1 < b.x0 or b.x1 < a.x0 else max(a.x0, b.x0),
+                min(a.y1, b.y1) if a.y1 < b.y0 or b.y1 < a.y0 else max(a.y0, b.y0),
+                max(a.x0, b.x0) if a.x1 < b.x0 or b.x1 < a.x0 else min(a.x1, b.x1),
+                max(a.y0, b.y0) if a.y1 < b.y0 or b.y1 < a.y0 else min(a.y1, b.y1))
+
+
 class RouteError(RuntimeError):
     def __init__(self, msg, net=None, col=None):
         super().__init__(msg)
@@ -180,6 +188,8 @@ class CellRouter:
         self.hist = defaultdict(float)
         self.pres = 0.5
         self.pins = {}
+        self._role = {}   # id(keep-out rect) -> "pad" or "way" (see _soft)
+        self._fill_key = None
 
     # ------------------------------------------------------------------ geometry of moves
     def _xy(self, node):
@@ -217,12 +227,23 @@ class CellRouter:
         return best
 
     def _soft(self, shapes, net):
-        """Number of other nets' routed shapes these shapes would violate."""
+        """Number of other nets' routed shapes these shapes would violate.  Two access points
+        (layout.pinaccess) are judged as OpenROAD pairs them: their pads must keep m1.2 from
+        each other, a way out only from the cell's own wires (the block's wire leaving one pin
+        is not drawn while the other's pad is in use)."""
         n = 0
+        role = self._role
         for layer, r in shapes:
+            mine = role.get(id(r))
+            if mine:
+                n += self._notches(r, net)
             for other, o in self.soft.near(layer, r, SPACE[layer]):
-                if o != net and other.gap(r) < SPACE[layer]:
-                    n += 1
+                if o == net or other.gap(r) >= SPACE[layer]:
+                    continue
+                theirs = role.get(id(other))
+                if mine and theirs and "way" in (mine, theirs):
+                    continue
+                n += 1
         return n
 
     def _gate_sites(self, st: Stripe, net):
@@ -332,8 +353,9 @@ class CellRouter:
         cost = (base + self.hist[b] * 20) * (1 + conflicts * self.pres)
         return cost, shapes
 
-    def _search(self, net, sources, targets, li_only=False):
-        """A* (Dijkstra) from any source node to any target node; returns shapes of the path."""
+    def _search(self, net, sources, targets, li_only=False, ends=None):
+        """Dijkstra from any source node to any target node; returns shapes of the path.  With
+        `ends` (target -> cost of ending there), a target is reached only at that extra cost."""
         tie = itertools.count()
         heap = []
         best = {}
@@ -342,10 +364,12 @@ class CellRouter:
             heapq.heappush(heap, (0, next(tie), s, None))
         prev = {}
         while heap:
-            c, _, node, _ = heapq.heappop(heap)
-            if c > best.get(node, 1e18):
+            c, _, node, fin = heapq.heappop(heap)
+            if not fin and c > best.get(node, 1e18):
                 continue
-            if node in targets:
+            if not fin and ends is not None and node in targets:
+                heapq.heappush(heap, (c + ends[node], next(tie), node, True))
+            elif node in targets:
                 path = []
                 n = node
                 while n in prev:
@@ -458,20 +482,24 @@ class CellRouter:
             steps.extend(path)
             tree |= t
             tree |= self._covered(path)
-        # a landing hangs on the pin's own li1 (a gate pad or strap), on li1 only: reached on
-        # met1 it would leave a lone via pad (m1.6) or li1 square (li.6)
-        pin = set().union(*terms)
-        for t in self.extra.get(net, []):
-            if pin & t:
-                continue
-            end, path = self._search(net, pin, t, li_only=True)
-            if end is None:
-                raise RouteError(f"{net}: cannot reach its landing", net)
-            for node, shapes in path:
-                for layer, r in shapes:
-                    self.soft.add(layer, r, net)
-            steps.extend(path)
         return steps
+
+    def route_landing(self, net, straps, stripes):
+        """The li1 path from the pin of `net` to its cheapest access point, and the point's
+        keep-out as the last step.  A landing hangs on the pin's own li1 (a gate pad or strap),
+        on li1 only: reached on met1 it would leave a lone via pad (m1.6) or li1 square (li.6)."""
+        opts = {n: self._landing(net, n) for n in self.land_opts[net]}
+        end, path = self._search(net, set().union(*self._terms(net, straps, stripes)), set(opts),
+                                 li_only=True, ends={n: c for n, (c, _) in opts.items()})
+        if end is None:
+            raise RouteError(f"{net}: cannot reach an access point", net)
+        keep = [("metal1", r) for r in opts[end][1]]
+        path = path + [(end, keep)]
+        for node, shapes in path:
+            for layer, r in shapes:
+                self.soft.add(layer, r, net)
+        self.landings[net] = [r for _, r in keep]
+        return path
 
     def _added_poly_of(self, net):
         return [r for layer, r, n in self.added if layer == "poly" and n == net]
@@ -527,27 +555,47 @@ class CellRouter:
         out.sort(key=lambda c: c[0])
         return out
 
-    def reserve_landings(self, landings, terms, avoid=()):
-        """Keep one access point free for each pin of `landings` (net -> margin), so that a pin
-        drawn on li1 only can still be reached in a block (DRT-0073 otherwise): its pad and way
-        out are hard met1 obstacles owned by the pin's net, never drawn, and its node is reached
-        from the pin on li1. With margin 1 the keep-out grows by m1.2 once more: the notch fills
-        `heal` lays between two wires of another net (each narrower than m1.2) then cannot reach
-        it either."""
-        self.landings, self.extra = {}, defaultdict(list)
+    def reserve_landings(self, landings, avoid=()):
+        """Offer each pin of `landings` (net -> margin) its access points, so that a pin drawn on
+        li1 only can still be reached in a block (DRT-0073 otherwise).  A landing is negotiated
+        like a wire: its pad and way out are met1 owned by the pin's net, never drawn, that other
+        nets' wires may cross only at a rising price, and the pin picks, each round, the point
+        that its li1 reaches most cheaply (a point under another net's wire loses as the price
+        rises, so the landing moves out of the only channel instead of closing it).  With margin
+        1 the keep-out grows by m1.2 once more: the notch fills `heal` lays between two wires of
+        another net (each narrower than m1.2) then cannot reach it either."""
+        self.landings, self.land_opts, self._role = {}, {}, {}
         for net, margin in landings.items():
-            pin = set().union(*terms[net])
-            # the first that the pin's li1 can reach past the device geometry
-            node, keep = next(((n, k) for _, n, k in self.landing_nodes(net, avoid)
-                               if n in pin or self._search(net, pin, {n}, li_only=True)[0]),
-                              (None, None))
-            if node is None:
+            opts = defaultdict(list)   # node -> [(cost, keep-out)]: each pad and way out
+            for cost, node, keep in self.landing_nodes(net, avoid):
+                keep = [r.grow(margin * R.m1_s) for r in keep]
+                self._role[id(keep[0])], self._role[id(keep[1])] = "pad", "way"
+                opts[node].append((cost[0] + cost[1], keep))
+            if not opts:
                 raise RouteError(f"{net}: no access point fits in the cell", net)
-            keep = [r.grow(margin * R.m1_s) for r in keep]
-            for r in keep:
-                self.sh.add("metal1", r, net)
-            self.landings[net] = keep
-            self.extra[net].append({node})
+            self.land_opts[net] = opts
+
+    def _landing(self, net, node):
+        """The cheapest pad and way out at `node` for the pin of `net`: (cost, keep-out)."""
+        def cost(opt):
+            conflicts = self._soft([("metal1", r) for r in opt[1]], net)
+            return (40 + opt[0] + self.hist[node] * 20) * (1 + conflicts * self.pres)
+        return min(((cost(o), o[1]) for o in self.land_opts[net][node]), key=lambda c: c[0])
+
+    def _pin_li(self, p):
+        return [r for l, r, n in self.added if l == "locali" and n == p] + \
+            [s.li for s in self.straps if s.net == p]
+
+    def crowding(self, pins):
+        """The nets whose drawn met1 lies within an access point's reach (pad, way out and m1.2)
+        of the li1 of `pins`: the nets to route again when those pins need a landing."""
+        reach = self.row.pa_exit + R.m1_s + R.mcon
+        near = set()
+        for p in pins:
+            for li in self._pin_li(p):
+                near |= {n for r, n in self.sh.near("metal1", li, reach)
+                         if n != p and n not in ("VGND", "VPWR") and r.gap(li) < reach}
+        return near
 
     def without_access(self, pins):
         """The pins a block router could not reach: no met1 of their own, no access point."""
@@ -556,28 +604,35 @@ class CellRouter:
         for p in pins:
             if p in has_m1:
                 continue
-            li = [r for l, r, n in self.added if l == "locali" and n == p]
-            li += [s.li for s in self.straps if s.net == p]
+            li = self._pin_li(p)
             foreign = [r for r, n in self.sh.by_layer["metal1"] if n != p]
             if not pinaccess.count(li, foreign, self.row, first=True):
                 out.append(p)
         return out
 
     def route(self, nets: dict[str, tuple[list, list]], order=None, rounds=40, landings=None,
-              avoid=()):
+              avoid=(), fixed=None):
+        """Route `nets` in `order`, with an access point for each pin of `landings`.  The nets of
+        `fixed` (net -> path, the `paths` of an earlier routing of the same placement) keep
+        their wires, as hard obstacles, and only the others are negotiated."""
         self.reserve_gates([st for _, (_, stripes) in nets.items() for st in stripes])
         self._hard = {}
         self.straps = [s for _, (straps, _) in nets.items() for s in straps]
-        self.reserve_landings(landings or {}, {n: self._terms(n, *nets[n]) for n in landings or {}},
-                              avoid)
-        self._hard = {}   # the landings are hard obstacles now
-        order = list(order or nets)
+        fixed = fixed or {}
+        for net, path in fixed.items():
+            for _, shapes in path:
+                for layer, r in shapes:
+                    self._commit(layer, r, net)
+        self.reserve_landings(landings or {}, avoid)
+        order = [n for n in (order or nets) if n not in fixed]
         self.hist = defaultdict(float)
         self.pres = 0.5
         self.trace = []
         for _ in range(rounds):
             self.soft = Shapes()
-            paths = {net: self.route_net(net, *nets[net]) for net in order}
+            paths = {net: self.route_net(net, *nets[net]) + (
+                         self.route_landing(net, *nets[net]) if net in self.land_opts else [])
+                     for net in order}
             bad = self._conflicts(paths)
             self.trace.append(len(bad))
             if not bad:
@@ -586,16 +641,44 @@ class CellRouter:
                 self.hist[node] += 1
             self.pres *= 1.6
         else:
-            raise RouteError(f"{order[0]}: nets still conflict after {rounds} rounds", order[0])
+            # name the conflicting net routed last: it could not get round the others, so the
+            # caller's next try routes it first
+            lost = [n for n in order if any(node in bad for node, _ in paths[n])][-1]
+            raise RouteError(f"{lost}: nets still conflict after {rounds} rounds", lost)
+        # the landings' keep-outs are not drawn; the notch fills judge drawn metal only
+        keep = {id(r) for rs in self.landings.values() for r in rs}
+        self.paths = dict(fixed)
         for net, path in paths.items():
-            for _, shapes in path:
+            self.paths[net] = [(node, [(l, r) for l, r in shapes if id(r) not in keep])
+                               for node, shapes in path]
+            for _, shapes in self.paths[net]:
                 for layer, r in shapes:
                     self._commit(layer, r, net)
-        # the landings are kept free; the notch fills judge drawn metal only
-        keep = {id(r) for rs in self.landings.values() for r in rs}
-        self.sh.by_layer["metal1"] = [(r, n) for r, n in self.sh.by_layer["metal1"] if id(r) not in keep]
         self.heal()
         return self.added
+
+    def _notches(self, keep, net):
+        """Notches between two wires of another net that `heal` would fill within m1.2 of an
+        access point's keep-out: the fill is drawn after routing and would close the landing."""
+        return sum(1 for f, o in self._fills().near("metal1", keep, R.m1_s)
+                   if o != net and f.gap(keep) < R.m1_s)
+
+    def _fills(self):
+        """heal's met1 notch fills between the routed wires as they stand (cached until a wire
+        is added)."""
+        wires = self.soft.by_layer["metal1"]
+        key = (id(self.soft), len(wires))
+        if self._fill_key != key:
+            fills = Shapes()
+            for k, (a, na) in enumerate(wires):
+                if self._role.get(id(a)):
+                    continue
+                for b, nb in self.soft.near("metal1", a, R.m1_s):
+                    if nb == na and not self._role.get(id(b)) and not a.touches(b) \
+                            and a.gap(b) < R.m1_s:
+                        fills.add("metal1", _fill(a, b), na)
+            self._fill_key, self._fill_set = key, fills
+        return self._fill_set
 
     def _conflicts(self, paths):
         """Nodes whose shapes violate spacing to another net's routed shapes."""
@@ -651,10 +734,7 @@ class CellRouter:
         for (a, na), (b, nb) in self._pairs(layer, fresh, SPACE[layer]):
             if a.touches(b) or a.gap(b) >= SPACE[layer]:
                 continue
-            fill = Rect(min(a.x1, b.x1) if a.x1 < b.x0 or b.x1 < a.x0 else max(a.x0, b.x0),
-                        min(a.y1, b.y1) if a.y1 < b.y0 or b.y1 < a.y0 else max(a.y0, b.y0),
-                        max(a.x0, b.x0) if a.x1 < b.x0 or b.x1 < a.x0 else min(a.x1, b.x1),
-                        max(a.y0, b.y0) if a.y1 < b.y0 or b.y1 < a.y0 else min(a.y1, b.y1))
+            fill = _fill(a, b)
             if fill.w == 0 or fill.h == 0 or (fill, na) in fills:
                 continue
             if any(o == na and r.x0 <= fill.x0 and fill.x1 <= r.x1 and r.y0 <= fill.y0
