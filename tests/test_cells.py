@@ -31,8 +31,58 @@ def test_cell_fits_the_row(built, name):
     assert f"string FIXED_BBOX 0 0 {width} {h}" in text
     assert "<< scnmos >>" in text and "<< scpmoshvt >>" in text
     assert "<< nmos >>" not in text and "<< pmoshvt >>" not in text
-    for hint in ("MASKHINTS_NSDM", "MASKHINTS_PSDM", "MASKHINTS_HVTP", "MASKHINTS_NPC"):
+    for hint in ("MASKHINTS_NSDM", "MASKHINTS_PSDM", "MASKHINTS_HVTP"):
         assert hint in text
+
+
+def _mag_rects(text):
+    """layer -> [(x0, y0, x1, y1)] of a .mag's paint."""
+    import re
+    out, layer = {}, None
+    for line in text.splitlines():
+        m = re.match(r"<< (\w+) >>", line)
+        if m:
+            layer = m.group(1)
+        elif line.startswith("rect ") and layer:
+            out.setdefault(layer, []).append(tuple(int(v) for v in line.split()[1:5]))
+    return out
+
+
+def _gap(a, b):
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return max(dx, dy)   # Chebyshev, as Magic checks (and layout.geometry.Rect.gap)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_npc_band_wherever_it_fits(built, name):
+    """Each poly-contact row lies under a full-width MASKHINTS_NPC band (so npc joins the
+    neighbour's at the shared edge, as the kit's cells draw it) unless a full-width band over it
+    would break npc.4 (gate) or licon.13 (diffusion contact): read from the .mag alone (c3_1's
+    contacts once went without a band because one contact of their row had no room)."""
+    from idleringbench.tech import RULES as R
+    text = (built[name].folder / f"{name}.mag").read_text()
+    w = built[name].sites * site_size()[0]
+    paint = _mag_rects(text)
+    bands = []
+    for line in text.splitlines():
+        if "MASKHINTS_NPC" in line:
+            v = [int(x) for x in line.split()[2:]]
+            bands = [tuple(v[i:i + 4]) for i in range(0, len(v), 4)]
+    assert all(b[0] == 0 and b[2] == w for b in bands), bands
+    gates = paint.get("scnmos", []) + paint.get("scpmoshvt", [])   # Magic's gate layers
+    cuts = paint.get("ndiffc", []) + paint.get("pdiffc", [])
+    assert paint.get("polycont")
+    for c in paint["polycont"]:
+        if any(b[1] <= c[1] - R.npc_enc and c[3] + R.npc_enc <= b[3] for b in bands):
+            continue
+        band = (0, c[1] - R.npc_enc, w, c[3] + R.npc_enc)
+        # excused: a band here breaks npc.4/licon.13, or lies closer than npc.2 to a drawn band
+        # whose union with it does
+        assert any(_gap(band, g) < R.npc_gate_s for g in gates) or \
+            any(_gap(band, k) < R.npc_difflicon_s for k in cuts) or \
+            any(0 < _gap(band, b) < R.npc_s for b in bands), \
+            f"{name}: poly contact {c} has no npc band though one fits"
 
 
 @pytest.mark.parametrize("name", NAMES)

@@ -125,12 +125,6 @@ class Cell:
         npc.4 from every gate and licon.13 from every diffusion contact (Magic subtracts its
         diffcutarea from generated npc, but not from mask hints); other contacts keep Magic's own
         npc around them."""
-        rows: list[list[int]] = []
-        for y0, y1 in sorted({(r.y0, r.y1) for l, r, _ in added if l == "polycont"}):
-            if rows and y0 <= rows[-1][1]:
-                rows[-1][1] = max(rows[-1][1], y1)
-            else:
-                rows.append([y0, y1])
         diff = [r for l, r, _ in pl.shapes if l in ("ndiff", "pdiff")]
         gates = [Rect(max(s.rect.x0, d.x0), max(s.rect.y0, d.y0), min(s.rect.x1, d.x1),
                       min(s.rect.y1, d.y1)) for s in pl.stripes for d in diff if s.rect.overlaps(d)]
@@ -138,6 +132,17 @@ class Cell:
         def clear(band):
             return all(band.gap(g) >= R.npc_gate_s for g in gates) and \
                 all(band.gap(c) >= R.npc_difflicon_s for c in cuts)
+
+        # one band per contact that has room for it, overlapping ones joined; a contact whose
+        # band would break npc.4 or licon.13 keeps Magic's own npc
+        rows: list[list[int]] = []
+        for y0, y1 in sorted({(r.y0, r.y1) for l, r, _ in added if l == "polycont"}):
+            if not clear(Rect(0, y0 - R.npc_enc, pl.width, y1 + R.npc_enc)):
+                continue
+            if rows and y0 <= rows[-1][1]:
+                rows[-1][1] = max(rows[-1][1], y1)
+            else:
+                rows.append([y0, y1])
 
         out = []
         for y0, y1 in rows:
