@@ -1,0 +1,505 @@
+// idleringbench behavioural models: one sequential UDP per output, derived from each
+// cell's behaviour model; specify delays (ns) from lib/idleringbench__tt.lib at input slew 0.0531 ns, load 0.0036 pF.
+// Mutex arbitration: requests rising in the same step have no defined winner; both
+// grants are then X until a request falls. A request rising while the other is granted
+// waits for that grant to be released.
+`timescale 1ns / 1ps
+
+primitive ac2m_1__Y_udp (Y, A, B);
+  output Y;
+  reg Y;
+  input A, B;
+  table
+    // A B : Y : Y+
+    0 0 : ? : 0;
+    0 1 : 0 : -;
+    0 1 : 1 : -;
+    1 0 : ? : 1;
+    1 1 : ? : 1;
+  endtable
+endprimitive
+
+// ac2m_1: Y = A + Y.B (rises on A, falls on !A.!B; B only acts on the falling edge)
+module ac2m_1 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A;
+  input B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  ac2m_1__Y_udp u_Y (Y, A, B);
+  specify
+    (A => Y) = (0.122, 0.187);
+    (B => Y) = (0.164, 0.164);
+  endspecify
+endmodule
+
+primitive ac2p_1__Y_udp (Y, A, B);
+  output Y;
+  reg Y;
+  input A, B;
+  table
+    // A B : Y : Y+
+    0 0 : ? : 0;
+    0 1 : ? : 0;
+    1 0 : 0 : -;
+    1 0 : 1 : -;
+    1 1 : ? : 1;
+  endtable
+endprimitive
+
+// ac2p_1: Y = A.B + Y.A (rises on A.B, falls on !A; B only acts on the rising edge)
+module ac2p_1 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A;
+  input B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  ac2p_1__Y_udp u_Y (Y, A, B);
+  specify
+    (A => Y) = (0.142, 0.136);
+    (B => Y) = (0.134, 0.134);
+  endspecify
+endmodule
+
+primitive c2_1__Y_udp (Y, A, B);
+  output Y;
+  reg Y;
+  input A, B;
+  table
+    // A B : Y : Y+
+    0 0 : ? : 0;
+    0 1 : 0 : -;
+    0 1 : 1 : -;
+    1 0 : 0 : -;
+    1 0 : 1 : -;
+    1 1 : ? : 1;
+  endtable
+endprimitive
+
+// c2_1: Y = A.B + Y.(A+B)
+module c2_1 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A;
+  input B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  c2_1__Y_udp u_Y (Y, A, B);
+  specify
+    (A => Y) = (0.156, 0.252);
+    (B => Y) = (0.161, 0.254);
+  endspecify
+endmodule
+
+primitive c2_2__Y_udp (Y, A, B);
+  output Y;
+  reg Y;
+  input A, B;
+  table
+    // A B : Y : Y+
+    0 0 : ? : 0;
+    0 1 : 0 : -;
+    0 1 : 1 : -;
+    1 0 : 0 : -;
+    1 0 : 1 : -;
+    1 1 : ? : 1;
+  endtable
+endprimitive
+
+// c2_2: Y = A.B + Y.(A+B)
+module c2_2 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A;
+  input B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  c2_2__Y_udp u_Y (Y, A, B);
+  specify
+    (A => Y) = (0.138, 0.240);
+    (B => Y) = (0.139, 0.237);
+  endspecify
+endmodule
+
+primitive c2_4__Y_udp (Y, A, B);
+  output Y;
+  reg Y;
+  input A, B;
+  table
+    // A B : Y : Y+
+    0 0 : ? : 0;
+    0 1 : 0 : -;
+    0 1 : 1 : -;
+    1 0 : 0 : -;
+    1 0 : 1 : -;
+    1 1 : ? : 1;
+  endtable
+endprimitive
+
+// c2_4: Y = A.B + Y.(A+B)
+module c2_4 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A;
+  input B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  c2_4__Y_udp u_Y (Y, A, B);
+  specify
+    (A => Y) = (0.157, 0.307);
+    (B => Y) = (0.163, 0.313);
+  endspecify
+endmodule
+
+primitive c2d_1__Y_udp (Y, A, B);
+  output Y;
+  reg Y;
+  input A, B;
+  table
+    // A B : Y : Y+
+    0 0 : ? : 0;
+    0 1 : 0 : -;
+    0 1 : 1 : -;
+    1 0 : 0 : -;
+    1 0 : 1 : -;
+    1 1 : ? : 1;
+  endtable
+endprimitive
+
+// c2d_1: Y = A.B + Y.(A+B)
+module c2d_1 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A;
+  input B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  c2d_1__Y_udp u_Y (Y, A, B);
+  specify
+    (A => Y) = (0.200, 0.253);
+    (B => Y) = (0.201, 0.249);
+  endspecify
+endmodule
+
+primitive c2k_1__Y_udp (Y, A, B);
+  output Y;
+  reg Y;
+  input A, B;
+  table
+    // A B : Y : Y+
+    0 0 : ? : 0;
+    0 1 : 0 : -;
+    0 1 : 1 : -;
+    1 0 : 0 : -;
+    1 0 : 1 : -;
+    1 1 : ? : 1;
+  endtable
+endprimitive
+
+// c2k_1: Y = A.B + Y.(A+B)
+module c2k_1 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A;
+  input B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  c2k_1__Y_udp u_Y (Y, A, B);
+  specify
+    (A => Y) = (0.189, 0.343);
+    (B => Y) = (0.194, 0.344);
+  endspecify
+endmodule
+
+primitive c2r_1__Y_udp (Y, A, B, R);
+  output Y;
+  reg Y;
+  input A, B, R;
+  table
+    // A B R : Y : Y+
+    0 0 0 : ? : 0;
+    0 0 1 : ? : 0;
+    0 1 0 : 0 : -;
+    0 1 0 : 1 : -;
+    0 1 1 : ? : 0;
+    1 0 0 : 0 : -;
+    1 0 0 : 1 : -;
+    1 0 1 : ? : 0;
+    1 1 0 : ? : 1;
+    1 1 1 : ? : 0;
+  endtable
+endprimitive
+
+// c2r_1: Y = !R.(A.B + Y.(A+B)) (R = 1 forces Y = 0)
+module c2r_1 (A, B, R, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A;
+  input B;
+  input R;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  c2r_1__Y_udp u_Y (Y, A, B, R);
+  specify
+    (A => Y) = (0.217, 0.258);
+    (B => Y) = (0.220, 0.256);
+    (R => Y) = (0.145, 0.061);
+  endspecify
+endmodule
+
+primitive c2s_1__Y_udp (Y, A, B, S);
+  output Y;
+  reg Y;
+  input A, B, S;
+  table
+    // A B S : Y : Y+
+    0 0 0 : ? : 0;
+    0 0 1 : ? : 1;
+    0 1 0 : 0 : -;
+    0 1 0 : 1 : -;
+    0 1 1 : ? : 1;
+    1 0 0 : 0 : -;
+    1 0 0 : 1 : -;
+    1 0 1 : ? : 1;
+    1 1 0 : ? : 1;
+    1 1 1 : ? : 1;
+  endtable
+endprimitive
+
+// c2s_1: Y = S + A.B + Y.(A+B) (S = 1 forces Y = 1)
+module c2s_1 (A, B, S, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A;
+  input B;
+  input S;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  c2s_1__Y_udp u_Y (Y, A, B, S);
+  specify
+    (A => Y) = (0.174, 0.289);
+    (B => Y) = (0.182, 0.273);
+    (S => Y) = (0.152, 0.337);
+  endspecify
+endmodule
+
+primitive c3_1__Y_udp (Y, A, B, C);
+  output Y;
+  reg Y;
+  input A, B, C;
+  table
+    // A B C : Y : Y+
+    0 0 0 : ? : 0;
+    0 0 1 : 0 : -;
+    0 0 1 : 1 : -;
+    0 1 0 : 0 : -;
+    0 1 0 : 1 : -;
+    0 1 1 : 0 : -;
+    0 1 1 : 1 : -;
+    1 0 0 : 0 : -;
+    1 0 0 : 1 : -;
+    1 0 1 : 0 : -;
+    1 0 1 : 1 : -;
+    1 1 0 : 0 : -;
+    1 1 0 : 1 : -;
+    1 1 1 : ? : 1;
+  endtable
+endprimitive
+
+// c3_1: Y = A.B.C + Y.(A+B+C)
+module c3_1 (A, B, C, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A;
+  input B;
+  input C;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  c3_1__Y_udp u_Y (Y, A, B, C);
+  specify
+    (A => Y) = (0.163, 0.294);
+    (B => Y) = (0.165, 0.304);
+    (C => Y) = (0.164, 0.274);
+  endspecify
+endmodule
+
+primitive mpstage_1__Y_udp (Y, A, B);
+  output Y;
+  reg Y;
+  input A, B;
+  table
+    // A B : Y : Y+
+    0 0 : 0 : -;
+    0 0 : 1 : -;
+    0 1 : ? : 0;
+    1 0 : ? : 1;
+    1 1 : 0 : -;
+    1 1 : 1 : -;
+  endtable
+endprimitive
+
+// mpstage_1: Y = A.!B + Y.(A + !B)
+module mpstage_1 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A;
+  input B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  mpstage_1__Y_udp u_Y (Y, A, B);
+  specify
+    (A => Y) = (0.192, 0.347);
+    (B => Y) = (0.294, 0.381);
+  endspecify
+endmodule
+
+primitive mutex2_1__G1_udp (G1, R1, R2, G2);
+  output G1;
+  reg G1;
+  input R1, R2, G2;
+  table
+    // R1 R2 G2 : G1 : G1+
+    0 0 ? : ? : 0;
+    0 1 ? : ? : 0;
+    1 0 ? : ? : 1;
+    1 1 0 : 1 : -;
+    1 1 1 : 0 : -;
+    1 1 1 : 1 : -;
+  endtable
+endprimitive
+
+primitive mutex2_1__G2_udp (G2, R1, R2, G1);
+  output G2;
+  reg G2;
+  input R1, R2, G1;
+  table
+    // R1 R2 G1 : G2 : G2+
+    0 0 ? : ? : 0;
+    0 1 ? : ? : 1;
+    1 0 ? : ? : 0;
+    1 1 0 : 1 : -;
+    1 1 1 : ? : 0;
+  endtable
+endprimitive
+
+// mutex2_1: n1 = !(R1.n2), n2 = !(R2.n1); G1 = n1 < n2 - Vt, G2 = n2 < n1 - Vt: first request wins, both together resolve to one grant, never both high
+module mutex2_1 (R1, R2, G1, G2
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input R1;
+  input R2;
+  output G1;
+  output G2;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  mutex2_1__G1_udp u_G1 (G1, R1, R2, G2);
+  mutex2_1__G2_udp u_G2 (G2, R1, R2, G1);
+  specify
+    (R1 => G1) = (0.154, 0.126);
+    (R1 => G2) = (0.262, 0.262);
+    (R2 => G1) = (0.261, 0.261);
+    (R2 => G2) = (0.155, 0.126);
+  endspecify
+endmodule
+
+primitive mutex2_2__G1_udp (G1, R1, R2, G2);
+  output G1;
+  reg G1;
+  input R1, R2, G2;
+  table
+    // R1 R2 G2 : G1 : G1+
+    0 0 ? : ? : 0;
+    0 1 ? : ? : 0;
+    1 0 ? : ? : 1;
+    1 1 0 : 1 : -;
+    1 1 1 : 0 : -;
+    1 1 1 : 1 : -;
+  endtable
+endprimitive
+
+primitive mutex2_2__G2_udp (G2, R1, R2, G1);
+  output G2;
+  reg G2;
+  input R1, R2, G1;
+  table
+    // R1 R2 G1 : G2 : G2+
+    0 0 ? : ? : 0;
+    0 1 ? : ? : 1;
+    1 0 ? : ? : 0;
+    1 1 0 : 1 : -;
+    1 1 1 : ? : 0;
+  endtable
+endprimitive
+
+// mutex2_2: n1 = !(R1.n2), n2 = !(R2.n1); G1 = n1 < n2 - Vt, G2 = n2 < n1 - Vt: first request wins, both together resolve to one grant, never both high
+module mutex2_2 (R1, R2, G1, G2
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input R1;
+  input R2;
+  output G1;
+  output G2;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  mutex2_2__G1_udp u_G1 (G1, R1, R2, G2);
+  mutex2_2__G2_udp u_G2 (G2, R1, R2, G1);
+  specify
+    (R1 => G1) = (0.168, 0.153);
+    (R1 => G2) = (0.333, 0.333);
+    (R2 => G1) = (0.333, 0.333);
+    (R2 => G2) = (0.170, 0.155);
+  endspecify
+endmodule
+
