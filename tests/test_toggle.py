@@ -60,6 +60,28 @@ def test_power_up_and_reset():
     assert cell.behaviour({"T": 0, "R": 1}, {"Y0": 0, "Y1": 1}) == {"Y0": 0, "Y1": 0}
 
 
+def _udp_errors(cell, out, lines):
+    """Rows of a two-output cell's UDP that overlap, leave a combination of (T, R, other output,
+    own output) out, or disagree with the behaviour model."""
+    import itertools
+    other = [o for o in cell.outputs if o != out][0]
+    seen, errors = {}, []
+    for line in lines:
+        if not (line.rstrip().endswith(";") and " : " in line):
+            continue
+        ins, q, nxt = (f.split() for f in line.rstrip().rstrip(";").split(":"))
+        for combo in itertools.product(*[(0, 1) if v == "?" else (int(v),) for v in ins + q]):
+            if combo in seen:
+                errors.append(("overlap", line))
+            seen[combo] = combo[-1] if nxt[0] == "-" else int(nxt[0])
+    if len(seen) != 16:
+        errors.append(("rows", len(seen)))
+    for (t, r, o, q), y in seen.items():
+        if y != cell.behaviour({"T": t, "R": r}, {out: q, other: o})[out]:
+            errors.append(("value", (t, r, o, q)))
+    return errors
+
+
 def test_arcs_and_views_of_two_outputs():
     cell = ToggleBehaviour()
     arcs = {(a.pin, a.out, a.in_rise, a.out_rise) for a in find_arcs(cell)}
@@ -69,9 +91,15 @@ def test_arcs_and_views_of_two_outputs():
                       ("T", "Y1", False, True), ("T", "Y1", False, False)}
     wrong = {(a.pin, a.out, a.in_rise, a.out_rise) for a in find_arcs(SlaveOnWrongPhase())}
     assert {a for a in wrong if a[0] == "T"} != t_arcs
-    # every (input, other output, own output) row is defined: 2 x 2 x 2 x 2 per output
+    # every (input, other output, own output) combination, 2 x 2 x 2 x 2 per output, is covered
+    # by exactly one row ('?' expanded) and gives the behaviour model's next output
     for out in cell.outputs:
-        assert sum(line.rstrip().endswith(";") and " : " in line for line in udp(cell, out)) == 16
+        lines = udp(cell, out)
+        assert _udp_errors(cell, out, lines) == []
+        # seeded fault: one row's next state inverted
+        k = next(n for n, l in enumerate(lines) if l.rstrip().endswith(": 1;"))
+        bad = lines[:k] + [lines[k].replace(": 1;", ": 0;")] + lines[k + 1:]
+        assert _udp_errors(cell, out, bad)
     lines, states = statetable(cell)
     assert states == {"Y0": "IQ0", "Y1": "IQ1"}
     assert len(lines[1].split('"')[1].split(",")) == 16

@@ -30,8 +30,11 @@ class AC2P_1(Cell):
     jog clearance on both sides, which measured 7 sites instead of 6; the wider pfet only makes
     the A-fall (Y-fall) path faster.  Output inverter OUT1 0.65/1.00 um.
     Ordering: B next to x in both rows (A at VGND in the n stack, Y at VPWR in the p pair).
-    Euler order (gate columns x A B Y): n  Y -x- VGND -A- m -B- x -Y- m,
-    p  Y -x- VPWR -A- x -B- q | VPWR -Y- q (m, q: the shared nodes of the stacks).
+    Euler order (gate columns Y B A x): n  m -Y- x -B- m -A- VGND -x- Y,
+    p  q -Y- VPWR | q -B- x -A- VPWR -x- Y (m, q: the shared nodes of the stacks).
+    The mirror order (x A B Y) routes as clean, but its A and B poly contacts land where
+    OpenROAD finds no access point for A, B and Y at once (DRT-0087, DRT-0085 in a block);
+    tests/test_flow.py checks every cell in every orientation with OpenROAD's pin_access.
     """
 
     name = "ac2p_1"
@@ -50,10 +53,10 @@ class AC2P_1(Cell):
         return {"Y": prev["Y"]}
 
     stack = Stack(
-        n="Y x VGND A m B x Y m",
-        p="Y x VPWR A x B q|VPWR Y q",
-        wn=(OUT1.n(), REF.n(2), REF.n(2), REF.n(2)),
-        wp=(OUT1.p(), REF.p(2), REF.p(2), REF.p(2)),
+        n="m Y x B m A VGND x Y",
+        p="q Y VPWR|q B x A VPWR x Y",
+        wn=(REF.n(2), REF.n(2), REF.n(2), OUT1.n()),
+        wp=(REF.p(2), REF.p(2), REF.p(2), OUT1.p()),
     )
 
 

@@ -25,6 +25,18 @@ from .netlist import Block
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PLATFORM = "sky130hd"
 HERE = Path(__file__).resolve().parent
+# instance orientations a block may give a cell (LEF SYMMETRY X Y; rows alternate N and FS)
+ORIENTS = ("R0", "MX", "MY", "R180")
+# what openroad_pin_access reports for a cell whose pins each have access points but no
+# conflict-free choice of one per pin (DRT-0087)
+PATTERN = "<no access pattern>"
+
+
+def _platform_var(name: str) -> str:
+    """A `?=` default of the platform's config.mk (the routing layers the flow uses)."""
+    import re
+    text = (FLOW_HOME / "platforms" / PLATFORM / "config.mk").read_text()
+    return re.search(rf"^export {name}\s*\?=\s*(\S+)", text, re.M).group(1)
 UTILISATION = 0.25      # low: few cells, many pins per cell area, and IO pins on every side
 MIN_CORE_UM = 30.0      # the PDN's met4/met5 straps are 27 um apart: the core spans at least one
 CORE_MARGIN_UM = 5.0
@@ -91,7 +103,8 @@ def block_views(block: Block, liberty: Path, cells_dir: Path, out: Path) -> View
 
 def openroad_pin_access(lef: Path, folder: Path) -> dict[str, list[str]]:
     """{macro: [pins]} that OpenROAD's own `pin_access` finds no access point for (DRT-0073), each
-    macro of `lef` placed in a row as placed (N) and flipped (FS) on the platform's tracks: the
+    macro of `lef` placed in each orientation on the platform's tracks and routing layers, and
+    {macro: [PATTERN]} where no conflict-free choice of access points exists (DRT-0087): the
     ground truth that flow/access.py models, in a few seconds instead of a block's flow."""
     import re
     folder.mkdir(parents=True, exist_ok=True)
@@ -103,7 +116,7 @@ def openroad_pin_access(lef: Path, folder: Path) -> dict[str, list[str]]:
         pins = [p for p in re.findall(r"^\s*PIN (\S+)", body, re.M)
                 if p not in ("VPWR", "VGND", "VPB", "VNB")]
         w = macro_sizes(lef)[name][0]
-        for k, orient in enumerate(("R0", "MX")):
+        for k, orient in enumerate(ORIENTS):
             inst = f"u_{name}_{k}"
             v += [f"  wire {inst}_{p};" for p in pins]
             v.append(f"  {name} {inst} (" + ", ".join(f".{p}({inst}_{p})" for p in pins) + ");")
@@ -120,10 +133,14 @@ def openroad_pin_access(lef: Path, folder: Path) -> dict[str, list[str]]:
         f"read_lef {lef}",
         f"read_verilog {folder / 'pa_top.v'}",
         "link_design pa_top",
-        f"initialize_floorplan -die_area {{0 0 {x + 2 * sw:.2f} {6 * sh:.2f}}} "
-        f"-core_area {{0 0 {x + 2 * sw:.2f} {6 * sh:.2f}}} -site unithd",
+        f"initialize_floorplan -die_area {{0 0 {x + 2 * sw:.2f} {10 * sh:.2f}}} "
+        f"-core_area {{0 0 {x + 2 * sw:.2f} {10 * sh:.2f}}} -site unithd",
         f"source {plat / 'make_tracks.tcl'}",
         *place,
+        # as the platform's fastroute.tcl: li1 is no routing layer, so every li1 pin is reached
+        # by an mcon from met1 (without this pin_access also offers li1 and misses DRT-0085)
+        f"set_routing_layers -signal {_platform_var('MIN_ROUTING_LAYER')}-"
+        f"{_platform_var('MAX_ROUTING_LAYER')}",
         'if {[catch {pin_access} e]} { puts "PA_FAILED $e" } else { puts "PA_DONE" }',
     ]) + "\n")
     proc = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True,
@@ -135,6 +152,11 @@ def openroad_pin_access(lef: Path, folder: Path) -> dict[str, list[str]]:
     bad: dict[str, set] = {}
     for inst, pin, cell in re.findall(r"DRT-0073\] No access point for (\S+)/(\S+) \((\S+)\)", out):
         bad.setdefault(cell, set()).add(pin)
+    # every pin has access points, but no choice of one each is free of conflicts (DRT-0085 in a
+    # block's global route)
+    for inst, cell in re.findall(r"DRT-0087\] No valid pattern for unique instance (\S+), "
+                                 r"master is (\S+)\.", out):
+        bad.setdefault(cell, set()).add(PATTERN)
     return {c: sorted(p) for c, p in bad.items()}
 
 
