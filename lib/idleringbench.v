@@ -66,8 +66,8 @@ module ac2p_1 (A, B, Y
 `endif
   ac2p_1__Y_udp u_Y (Y, A, B);
   specify
-    (A => Y) = (0.142, 0.136);
-    (B => Y) = (0.134, 0.134);
+    (A => Y) = (0.149, 0.141);
+    (B => Y) = (0.140, 0.140);
   endspecify
 endmodule
 

@@ -19,6 +19,15 @@ T_START = 0.3e-9     # first set-up edge
 SETUP_SLOT = 1.0e-9  # per set-up edge: internal nodes settle (the outputs hold through them)
 MEASURE_WINDOW = 5.0e-9   # after the measured edge: the slowest output (c2r_1 rising through its NOR's
 # two series pfets into 68 fF at ss: 10-90 % 3.1 ns, 90 % reached 3.6 ns after the edge) settles
+WINDOW_BASE = 1.0e-9      # ... and into no load; in between the window grows with the load, as the
+# settling does (ss tables, every cell: the output is fully settled 0.78, 0.86, 1.0, 1.8 and 3.9 ns
+# after the input's 50 % at the five loads, each under this line by 0.25 ns or more)
+
+
+def window(load: float, slew: float) -> float:
+    """Time after the measured edge starts that a run simulates and integrates energy over: the
+    input ramp (10-90 % slew / 0.8) and the settling at this load."""
+    return slew / 0.8 + WINDOW_BASE + (MEASURE_WINDOW - WINDOW_BASE) * load / LOADS[-1]
 
 
 class ArcError(RuntimeError):
@@ -137,7 +146,7 @@ def arc_bench(cell, pex: Path, arc: Arc, prefix: str, vdd: float, n_setup: int |
         lines.append(f"C{prefix}{o} {prefix}{o} 0 'ld'")
     save = [f"{prefix}{arc.pin}".lower(), f"{prefix}{arc.out}".lower(), f"i(v{prefix}dd)",
             f"i(v{prefix}{arc.pin})".lower()]
-    stop = t_edge + max(SLEWS) / 0.8 + MEASURE_WINDOW
+    stop = t_edge + window(LOADS[-1], SLEWS[-1])
     return Bench(f"{cell.name} {arc.pin}->{arc.out}", lines, save, stop, {pex}), t_edge
 
 

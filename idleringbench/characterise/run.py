@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .arcs import (LOADS, ARC_TMAX, MEASURE_WINDOW, SLEWS, Arc, arc_bench, find_arcs, input_cap,
+from .arcs import (LOADS, ARC_TMAX, SLEWS, Arc, arc_bench, find_arcs, input_cap, window,
                    measure_arc, setup_edges)
 from .function import check_function, function_bench, leakage
 from .models import corner
@@ -56,10 +56,12 @@ def characterise(cells, corner_name: str, build: Path, tables: bool = True,
     runs = [Run(fstop, {"sl": SLEWS[0], "ld": LOADS[0], "tf": 1, "ta": PARKED}, FUNCTION_TMAX)]
     points = []
     if tables:
-        astop = max(b.stop for b in benches if b.name.count("->"))
+        # every arc bench has its measured edge at one time; each run stops when its load settles
+        t_edge = max(t for *_, t in ameta)
         for s in SLEWS:
             for l in LOADS:
-                runs.append(Run(astop, {"sl": s, "ld": l, "tf": PARKED, "ta": 1}, ARC_TMAX))
+                runs.append(Run(t_edge + window(l, s), {"sl": s, "ld": l, "tf": PARKED, "ta": 1},
+                                ARC_TMAX))
                 points.append((s, l))
     progress(f"{corner_name}: {len(benches)} benches, {len(runs)} runs in one ngspice session")
     waves = run_session(corner_name, benches, runs, build / "char" / corner_name,
@@ -73,7 +75,7 @@ def characterise(cells, corner_name: str, build: Path, tables: bool = True,
         w = waves[k + 1]
         for cell, arc, pre, t_edge in ameta:
             out[cell.name].tables.setdefault(arc, {})[(s, l)] = measure_arc(
-                w, arc, pre, t_edge, vdd, MEASURE_WINDOW)
+                w, arc, pre, t_edge, vdd, window(l, s) - 20e-12)
             if (s, l) == (SLEWS[1], LOADS[0]):
                 caps = out[cell.name].pin_cap
                 c = input_cap(w, arc, pre, t_edge, vdd, s / 0.8)

@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 168 | 214 | 191 | 204 | 115 | 48.9 | 23.2 |
+| tt | A→Y | 168 | 214 | 191 | 204 | 115 | 48.8 | 23.2 |
 | tt | B→Y | - | 191 | - | - | 115 | - | 21.1 |
-| ss | A→Y | 239 | 321 | 280 | 281 | 176 | 39.2 | 18.5 |
+| ss | A→Y | 239 | 321 | 280 | 281 | 176 | 39.0 | 18.5 |
 | ss | B→Y | - | 287 | - | - | 176 | - | 16.9 |
 
 Leakage (mean over the reachable states): tt 96.299 nW, ss 8.237 nW

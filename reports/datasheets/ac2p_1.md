@@ -21,8 +21,8 @@ Next outputs for each input combination; `hold`: the output keeps its value.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 2.34 |
-| B | input | 2.20 |
+| A | input | 2.29 |
+| B | input | 2.15 |
 | Y | output | - |
 | VPWR, VGND | supply (met1 rails) | - |
 | VPB, VNB | n-well, p-well (body) | - |
@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 188 | 158 | 173 | 213 | 93 | 43.4 | 28.5 |
-| tt | B→Y | 179 | - | - | 213 | - | 43.4 | - |
-| ss | A→Y | 281 | 228 | 255 | 296 | 142 | 34.6 | 22.9 |
-| ss | B→Y | 265 | - | - | 296 | - | 34.5 | - |
+| tt | A→Y | 195 | 164 | 179 | 218 | 96 | 45.0 | 29.5 |
+| tt | B→Y | 186 | - | - | 219 | - | 45.0 | - |
+| ss | A→Y | 292 | 236 | 264 | 304 | 147 | 35.9 | 23.7 |
+| ss | B→Y | 276 | - | - | 304 | - | 35.8 | - |
 
-Leakage (mean over the reachable states): tt 125.116 nW, ss 29.038 nW
+Leakage (mean over the reachable states): tt 129.512 nW, ss 57.380 nW

@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 202 | 284 | 243 | 199 | 122 | 42.0 | 21.5 |
-| tt | B→Y | 207 | 286 | 247 | 199 | 122 | 43.6 | 22.3 |
-| ss | A→Y | 318 | 428 | 373 | 280 | 186 | 33.3 | 16.6 |
-| ss | B→Y | 326 | 435 | 381 | 280 | 186 | 34.7 | 17.6 |
+| tt | A→Y | 202 | 284 | 243 | 199 | 122 | 42.2 | 21.6 |
+| tt | B→Y | 207 | 286 | 247 | 199 | 122 | 43.5 | 22.3 |
+| ss | A→Y | 318 | 428 | 373 | 280 | 186 | 33.4 | 16.8 |
+| ss | B→Y | 326 | 435 | 381 | 280 | 186 | 34.5 | 17.6 |
 
 Leakage (mean over the reachable states): tt -49.669 nW, ss -18.818 nW

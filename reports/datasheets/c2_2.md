@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 163 | 260 | 212 | 118 | 90 | 48.4 | 35.2 |
+| tt | A→Y | 163 | 260 | 212 | 118 | 90 | 48.7 | 35.4 |
 | tt | B→Y | 164 | 257 | 211 | 118 | 90 | 50.7 | 34.7 |
-| ss | A→Y | 254 | 389 | 321 | 168 | 133 | 38.6 | 27.7 |
+| ss | A→Y | 254 | 389 | 321 | 168 | 133 | 38.9 | 28.0 |
 | ss | B→Y | 255 | 386 | 320 | 168 | 133 | 40.5 | 27.6 |
 
-Leakage (mean over the reachable states): tt -164.254 nW, ss -31.650 nW
+Leakage (mean over the reachable states): tt -164.254 nW, ss -31.651 nW

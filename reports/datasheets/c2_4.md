@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 173 | 324 | 248 | 87 | 99 | 60.2 | 45.7 |
-| tt | B→Y | 179 | 330 | 254 | 87 | 99 | 62.3 | 46.7 |
-| ss | A→Y | 277 | 487 | 382 | 130 | 142 | 48.2 | 35.8 |
-| ss | B→Y | 285 | 498 | 391 | 130 | 142 | 50.0 | 36.9 |
+| tt | A→Y | 173 | 324 | 248 | 87 | 99 | 60.4 | 45.9 |
+| tt | B→Y | 179 | 330 | 254 | 87 | 99 | 62.2 | 46.6 |
+| ss | A→Y | 277 | 487 | 382 | 130 | 142 | 48.4 | 36.1 |
+| ss | B→Y | 285 | 498 | 391 | 130 | 142 | 49.8 | 36.9 |
 
 Leakage (mean over the reachable states): tt -423.266 nW, ss 177.259 nW

@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 258 | 285 | 272 | 226 | 124 | 56.0 | 20.7 |
-| tt | B→Y | 259 | 280 | 270 | 226 | 124 | 56.7 | 21.0 |
-| ss | A→Y | 441 | 431 | 436 | 325 | 189 | 45.3 | 16.1 |
+| tt | A→Y | 258 | 285 | 272 | 226 | 124 | 56.1 | 20.9 |
+| tt | B→Y | 259 | 280 | 270 | 226 | 124 | 56.7 | 20.9 |
+| ss | A→Y | 441 | 431 | 436 | 325 | 189 | 45.5 | 16.3 |
 | ss | B→Y | 441 | 427 | 434 | 325 | 189 | 45.9 | 16.6 |
 
 Leakage (mean over the reachable states): tt -42.108 nW, ss -2.079 nW

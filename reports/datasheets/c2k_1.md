@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 236 | 374 | 305 | 313 | 200 | 60.3 | 49.0 |
-| tt | B→Y | 241 | 374 | 307 | 313 | 200 | 63.0 | 49.6 |
-| ss | A→Y | 348 | 506 | 427 | 437 | 291 | 48.5 | 35.9 |
-| ss | B→Y | 355 | 508 | 431 | 437 | 291 | 50.2 | 36.7 |
+| tt | A→Y | 236 | 374 | 305 | 313 | 200 | 59.6 | 49.3 |
+| tt | B→Y | 241 | 374 | 307 | 313 | 200 | 61.8 | 49.5 |
+| ss | A→Y | 348 | 506 | 427 | 437 | 291 | 47.4 | 36.1 |
+| ss | B→Y | 355 | 508 | 431 | 437 | 291 | 49.0 | 36.4 |
 
 Leakage (mean over the reachable states): tt 154.265 nW, ss 27.359 nW

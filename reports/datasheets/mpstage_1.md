@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 239 | 379 | 309 | 310 | 199 | 62.0 | 49.0 |
-| tt | B→Y | 341 | 413 | 377 | 311 | 199 | 75.6 | 50.1 |
-| ss | A→Y | 354 | 515 | 435 | 433 | 289 | 49.9 | 35.9 |
-| ss | B→Y | 511 | 576 | 544 | 434 | 289 | 60.2 | 37.3 |
+| tt | A→Y | 239 | 379 | 309 | 310 | 199 | 61.0 | 49.3 |
+| tt | B→Y | 341 | 413 | 377 | 311 | 199 | 74.4 | 50.0 |
+| ss | A→Y | 354 | 515 | 435 | 433 | 289 | 48.5 | 36.1 |
+| ss | B→Y | 511 | 576 | 544 | 434 | 289 | 59.1 | 37.0 |
 
 Leakage (mean over the reachable states): tt -56.689 nW, ss 26.305 nW
