@@ -11,7 +11,18 @@ from ..layout.stack import Stack
 from .base import Cell, HOLD, OUT1, REF, REF1, c_element
 
 
-class C2_1(Cell):
+class CElement2(Cell):
+    """What every two-input symmetric C-element shares: pins and function (Muller C)."""
+
+    inputs = ("A", "B")
+    outputs = ("Y",)
+    function = "Y = A.B + Y.(A+B)"
+
+    def behaviour(self, inputs, prev):
+        return {"Y": c_element([inputs["A"], inputs["B"]], prev and prev["Y"])}
+
+
+class C2_1(CElement2):
     """Static symmetric C-element as a mirror majority gate with the output fed back.
 
     x = !(A.B + Y.(A+B)), Y = !x: Y follows A and B when they agree and holds otherwise.
@@ -28,12 +39,6 @@ class C2_1(Cell):
 
     name = "c2_1"
     target_sites = 7
-    inputs = ("A", "B")
-    outputs = ("Y",)
-    function = "Y = A.B + Y.(A+B)"
-
-    def behaviour(self, inputs, prev):
-        return {"Y": c_element([inputs["A"], inputs["B"]], prev and prev["Y"])}
     stack = Stack(
         n="Y x VGND B kn Y x B . A VGND A kn",
         p="Y x VPWR B kp Y x B . A VPWR A kp",
@@ -42,7 +47,7 @@ class C2_1(Cell):
     )
 
 
-class C2K_1(Cell):
+class C2K_1(CElement2):
     """C-element with a weak-feedback keeper (ratioed, lecture 5 'data write': forced overwrite).
 
     The two-deep stacks drive x, the output inverter drives Y, and a keeper inverter (gate Y)
@@ -60,12 +65,6 @@ class C2K_1(Cell):
     width_note = ("the keeper must be long-channel (L = 1.5 um, see the class docstring: no "
                   "L = 0.15 um keeper can be overwritten by the hvt p stack), and its stripe alone "
                   "is 3.3 sites")
-    inputs = ("A", "B")
-    outputs = ("Y",)
-    function = "Y = A.B + Y.(A+B)"
-
-    def behaviour(self, inputs, prev):
-        return {"Y": c_element([inputs["A"], inputs["B"]], prev and prev["Y"])}
     keeper_l = 1.5
     stack = Stack(
         n="VGND A . B x Y VGND x Y",
@@ -76,7 +75,7 @@ class C2K_1(Cell):
     )
 
 
-class C2_2(Cell):
+class C2_2(CElement2):
     """C2_1's function with a doubled output stage: two parallel output inverter columns.
 
     x = !(A.B + Y.(A+B)), Y = !x, as in C2_1; B (late) is again next to x in the A.B branch.
@@ -91,12 +90,6 @@ class C2_2(Cell):
 
     name = "c2_2"
     target_sites = 8
-    inputs = ("A", "B")
-    outputs = ("Y",)
-    function = "Y = A.B + Y.(A+B)"
-
-    def behaviour(self, inputs, prev):
-        return {"Y": c_element([inputs["A"], inputs["B"]], prev and prev["Y"])}
     stack = Stack(
         n="VGND x Y x VGND A . B x Y kn A VGND B kn",
         p="VPWR x Y x VPWR A . B x Y kp A VPWR B kp",
@@ -105,7 +98,7 @@ class C2_2(Cell):
     )
 
 
-class C2_4(Cell):
+class C2_4(CElement2):
     """C2_1's function with four parallel output inverter columns (4 x 0.65/1.00 um).
 
     Same mirror stack and late input (B next to x) as C2_2; the fingers alternate
@@ -121,12 +114,6 @@ class C2_4(Cell):
 
     name = "c2_4"
     target_sites = 11
-    inputs = ("A", "B")
-    outputs = ("Y",)
-    function = "Y = A.B + Y.(A+B)"
-
-    def behaviour(self, inputs, prev):
-        return {"Y": c_element([inputs["A"], inputs["B"]], prev and prev["Y"])}
     stack = Stack(
         n="kn Y x! B . A VGND A kn B VGND x Y x VGND x Y x VGND",
         p="kp Y x! B . A VPWR A kp B VPWR x Y x VPWR x Y x VPWR",

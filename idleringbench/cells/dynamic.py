@@ -7,10 +7,11 @@ ss 1.6 V 100 C, sf 1.8 V 27 C, fs 1.8 V 27 C, ff 1.95 V -40 C; ff_mm/sf_mm for m
 from __future__ import annotations
 
 from ..layout.stack import Stack
-from .base import Cell, HOLD, OUT1, REF1, c_element
+from .base import HOLD, OUT1, REF1
+from .celement import CElement2
 
 
-class C2D_1(Cell):
+class C2D_1(CElement2):
     """Dynamic C-element: plain series stacks drive x, Y = !x, and x is kept in both states.
 
     Function: Y = A.B + Y.(A+B).  B is the late input (library convention, celement.py), so B's
@@ -46,13 +47,6 @@ class C2D_1(Cell):
 
     name = "c2d_1"
     target_sites = 7
-    inputs = ("A", "B")
-    outputs = ("Y",)
-    function = "Y = A.B + Y.(A+B)"
-
-    def behaviour(self, inputs, prev):
-        return {"Y": c_element([inputs["A"], inputs["B"]], prev and prev["Y"])}
-
     stack = Stack(
         n="Y x VGND A m B x Y kn A VGND B kn",
         p="Y x VPWR A mp B x Y VPWR - _ - _",
