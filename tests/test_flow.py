@@ -12,7 +12,7 @@ from idleringbench import cells as library
 from idleringbench.check.magic import ToolError
 from idleringbench.flow.access import access_points, unreachable_pins
 from idleringbench.flow.netlist import KIT, Block, Inst, every_block, ring_block
-from idleringbench.flow.orfs import FLOW_HOME, PinAccessError, block_views, liberty_cells
+from idleringbench.flow.orfs import FLOW_HOME, block_views, liberty_cells
 from idleringbench.flow.signoff import sta_block
 
 from conftest import TEST_BUILD
@@ -221,11 +221,11 @@ def routed(name, tt_lib):
         try:
             _RESULTS[name] = run_block(name, tt_lib, cores=2, out=BLOCKS_DIR,
                                        cells_dir=TEST_BUILD / "cells")
-        except PinAccessError as e:
+        except ToolError as e:   # each test of the block fails with the cause, not only the first
             _RESULTS[name] = e
     r = _RESULTS[name]
-    if isinstance(r, PinAccessError):
-        pytest.xfail(f"cannot be routed yet: {r}")
+    if isinstance(r, ToolError):
+        raise r
     return r
 
 
