@@ -145,3 +145,16 @@
 - Keeping a landing free costs routing time: a second negotiated routing for the cells with a
   hemmed-in pin, and failed orders cost 40 rounds each. Cold build of the 13 cells (8 workers,
   shared machine): 15.6 CPU-min, 4.5 min wall, against 7.7 CPU-min, 2.2 min before.
+- OpenROAD `pin_access` on a bare floorplan also offers li1 as a routing layer, so it finds
+  access that a block (whose floorplan ran the platform's `set_routing_layers -signal met1-met5`)
+  does not: ac2p_1 passed the bare check and stopped the every block in global route with
+  DRT-0085 ("valid access pattern combination not found"), warned as DRT-0087 ("no valid pattern
+  for unique instance"). With the routing layers set, the bare check reproduces it in 3 s.
+  The failure was a three-pin conflict (A, B and the met1 output Y; any two of them pass) and
+  vanished when B's li1 moved 0.02 um: OpenROAD keeps only a few access points per pin, by its
+  own coordinate priorities, before it pairs them, which our geometric model (layout/pinaccess)
+  does not reproduce; OpenROAD itself is the check (tests/test_flow.py, every orientation).
+- OpenROAD names only the first unreachable pin of an instance (DRT-0073), one line per
+  instance: a check that expects a set of pins must expect the cell, not the pin.
+- ngspice 45 `.options klu`: no faster on the characterisation session (50 s with it, 46 s without, for one
+  arc run of all 73 benches); device evaluation, not the matrix, dominates.
