@@ -129,3 +129,29 @@ def test_targets_reported(built):
         cell = library.get(name)
         if rep.sites > cell.target_sites:
             assert cell.width_note, f"{name}: {rep.sites} sites > target {cell.target_sites}, no note"
+
+
+def test_notch_fill_meets_both_shapes_at_full_width():
+    """heal's fill between two li1 shapes that overlap by less than li.1 across the gap (c2d_1's
+    A net: 0.02 um) must meet each shape along the full width, not leave a 0.02 um sliver; the
+    plain gap fill, the seeded fault (what heal drew before), is that sliver."""
+    from idleringbench.layout.router import _fill, _widen
+    from idleringbench.layout.geometry import Rect
+    from idleringbench.tech import RULES as R
+    a, b = Rect(366, 187, 400, 221), Rect(422, 157, 488, 191)
+
+    def meets(f, s):
+        return min(f.y1, s.y1) - max(f.y0, s.y0)
+
+    thin = _fill(a, b)
+    assert min(meets(thin, a), meets(thin, b)) < R.li_w      # the seeded fault is caught
+    wide = _widen(thin, a, b, R.li_w)
+    assert (wide.x0, wide.x1) == (a.x1, b.x0)
+    assert meets(wide, a) >= R.li_w and meets(wide, b) >= R.li_w
+    # the same pair turned on its side (overlap in x)
+    t = lambda r: Rect(r.y0, r.x0, r.y1, r.x1)
+    w2 = _widen(_fill(t(a), t(b)), t(a), t(b), R.li_w)
+    assert w2 == t(wide)
+    # an overlap already as wide as the rule is left alone
+    c = Rect(422, 150, 488, 221)
+    assert _widen(_fill(a, c), a, c, R.li_w) == _fill(a, c)

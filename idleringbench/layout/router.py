@@ -6,6 +6,8 @@ gate and contact columns (x) and on a y grid of half an li1 pitch.  First every 
 poly contact in the channel (on the stripe, or shifted beside it on a poly jog); then the nets are
 routed by negotiated congestion (PathFinder): wires of other nets are soft obstacles whose price
 rises each round until no two nets conflict; device geometry, straps, pads and rails are hard.
+After the first round only the nets in conflict are ripped up, each re-routed against the
+present wires of all the others (McMurchie and Ebeling's schedule, with a capped present factor).
 """
 from __future__ import annotations
 
@@ -34,6 +36,13 @@ POLY_PADS = ((R.licon + 2 * R.licon_poly_enc, R.licon + 2 * R.licon_poly_enc2),
 
 # a landing that displaces another net's met1 costs as much as this much li1 to reach a free one
 LANDING_NET_COST = 2 * R.li_w + 2 * R.li_s
+# negotiation schedule (CellRouter.route): the present-congestion factor grows 1.6x a round up to
+# PRES_MAX; a spot's history costs HIST_COST a round it was contested; a try without a new fewest
+# conflicts in STALL rounds is given up (the caller tries another net order)
+PRES_MAX = 1000.0
+PRES_GROW = 1.6
+HIST_COST = 50
+STALL = 15
 
 
 def _fill(a: Rect, b: Rect) -> Rect:
@@ -44,12 +53,30 @@ def _fill(a: Rect, b: Rect) -> Rect:
                 max(a.y0, b.y0) if a.y1 < b.y0 or b.y1 < a.y0 else min(a.y1, b.y1))
 
 
+def _widen(fill: Rect, a: Rect, b: Rect, mw: int) -> Rect:
+    """A notch fill between a and b, side by side, that meets each of them along at least the
+    width rule: where a and b overlap by less than mw across the gap, the fill alone would be a
+    sliver (li.1/m1.1), so it spans [hi - mw, lo + mw] of the overlap [lo, hi] instead."""
+    if a.x1 < b.x0 or b.x1 < a.x0:        # side by side in x: the overlap is in y
+        lo, hi = fill.y0, fill.y1
+        if 0 < hi - lo < mw:
+            return Rect(fill.x0, max(hi - mw, min(a.y0, b.y0)), fill.x1,
+                        min(lo + mw, max(a.y1, b.y1)))
+    elif a.y1 < b.y0 or b.y1 < a.y0:      # one above the other: the overlap is in x
+        lo, hi = fill.x0, fill.x1
+        if 0 < hi - lo < mw:
+            return Rect(max(hi - mw, min(a.x0, b.x0)), fill.y0,
+                        min(lo + mw, max(a.x1, b.x1)), fill.y1)
+    return fill
+
+
 class RouteError(RuntimeError):
     def __init__(self, msg, net=None, col=None):
         super().__init__(msg)
         self.net, self.col = net, col
 
 
+_GEN = itertools.count()
 BUCKET = 64   # spatial index cell (units): spacing queries look only at shapes in nearby cells
 
 
@@ -57,6 +84,7 @@ BUCKET = 64   # spatial index cell (units): spacing queries look only at shapes 
 class Shapes:
     by_layer: dict = field(default_factory=lambda: defaultdict(list))  # layer -> [(rect, owner)]
     _index: dict = field(default_factory=dict)  # layer -> [count indexed, {(bx, by): [i, ...]}]
+    gen: int = field(default_factory=lambda: next(_GEN))  # tells one set of shapes from another
 
     def add(self, layer, rect, owner):
         lst = self.by_layer[layer]
@@ -100,7 +128,7 @@ class Shapes:
             if o == owner and same_ok:
                 # contacts (licon, mcon) merge only where they coincide; two of one net side by
                 # side still need ct.2/licon.2 spacing
-                if layer not in ("viali", "licon") or r.overlaps(rect):
+                if layer not in ("viali", "licon") or r == rect:
                     continue
             if r.gap(rect) < s:
                 return False
@@ -216,7 +244,7 @@ class CellRouter:
         if not ok:
             return None
         mc = ok[0][0][1]
-        if any(o == net and not r.overlaps(mc) and r.gap(mc) < R.mcon_s
+        if any(o == net and r != mc and r.gap(mc) < R.mcon_s
                for r, o in self.soft.near("viali", mc, R.mcon_s)):
             return None
         best = None
@@ -350,7 +378,7 @@ class CellRouter:
                 base = length * (3.0 if ya == yb else 1.0)
             else:
                 base = length * 1.2
-        cost = (base + self.hist[b] * 20) * (1 + conflicts * self.pres)
+        cost = (base + self.hist[b] * HIST_COST) * (1 + conflicts * self.pres)
         return cost, shapes
 
     def _search(self, net, sources, targets, li_only=False, ends=None):
@@ -401,7 +429,7 @@ class CellRouter:
                 return False
             n, sh = prev[n]
             for l, r in sh:
-                if l == "viali" and not r.overlaps(mc) and r.gap(mc) < R.mcon_s:
+                if l == "viali" and r != mc and r.gap(mc) < R.mcon_s:
                     return True
         return False
 
@@ -579,7 +607,7 @@ class CellRouter:
         """The cheapest pad and way out at `node` for the pin of `net`: (cost, keep-out)."""
         def cost(opt):
             conflicts = self._soft([("metal1", r) for r in opt[1]], net)
-            return (40 + opt[0] + self.hist[node] * 20) * (1 + conflicts * self.pres)
+            return (40 + opt[0] + self.hist[node] * HIST_COST) * (1 + conflicts * self.pres)
         return min(((cost(o), o[1]) for o in self.land_opts[net][node]), key=lambda c: c[0])
 
     def _pin_li(self, p):
@@ -628,23 +656,31 @@ class CellRouter:
         self.hist = defaultdict(float)
         self.pres = 0.5
         self.trace = []
+        # first round: the nets in order, each seeing those laid before it
+        self.soft = Shapes()
+        paths = {net: self._route_one(net, nets) for net in order}
         for _ in range(rounds):
-            self.soft = Shapes()
-            paths = {net: self.route_net(net, *nets[net]) + (
-                         self.route_landing(net, *nets[net]) if net in self.land_opts else [])
-                     for net in order}
-            bad = self._conflicts(paths)
+            bad, losers = self._conflicts(paths)
             self.trace.append(len(bad))
             if not bad:
                 break
+            if len(self.trace) > STALL and min(self.trace[-STALL:]) > min(self.trace[:-STALL]):
+                self._lost(order, losers, f"no progress in {STALL} rounds")
             for node in bad:
                 self.hist[node] += 1
-            self.pres *= 1.6
+            # capped (PathFinder's present factor): past it a conflict already outweighs any
+            # detour in the cell, and a factor growing without end only flattens the search
+            # into "fewest conflicts at any length" until a net finds no path at all
+            self.pres = min(self.pres * PRES_GROW, PRES_MAX)
+            # rip up and re-route only the nets in conflict, each against the present wires of
+            # every other net (a net routed first still sees the others: the whole round does
+            # not restart from an empty cell, which is what kept 12-column cells oscillating)
+            for net in order:
+                if net in losers:
+                    self.soft = self._present(paths, skip=net)
+                    paths[net] = self._route_one(net, nets)
         else:
-            # name the conflicting net routed last: it could not get round the others, so the
-            # caller's next try routes it first
-            lost = [n for n in order if any(node in bad for node, _ in paths[n])][-1]
-            raise RouteError(f"{lost}: nets still conflict after {rounds} rounds", lost)
+            self._lost(order, losers, f"nets still conflict after {rounds} rounds")
         # the landings' keep-outs are not drawn; the notch fills judge drawn metal only
         keep = {id(r) for rs in self.landings.values() for r in rs}
         self.paths = dict(fixed)
@@ -660,14 +696,19 @@ class CellRouter:
     def _notches(self, keep, net):
         """Notches between two wires of another net that `heal` would fill within m1.2 of an
         access point's keep-out: the fill is drawn after routing and would close the landing."""
-        return sum(1 for f, o in self._fills().near("metal1", keep, R.m1_s)
-                   if o != net and f.gap(keep) < R.m1_s)
+        return len(self._notch_nets(keep, net, unique=False))
+
+    def _notch_nets(self, keep, net, unique=True):
+        """The nets (one entry per fill unless `unique`) whose notch fills reach `keep`."""
+        nets = [o for f, o in self._fills().near("metal1", keep, R.m1_s)
+                if o != net and f.gap(keep) < R.m1_s]
+        return set(nets) if unique else nets
 
     def _fills(self):
         """heal's met1 notch fills between the routed wires as they stand (cached until a wire
         is added)."""
         wires = self.soft.by_layer["metal1"]
-        key = (id(self.soft), len(wires))
+        key = (self.soft.gen, len(wires))
         if self._fill_key != key:
             fills = Shapes()
             for k, (a, na) in enumerate(wires):
@@ -680,14 +721,45 @@ class CellRouter:
             self._fill_key, self._fill_set = key, fills
         return self._fill_set
 
+    @staticmethod
+    def _lost(order, losers, why):
+        """Name the conflicting net routed last: it could not get round the others, so the
+        caller's next try routes it first."""
+        lost = [n for n in order if n in losers][-1]
+        raise RouteError(f"{lost}: {why}", lost)
+
+    def _route_one(self, net, nets):
+        """One net's wires and, if its pin needs one, its access point, over the soft shapes."""
+        path = self.route_net(net, *nets[net])
+        if net in self.land_opts:
+            path = path + self.route_landing(net, *nets[net])
+        return path
+
+    def _present(self, paths, skip=None):
+        """The soft obstacles: the routed wires of every net but `skip`."""
+        soft = Shapes()
+        for net, path in paths.items():
+            if net != skip:
+                for _, shapes in path:
+                    for layer, r in shapes:
+                        soft.add(layer, r, net)
+        return soft
+
     def _conflicts(self, paths):
-        """Nodes whose shapes violate spacing to another net's routed shapes."""
-        bad = set()
+        """Nodes whose shapes violate spacing to another net's routed shapes, and their nets."""
+        self.soft = self._present(paths)
+        bad, nets = set(), set()
         for net, path in paths.items():
             for node, shapes in path:
                 if self._soft(shapes, net):
                     bad.add(node)
-        return bad
+                    nets.add(net)
+                    # a notch fill of another net closing this access point is that net's
+                    # conflict too, though its own wires break no rule: it must move as well
+                    for _, r in shapes:
+                        if self._role.get(id(r)):
+                            nets |= self._notch_nets(r, net)
+        return bad, nets
 
     def heal(self):
         """Fill the gap between two shapes of one net closer than the layer's spacing (a notch
@@ -740,8 +812,11 @@ class CellRouter:
             if any(o == na and r.x0 <= fill.x0 and fill.x1 <= r.x1 and r.y0 <= fill.y0
                    and fill.y1 <= r.y1 for r, o in self.sh.near(layer, fill, 0)):
                 continue
-            if self.sh.clear(layer, fill, na):
-                fills.append((fill, na))
+            wide = _widen(fill, a, b, {"locali": R.li_w, "metal1": R.m1_w}[layer])
+            for f in (wide, fill) if wide != fill else (fill,):
+                if self.sh.clear(layer, f, na):
+                    fills.append((f, na))
+                    break
         return fills
 
     def _necks(self, layer):
