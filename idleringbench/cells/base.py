@@ -9,7 +9,7 @@ from ..layout.geometry import Rect, box
 from ..layout.magfile import Label, MagCell
 from ..layout.router import CellRouter, RouteError
 from ..layout.stack import Stack, place
-from ..tech import RULES as R, row as hd_row, to_um
+from ..tech import RULES as R, row as hd_row, to_um, um
 
 SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")   # kit order between inputs and outputs
 
@@ -42,6 +42,10 @@ REF1 = InverterRef(wn=0.21, wp=0.32)
 # Hold branches (devices that only keep a node that the switching stack has already driven, never
 # fighting it) need no drive: minimum width, the least load on the inputs, x and Y.
 HOLD = InverterRef(wn=to_um(R.nfet_wmin), wp=to_um(R.pfet_wmin))
+
+
+# how far a pin's li1 may be lengthened each way (Cell._stretch_pins): one met1 track pitch
+PIN_STRETCH = um(0.34)
 
 
 def c_element(ins: list[int], prev: int | None) -> int:
@@ -180,7 +184,7 @@ class Cell:
             blocker = self._contact_blocker(pl, row)
             if blocker is None:
                 self.pad = tuple(pad)
-                return pl, self._route(pl, row, self._terminals(pl))
+                return pl, self._stretch_pins(pl, self._route(pl, row, self._terminals(pl)))
             col, depth = blocker
             best = None
             for sides in ((col - 1,), (col,), (col - 1, col)):
@@ -196,6 +200,40 @@ class Cell:
                     best = (score, trial)
             pad = best[1]
         raise RouteError(f"{self.name}: gate contacts do not fit after widening by {sum(pad)} units")
+
+    def _stretch_pins(self, pl, added):
+        """Lengthen one li1 rectangle of each li1-only input pin up and down, as far as li.3 allows
+        and by at most PIN_STRETCH each way, as the kit's input pins are tall li1 strips: a
+        block's router then has access points on more met1 tracks and can leave the pin between
+        its neighbours' wires (c2r_1's R and B, each a 0.33 um stub, kept the every block's
+        detailed route from converging)."""
+        li = [(r, n) for l, r, n in pl.shapes + added if l == "locali"]
+        m1 = {n for l, _, n in added if l == "metal1"}
+        out = list(added)
+        for pin in self.inputs:
+            if pin in m1:
+                continue
+            own = [r for r, n in li if n == pin]
+
+            def fits(g, r):
+                return all(g.gap(o) >= R.li_s for o, n in li if n != pin) and \
+                    all(g.touches(o) or g.gap(o) >= R.li_s for o in own if o != r)
+
+            best = None
+            for r in own:
+                if r.w < R.li_w:
+                    continue
+                y0, y1 = r.y0, r.y1
+                while r.y0 - y0 < PIN_STRETCH and fits(Rect(r.x0, y0 - 1, r.x1, y1), r):
+                    y0 -= 1
+                while y1 - r.y1 < PIN_STRETCH and fits(Rect(r.x0, y0, r.x1, y1 + 1), r):
+                    y1 += 1
+                if best is None or y1 - y0 - r.h > best[0]:
+                    best = (y1 - y0 - r.h, Rect(r.x0, y0, r.x1, y1))
+            if best and best[0] > 0:
+                out.append(("locali", best[1], pin))
+                li.append((best[1], pin))
+        return out
 
     def _place(self, row, signal, pad):
         return place(dataclasses.replace(self.stack, pad=tuple(pad)), row, signal)

@@ -18,6 +18,12 @@
    round (PathFinder) until no two nets conflict. Every shape is checked with the rules of
    `tech.py` (Chebyshev gap, stricter than KLayout's euclidean), same-net gaps below spacing are
    filled.
+   **Pin access** (for a block's router, OpenROAD): a pin drawn only in li1 keeps a met1 access
+   point (an mcon pad and a way out, `layout/pinaccess.py`) that the router negotiates like a wire;
+   then each li1-only input pin is lengthened up and down by up to one met1 track (li.3 permitting)
+   so that it offers access points on more tracks, as the kit's tall pin strips do. OpenROAD's own
+   `pin_access`, with the platform's routing layers and every orientation, is the check
+   (tests/test_flow.py).
 4. **draw**: rails (met1 0.48 um + li1 + one mcon per site), nwell overhanging the edges as the kit
    does, pwell, full-width NSDM/PSDM/HVTP mask hints (so implants abut kit taps), labels and ports in
    the kit's pin order (inputs, VGND, VNB, VPB, VPWR, outputs), FIXED_BBOX and LEF properties.
