@@ -33,8 +33,10 @@ class MPSTAGE_1(Cell):
     sf_mm all overwritten).  n stack : p keeper is above 20 at every corner.
     Sizing: stacks two deep, 2 x REF = 0.65/1.00 um (row maximum); output OUT1; the B inverter
     drives only the two Bn gates (fan-out 1.8), so REF widths, n raised to WN_MIN.
-    Euler order Y -x- VGND -Y- x -Bn- . -A- VGND -B- Bn: the output inverter and the keeper share
-    the rail contact and x; the stacks share the rail contact with the B inverter.
+    Euler order Y -x- VGND -A- . -Bn- x -Y- VGND -B- Bn: the output inverter shares the rail
+    contact with the A-Bn stack, the keeper shares x with it and the rail contact with the B
+    inverter.  (The order Y -x- VGND -Y- x -Bn- . -A- VGND -B- Bn routes as clean, but leaves A
+    and B without a conflict-free pair of access points for OpenROAD, DRT-0087.)
     """
 
     name = "mpstage_1"
@@ -59,9 +61,9 @@ class MPSTAGE_1(Cell):
 
     keeper_l = 1.5
     stack = Stack(
-        n="Y x VGND Y x Bn . A VGND B Bn",
-        p="Y x VPWR Y x Bn . A VPWR B Bn",
-        wn=(OUT1.n(), 0.42, REF.n(2), REF.n(2), WN_MIN),
-        wp=(OUT1.p(), 0.42, REF.p(2), REF.p(2), REF.p(1)),
-        l=(None, keeper_l, None, None, None),
+        n="Y x VGND A . Bn x Y VGND B Bn",
+        p="Y x VPWR A . Bn x Y VPWR B Bn",
+        wn=(OUT1.n(), REF.n(2), REF.n(2), 0.42, WN_MIN),
+        wp=(OUT1.p(), REF.p(2), REF.p(2), 0.42, REF.p(1)),
+        l=(None, None, None, keeper_l, None),
     )
