@@ -33,8 +33,8 @@ module ac2m_1 (A, B, Y
 `endif
   ac2m_1__Y_udp u_Y (Y, A, B);
   specify
-    (A => Y) = (0.122, 0.187);
-    (B => Y) = (0.164, 0.164);
+    (A => Y) = (0.120, 0.185);
+    (B => Y) = (0.159, 0.159);
   endspecify
 endmodule
 
@@ -66,8 +66,8 @@ module ac2p_1 (A, B, Y
 `endif
   ac2p_1__Y_udp u_Y (Y, A, B);
   specify
-    (A => Y) = (0.149, 0.141);
-    (B => Y) = (0.140, 0.140);
+    (A => Y) = (0.143, 0.137);
+    (B => Y) = (0.134, 0.134);
   endspecify
 endmodule
 
@@ -100,8 +100,8 @@ module c2_1 (A, B, Y
 `endif
   c2_1__Y_udp u_Y (Y, A, B);
   specify
-    (A => Y) = (0.156, 0.252);
-    (B => Y) = (0.161, 0.254);
+    (A => Y) = (0.150, 0.221);
+    (B => Y) = (0.154, 0.223);
   endspecify
 endmodule
 
@@ -134,8 +134,8 @@ module c2_2 (A, B, Y
 `endif
   c2_2__Y_udp u_Y (Y, A, B);
   specify
-    (A => Y) = (0.138, 0.240);
-    (B => Y) = (0.139, 0.237);
+    (A => Y) = (0.138, 0.241);
+    (B => Y) = (0.139, 0.234);
   endspecify
 endmodule
 
@@ -168,8 +168,8 @@ module c2_4 (A, B, Y
 `endif
   c2_4__Y_udp u_Y (Y, A, B);
   specify
-    (A => Y) = (0.157, 0.307);
-    (B => Y) = (0.163, 0.313);
+    (A => Y) = (0.158, 0.308);
+    (B => Y) = (0.164, 0.315);
   endspecify
 endmodule
 
@@ -202,8 +202,8 @@ module c2d_1 (A, B, Y
 `endif
   c2d_1__Y_udp u_Y (Y, A, B);
   specify
-    (A => Y) = (0.200, 0.253);
-    (B => Y) = (0.201, 0.249);
+    (A => Y) = (0.195, 0.251);
+    (B => Y) = (0.194, 0.243);
   endspecify
 endmodule
 
@@ -236,8 +236,8 @@ module c2k_1 (A, B, Y
 `endif
   c2k_1__Y_udp u_Y (Y, A, B);
   specify
-    (A => Y) = (0.189, 0.343);
-    (B => Y) = (0.194, 0.344);
+    (A => Y) = (0.188, 0.342);
+    (B => Y) = (0.192, 0.342);
   endspecify
 endmodule
 
@@ -275,9 +275,9 @@ module c2r_1 (A, B, R, Y
 `endif
   c2r_1__Y_udp u_Y (Y, A, B, R);
   specify
-    (A => Y) = (0.217, 0.258);
-    (B => Y) = (0.220, 0.256);
-    (R => Y) = (0.145, 0.061);
+    (A => Y) = (0.237, 0.235);
+    (B => Y) = (0.239, 0.234);
+    (R => Y) = (0.166, 0.050);
   endspecify
 endmodule
 
@@ -315,9 +315,9 @@ module c2s_1 (A, B, S, Y
 `endif
   c2s_1__Y_udp u_Y (Y, A, B, S);
   specify
-    (A => Y) = (0.174, 0.289);
-    (B => Y) = (0.182, 0.273);
-    (S => Y) = (0.152, 0.337);
+    (A => Y) = (0.177, 0.294);
+    (B => Y) = (0.184, 0.277);
+    (S => Y) = (0.154, 0.342);
   endspecify
 endmodule
 
@@ -359,7 +359,7 @@ module c3_1 (A, B, C, Y
 `endif
   c3_1__Y_udp u_Y (Y, A, B, C);
   specify
-    (A => Y) = (0.163, 0.294);
+    (A => Y) = (0.164, 0.294);
     (B => Y) = (0.165, 0.304);
     (C => Y) = (0.164, 0.274);
   endspecify
@@ -394,8 +394,8 @@ module mpstage_1 (A, B, Y
 `endif
   mpstage_1__Y_udp u_Y (Y, A, B);
   specify
-    (A => Y) = (0.192, 0.347);
-    (B => Y) = (0.294, 0.381);
+    (A => Y) = (0.197, 0.356);
+    (B => Y) = (0.295, 0.385);
   endspecify
 endmodule
 
@@ -445,9 +445,9 @@ module mutex2_1 (R1, R2, G1, G2
   mutex2_1__G2_udp u_G2 (G2, R1, R2, G1);
   specify
     (R1 => G1) = (0.154, 0.126);
-    (R1 => G2) = (0.262, 0.262);
-    (R2 => G1) = (0.261, 0.261);
-    (R2 => G2) = (0.155, 0.126);
+    (R1 => G2) = (0.263, 0.263);
+    (R2 => G1) = (0.262, 0.262);
+    (R2 => G2) = (0.156, 0.127);
   endspecify
 endmodule
 
@@ -496,10 +496,10 @@ module mutex2_2 (R1, R2, G1, G2
   mutex2_2__G1_udp u_G1 (G1, R1, R2, G2);
   mutex2_2__G2_udp u_G2 (G2, R1, R2, G1);
   specify
-    (R1 => G1) = (0.168, 0.153);
-    (R1 => G2) = (0.333, 0.333);
-    (R2 => G1) = (0.333, 0.333);
-    (R2 => G2) = (0.170, 0.155);
+    (R1 => G1) = (0.170, 0.155);
+    (R1 => G2) = (0.340, 0.340);
+    (R2 => G1) = (0.338, 0.338);
+    (R2 => G2) = (0.172, 0.156);
   endspecify
 endmodule
 

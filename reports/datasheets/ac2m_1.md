@@ -21,8 +21,8 @@ Next outputs for each input combination; `hold`: the output keeps its value.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 2.27 |
-| B | input | 1.96 |
+| A | input | 2.43 |
+| B | input | 1.99 |
 | Y | output | - |
 | VPWR, VGND | supply (met1 rails) | - |
 | VPB, VNB | n-well, p-well (body) | - |
@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 168 | 214 | 191 | 204 | 115 | 48.8 | 23.2 |
-| tt | B→Y | - | 191 | - | - | 115 | - | 21.1 |
-| ss | A→Y | 239 | 321 | 280 | 281 | 176 | 39.0 | 18.5 |
-| ss | B→Y | - | 287 | - | - | 176 | - | 16.9 |
+| tt | A→Y | 166 | 212 | 189 | 203 | 113 | 48.2 | 23.0 |
+| tt | B→Y | - | 186 | - | - | 113 | - | 20.7 |
+| ss | A→Y | 236 | 318 | 277 | 279 | 173 | 38.5 | 18.3 |
+| ss | B→Y | - | 280 | - | - | 173 | - | 16.6 |
 
-Leakage (mean over the reachable states): tt 96.299 nW, ss 8.237 nW
+Leakage (mean over the reachable states): tt 126.797 nW, ss 13.760 nW

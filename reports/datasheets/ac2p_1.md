@@ -21,8 +21,8 @@ Next outputs for each input combination; `hold`: the output keeps its value.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 2.29 |
-| B | input | 2.15 |
+| A | input | 2.40 |
+| B | input | 2.24 |
 | Y | output | - |
 | VPWR, VGND | supply (met1 rails) | - |
 | VPB, VNB | n-well, p-well (body) | - |
@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 195 | 164 | 179 | 218 | 96 | 45.0 | 29.5 |
-| tt | B→Y | 186 | - | - | 219 | - | 45.0 | - |
-| ss | A→Y | 292 | 236 | 264 | 304 | 147 | 35.9 | 23.7 |
-| ss | B→Y | 276 | - | - | 304 | - | 35.8 | - |
+| tt | A→Y | 188 | 159 | 174 | 212 | 92 | 43.5 | 28.2 |
+| tt | B→Y | 180 | - | - | 212 | - | 43.5 | - |
+| ss | A→Y | 282 | 229 | 256 | 294 | 141 | 34.6 | 22.6 |
+| ss | B→Y | 267 | - | - | 294 | - | 34.6 | - |
 
-Leakage (mean over the reachable states): tt 129.512 nW, ss 57.380 nW
+Leakage (mean over the reachable states): tt 117.803 nW, ss 40.147 nW

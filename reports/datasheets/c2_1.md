@@ -21,15 +21,15 @@ Next outputs for each input combination; `hold`: the output keeps its value.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 2.75 |
-| B | input | 3.07 |
+| A | input | 4.23 |
+| B | input | 4.56 |
 | Y | output | - |
 | VPWR, VGND | supply (met1 rails) | - |
 | VPB, VNB | n-well, p-well (body) | - |
 
 ## Size
 
-7 sites of unithd (3.22 um x 2.72 um), beside the kit's maj3_1 (8 sites) and dlxtp_1 (12 sites).
+8 sites of unithd (3.68 um x 2.72 um), beside the kit's maj3_1 (8 sites) and dlxtp_1 (12 sites).
 
 ## Function bench (post-layout, tt)
 
@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 202 | 284 | 243 | 199 | 122 | 42.2 | 21.6 |
-| tt | B→Y | 207 | 286 | 247 | 199 | 122 | 43.5 | 22.3 |
-| ss | A→Y | 318 | 428 | 373 | 280 | 186 | 33.4 | 16.8 |
-| ss | B→Y | 326 | 435 | 381 | 280 | 186 | 34.5 | 17.6 |
+| tt | A→Y | 196 | 249 | 223 | 207 | 114 | 44.8 | 29.9 |
+| tt | B→Y | 201 | 251 | 226 | 207 | 114 | 46.5 | 30.3 |
+| ss | A→Y | 295 | 373 | 334 | 287 | 173 | 35.8 | 23.7 |
+| ss | B→Y | 302 | 378 | 340 | 287 | 173 | 37.1 | 24.3 |
 
-Leakage (mean over the reachable states): tt -49.669 nW, ss -18.818 nW
+Leakage (mean over the reachable states): tt 8.569 nW, ss 5.498 nW

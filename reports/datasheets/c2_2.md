@@ -21,8 +21,8 @@ Next outputs for each input combination; `hold`: the output keeps its value.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 4.72 |
-| B | input | 4.52 |
+| A | input | 4.78 |
+| B | input | 4.47 |
 | Y | output | - |
 | VPWR, VGND | supply (met1 rails) | - |
 | VPB, VNB | n-well, p-well (body) | - |
@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 163 | 260 | 212 | 118 | 90 | 48.7 | 35.4 |
-| tt | B→Y | 164 | 257 | 211 | 118 | 90 | 50.7 | 34.7 |
-| ss | A→Y | 254 | 389 | 321 | 168 | 133 | 38.9 | 28.0 |
-| ss | B→Y | 255 | 386 | 320 | 168 | 133 | 40.5 | 27.6 |
+| tt | A→Y | 163 | 262 | 212 | 118 | 90 | 48.5 | 35.6 |
+| tt | B→Y | 164 | 254 | 209 | 118 | 90 | 50.4 | 34.9 |
+| ss | A→Y | 254 | 391 | 323 | 168 | 133 | 38.7 | 28.2 |
+| ss | B→Y | 255 | 382 | 319 | 168 | 133 | 40.2 | 27.8 |
 
-Leakage (mean over the reachable states): tt -164.254 nW, ss -31.651 nW
+Leakage (mean over the reachable states): tt -162.738 nW, ss -32.038 nW

@@ -21,8 +21,8 @@ Next outputs for each input combination; `hold`: the output keeps its value.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 4.20 |
-| B | input | 4.44 |
+| A | input | 4.21 |
+| B | input | 4.47 |
 | Y | output | - |
 | VPWR, VGND | supply (met1 rails) | - |
 | VPB, VNB | n-well, p-well (body) | - |
@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 173 | 324 | 248 | 87 | 99 | 60.4 | 45.9 |
-| tt | B→Y | 179 | 330 | 254 | 87 | 99 | 62.2 | 46.6 |
-| ss | A→Y | 277 | 487 | 382 | 130 | 142 | 48.4 | 36.1 |
-| ss | B→Y | 285 | 498 | 391 | 130 | 142 | 49.8 | 36.9 |
+| tt | A→Y | 174 | 325 | 249 | 87 | 99 | 60.6 | 46.1 |
+| tt | B→Y | 180 | 331 | 255 | 87 | 99 | 62.4 | 46.9 |
+| ss | A→Y | 279 | 489 | 384 | 130 | 144 | 48.5 | 36.3 |
+| ss | B→Y | 287 | 500 | 393 | 130 | 144 | 50.0 | 37.1 |
 
-Leakage (mean over the reachable states): tt -423.266 nW, ss 177.259 nW
+Leakage (mean over the reachable states): tt -387.871 nW, ss 168.510 nW

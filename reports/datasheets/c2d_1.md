@@ -21,8 +21,8 @@ Next outputs for each input combination; `hold`: the output keeps its value.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 2.54 |
-| B | input | 2.57 |
+| A | input | 2.69 |
+| B | input | 2.56 |
 | Y | output | - |
 | VPWR, VGND | supply (met1 rails) | - |
 | VPB, VNB | n-well, p-well (body) | - |
@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 258 | 285 | 272 | 226 | 124 | 56.1 | 20.9 |
-| tt | B→Y | 259 | 280 | 270 | 226 | 124 | 56.7 | 20.9 |
-| ss | A→Y | 441 | 431 | 436 | 325 | 189 | 45.5 | 16.3 |
-| ss | B→Y | 441 | 427 | 434 | 325 | 189 | 45.9 | 16.6 |
+| tt | A→Y | 252 | 282 | 267 | 225 | 121 | 54.7 | 21.2 |
+| tt | B→Y | 252 | 274 | 263 | 225 | 121 | 55.5 | 20.9 |
+| ss | A→Y | 429 | 427 | 428 | 323 | 184 | 44.2 | 16.6 |
+| ss | B→Y | 426 | 415 | 421 | 323 | 184 | 44.8 | 16.5 |
 
-Leakage (mean over the reachable states): tt -42.108 nW, ss -2.079 nW
+Leakage (mean over the reachable states): tt -45.648 nW, ss 3.556 nW

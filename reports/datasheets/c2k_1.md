@@ -21,8 +21,8 @@ Next outputs for each input combination; `hold`: the output keeps its value.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 2.11 |
-| B | input | 2.27 |
+| A | input | 2.19 |
+| B | input | 2.36 |
 | Y | output | - |
 | VPWR, VGND | supply (met1 rails) | - |
 | VPB, VNB | n-well, p-well (body) | - |
@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 236 | 374 | 305 | 313 | 200 | 59.6 | 49.3 |
-| tt | B→Y | 241 | 374 | 307 | 313 | 200 | 61.8 | 49.5 |
-| ss | A→Y | 348 | 506 | 427 | 437 | 291 | 47.4 | 36.1 |
-| ss | B→Y | 355 | 508 | 431 | 437 | 291 | 49.0 | 36.4 |
+| tt | A→Y | 234 | 373 | 303 | 310 | 198 | 59.2 | 48.8 |
+| tt | B→Y | 239 | 373 | 306 | 310 | 198 | 61.4 | 49.1 |
+| ss | A→Y | 346 | 505 | 425 | 433 | 288 | 47.2 | 35.7 |
+| ss | B→Y | 353 | 506 | 429 | 433 | 288 | 48.7 | 36.1 |
 
-Leakage (mean over the reachable states): tt 154.265 nW, ss 27.359 nW
+Leakage (mean over the reachable states): tt 141.483 nW, ss 33.840 nW

@@ -25,16 +25,16 @@ Next outputs for each input combination; `hold`: the output keeps its value.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 2.81 |
-| B | input | 2.99 |
-| R | input | 1.88 |
+| A | input | 4.84 |
+| B | input | 4.52 |
+| R | input | 2.35 |
 | Y | output | - |
 | VPWR, VGND | supply (met1 rails) | - |
 | VPB, VNB | n-well, p-well (body) | - |
 
 ## Size
 
-8 sites of unithd (3.68 um x 2.72 um), beside the kit's maj3_1 (8 sites) and dlxtp_1 (12 sites).
+9 sites of unithd (4.14 um x 2.72 um), beside the kit's maj3_1 (8 sites) and dlxtp_1 (12 sites).
 
 ## Function bench (post-layout, tt)
 
@@ -52,11 +52,11 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 311 | 290 | 300 | 400 | 124 | 43.1 | 22.7 |
-| tt | B→Y | 314 | 288 | 301 | 400 | 125 | 44.4 | 22.8 |
-| tt | R→Y | 235 | 93 | 164 | 399 | 127 | 43.7 | 3.4 |
-| ss | A→Y | 481 | 438 | 459 | 571 | 189 | 34.1 | 17.6 |
-| ss | B→Y | 483 | 438 | 461 | 571 | 190 | 35.1 | 18.0 |
-| ss | R→Y | 338 | 173 | 255 | 568 | 257 | 34.5 | 2.9 |
+| tt | A→Y | 331 | 263 | 297 | 440 | 122 | 48.0 | 32.9 |
+| tt | B→Y | 333 | 261 | 297 | 440 | 122 | 50.3 | 31.8 |
+| tt | R→Y | 257 | 69 | 163 | 438 | 91 | 47.8 | 4.8 |
+| ss | A→Y | 501 | 394 | 447 | 628 | 186 | 38.5 | 26.1 |
+| ss | B→Y | 502 | 395 | 449 | 628 | 186 | 40.2 | 25.5 |
+| ss | R→Y | 371 | 100 | 236 | 626 | 141 | 38.0 | 4.1 |
 
-Leakage (mean over the reachable states): tt -1.738 nW, ss 21.966 nW
+Leakage (mean over the reachable states): tt -2.776 nW, ss 34.394 nW

@@ -25,9 +25,9 @@ Next outputs for each input combination; `hold`: the output keeps its value.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 3.06 |
-| B | input | 3.40 |
-| S | input | 1.82 |
+| A | input | 3.12 |
+| B | input | 3.44 |
+| S | input | 1.91 |
 | Y | output | - |
 | VPWR, VGND | supply (met1 rails) | - |
 | VPB, VNB | n-well, p-well (body) | - |
@@ -52,11 +52,11 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 221 | 324 | 273 | 207 | 138 | 42.2 | 26.9 |
-| tt | B→Y | 229 | 307 | 268 | 207 | 138 | 43.9 | 26.6 |
-| tt | S→Y | 198 | 372 | 285 | 204 | 138 | 50.6 | 29.4 |
-| ss | A→Y | 353 | 490 | 422 | 292 | 209 | 33.6 | 21.1 |
-| ss | B→Y | 366 | 469 | 417 | 292 | 209 | 35.0 | 21.0 |
-| ss | S→Y | 329 | 562 | 445 | 287 | 208 | 40.1 | 23.0 |
+| tt | A→Y | 224 | 328 | 276 | 207 | 139 | 42.4 | 27.3 |
+| tt | B→Y | 232 | 312 | 272 | 207 | 139 | 44.2 | 27.0 |
+| tt | S→Y | 200 | 377 | 288 | 204 | 139 | 50.7 | 29.8 |
+| ss | A→Y | 357 | 497 | 427 | 293 | 210 | 33.7 | 21.4 |
+| ss | B→Y | 370 | 476 | 423 | 293 | 210 | 35.2 | 21.3 |
+| ss | S→Y | 332 | 570 | 451 | 288 | 210 | 40.2 | 23.4 |
 
-Leakage (mean over the reachable states): tt 73.096 nW, ss 32.110 nW
+Leakage (mean over the reachable states): tt 71.333 nW, ss 31.114 nW

@@ -25,9 +25,9 @@ Next outputs for each input combination; `hold`: the output keeps its value.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 3.30 |
-| B | input | 3.83 |
-| C | input | 3.51 |
+| A | input | 3.34 |
+| B | input | 3.86 |
+| C | input | 3.53 |
 | Y | output | - |
 | VPWR, VGND | supply (met1 rails) | - |
 | VPB, VNB | n-well, p-well (body) | - |
@@ -52,11 +52,11 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 210 | 328 | 269 | 200 | 129 | 42.2 | 25.5 |
-| tt | B→Y | 212 | 339 | 275 | 201 | 130 | 43.0 | 26.4 |
-| tt | C→Y | 211 | 309 | 260 | 200 | 129 | 44.2 | 24.2 |
-| ss | A→Y | 327 | 491 | 409 | 282 | 196 | 33.4 | 19.8 |
-| ss | B→Y | 328 | 504 | 416 | 282 | 197 | 33.8 | 20.4 |
-| ss | C→Y | 327 | 470 | 398 | 281 | 196 | 35.2 | 19.2 |
+| tt | A→Y | 211 | 328 | 269 | 200 | 129 | 42.1 | 25.7 |
+| tt | B→Y | 212 | 338 | 275 | 201 | 130 | 43.0 | 26.4 |
+| tt | C→Y | 211 | 308 | 260 | 200 | 129 | 44.2 | 24.2 |
+| ss | A→Y | 328 | 491 | 409 | 282 | 196 | 33.4 | 19.9 |
+| ss | B→Y | 329 | 504 | 416 | 283 | 197 | 33.8 | 20.4 |
+| ss | C→Y | 327 | 469 | 398 | 282 | 196 | 35.3 | 19.2 |
 
-Leakage (mean over the reachable states): tt 7.629 nW, ss 11.496 nW
+Leakage (mean over the reachable states): tt 7.680 nW, ss 11.583 nW

@@ -21,8 +21,8 @@ Next outputs for each input combination; `hold`: the output keeps its value.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 2.18 |
-| B | input | 1.69 |
+| A | input | 2.30 |
+| B | input | 1.61 |
 | Y | output | - |
 | VPWR, VGND | supply (met1 rails) | - |
 | VPB, VNB | n-well, p-well (body) | - |
@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 239 | 379 | 309 | 310 | 199 | 61.0 | 49.3 |
-| tt | B→Y | 341 | 413 | 377 | 311 | 199 | 74.4 | 50.0 |
-| ss | A→Y | 354 | 515 | 435 | 433 | 289 | 48.5 | 36.1 |
-| ss | B→Y | 511 | 576 | 544 | 434 | 289 | 59.1 | 37.0 |
+| tt | A→Y | 244 | 387 | 315 | 316 | 203 | 62.0 | 49.9 |
+| tt | B→Y | 342 | 416 | 379 | 316 | 203 | 75.7 | 49.8 |
+| ss | A→Y | 362 | 526 | 444 | 441 | 295 | 49.3 | 36.5 |
+| ss | B→Y | 513 | 580 | 547 | 441 | 295 | 60.1 | 36.8 |
 
-Leakage (mean over the reachable states): tt -56.689 nW, ss 26.305 nW
+Leakage (mean over the reachable states): tt -39.999 nW, ss -5.328 nW

@@ -25,8 +25,8 @@ Undefined (no behaviour; a simulation gives X):
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| R1 | input | 2.04 |
-| R2 | input | 2.03 |
+| R1 | input | 2.13 |
+| R2 | input | 2.09 |
 | G1 | output | - |
 | G2 | output | - |
 | VPWR, VGND | supply (met1 rails) | - |
@@ -52,13 +52,13 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | R1→G1 | 210 | 173 | 191 | 176 | 67 | 55.5 | 25.6 |
-| tt | R1→G2 | 373 | - | - | 178 | - | 88.7 | - |
-| tt | R2→G1 | 372 | - | - | 175 | - | 88.8 | - |
-| tt | R2→G2 | 213 | 175 | 194 | 179 | 68 | 56.1 | 26.2 |
-| ss | R1→G1 | 330 | 249 | 290 | 256 | 97 | 44.4 | 20.2 |
-| ss | R1→G2 | 563 | - | - | 259 | - | 70.6 | - |
-| ss | R2→G1 | 561 | - | - | 255 | - | 70.6 | - |
-| ss | R2→G2 | 335 | 252 | 294 | 260 | 99 | 44.9 | 20.7 |
+| tt | R1→G1 | 213 | 176 | 194 | 177 | 67 | 56.1 | 25.8 |
+| tt | R1→G2 | 380 | - | - | 179 | - | 90.3 | - |
+| tt | R2→G1 | 378 | - | - | 176 | - | 89.9 | - |
+| tt | R2→G2 | 214 | 176 | 195 | 179 | 68 | 56.8 | 26.1 |
+| ss | R1→G1 | 335 | 253 | 294 | 257 | 98 | 44.9 | 20.4 |
+| ss | R1→G2 | 574 | - | - | 260 | - | 71.9 | - |
+| ss | R2→G1 | 570 | - | - | 256 | - | 71.5 | - |
+| ss | R2→G2 | 338 | 254 | 296 | 261 | 100 | 45.5 | 20.6 |
 
-Leakage (mean over the reachable states): tt 497.486 nW, ss -17.283 nW
+Leakage (mean over the reachable states): tt 539.485 nW, ss 21.552 nW
