@@ -9,62 +9,75 @@ with a hand-drawn xschem schematic in netgen.
 ## Set-up (two commands)
 
 ```sh
-make        # installs into build/venv and runs `idleringbench cells all` (default corner)
+make        # installs into build/venv and runs `idleringbench cells all` (default corner tt)
 make test   # runs the tests (what .ci/run runs on a clean clone)
 ```
 
-`make test` (= `bash .ci/run`) builds every cell, checks seeded faults, the abutment arrays and
-characterises at tt and ss; about 5 minutes on 8 cores. `.ci/run` prints each stage's time.
+`make test` builds every cell (DRC, LVS), seeds faults into each and checks that every check
+catches its fault, tiles the cells against each other and the kit's taps and inverters,
+characterises the extracted cells at tt and ss and compares the regenerated Liberty, LEF and
+Verilog with the committed ones, simulates the test structures, and places and routes the two
+OpenROAD blocks with signoff. It prints the wall time of each test file. On a 2-core machine
+(`taskset -c 0,1 bash .ci/run` on a clean clone) it took 50 minutes on 2026-12-16, characterisation
+27 of them (since then each arc run stops when its load has settled: about a third less);
+everything is parallel per cell and per corner.
 
 ## Using it
 
 ```sh
 idleringbench cells c2_1 c2k_1    # write .mag, run DRC (Magic + KLayout), extract, LVS
 idleringbench cells all           # every cell; also regenerates reports/widths.md
-idleringbench characterise --corner tt --corner ss   # post-layout function + NLDM; Liberty
-idleringbench lib                 # all of the above, plus LEF, Verilog, reports/compare.md
+idleringbench characterise all --corner tt --corner ss   # post-layout function + NLDM tables
+idleringbench lib                 # cells, tt and ss Liberty, LEF, Verilog, datasheets, compare.md
+make corners [CORNERS=ff_n40C_1v95]   # the kit's other PVT points (not committed)
+idleringbench originality         # XOR of every cell against every kit cell: reports/originality.md
+idleringbench faults --report     # seeded fault campaign: reports/faults.md
 idleringbench padbuffer --load 10p --corner tt   # measured gamma, tapered pad buffers
 idleringbench mutex-tau --corner ss              # mutex tau, T0; grant overlap check
 idleringbench margins --corner ss                # c2d_1 keeper hold, c2k_1 overwrite margin
-idleringbench block ring every    # ORFS (sky130hd) place and route; Magic + KLayout DRC, netgen LVS
-                                  # of the merged GDS, OpenSTA (--liberty PATH, --cores N)
 idleringbench ring --stages 9 --tokens 3 --corner tt   # token ring of mpstage_1 + kit inv ring
 idleringbench ring --stages 9 --sweep                  # period against tokens (the triangle)
 idleringbench chain --cell c2_1 --length 32            # delay chain vs the cell's Liberty
 idleringbench array --rows 8 --cols 8 --dut c2r_1      # kit decoder + mux2_1 tree around the DUT
+idleringbench block ring every    # ORFS (sky130hd) place and route; Magic + KLayout DRC, netgen LVS
+                                  # of the merged GDS, OpenSTA (--liberty PATH, --cores N)
 ```
 
-The three structure commands write a short report and plot to `reports/structures/` (mutex-tau and
-margins need `idleringbench cells mutex2_1 mutex2_2 c2d_1 c2k_1` first).
-
-
-The structures (`idleringbench/structures/`) simulate our extracted cells with the kit's cell spice
-(referenced in place) in one ngspice session per corner and write a short report and plot under
-`reports/structures/`. Impossible parameters are one-line errors with exit code 2. Ring tokens
-follow the 4-phase convention: one token is a valid and an empty handshake token, so a ring of N
-stages oscillates with 1 <= T <= (N-1)/2 tokens (see `structures/ring.py`).
-
-One line per cell: width in sites, DRC error counts (Magic `drc(full)` and the kit's
-`sky130A_mr.drc` with feol/beol/offgrid), LVS verdict, time. It exits non-zero on any failure and
-prints why. Everything it writes goes under `build/` (never committed): per cell
-`build/cells/<cell>/` holds the `.mag`, the cell placed between two kit
+Bad input (an unknown cell or corner, an impossible ring) is a one-line error with exit code 2;
+long runs print a progress line per cell or corner. Everything generated goes under `build/`
+(never committed); per cell `build/cells/<cell>/` holds the `.mag`, the cell between two kit
 `sky130_fd_sc_hd__tapvpwrvgnd_1` cells (referenced, not copied), its GDS, the LVS and parasitic
-extractions, the schematic netlist and the netgen report.
+extractions, the schematic netlist and the netgen report. `cells` prints one line per cell: width
+in sites, DRC counts (Magic `drc(full)` and the kit's `sky130A_mr.drc` with feol/beol/offgrid), LVS
+verdict, time. The structures write a short report and plot to `reports/structures/`.
+
+## What is committed
+
+- `lib/idleringbench__tt.lib`, `lib/idleringbench__ss.lib`, `lib/idleringbench.lef`,
+  `lib/idleringbench.v` (UDP + specify), `reports/datasheets/<cell>.md`;
+- `reports/widths.md` (sites against the kit's maj3_1 and dlxtp_1, and why a target is missed),
+  `reports/compare.md` (area, delay, energy against the kit's cells), `reports/faults.md`,
+  `reports/originality.md`, `reports/structures/`.
 
 ## Cells
 
-| cell | function | sites (target) |
+| cell | what it is | sites (target) |
 |---|---|---|
-| c2_1 | static symmetric C-element, Y = A.B + Y.(A+B) | 8 (7) |
+| c2_1 | static symmetric C-element (mirror majority gate), Y = A.B + Y.(A+B) | 8 (7) |
+| c2_2, c2_4 | c2_1 with 2x and 4x output drive | 8 (8), 11 (11) |
 | c2k_1 | C-element with a ratioed weak-feedback keeper (long-channel keeper) | 8 (5) |
+| c2d_1 | dynamic C-element with a split keeper (staticiser) | 7 (7) |
+| c3_1 | three-input static C-element | 10 (9) |
+| c2r_1 | C-element with active-high reset (R = 1 forces Y = 0) | 9 (8) |
+| c2s_1 | C-element with active-high set (S = 1 forces Y = 1) | 10 (8) |
+| ac2p_1 | asymmetric C-element, B acts on the rising edge only | 6 (7) |
+| ac2m_1 | asymmetric C-element, B acts on the falling edge only | 6 (7) |
+| mpstage_1 | Muller pipeline stage, Y = C(A, !B) | 9 (8) |
 | mutex2_1 | mutex: cross-coupled NANDs + Seitz filter, R1/R2 -> G1/G2 | 8 (10) |
 | mutex2_2 | mutex2_1 with fingered filter and grant pull-up (2x drive) | 11 (12) |
 
-Drawn clean but not yet landed (they await the full test suite and a faster router):
-`idleringbench/cells_pending/` holds c2_2, c2_4, c3_1, c2r_1, c2s_1, ac2p_1, ac2m_1, c2d_1,
-mpstage_1.
-
-Widths beside `sky130_fd_sc_hd__maj3_1` (8 sites) and `__dlxtp_1` (12): `reports/widths.md`.
+A missed target is explained in `reports/widths.md`. The toggle (tog_1) has a behaviour model and
+a schematic-level test but no layout yet (`docs/tog_1.md`).
 
 ## Layout of the code
 
@@ -73,7 +86,12 @@ Widths beside `sky130_fd_sc_hd__maj3_1` (8 sites) and `__dlxtp_1` (12): `reports
 - `idleringbench/layout/`: `.mag` writer, the stack placer (rows of devices from text), and the cell
   router (li1/met1, poly contacts; rule-checked, negotiated congestion).
 - `idleringbench/cells/`: one class per cell: devices, sizes, stack order, nets; `create_layout()`.
-- `idleringbench/check/`: Magic batch, KLayout deck, xschem + netgen LVS (strict), seeded faults.
+- `idleringbench/check/`: Magic batch, KLayout deck, xschem + netgen LVS (strict), seeded faults,
+  abutment arrays, originality XOR.
+- `idleringbench/characterise/`: ngspice benches on the extracted netlists (one session per corner),
+  function check, NLDM arcs measured as the lecture notes define them.
+- `idleringbench/views/`: LEF, Liberty, Verilog, datasheets.
+- `idleringbench/structures/`: token ring, delay chain, addressable array, pad buffers, mutex tau.
 - `idleringbench/flow/`: the blocks (structural Verilog written from the cells, SDC with the ring's
   loops cut), the ORFS configuration, a met1 pin-access check of our LEF, and the blocks' signoff.
 - `schematics/`: hand-drawn xschem 3.4 schematics with the kit's symbols (never derived from layout).
@@ -82,7 +100,8 @@ Widths beside `sky130_fd_sc_hd__maj3_1` (8 sites) and `__dlxtp_1` (12): `reports
 
 ## Toolchain expected
 
-Magic 8.3, netgen 1.5, KLayout 0.30, xschem 3.4, ngspice 45, Python >= 3.10, and the sky130A kit in
+Magic 8.3, netgen 1.5, KLayout 0.30, xschem 3.4, ngspice 45, Icarus Verilog, OpenROAD with OpenSTA,
+Yosys and OpenROAD-flow-scripts in `$FLOW_HOME`, Python >= 3.10, and the sky130A kit in
 `$PDK_ROOT` (`/opt/pdk` by default). Python packages are installed into `build/venv` by `make`.
 
 ## Substitutions
