@@ -38,7 +38,7 @@ def _platform_var(name: str) -> str:
     text = (FLOW_HOME / "platforms" / PLATFORM / "config.mk").read_text()
     return re.search(rf"^export {name}\s*\?=\s*(\S+)", text, re.M).group(1)
 UTILISATION = 0.25      # low: few cells, many pins per cell area, and IO pins on every side
-MIN_CORE_UM = 30.0      # the PDN's met4/met5 straps are 27 um apart: the core spans at least one
+MIN_CORE_UM = 35.0      # the PDN's met4/met5 straps are 27 um apart: the core spans at least one
 CORE_MARGIN_UM = 5.0
 
 
@@ -205,7 +205,12 @@ def write_config(block: Block, views: Views, folder: Path) -> Path:
            f"export IRB_DONT_TOUCH_INSTS = {dont_touch}",
            f"export DIE_AREA = {die}",
            f"export CORE_AREA = {core}",
-           "export PLACE_DENSITY = 0.35",
+           # our cells' met1 and li1 pins crowd a neighbour's pin access more than the kit's:
+           # one site between cells, and room to spread (the every block's detailed route did
+           # not converge without, at five other settings: shorts at c2r_1/R, mutex2_2/R1)
+           "export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1",
+           "export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1",
+           "export PLACE_DENSITY = 0.4",
            "export TNS_END_PERCENT = 100",
            # nothing to gain on blocks this small; saves CI time
            "export SKIP_LAST_GASP = 1",
