@@ -6,7 +6,7 @@ Tokens (4-phase): stage i holds a handshake token when Y[i] != Y[i+1] (valid if 
 
 | tokens T | handshake tokens 2T | bubbles | period ns | freq MHz | measured T | lag/stage ps | divided period ns | energy/stage transition fJ | expected ns |
 |---|---|---|---|---|---|---|---|---|---|
-| 3 | 6 | 3 | 3.529 | 283 | 3 | 1176.3 | 28.23 | 41.96 | - |
+| 3 | 6 | 3 | 3.568 | 280 | 3 | 1189.2 | 28.54 | 42.63 | - |
 
 Kit inverter ring, 9 x `inv_1`: period 0.717 ns (tp = P / 2M = 39.9 ps).
 

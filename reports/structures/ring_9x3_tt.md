@@ -6,7 +6,7 @@ Tokens (4-phase): stage i holds a handshake token when Y[i] != Y[i+1] (valid if 
 
 | tokens T | handshake tokens 2T | bubbles | period ns | freq MHz | measured T | lag/stage ps | divided period ns | energy/stage transition fJ | expected ns |
 |---|---|---|---|---|---|---|---|---|---|
-| 3 | 6 | 3 | 2.352 | 425 | 3 | 784.1 | 18.82 | 54.82 | - |
+| 3 | 6 | 3 | 2.378 | 420 | 3 | 792.8 | 19.03 | 55.68 | - |
 
 Kit inverter ring, 9 x `inv_1`: period 0.481 ns (tp = P / 2M = 26.7 ps).
 
