@@ -6,10 +6,10 @@ Tokens (4-phase): stage i holds a handshake token when Y[i] != Y[i+1] (valid if 
 
 | tokens T | handshake tokens 2T | bubbles | period ns | freq MHz | measured T | lag/stage ps | divided period ns | energy/stage transition fJ | expected ns |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 2 | 7 | 3.543 | 282 | 1 | 393.7 | 28.34 | 55.05 | 3.543 |
-| 2 | 4 | 5 | 1.757 | 569 | 2 | 390.0 | 14.04 | 54.74 | 1.772 |
-| 3 | 6 | 3 | 2.352 | 425 | 3 | 784.1 | 18.82 | 54.83 | 2.348 |
-| 4 | 8 | 1 | 7.043 | 142 | 4 | 3130.0 | 56.34 | 54.65 | 7.043 |
+| 1 | 2 | 7 | 3.626 | 276 | 1 | 402.9 | 29.01 | 56.01 | 3.626 |
+| 2 | 4 | 5 | 1.800 | 556 | 2 | 399.5 | 14.38 | 55.64 | 1.813 |
+| 3 | 6 | 3 | 2.378 | 420 | 3 | 792.8 | 19.03 | 55.70 | 2.373 |
+| 4 | 8 | 1 | 7.120 | 140 | 4 | 3164.6 | 56.96 | 55.51 | 7.120 |
 | 5 | 10 | none | cannot oscillate (2T > N - 1) | | | | | | |
 | 6 | 12 | none | cannot oscillate (2T > N - 1) | | | | | | |
 | 7 | 14 | none | cannot oscillate (2T > N - 1) | | | | | | |
@@ -17,6 +17,6 @@ Tokens (4-phase): stage i holds a handshake token when Y[i] != Y[i+1] (valid if 
 
 Kit inverter ring, 9 x `inv_1`: period 0.481 ns (tp = P / 2M = 26.7 ps).
 
-Expected: P = max(N df / T, 2 N dr / (N - 2T)) with df = 393.7 ps (from T = 1) and dr = 391.3 ps (from T = 4).
+Expected: P = max(N df / T, 2 N dr / (N - 2T)) with df = 402.9 ps (from T = 1) and dr = 395.6 ps (from T = 4).
 
 ![plot](ring_9_sweep_tt.png)
