@@ -1,9 +1,10 @@
 # idleringbench: `make` installs into build/venv and builds every cell; `make lib` writes the
-# library views (lib/, reports/datasheets/); `make test` runs the checks.
+# library views (lib/, reports/datasheets/); `make test` runs the checks; `make unmet` prints what
+# the request still lacks (from the last `make test`); `make release` refuses while it lacks any.
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all cells lib corners test clean reference
+.PHONY: all cells lib corners test unmet release clean reference
 
 all: cells
 
@@ -26,6 +27,12 @@ corners: $(VENV)/.installed
 
 test: $(VENV)/.installed
 	$(PY) -m pytest -q
+
+unmet: $(VENV)/.installed
+	$(VENV)/bin/idleringbench unmet
+
+release: $(VENV)/.installed
+	$(VENV)/bin/idleringbench release
 
 clean:
 	rm -rf build

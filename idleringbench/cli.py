@@ -15,13 +15,19 @@ class UsageError(ValueError):
     pass
 
 
+def _test_run() -> Path:
+    from .build import TEST_RUN
+    return TEST_RUN
+
+
 def _user_errors():
     """Everything a user's input can raise, as one tuple (imported late: modules are heavy)."""
     from .characterise.models import UnknownCorner
     from .flow.netlist import UnknownBlock
     from .structures.netlist import StructureError
+    from .unmet import NotMeasured
     return (UsageError, library.UnknownCell, UnknownCorner, UnknownBlock, StructureError,
-            ValueError, FileNotFoundError)
+            NotMeasured, ValueError, FileNotFoundError)
 
 
 def _cells(names: list[str]) -> list[str]:
@@ -160,6 +166,16 @@ def cmd_block(a):
     return main_block(names, a.liberty, a.cores)
 
 
+def cmd_unmet(a):
+    from .unmet import main_unmet
+    return main_unmet(a.run)
+
+
+def cmd_release(a):
+    from .release import main_release
+    return main_release(a.run, a.out)
+
+
 def parser() -> argparse.ArgumentParser:
     from .structures.monitor import COUNT_BITS, DIVIDE
     ap = argparse.ArgumentParser(prog="idleringbench", description=__doc__)
@@ -241,6 +257,16 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--liberty", type=Path, default=None,
                    help="our tt Liberty (default lib/idleringbench__tt.lib, else build/lib/)")
     p.add_argument("--cores", type=int, default=2, help="NUM_CORES for ORFS (default 2, as CI)")
+    p = add("unmet", cmd_unmet, "every figure and part of the request not yet met, measured by a "
+            "test run (request.py beside what the run measured)")
+    p.add_argument("--run", type=Path, default=_test_run(),
+                   help="the run folder (default build/test, what `make test` writes)")
+    p = add("release", cmd_release, "the release archive of the library's views, refused while "
+            "the unmet list holds a row")
+    p.add_argument("--run", type=Path, default=_test_run(), help="the run folder (default "
+                   "build/test)")
+    p.add_argument("--out", type=Path, default=None, help="folder for the archive (default "
+                   "build/release)")
     return ap
 
 

@@ -1,6 +1,9 @@
-"""Shared fixtures: every cell built and checked once per session, in parallel."""
+"""Shared fixtures: every cell built and checked once per session, in parallel.  Also the
+suite's record for the unmet list: which tests passed, by the request key (request.py) each
+carries in `@pytest.mark.proves(key)`, and the guard that nothing is skipped."""
 from __future__ import annotations
 
+import json
 import os
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -8,12 +11,14 @@ from pathlib import Path
 import pytest
 
 from idleringbench import cells as library
-from idleringbench.build import BUILD, build_cell
+from idleringbench.build import TEST_RUN, build_cell
 from idleringbench.check import faults
 from idleringbench.parallel import cores
+from idleringbench.request import REQUEST
+from idleringbench.unmet import PROVED
 
-TEST_BUILD = BUILD / "test"
-CORNERS = ("tt", "ss")
+TEST_BUILD = TEST_RUN
+CORNERS = REQUEST.ci_corners   # characterised in CI (request.py); the rest by `make corners`
 NAMES = sorted(library.CELLS)
 
 
@@ -67,11 +72,83 @@ def pytest_runtest_protocol(item, nextitem):
     _STAGE_TIMES[stage] = _STAGE_TIMES.get(stage, 0.0) + time.time() - t0
 
 
-def pytest_terminal_summary(terminalreporter):
-    """Wall time per test file (a session fixture counts where it is first built)."""
+def pytest_terminal_summary(terminalreporter, config):
+    """Wall time per test file (a session fixture counts where it is first built); the tests
+    that skipped, which fail the session."""
+    skipped = getattr(config, "_skipped_not_allowed", [])
+    if skipped:
+        terminalreporter.write_sep("=", "skipped or xfail: not allowed (every test must run)")
+        for n in skipped:
+            terminalreporter.write_line(n)
     if not _STAGE_TIMES:
         return
     terminalreporter.write_sep("=", "time per stage (test file)")
     for stage, t in _STAGE_TIMES.items():
         terminalreporter.write_line(f"{stage:45s} {t:7.0f} s")
     terminalreporter.write_line(f"{'total':45s} {sum(_STAGE_TIMES.values()):7.0f} s")
+
+
+# ---------------------------------------------------------------- the request keys tests prove
+_KEYS: dict[str, tuple[str, ...]] = {}      # nodeid -> request keys its proves marks carry
+_OUTCOME: dict[str, str] = {}               # nodeid -> passed / failed / skipped / xfail
+_TESTS = Path(__file__).resolve().parent
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "proves(*keys): the parts of the request (request.py) "
+                            "this test proves; `idleringbench unmet` lists those no passing test "
+                            "proves")
+
+
+def pytest_collection_modifyitems(session, config, items):
+    known = REQUEST.keys()
+    for item in items:
+        keys = tuple(k for m in item.iter_markers("proves") for k in m.args)
+        bad = [k for k in keys if k not in known]
+        if bad:
+            raise pytest.UsageError(f"{item.nodeid}: proves unknown request key(s) {bad}")
+        _KEYS[item.nodeid] = keys
+
+
+def pytest_runtest_logreport(report):
+    """A test passed when its call passed and no phase failed; a skip or xfail is recorded as
+    such (and fails the session, below)."""
+    prev = _OUTCOME.get(report.nodeid)
+    if report.failed:
+        _OUTCOME[report.nodeid] = "failed"
+    elif report.skipped and prev != "failed":
+        _OUTCOME[report.nodeid] = "xfail" if hasattr(report, "wasxfail") else "skipped"
+    elif report.when == "call" and prev is None:
+        _OUTCOME[report.nodeid] = "xpass" if hasattr(report, "wasxfail") else "passed"
+
+
+def whole_suite(config) -> bool:
+    """Only a run of every test speaks for the suite: no paths, -k, -m, --deselect, --lf or
+    --collect-only."""
+    o = config.option
+    paths = {Path(a.split("::")[0]).resolve() for a in config.args}
+    return (paths <= {_TESTS} and not o.keyword and not o.markexpr and not o.collectonly
+            and not getattr(o, "deselect", None) and not getattr(o, "lf", False))
+
+
+def proof_record(keys: dict[str, tuple[str, ...]], outcome: dict[str, str]) -> dict:
+    """{key: {passed: [...], failed: [...]}}; a test that did not pass (failed, skipped or not
+    run) counts against every key it carries."""
+    out = {}
+    for nodeid, ks in keys.items():
+        for k in ks:
+            e = out.setdefault(k, {"passed": [], "failed": []})
+            e["passed" if outcome.get(nodeid) == "passed" else "failed"].append(nodeid)
+    return {"keys": out, "tests": len(keys),
+            "passed": sum(v == "passed" for v in outcome.values())}
+
+
+def pytest_sessionfinish(session, exitstatus):
+    not_run = [n for n, v in _OUTCOME.items() if v in ("skipped", "xfail", "xpass")]
+    if not_run:    # nothing may be skipped: every collected test runs
+        session.exitstatus = pytest.ExitCode.TESTS_FAILED
+        session.config._skipped_not_allowed = not_run
+    if _KEYS and whole_suite(session.config) and not hasattr(session.config, "workerinput"):
+        from idleringbench.structures.report import write_atomic
+        write_atomic(TEST_BUILD / PROVED, json.dumps(proof_record(_KEYS, _OUTCOME), indent=1,
+                                                     sort_keys=True) + "\n")

@@ -25,6 +25,7 @@ def test_pair_walk_covers_every_pair():
     assert all(frozenset((a, b)) in pairs for i, a in enumerate(names) for b in names[i + 1:])
 
 
+@pytest.mark.proves("ci.drc_array")
 @pytest.mark.parametrize("family", sorted(families()))
 def test_family_array_is_clean(built, family):
     names = families()[family]
@@ -64,6 +65,7 @@ def test_tapped_row_keeps_pairs_and_pitch():
 # ---------------------------------------------------------------- beside kit logic cells
 # Kit taps carry no npc; kit logic cells draw it edge to edge (inv_1: y 0.975-1.345), so each cell
 # also stands between two sky130_fd_sc_hd__inv_1, two rows flipped and mirrored, both decks.
+@pytest.mark.proves("ci.drc_array")
 @pytest.mark.parametrize("name", sorted(library.CELLS))
 def test_cell_beside_kit_inverters_is_clean(built, name):
     from idleringbench.flow.neighbours import check_neighbours

@@ -7,16 +7,19 @@ from idleringbench.tech import site_size
 NAMES = sorted(library.CELLS)
 
 
+@pytest.mark.proves("ci.rebuild", "ci.drc_cell")
 @pytest.mark.parametrize("name", NAMES)
 def test_magic_drc_zero(built, name):
     assert built[name].magic_drc == 0, built[name].reasons
 
 
+@pytest.mark.proves("ci.rebuild", "ci.drc_cell")
 @pytest.mark.parametrize("name", NAMES)
 def test_klayout_drc_zero(built, name):
     assert built[name].klayout_drc == 0, built[name].reasons
 
 
+@pytest.mark.proves("ci.rebuild", "ci.lvs")
 @pytest.mark.parametrize("name", NAMES)
 def test_lvs_matches_schematic(built, name):
     assert built[name].lvs_ok, built[name].reasons
@@ -121,14 +124,6 @@ def test_extracted_devices_are_kit_devices(built, name):
     assert models <= {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__special_nfet_01v8",
                       "sky130_fd_pr__pfet_01v8_hvt"}, models
     assert models
-
-
-def test_targets_reported(built):
-    """Each cell either meets its site target or says why it cannot."""
-    for name, rep in built.items():
-        cell = library.get(name)
-        if rep.sites > cell.target_sites:
-            assert cell.width_note, f"{name}: {rep.sites} sites > target {cell.target_sites}, no note"
 
 
 def test_notch_fill_meets_both_shapes_at_full_width():

@@ -1,4 +1,5 @@
 """Post-layout characterisation at tt and ss: function, Liberty read back, OpenSTA, re-simulation."""
+import json
 import math
 import re
 import subprocess
@@ -18,6 +19,7 @@ from idleringbench.views.liberty import write_liberty
 from conftest import CORNERS, NAMES, TEST_BUILD
 
 
+@pytest.mark.proves("ci.function")
 @pytest.mark.parametrize("corner_name", CORNERS)
 @pytest.mark.parametrize("name", NAMES)
 def test_function_matches_model(characterised, corner_name, name):
@@ -47,6 +49,7 @@ def test_unknown_corner_is_a_clear_error():
         corner("xx")
 
 
+@pytest.mark.proves("view.liberty")
 @pytest.mark.parametrize("corner_name", CORNERS)
 def test_liberty_parses_back(characterised, corner_name):
     lib = parse_liberty(characterised[corner_name][1].read_text())
@@ -69,6 +72,7 @@ def test_liberty_parses_back(characterised, corner_name):
                 assert 0.0005 < float(p["capacitance"]) < 0.05, f"{name} pin cap"
 
 
+@pytest.mark.proves("ci.sta")
 @pytest.mark.parametrize("corner_name", CORNERS)
 def test_opensta_times_through_every_cell(characterised, corner_name, tmp_path):
     lib = characterised[corner_name][1]
@@ -99,7 +103,20 @@ exit
                        text=True, timeout=300)
     out = p.stdout + p.stderr
     assert "Warning" not in out and "Error" not in out, out[-2000:]
-    assert out.count("(MET)") + out.count("MET") >= len(NAMES), out[-2000:]
+    want = {f"o{k}_{library.get(n).outputs[0]}" for k, n in enumerate(NAMES)}
+    assert timed_through(out, want), out[-2000:]
+    # seeded: the last cell's path missing (half the paths would still pass a count of the word
+    # MET that sees each line twice), or one path violated
+    cut = out[:out.rindex("max_delay/setup group")]
+    assert not timed_through(cut, want)
+    assert not timed_through(out.replace("(MET)", "(VIOLATED)", 1), want)
+
+
+def timed_through(out: str, endpoints: set[str]) -> bool:
+    """Every endpoint reported once by `report_checks -format end`, each with its slack MET."""
+    got = re.findall(r"^(\S+) \(output\)\s+\S+\s+\S+\s+\S+ \((MET|VIOLATED)\)$", out, re.M)
+    return (sorted(e for e, _ in got) == sorted(endpoints)
+            and all(v == "MET" for _, v in got))
 
 
 def _interp(table, s, l):
@@ -113,6 +130,7 @@ def _interp(table, s, l):
             + (1 - fs) * fl * v(i, j + 1) + fs * fl * v(i + 1, j + 1))
 
 
+@pytest.mark.proves("ci.arc_resim")
 def test_one_arc_per_cell_resimulates_within_10_percent(characterised):
     """Off the table's grid (geometric midpoints), a fresh session lands within 10 % of the
     interpolated table for the first arc of every cell."""
@@ -137,11 +155,12 @@ def test_one_arc_per_cell_resimulates_within_10_percent(characterised):
 
 def test_compare_c2_1_against_maj3_with_feedback(built, tmp_path):
     """issue 4's comparison bench: c2_1 beside maj3_1 with X fed back to C, same FO4 load, one
-    run. Area and tp meet their targets (<= 0.875x, <= 0.8x); the load alone is below either
-    cell's energy. Seeded fault: c2_1 with its output inverter at minimum width is too slow."""
+    run. Area and tp meet their goals (request.py); the load alone is below either cell's
+    energy. Seeded fault: c2_1 with its output inverter at minimum width is too slow."""
     from idleringbench.build import kit_sites
-    from idleringbench.characterise.compare import LOAD, REF, compare
+    from idleringbench.characterise.compare import LOAD, MEASURED, REF, compare
     from idleringbench.library import sites_from_build
+    from idleringbench.request import REQUEST
     cell = library.get("c2_1")
     pex = pex_path(TEST_BUILD, "c2_1")
     weak = tmp_path / "c2_1.pex.spice"
@@ -157,13 +176,20 @@ def test_compare_c2_1_against_maj3_with_feedback(built, tmp_path):
         lines.append(line)
     assert hit == 2, hit
     weak.write_text("\n".join(lines) + "\n")
+    goal = {g.key: g.limit for g in REQUEST.compare_goals}
     rows = {r["cell"]: r for r in compare([cell], TEST_BUILD)}
     ref, c2, load = rows[REF], rows["c2_1"], rows[LOAD]["energy"]
-    assert sites_from_build(cell, TEST_BUILD) / kit_sites(REF) <= 0.875
-    assert c2["tp"] / ref["tp"] <= 0.8
+    assert sites_from_build(cell, TEST_BUILD) / kit_sites(REF) <= goal["sites"]
+    assert c2["tp"] / ref["tp"] <= goal["tp"]
     assert 0 < load < c2["energy"] and load < ref["energy"]
+    # the run's record (what the unmet list reads) holds these rows; a seeded copy never lands
+    record = TEST_BUILD / "compare" / MEASURED
+    recorded = {r["cell"]: r for r in json.loads(record.read_text())["rows"]}
+    assert recorded["c2_1"]["tp"] == c2["tp"] and recorded[REF]["energy"] == ref["energy"]
+    before = record.read_bytes()
     slow = {r["cell"]: r for r in compare([cell], TEST_BUILD, pex={"c2_1": weak})}
-    assert slow["c2_1"]["tp"] / slow[REF]["tp"] > 0.8
+    assert slow["c2_1"]["tp"] / slow[REF]["tp"] > goal["tp"]
+    assert record.read_bytes() == before
 
 
 def test_compare_counts_energy_drawn_while_the_first_input_is_set_up(built, tmp_path):

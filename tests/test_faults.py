@@ -7,7 +7,8 @@ from idleringbench.check import faults
 JOBS = faults.campaign()
 
 
-@pytest.mark.parametrize("job", [j for j in JOBS if j.counts], ids=lambda j: j.id)
+@pytest.mark.parametrize("job", [pytest.param(j, marks=pytest.mark.proves(*j.proves()), id=j.id)
+                                 for j in JOBS if j.counts])
 def test_fault_is_caught(fault_results, job):
     o = fault_results[job]
     assert not o.error, o.error

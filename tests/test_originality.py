@@ -1,4 +1,6 @@
 """Originality XOR: none of our cells equals a kit hd cell, and a kit cell presented as ours is caught."""
+import pytest
+
 from idleringbench import cells as library
 from idleringbench.check import originality as orig
 
@@ -7,6 +9,7 @@ from conftest import TEST_BUILD
 KIT = "sky130_fd_sc_hd__nand2_1"
 
 
+@pytest.mark.proves("ci.xor")
 def test_originality(built, tmp_path):
     ours = orig.our_cells(sorted(library.CELLS), TEST_BUILD / "cells")
     seeded = [  # a kit cell presented as ours: as is, mirrored, and touched up by one li1 box

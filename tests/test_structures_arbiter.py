@@ -8,9 +8,8 @@ from idleringbench.cli import main
 from idleringbench.structures import arbiter as A
 from idleringbench.structures.netlist import StructureError
 
-from conftest import TEST_BUILD
+from conftest import CORNERS, TEST_BUILD
 
-CORNERS = ("tt", "ss")
 WAYS = 4
 STEPS = 8            # bisection: 8 ps / 2^8, |dt - b| down to ~30 fs (metastable: see below)
 # room for resolution at that depth: ~tau ln(10 ps / 16 fs) = 0.5 ns tt, 1 ns ss, doubled (a
@@ -99,13 +98,29 @@ def test_bracket_needs_monotone_winners():
 
 # ---- the tree at tt and ss ----------------------------------------------------------------
 
+_ARB = {}
+
+
+def _arb(c):
+    """The tree at corner c, simulated once per session (arb and arb_tt share it)."""
+    if c not in _ARB:
+        pl = A.plans(TREE, c, coarse=(A.CLEAR,), steps=STEPS, rounds=2, res=RES[c])
+        _ARB[c] = c, A.simulate(WAYS, c, TEST_BUILD, plan_list=pl, **quiet)
+    return _ARB[c]
+
+
 @pytest.fixture(scope="module", params=CORNERS)
 def arb(request, cells_ok):
-    c = request.param
-    pl = A.plans(TREE, c, coarse=(A.CLEAR,), steps=STEPS, rounds=2, res=RES[c])
-    return c, A.simulate(WAYS, c, TEST_BUILD, plan_list=pl, **quiet)
+    return _arb(request.param)
 
 
+@pytest.fixture(scope="module")
+def arb_tt(cells_ok):
+    """The seeded slow node runs at tt only (it tests the latency check, not the corner)."""
+    return _arb("tt")
+
+
+@pytest.mark.proves("next.arbiter")
 def test_mutual_exclusion(arb):
     c, res = arb
     assert all(r.second < A.LEVEL * vdd_of(c) for r in res.runs)
@@ -114,6 +129,7 @@ def test_mutual_exclusion(arb):
     assert all(r.grants for r in res.runs)
 
 
+@pytest.mark.proves("next.arbiter")
 def test_liveness_order_first_come(arb):
     c, res = arb
     assert not res.errors, res.errors
@@ -126,6 +142,7 @@ def test_liveness_order_first_come(arb):
         assert r.winner == (r.plan.leaves[0] if r.dt > 0 else r.plan.leaves[1])
 
 
+@pytest.mark.proves("next.arbiter")
 def test_metastable_sweep(arb):
     """The bisection closes in on each node's balance skew and the mutex there resolves slowly:
     the first grant comes later than at 10 ps by several tau (tau 66 ps tt, 142 ps ss)."""
@@ -140,6 +157,7 @@ def test_metastable_sweep(arb):
         assert deep - ref > {"tt": 150e-12, "ss": 300e-12}[c], (m, deep, ref)
 
 
+@pytest.mark.proves("next.arbiter")
 def test_fairness(arb):
     c, res = arb
     (r,) = res.of("contention")
@@ -152,6 +170,7 @@ def test_fairness(arb):
         assert sorted(order[k:k + WAYS]) == list(range(WAYS)), order
 
 
+@pytest.mark.proves("next.arbiter")
 def test_latency_per_level(arb):
     c, res = arb
     assert [l.depth for l in res.levels] == [0, 1]
@@ -170,6 +189,7 @@ def test_ss_slower_than_tt(arb):
     assert all(ref[0] < l.tp < ref[1] for l in res.levels), [l.tp for l in res.levels]
 
 
+@pytest.mark.proves("next.arbiter")
 def test_report(arb, tmp_path):
     c, res = arb
     path = A.write_report(res, tmp_path / f"arbiter_{WAYS}_{c}.md")
@@ -190,6 +210,7 @@ def cyc(depth=2):
     return A.cycle("tt", depth)
 
 
+@pytest.mark.proves("next.arbiter")
 def test_exclusion_catches_a_bypassed_c_element(cells_ok):
     """Node n0's grants are its mutex outputs: leaves 0/1 are granted without the root, while the
     root grants leaves 2/3."""
@@ -199,6 +220,7 @@ def test_exclusion_catches_a_bypassed_c_element(cells_ok):
     assert any("while node n0's grant was low" in e for e in r.fails["order"]), r.errors
 
 
+@pytest.mark.proves("next.arbiter")
 def test_exclusion_catches_ungated_mutex_inputs(cells_ok):
     """The plain node (gi = C(mi, g) with the raw requests into the mutex): when leaf 0 releases
     while leaf 1 waits, the mutex hands over at once, r stays high and both grants are high."""
@@ -207,6 +229,7 @@ def test_exclusion_catches_ungated_mutex_inputs(cells_ok):
     assert r.fails.get("exclusion"), r.errors
 
 
+@pytest.mark.proves("next.arbiter")
 def test_liveness_catches_a_request_that_never_goes_up(cells_ok):
     """n0's request up is m1 only: leaf 1 (first by 10 ps) holds the mutex and is never granted;
     leaf 0 waits behind it."""
@@ -215,12 +238,14 @@ def test_liveness_catches_a_request_that_never_goes_up(cells_ok):
     assert any("leaf 1: request" in e and "not granted" in e for e in r.fails["liveness"])
 
 
+@pytest.mark.proves("next.arbiter")
 def test_first_come_catches_crossed_grants(cells_ok):
     r = fault_run(cells_ok, A.Plan("pair", (0, 1), A.T_EN + 3 * cyc(), A.CLEAR, meet=1),
                   {"n0": "swapped"})
     assert any("leaf 1 granted first" in e for e in r.fails["first come"]), r.errors
 
 
+@pytest.mark.proves("next.arbiter")
 def test_fairness_catches_an_unbalanced_tree(cells_ok):
     """Leaf 0 one level below the root, leaves 2 and 3 three levels down: the root alternates
     between leaf 0 and the rest, so leaf 0 is granted twice while leaf 3 waits."""
@@ -231,11 +256,10 @@ def test_fairness_catches_an_unbalanced_tree(cells_ok):
     assert not r.fails.get("exclusion")
 
 
-def test_latency_lands_on_the_slow_node(cells_ok, arb):
+@pytest.mark.proves("next.arbiter")
+def test_latency_lands_on_the_slow_node(cells_ok, arb_tt):
     """One more kit buf_1 in n0's request up: the measured up delay grows at depth 1 only."""
-    c, res = arb
-    if c != "tt":
-        pytest.skip("the seeded slow node is simulated at tt")
+    c, res = arb_tt
     slow = A.simulate(WAYS, "tt", TEST_BUILD, faults={"n0": "slow_up"},
                       plan_list=[A.Plan("lone", (0,), A.T_EN + 2 * cyc())], **quiet)
     good = {l.depth: l for l in res.levels}

@@ -11,9 +11,8 @@ from idleringbench.characterise.models import corner
 from idleringbench.structures import margins, mutex_tau, padbuffer
 from idleringbench.structures.report import parse_si
 
-from conftest import TEST_BUILD
+from conftest import CORNERS, TEST_BUILD
 
-CORNERS = ("tt", "ss")
 quiet = dict(progress=lambda s: None)
 
 
@@ -26,6 +25,7 @@ def cells(built):
 
 # --- pad buffer -------------------------------------------------------------------------------
 
+@pytest.mark.proves("padbuffer")
 def test_optimum_f_solves_the_lecture_equation():
     """gamma = 1 gives the lecture's f = 3.6 (3.59); a solver of another equation would not."""
     assert padbuffer.optimum_f(1.0) == pytest.approx(3.5911, abs=1e-3)
@@ -54,6 +54,7 @@ def pad(request):
                                **quiet)
 
 
+@pytest.mark.proves("padbuffer")
 def test_gamma_measured(pad):
     """t_p is linear in fanout (every point within 2 % of the fit) and gamma, C_g are physical."""
     fs = padbuffer.FANOUTS
@@ -65,6 +66,7 @@ def test_gamma_measured(pad):
     assert pad.f_opt == pytest.approx(padbuffer.optimum_f(pad.gamma))
 
 
+@pytest.mark.proves("padbuffer")
 def test_optimum_taper_is_near_the_fastest(pad):
     """The taper picked by the measured gamma is within 3 % of the fastest simulated one, while the
     seeded bad taper (N = 2 into 1 pF) is over 30 % slower: the comparison can fail."""
@@ -75,6 +77,7 @@ def test_optimum_taper_is_near_the_fastest(pad):
     assert pad.tapers[2][1] > 1.3 * pad.tapers[n_opt][1]
 
 
+@pytest.mark.proves("padbuffer")
 def test_padbuffer_report(pad, tmp_path):
     md = padbuffer.write_report([pad], tmp_path)
     text = md.read_text()
@@ -85,6 +88,7 @@ def test_padbuffer_report(pad, tmp_path):
 
 # --- mutex ----------------------------------------------------------------------------------------
 
+@pytest.mark.proves("mutex.tau")
 def test_tau_fit_recovers_known_values():
     """The fit on synthetic t_res = T0 - tau ln|dt - b| returns tau, T0 and b; a seeded wrong law
     (linear in dt) leaves a large residual."""
@@ -107,6 +111,7 @@ def tau(request, cells):
         build=TEST_BUILD, **quiet)
 
 
+@pytest.mark.proves("mutex.tau")
 def test_mutex_tau(tau):
     c, res = tau
     for r in res.values():
@@ -119,6 +124,7 @@ def test_mutex_tau(tau):
         assert pts[0][1] > pts[-1][1] + 2 * r.tau
 
 
+@pytest.mark.proves("mutex.no_double_grant")
 def test_grants_never_high_together(tau):
     c, res = tau
     _, _, vdd = corner(c)
@@ -127,6 +133,7 @@ def test_grants_never_high_together(tau):
         assert w.overlap_t == 0.0 and w.overlap_v < mutex_tau.OVERLAP_LEVEL * vdd, (r.cell, w)
 
 
+@pytest.mark.proves("mutex.no_double_grant")
 @pytest.mark.parametrize("corner_name", CORNERS)
 def test_overlap_check_catches_no_arbitration(cells, corner_name):
     """Seeded fault: filter removed and cross-coupling cut; both grants follow the requests."""
@@ -138,6 +145,7 @@ def test_overlap_check_catches_no_arbitration(cells, corner_name):
 
 # --- margins --------------------------------------------------------------------------------------
 
+@pytest.mark.proves("margin.c2d_1_hold")
 @pytest.mark.parametrize("corner_name", CORNERS)
 def test_c2d_1_holds_under_leakage(cells, corner_name):
     pts = margins.hold(corner_name, build=TEST_BUILD, **quiet)
@@ -147,6 +155,7 @@ def test_c2d_1_holds_under_leakage(cells, corner_name):
         assert 0 < abs(p.i_keeper) < 1e-6, p
 
 
+@pytest.mark.proves("margin.c2d_1_hold")
 @pytest.mark.parametrize("corner_name", CORNERS)
 def test_hold_check_catches_an_open_keeper(cells, corner_name):
     """Seeded fault: the keeper devices' x port left open; x floats and at least one state is
@@ -155,6 +164,7 @@ def test_hold_check_catches_an_open_keeper(cells, corner_name):
     assert any(not p.held for p in pts)
 
 
+@pytest.mark.proves("margin.c2k_1_overwrite")
 @pytest.mark.parametrize("corner_name", CORNERS)
 def test_c2k_1_overwrite_margin(cells, corner_name):
     """Both stacks flip c2k_1 with 1 kohm in series; the seeded under-strength driver (1 Mohm in

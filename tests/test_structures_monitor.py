@@ -13,9 +13,8 @@ from idleringbench.structures import monitor as M
 from idleringbench.structures import ring as R
 from idleringbench.structures.netlist import KIT, StructureError, kit_pins
 
-from conftest import TEST_BUILD
+from conftest import CORNERS, TEST_BUILD
 
-CORNERS = ("tt", "ss")
 VDD = {"tt": 1.8, "ss": 1.6}
 REPORTS = ROOT / "reports" / "structures"
 RING = R.RingSpec(9, 3, divide=1)
@@ -112,16 +111,32 @@ def test_ring_report_period():
 
 # ---- simulation -----------------------------------------------------------------------------
 
+_MONITOR = {}
+
+
+def _monitor(c):
+    """The monitor at corner c, simulated once per session (monitor and monitor_tt share it)."""
+    if c not in _MONITOR:
+        counters = [GOOD] + ([MISWIRED, STUCK] if c == "tt" else [])
+        p_rep, _ = M.ring_report_period(REPORTS, RING.stages, RING.tokens, c)
+        assert p_rep, f"no committed ring report for 9x3 at {c}"
+        res, wave, tm = M.simulate(RING, counters, WINDOW, c, TEST_BUILD, p_rep)
+        _MONITOR[c] = c, dict(zip(("good", "miswired", "stuck"), res)), wave, tm, p_rep
+    return _MONITOR[c]
+
+
 @pytest.fixture(scope="session", params=CORNERS)
 def monitor(request, cells_ok):
-    c = request.param
-    counters = [GOOD] + ([MISWIRED, STUCK] if c == "tt" else [])
-    p_rep, _ = M.ring_report_period(REPORTS, RING.stages, RING.tokens, c)
-    assert p_rep, f"no committed ring report for 9x3 at {c}"
-    res, wave, tm = M.simulate(RING, counters, WINDOW, c, TEST_BUILD, p_rep)
-    return c, dict(zip(("good", "miswired", "stuck"), res)), wave, tm, p_rep
+    return _monitor(request.param)
 
 
+@pytest.fixture(scope="session")
+def monitor_tt(cells_ok):
+    """tt, with the seeded-fault counters beside the good one (they test the checks)."""
+    return _monitor("tt")
+
+
+@pytest.mark.proves("next.monitor")
 def test_monitor_counts_the_window(monitor):
     c, res, wave, tm, p_rep = monitor
     r = res["good"]
@@ -135,10 +150,9 @@ def test_monitor_counts_the_window(monitor):
     assert r.counted_period == pytest.approx(2 * r.ring.period, rel=0.01)
 
 
-def test_miswired_counter_bit_is_caught(monitor):
-    c, res, *_ = monitor
-    if "miswired" not in res:
-        pytest.skip("the seeded-fault counters run at tt only")
+@pytest.mark.proves("next.monitor")
+def test_miswired_counter_bit_is_caught(monitor_tt):
+    c, res, *_ = monitor_tt
     r = res["miswired"]
     assert r.count != res["good"].count
     assert any("counter reads" in e for e in r.errors), r.errors
@@ -146,15 +160,15 @@ def test_miswired_counter_bit_is_caught(monitor):
     assert any("of the ring report" in e for e in r.errors), r.errors
 
 
-def test_gate_that_never_closes_is_caught(monitor):
-    c, res, *_ = monitor
-    if "stuck" not in res:
-        pytest.skip("the seeded-fault counters run at tt only")
+@pytest.mark.proves("next.monitor")
+def test_gate_that_never_closes_is_caught(monitor_tt):
+    c, res, *_ = monitor_tt
     r = res["stuck"]
     assert any("count changed after the window closed" in e for e in r.errors), r.errors
     assert any("counter reads" in e for e in r.errors), r.errors
 
 
+@pytest.mark.proves("next.monitor")
 def test_overflow_is_caught(monitor):
     """Seeded fault: the same waveform read with its top bit left off, a counter one bit too
     short for the window."""
@@ -165,17 +179,17 @@ def test_overflow_is_caught(monitor):
     assert any("counter overflowed" in e for e in r.errors), r.errors
 
 
-def test_wrong_ring_report_is_caught(monitor):
+@pytest.mark.proves("next.monitor")
+def test_wrong_ring_report_is_caught(monitor_tt):
     """Seeded fault: the ss ring report's period read at tt (the ss count is too small for the
     tt period to differ by more than one count in this window)."""
-    c, res, wave, tm, _ = monitor
-    if c != "tt":
-        pytest.skip("checked at tt")
+    c, res, wave, tm, _ = monitor_tt
     p_ss, _ = M.ring_report_period(REPORTS, 9, 3, "ss")
     r = M.measure_monitor(wave, RING, GOOD, "m0", "r0_", VDD[c], tm, c, p_ss)
     assert any("of the ring report" in e for e in r.errors), r.errors
 
 
+@pytest.mark.proves("next.monitor")
 def test_short_simulation_is_caught(monitor):
     """Seeded fault: a window judged to close late, so the count cannot be read twice before the
     simulation ends."""
@@ -185,6 +199,7 @@ def test_short_simulation_is_caught(monitor):
     assert any("simulation ends" in e for e in r.errors), r.errors
 
 
+@pytest.mark.proves("next.monitor")
 def test_count_read_mid_transition_is_refused(monitor):
     """Seeded fault: reading while bit 0 switches gives no number."""
     c, res, wave, tm, _ = monitor
@@ -196,6 +211,7 @@ def test_count_read_mid_transition_is_refused(monitor):
                         res["good"].counted_period, VDD[c])[0] == res["good"].count
 
 
+@pytest.mark.proves("next.monitor")
 def test_monitor_report(monitor, tmp_path):
     c, res, wave, tm, _ = monitor
     r = res["good"]

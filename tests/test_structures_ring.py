@@ -11,9 +11,8 @@ from idleringbench.structures import chain as C
 from idleringbench.structures import ring as R
 from idleringbench.structures.netlist import StructureError
 
-from conftest import TEST_BUILD
+from conftest import CORNERS, TEST_BUILD
 
-CORNERS = ("tt", "ss")
 NEEDED = ("mpstage_1", "c2_1", "c2r_1")
 
 
@@ -69,6 +68,7 @@ def ring(request, cells_ok):
     return request.param, rings, invs, wave, t0s
 
 
+@pytest.mark.proves("ring")
 def test_ring_holds_the_placed_tokens(ring):
     c, rings, _, wave, t0s = ring
     for spec, r in zip(RING_SPECS, rings):
@@ -81,18 +81,26 @@ def test_ring_holds_the_placed_tokens(ring):
     assert any("claims 1" in e for e in bad.errors), bad.errors
 
 
+@pytest.mark.proves("ring.tokens")
 def test_ring_period_follows_the_triangle(ring):
     """5 stages: 1 token is token-limited (P = N df), 2 tokens leave one bubble and are
     bubble-limited (P = 2 N dr); with df ~ dr (the stage's forward and reverse paths are the same
     C-element) the 2-token ring is about twice as slow."""
     _, rings, *_ = ring
     p1, p2 = rings[0].period, rings[1].period
-    assert 1.5 < p2 / p1 < 2.5, (p1, p2)
-    # seeded fault: a ring whose token count is wrong (2 placed where 1 was asked) runs at a
-    # period far from the 1-token one
-    assert abs(p2 / p1 - 1) > 0.3
+    assert on_triangle(p1, p2), (p1, p2)
+    # seeded faults: the two rings' periods labelled with each other's token counts, and a ring
+    # that kept 1 token where 2 were placed (its period the 1-token one)
+    assert not on_triangle(p2, p1)
+    assert not on_triangle(p1, p1)
 
 
+def on_triangle(p1: float, p2: float) -> bool:
+    """The 5-stage ring's 2-token period against its 1-token one: about 2 (1.5 to 2.5)."""
+    return 1.5 < p2 / p1 < 2.5
+
+
+@pytest.mark.proves("ring")
 def test_ring_divider(ring):
     _, rings, *_ = ring
     good, stuck = rings
@@ -103,6 +111,7 @@ def test_ring_divider(ring):
     assert any("does not toggle" in e for e in stuck.errors), stuck.errors
 
 
+@pytest.mark.proves("ring")
 def test_inverter_ring(ring):
     c, _, invs, *_ = ring
     (m, p), (m_even, p_even) = invs
@@ -112,6 +121,7 @@ def test_inverter_ring(ring):
     assert p_even is None
 
 
+@pytest.mark.proves("ring")
 def test_ring_report(ring, tmp_path):
     c, rings, invs, wave, _ = ring
     path = R.write_report(rings, RING_N, INVERTERS[0], invs[0][1], c, tmp_path / "ring.md",
@@ -134,6 +144,7 @@ def chain(request, cells_ok):
     return c, res, lib, wave
 
 
+@pytest.mark.proves("chain")
 def test_chain_propagates(chain):
     c, (good, cut), _, _ = chain
     assert not good.errors, good.errors
@@ -146,6 +157,7 @@ def test_chain_propagates(chain):
     assert any(f"stage {CUT}'s output never rises" in e for e in cut.errors), cut.errors
 
 
+@pytest.mark.proves("chain")
 def test_chain_matches_liberty(chain):
     c, (good, _), lib, _ = chain
     vdd = {"tt": 1.8, "ss": 1.6}[c]
@@ -169,15 +181,31 @@ def test_interpolation_is_bilinear():
 
 # ---- array ----------------------------------------------------------------------------------
 
+_ARRAY = {}
+
+
+def _array(c):
+    """The 2 x 2 array at corner c, simulated once per session (array and array_tt share it); the
+    mux-swap fault array (a netlist of its own) runs beside it at tt only: it tests the check."""
+    if c not in _ARRAY:
+        faults = (False, True) if c == "tt" else (False,)
+        res, wave, ops, t_op, t_reset = A.simulate(2, 2, "c2r_1", c, TEST_BUILD,
+                                                   ops=A.small_ops(2, 2), faults=faults)
+        _ARRAY[c] = c, res, ops, wave, t_op, t_reset
+    return _ARRAY[c]
+
+
 @pytest.fixture(scope="session", params=CORNERS)
 def array(request, cells_ok):
-    # the mux-swap fault array (a netlist of its own) runs at tt only: it tests the check
-    faults = (False, True) if request.param == "tt" else (False,)
-    res, wave, ops, t_op, t_reset = A.simulate(2, 2, "c2r_1", request.param, TEST_BUILD,
-                                               ops=A.small_ops(2, 2), faults=faults)
-    return request.param, res, ops, wave, t_op, t_reset
+    return _array(request.param)
 
 
+@pytest.fixture(scope="session")
+def array_tt(cells_ok):
+    return _array("tt")
+
+
+@pytest.mark.proves("array")
 def test_array_writes_and_reads(array):
     c, (good, *swapped), *_ = array
     assert not good.errors, good.errors
@@ -186,16 +214,15 @@ def test_array_writes_and_reads(array):
     assert good.access is not None and good.access < 1e-9
 
 
-def test_array_read_check_catches_a_swapped_mux(array):
-    c, (good, *swapped), *_ = array
-    if not swapped:
-        pytest.skip("the fault array is simulated at tt only")
-    swapped = swapped[0]
+@pytest.mark.proves("array")
+def test_array_read_check_catches_a_swapped_mux(array_tt):
+    c, (good, swapped), *_ = array_tt
     # seeded fault: mux select bits swapped, reading address 1 returns cell 2 (and 2 returns 1)
     assert any("read 1" in e for e in swapped.errors), swapped.errors
     assert any("read 2" in e for e in swapped.errors), swapped.errors
 
 
+@pytest.mark.proves("array")
 def test_array_state_check_catches_a_misdirected_write(array):
     """Every cell's Y is checked after every operation: judged against a sequence whose first
     write went to cell 0 (a decoder hitting the wrong cell), the simulated array disagrees on

@@ -17,7 +17,7 @@ from idleringbench.check.lvs import SCHEMATICS, netlist_schematic
 from idleringbench.views.liberty import statetable
 from idleringbench.views.verilog import udp
 
-from conftest import TEST_BUILD
+from conftest import CORNERS, TEST_BUILD
 
 GRAY = [(0, 0), (1, 0), (1, 1), (0, 1)]   # (Y0, Y1) after 0, 1, 2, 3 edges of T
 
@@ -122,7 +122,7 @@ def _simulate(cell, netlist: Path, corner_name: str, tag: str):
     return check_function(cell, seq, wave, "t_", PERIOD, vdd)
 
 
-@pytest.mark.parametrize("corner_name", ("tt", "ss"))
+@pytest.mark.parametrize("corner_name", CORNERS)
 def test_schematic_follows_model(schematic_netlist, corner_name):
     """The hand-drawn schematic walks every (state, input edge) of the model's state graph."""
     assert not _simulate(TOG_1(), schematic_netlist, corner_name, corner_name)

@@ -38,6 +38,7 @@ def layouts(built):
     return out
 
 
+@pytest.mark.proves("view.lef")
 def test_lef_has_every_cell_once(lef):
     path, macros = lef
     text = path.read_text()
@@ -45,6 +46,7 @@ def test_lef_has_every_cell_once(lef):
     assert text.count("\nMACRO ") == len(NAMES) and text.rstrip().endswith("END LIBRARY")
 
 
+@pytest.mark.proves("view.lef")
 @pytest.mark.parametrize("name", NAMES)
 def test_lef_macro(lef, layouts, name):
     m = lef[1][name]
@@ -99,6 +101,7 @@ def _moved(m: Macro, pin: str, dx: float) -> Macro:
     return moved
 
 
+@pytest.mark.proves("fault.lef_pin_moved")
 def test_lef_pin_moved_off_its_shape_is_caught(lef, layouts):
     """Seeded fault: c2_1's A shape shifted by one site (0.46 um) no longer lies on A's li1, and a
     supply rail moved down by 0.2 um leaves its rail: the check names both."""
@@ -134,6 +137,7 @@ def icarus(verilog, function_tt):
     return icarus_outputs(cells, function_tt.seqs, verilog, function_tt.period, VIEWS / "icarus")
 
 
+@pytest.mark.proves("view.verilog")
 @pytest.mark.parametrize("name", NAMES)
 def test_icarus_matches_spice(function_tt, icarus, name):
     """Same input sequence; the Icarus outputs (from lib/idleringbench.v) equal the levels sampled
@@ -146,6 +150,7 @@ def test_icarus_matches_spice(function_tt, icarus, name):
         assert s == v, f"{name} step {k} inputs {function_tt.seqs[name][k][0]}: spice {s}, icarus {v}"
 
 
+@pytest.mark.proves("view.verilog")
 def test_flipped_udp_row_is_caught(verilog, function_tt, tmp_path):
     """Seeded fault: c2_1's `1 1 -> 1` row written as `-> 0` makes Icarus disagree with SPICE."""
     text = verilog.read_text()
@@ -160,6 +165,7 @@ def test_flipped_udp_row_is_caught(verilog, function_tt, tmp_path):
     assert any(g == {"Y": 0} and s == {"Y": 1} for g, s in zip(got["c2_1"], spice))
 
 
+@pytest.mark.proves("view.verilog")
 def test_specify_delays_are_the_tt_liberty(verilog, characterised):
     """Every arc's specify delay is the tt table's value at (SLEWS[1], LOADS[1]), rounded to ps."""
     text = verilog.read_text()
@@ -178,6 +184,7 @@ def test_specify_delays_are_the_tt_liberty(verilog, characterised):
             assert spec[k] == pytest.approx((r, f), abs=0.0006), f"{name} {k}"
 
 
+@pytest.mark.proves("view.verilog")
 def test_verilog_compiles_with_power_pins(verilog, tmp_path):
     p = subprocess.run(["iverilog", "-DUSE_POWER_PINS", "-o", str(tmp_path / "x"), str(verilog)],
                        capture_output=True, text=True)
@@ -200,6 +207,7 @@ def datasheets(characterised, function_tt):
     return out
 
 
+@pytest.mark.proves("view.datasheets")
 @pytest.mark.parametrize("name", NAMES)
 def test_datasheet(datasheets, characterised, name):
     from idleringbench.views.datasheet import KEY_LOAD, KEY_SLEW
@@ -222,11 +230,13 @@ def test_datasheet(datasheets, characterised, name):
 
 
 # ------------------------------------------------------------------ committed equals regenerated
+@pytest.mark.proves("ci.views_equal")
 def test_committed_lef_equals_regenerated(lef):
     diff = committed.differences(ROOT / "lib" / "idleringbench.lef", lef[0])
     assert not diff, "\n".join(diff[:40])
 
 
+@pytest.mark.proves("ci.views_equal", "view.liberty")
 @pytest.mark.parametrize("corner_name", CORNERS)
 def test_committed_liberty_equals_regenerated(characterised, corner_name):
     diff = committed.differences(ROOT / "lib" / f"idleringbench__{corner_name}.lib",
@@ -234,6 +244,7 @@ def test_committed_liberty_equals_regenerated(characterised, corner_name):
     assert not diff, "\n".join(diff[:40])
 
 
+@pytest.mark.proves("fault.liberty_halved")
 def test_halved_liberty_delay_is_caught(characterised, tmp_path):
     """Seeded fault: one cell_rise entry halved; a date line alone is not a difference."""
     regen = characterised["tt"][1]

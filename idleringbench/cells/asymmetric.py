@@ -38,7 +38,6 @@ class AC2P_1(Cell):
     """
 
     name = "ac2p_1"
-    target_sites = 7
     inputs = ("A", "B")
     outputs = ("Y",)
     function = "Y = A.B + Y.A (rises on A.B, falls on !A; B only acts on the rising edge)"
@@ -81,7 +80,6 @@ class AC2M_1(Cell):
     """
 
     name = "ac2m_1"
-    target_sites = 7
     inputs = ("A", "B")
     outputs = ("Y",)
     function = "Y = A + Y.B (rises on A, falls on !A.!B; B only acts on the falling edge)"

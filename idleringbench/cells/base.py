@@ -11,6 +11,7 @@ from ..layout.geometry import Rect, box
 from ..layout.magfile import Label, MagCell
 from ..layout.router import CellRouter, RouteError
 from ..layout.stack import Stack, place
+from ..request import target_sites
 from ..tech import RULES as R, row as hd_row, to_um
 
 SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")   # kit order between inputs and outputs
@@ -65,8 +66,12 @@ class Cell:
     outputs: tuple[str, ...] = ()
     stack: Stack | None = None
     function: str = ""
-    target_sites: int = 0     # the issue's area target
-    width_note: str = ""      # why the target is missed, when it is
+    width_note: str = ""      # why the site target is missed, when it is
+
+    @property
+    def target_sites(self) -> int | None:
+        """The request's area target for this cell (request.py), None where it sets none."""
+        return target_sites(self.name)
 
     def behaviour(self, inputs: dict[str, int], prev: dict[str, int] | None) -> dict[str, int]:
         """Next outputs for these inputs given the previous outputs (None at power-up, when the

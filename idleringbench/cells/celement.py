@@ -41,7 +41,6 @@ class C2_1(CElement2):
     """
 
     name = "c2_1"
-    target_sites = 7
     stack = Stack(
         n="Y x VGND B kn Y x B . A VGND A kn",
         p="Y x VPWR B kp Y x B . A VPWR A kp",
@@ -64,7 +63,6 @@ class C2K_1(CElement2):
     """
 
     name = "c2k_1"
-    target_sites = 5
     width_note = ("the keeper must be long-channel (L = 1.5 um, see the class docstring: no "
                   "L = 0.15 um keeper can be overwritten by the hvt p stack), and its stripe alone "
                   "is 3.3 sites")
@@ -93,7 +91,6 @@ class C2_2(CElement2):
     """
 
     name = "c2_2"
-    target_sites = 8
     stack = Stack(
         n="VGND x Y x VGND A . B x Y kn A VGND B kn",
         p="VPWR x Y x VPWR A . B x Y kp A VPWR B kp",
@@ -117,7 +114,6 @@ class C2_4(CElement2):
     """
 
     name = "c2_4"
-    target_sites = 11
     stack = Stack(
         n="kn Y x! B . A VGND A kn B VGND x Y x VGND x Y x VGND",
         p="kp Y x! B . A VPWR A kp B VPWR x Y x VPWR x Y x VPWR",
@@ -142,7 +138,6 @@ class C3_1(Cell):
     """
 
     name = "c3_1"
-    target_sites = 9
     width_note = ("16 devices in eight gate columns place unpadded in 9 sites (4.01 of 4.14 um), "
                   "but the middle stripe of the three-deep A-B-C stack takes a poly contact only "
                   "with both neighbours 0.42 um away (licon.8 pad 0.27 um + poly.2 0.21 um), and "

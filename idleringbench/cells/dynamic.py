@@ -46,7 +46,6 @@ class C2D_1(CElement2):
     """
 
     name = "c2d_1"
-    target_sites = 7
     stack = Stack(
         n="Y x VGND A m B x Y kn A VGND B kn",
         p="Y x VPWR A mp B x Y VPWR - _ - _",

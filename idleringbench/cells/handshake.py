@@ -40,7 +40,6 @@ class MPSTAGE_1(Cell):
     """
 
     name = "mpstage_1"
-    target_sites = 8
     width_note = ("the keeper must be long-channel as in c2k_1 (L = 1.5 um; at 8 sites the "
                   "longest stripe that fits is L = 1.0 um, which the hvt p stack cannot overwrite "
                   "at ff -40 C), and the B inverter adds one column: 9 sites. The keeper-free "
@@ -110,7 +109,6 @@ class TOG_1(Cell):
     name = "tog_1"
     inputs = ("T", "R")
     outputs = ("Y0", "Y1")
-    target_sites = 16
     function = ("Y0 = T ? !Y1 : Y0, Y1 = T ? Y1 : Y0 (Gray toggle: Y0 changes on T rising, "
                 "Y1 on T falling); R = 1 forces Y0 = 0 (and Y1 = 0 while T = 0)")
 

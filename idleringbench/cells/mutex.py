@@ -65,7 +65,6 @@ class Mutex2_1(MutexBehaviour, Cell):
     """
 
     name = "mutex2_1"
-    target_sites = 10
     inputs = ("R1", "R2")
     outputs = ("G1", "G2")
     filter_outputs = ("G1", "G2")
@@ -105,7 +104,6 @@ class Mutex2_2(MutexBehaviour, Cell):
     """
 
     name = "mutex2_2"
-    target_sites = 12
     inputs = ("R1", "R2")
     outputs = ("G1", "G2")
     filter_outputs = ("G1", "G2")

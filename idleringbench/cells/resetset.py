@@ -45,7 +45,6 @@ class C2R_1(Cell):
     """
 
     name = "c2r_1"
-    target_sites = 8
     inputs = ("A", "B", "R")
     outputs = ("Y",)
     function = "Y = !R.(A.B + Y.(A+B)) (R = 1 forces Y = 0)"
@@ -83,7 +82,6 @@ class C2S_1(Cell):
     """
 
     name = "c2s_1"
-    target_sites = 8
     width_note = ("the n graph of the mirror plus the set nfet and the inverter has four "
                   "odd-degree nodes (VGND 5, kn 3, x 3, Y 1), so one diffusion break (difftap.3 "
                   "between two island ends) is unavoidable, and the best of the 46 one-break "

@@ -15,16 +15,20 @@ restored) is the cell's energy too, and a window that starts at the last input's
 The window measure is kept beside it."""
 from __future__ import annotations
 
+import json
 from pathlib import Path
 
 from ..check.magic import run_magic
+from ..request import REQUEST
+from ..structures.report import write_atomic
 from ..tech import HD
 from .function import subckt_pins
 from .measure import delay, energy, transition
 from .models import corner
 from .spice import Bench, Run, run_session
 
-REF = "sky130_fd_sc_hd__maj3_1"
+REF = REQUEST.compare_ref
+MEASURED = "measured.json"   # in the compare folder: the rows of the last undamaged run (unmet.py)
 LOAD = "load"
 SLEW = 0.0531e-9         # a point of the kit's (and our) slew axis
 STEP = 1.0e-9
@@ -175,10 +179,14 @@ def compare(cells, build: Path, corner_name: str = "tt", pex: dict | None = None
     # mean of the rising edge (Q x VDD) and the falling one (nothing from VPWR)
     rows.append({"cell": LOAD, "energy": energy(t, wave["i(vl_drv)"], vdd, 2 * STEP - 10e-12,
                                                3 * STEP - 10e-12) / 2})
+    if not pex:    # the undamaged cells: what unmet.py reads (a seeded copy is not a measurement)
+        write_atomic(folder / MEASURED, json.dumps({"corner": corner_name, "rows": rows},
+                                                   indent=1) + "\n")
     return rows
 
 
-TARGET_ENERGY = 0.8
+GOALS = {g.key: g for g in REQUEST.compare_goals}
+TARGET_ENERGY = GOALS["energy"].limit
 
 
 def energy_floor(rows, ref, load) -> list[str]:
@@ -227,7 +235,8 @@ def write_report(rows: list[dict], sites: dict[str, int], path: Path, corner_nam
                  f"{r['tpHL'] * 1e12:.1f} | {r['tp'] * 1e12:.1f} | {r['tp'] / ref['tp']:.2f} | "
                  f"{r['tr'] * 1e12:.1f} | {r['tf'] * 1e12:.1f} | {r['energy'] * 1e15:.2f} | "
                  f"{r['energy'] / ref['energy']:.2f} |")
-    L += ["", "Targets for c2_1: area <= 0.875x, tp <= 0.8x, energy per transition <= 0.8x.", ""]
+    L += ["", f"Targets for {REQUEST.compare_cell}: "
+          + ", ".join(f"{g.what} <= {g.limit}x" for g in REQUEST.compare_goals) + ".", ""]
     L += ["## Each input order", "",
           "'window' is the energy over 1 ns after each edge of the last input only (this "
           "report's measure until the whole cycle replaced it): it misses what a cell draws "

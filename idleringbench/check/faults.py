@@ -19,6 +19,7 @@ from pathlib import Path
 
 from ..layout.geometry import Rect
 from ..parallel import cores
+from ..request import REQUEST, fault_key
 from ..tech import RULES as R
 
 
@@ -131,12 +132,12 @@ def pins_swapped(cell, mag, a="A", b="B"):
 
 FAULTS = {**GENERIC, "pins_swapped": pins_swapped}
 
-# The request's named faults: (cell, fault function, arguments)
-NAMED = {
-    "ac2p_1 A/B swapped": ("ac2p_1", pins_swapped, {"a": "A", "b": "B"}),
-    "c2k_1 keeper node cut": ("c2k_1", node_cut, {"net": "x"}),
-    "mutex2_1 filter output contact removed": ("mutex2_1", contact_removed, {"net": "G1"}),
-}
+# The request's named faults (request.py): label -> (cell, fault function, arguments)
+NAMED = {f.label: (f.cell, FAULTS[f.fault], dict(f.args)) for f in REQUEST.named_faults}
+# The request's fault kinds (request.fault_kinds) that each fault function damages a copy with
+# (width_changed is ours: a device property that LVS must compare)
+KIND = {"spacing_cut": "fault.spacing_cut", "contact_removed": "fault.contact_removed",
+        "node_cut": "fault.node_cut", "pins_swapped": "fault.inputs_swapped"}
 
 
 # ------------------------------------------------------------------------------- the campaign
@@ -166,6 +167,13 @@ class Job:
     kwargs: tuple = ()          # (name, value) pairs for the fault function
     named: str = ""             # the request's label, for its named faults
     counts: bool = True         # False: an input swap that leaves the function unchanged
+
+    def proves(self) -> tuple[str, ...]:
+        """The request keys (request.py) a caught copy proves: its fault kind, its named fault."""
+        keys = (KIND[self.fault],) if self.fault in KIND and self.counts else ()
+        if self.named:
+            keys += (fault_key(REQUEST.named_fault(self.named)),)
+        return keys
 
     @property
     def id(self) -> str:

@@ -1,6 +1,7 @@
 """`idleringbench block ring|every`: netlist -> ORFS -> signoff of the merged GDS -> OpenSTA."""
 from __future__ import annotations
 
+import json
 import shutil
 import sys
 import time
@@ -10,6 +11,7 @@ from pathlib import Path
 from ..build import BUILD
 from ..check.klayout_drc import run_klayout_drc
 from ..check.magic import ToolError
+from ..structures.report import write_atomic
 from .netlist import Block, get_block
 from .orfs import FlowResult, block_views, default_liberty, run_orfs
 from .signoff import (StaResult, gds_edit, lvs_block, magic_block, reference_netlist,
@@ -72,6 +74,7 @@ def run_block(name: str, liberty: Path | None = None, cores: int = 2, out: Path 
     block = get_block(name)
     liberty = liberty or default_liberty()
     folder = (out or BUILD / "blocks") / name
+    (folder / "signoff.json").unlink(missing_ok=True)   # a failed rerun leaves no stale record
     views = block_views(block, liberty, cells_dir or BUILD / "cells", folder / "views")
     flow = run_orfs(block, views, folder, cores, progress)
     so_dir = folder / "signoff"
@@ -82,6 +85,10 @@ def run_block(name: str, liberty: Path | None = None, cores: int = 2, out: Path 
     so = signoff(block, flow.gds, ref_v, so_dir)
     progress(f"{name}: {so.line()}")
     sta = sta_block(block.name, flow.verilog, block.sdc, liberty, flow.spef, so_dir, block.chain)
+    # what the run measured of the routed block (read by unmet.py), beside its signoff folder
+    write_atomic(folder / "signoff.json", json.dumps(
+        {"block": name, "magic_drc": so.magic_drc, "klayout_drc": so.klayout_drc,
+         "lvs_ok": so.lvs_ok, "sta_ok": sta.ok, "open_loops": len(sta.open_loops)}, indent=1))
     progress(f"{name}: STA {len(sta.loops)} loop(s), {len(sta.open_loops)} not cut by the SDC; "
              f"worst setup slack {sta.worst_slack} ns"
              + (f"; chain {block.chain[0]} -> {block.chain[1]} {sta.chain_delay} ns"

@@ -12,10 +12,11 @@ from pathlib import Path
 
 from ..characterise.arcs import LOADS, SLEWS
 from ..characterise.function import walk
+from ..request import REQUEST
 from ..tech import site_size, to_um
 
 KEY_SLEW, KEY_LOAD = SLEWS[1], LOADS[2]   # a kit-like in-row point of both axes
-KIT_REFS = ("sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__dlxtp_1")
+KIT_REFS = REQUEST.width_refs
 
 
 def _atomic(path: Path, data: bytes) -> None:
