@@ -13,6 +13,13 @@ make        # installs into build/venv and runs `idleringbench cells all` (defau
 make test   # runs the tests (what .ci/run runs on a clean clone)
 ```
 
+After the tests, `.ci/run` prints **the unmet list**: every cell, command, structure, check,
+fault, view, corner, block and figure of the request (`idleringbench/request.py`) that the run
+did not build or meet, each with what the run measured beside its goal and the file it was read
+from. Print it yourself after `make test` with `make unmet` (or `idleringbench unmet [--run
+build/test]`). A row does not fail CI, but `make release` refuses, printing the list, while it
+holds one.
+
 `make test` builds every cell (DRC, LVS), seeds faults into each and checks that every check
 catches its fault, tiles the cells against each other and the kit's taps and inverters,
 characterises the extracted cells at tt and ss and compares the regenerated Liberty, LEF and
@@ -47,6 +54,9 @@ idleringbench block ring every    # ORFS (sky130hd) place and route; Magic + KLa
                                   # of the merged GDS, OpenSTA (--liberty PATH, --cores N)
 idleringbench block arbiter       # the 4-way arbiter tree as a block (routed outside CI: its
                                   # detailed route takes 7.5 min on 2 cores)
+idleringbench unmet               # what the request still lacks, measured by the last `make test`
+idleringbench release             # build/release/idleringbench-<version>.tar.gz, refused while
+                                  # the unmet list holds a row (`make release`)
 ```
 
 Bad input (an unknown cell or corner, an impossible ring) is a one-line error with exit code 2;
@@ -83,12 +93,22 @@ verdict, time. The structures write a short report and plot to `reports/structur
 | mutex2_2 | mutex2_1 with fingered filter and grant pull-up (2x drive) | 11 (12) |
 | tog_1 | toggle, Gray two-output form: Y0 changes on T rising, Y1 on T falling; R = 1 resets | 15 (16) |
 
-A missed target is explained in `reports/widths.md`; `reports/compare.md` sets c2_1 beside the
+Targets are `request.py`'s; a width over its target is a row of the unmet list, and why it is
+missed is explained in `reports/widths.md`; `reports/compare.md` sets c2_1 beside the
 kit's maj3_1 with its output fed back (area, delay, energy), and `docs/design.md` says why its
 energy stays above 0.8x of that reference.
 
 ## Layout of the code
 
+- `idleringbench/request.py`: the request as data, the one place for its targets and goals:
+  each cell's site target, the commands, structures, margin tests, CI checks, fault kinds and
+  named faults, views, corners, c2_1's goals against maj3_1 with feedback, the next release and
+  the routed blocks. Cells, the compare bench, the fault campaign and the tests read it; tests
+  carry `@pytest.mark.proves(key)` for the part of it they prove.
+- `idleringbench/unmet.py`: the unmet list, from what a run measured (each cell's
+  `report.json`, the compare bench's `measured.json`, each block's `signoff.json`, the run's
+  Liberty, `proved.json` of the tests that passed, `.ci/run`'s `ci.json`); `release.py` the
+  archive it guards.
 - `idleringbench/tech.py`: design rules and the hd row template (the site is read from the kit's
   technology LEF); the one place that owns these numbers.
 - `idleringbench/layout/`: `.mag` writer, the stack placer (rows of devices from text), and the cell

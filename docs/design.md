@@ -215,3 +215,30 @@ at 0.6 (0 violations each; the padding and density were added when the pins kept
 converging, and they stay). Pins with met1 of their own (outputs, inputs joined on met1) are
 reached on that met1 as before and are not held to the via rule: OpenROAD's chosen point on
 c2_4's and c3_1's Y leaves no room for a via1 pad, and the blocks route clean regardless.
+
+## The request as data, and the unmet list
+
+`idleringbench/request.py` holds the request as data and nothing measured: each cell and its
+site target, the commands, the structures and margin tests, the CI checks, the fault kinds and
+named faults, the views, the CI corners, c2_1's three goals against maj3_1 with feedback, the next
+release and the routed blocks. A target lives only there: `Cell.target_sites`, the compare bench's
+goals, the fault campaign's named faults, the width report's kit references and the tests' corners
+all read it.
+
+What a run measured is left in its folder by the code that measured it, never by the list:
+`build_cell` writes each cell's `report.json` (sites, DRC counts, LVS), `compare()` its rows as
+`compare/measured.json` (only for undamaged cells: a seeded copy is not a measurement), `run_block`
+each block's `signoff.json` (a rerun first removes the old one), the suite's conftest
+`proved.json` (for each request key, the tests carrying `@pytest.mark.proves(key)` that passed
+and those that did not; written only by a run of the whole suite), `.ci/run` its `ci.json`.
+`unmet.py` sets the two side by side. A part of the request that no test proves is "not built";
+one whose test failed or did not run names the test. A figure the run did not measure is a row
+("not measured in this run"), never a pass. The list is informational in CI (a row does not fail
+it) and a gate for `make release`.
+
+The width gate is a row, not a test with an escape: a cell over its target is on the list until it
+meets it, whatever its `width_note` says (the note explains the miss in `reports/widths.md`).
+Nothing is skipped either: the conftest fails a session in which any test skipped or xfailed, and
+`test_no_test_skips_or_xfails` refuses the calls in the sources; tests that only make sense at one
+corner (the seeded-fault arrays, counters and slow node) take a fixture of that corner instead of
+skipping the other.

@@ -190,3 +190,11 @@
   merged kit LEF and ours, `read_verilog`, `link_design`, `initialize_floorplan`, `make_tracks.tcl`,
   `place_inst ... -status FIRM`, `set_routing_layers -signal met1-met5`, `global_route
   -allow_congestion`, `detailed_route -droute_end_iter N`.
+- pytest 9: run with no arguments, `config.args` holds the ini `testpaths` (here `tests`), so a
+  whole-suite run is told from a selection by its args (plus no `-k`, `-m`, `--deselect`, `--lf`,
+  `--collect-only`). A skip raised inside a fixture arrives as a setup report with
+  `skipped=True` and an xfail as a skipped report carrying `wasxfail`: a `pytest_runtest_logreport`
+  hook sees both, a scan of the test sources sees only the calls written there.
+- OpenSTA `report_checks -format end` prints one line per endpoint, `o0_Y (output)  10.00  0.22
+  9.78 (MET)`: count endpoints by that line (name and `(MET)`/`(VIOLATED)`), not occurrences of
+  the word `MET`, which each line holds twice.
