@@ -1,6 +1,6 @@
 """Shared fixtures: every cell built and checked once per session, in parallel.  Also the
 suite's record for the unmet list: which tests passed, by the request key (request.py) each
-carries in `@pytest.mark.proves(key)`, and the guard that nothing is skipped."""
+carries in `@pytest.mark.proves(key)`, and the guard that every collected test runs."""
 from __future__ import annotations
 
 import json
@@ -74,11 +74,12 @@ def pytest_runtest_protocol(item, nextitem):
 
 def pytest_terminal_summary(terminalreporter, config):
     """Wall time per test file (a session fixture counts where it is first built); the tests
-    that skipped, which fail the session."""
-    skipped = getattr(config, "_skipped_not_allowed", [])
-    if skipped:
-        terminalreporter.write_sep("=", "skipped or xfail: not allowed (every test must run)")
-        for n in skipped:
+    that did not run, which fail the session."""
+    not_run = getattr(config, "_not_run", [])
+    if not_run:
+        terminalreporter.write_sep("=", "tests that did not run: not allowed (every collected "
+                                   "test must run)")
+        for n in not_run:
             terminalreporter.write_line(n)
     if not _STAGE_TIMES:
         return
@@ -90,7 +91,7 @@ def pytest_terminal_summary(terminalreporter, config):
 
 # ---------------------------------------------------------------- the request keys tests prove
 _KEYS: dict[str, tuple[str, ...]] = {}      # nodeid -> request keys its proves marks carry
-_OUTCOME: dict[str, str] = {}               # nodeid -> passed / failed / skipped / xfail
+_OUTCOME: dict[str, str] = {}               # nodeid -> passed / failed / not run
 _TESTS = Path(__file__).resolve().parent
 
 
@@ -111,15 +112,16 @@ def pytest_collection_modifyitems(session, config, items):
 
 
 def pytest_runtest_logreport(report):
-    """A test passed when its call passed and no phase failed; a skip or xfail is recorded as
-    such (and fails the session, below)."""
+    """A test passed when its call passed and no phase failed; a report of any phase that says
+    the test did not run (whatever the reason) is recorded as such and fails the session, below.
+    An expected failure that passes is a failure (pyproject's strict setting)."""
     prev = _OUTCOME.get(report.nodeid)
     if report.failed:
         _OUTCOME[report.nodeid] = "failed"
-    elif report.skipped and prev != "failed":
-        _OUTCOME[report.nodeid] = "xfail" if hasattr(report, "wasxfail") else "skipped"
+    elif report.outcome != "passed" and prev != "failed":
+        _OUTCOME[report.nodeid] = "not run"
     elif report.when == "call" and prev is None:
-        _OUTCOME[report.nodeid] = "xpass" if hasattr(report, "wasxfail") else "passed"
+        _OUTCOME[report.nodeid] = "passed"
 
 
 def whole_suite(config) -> bool:
@@ -132,8 +134,8 @@ def whole_suite(config) -> bool:
 
 
 def proof_record(keys: dict[str, tuple[str, ...]], outcome: dict[str, str]) -> dict:
-    """{key: {passed: [...], failed: [...]}}; a test that did not pass (failed, skipped or not
-    run) counts against every key it carries."""
+    """{key: {passed: [...], failed: [...]}}; a test that did not pass (failed or not run)
+    counts against every key it carries."""
     out = {}
     for nodeid, ks in keys.items():
         for k in ks:
@@ -144,10 +146,10 @@ def proof_record(keys: dict[str, tuple[str, ...]], outcome: dict[str, str]) -> d
 
 
 def pytest_sessionfinish(session, exitstatus):
-    not_run = [n for n, v in _OUTCOME.items() if v in ("skipped", "xfail", "xpass")]
-    if not_run:    # nothing may be skipped: every collected test runs
+    not_run = [n for n, v in _OUTCOME.items() if v == "not run"]
+    if not_run:    # every collected test runs: a figure not met goes on the unmet list instead
         session.exitstatus = pytest.ExitCode.TESTS_FAILED
-        session.config._skipped_not_allowed = not_run
+        session.config._not_run = not_run
     if _KEYS and whole_suite(session.config) and not hasattr(session.config, "workerinput"):
         from idleringbench.structures.report import write_atomic
         write_atomic(TEST_BUILD / PROVED, json.dumps(proof_record(_KEYS, _OUTCOME), indent=1,

@@ -110,6 +110,7 @@ exit
     cut = out[:out.rindex("max_delay/setup group")]
     assert not timed_through(cut, want)
     assert not timed_through(out.replace("(MET)", "(VIOLATED)", 1), want)
+    assert not timed_through(out + out[out.rindex("max_delay/setup group"):], want)  # twice
 
 
 def timed_through(out: str, endpoints: set[str]) -> bool:

@@ -1,6 +1,5 @@
 """The request as data (request.py) and the one unmet list (unmet.py): the list moves with what a
 run measured, row by row; `release` refuses while it holds a row; nothing in the suite skips."""
-import ast
 import dataclasses
 import json
 import os
@@ -167,6 +166,8 @@ def test_views_corners_blocks_and_ci_time_add_their_rows():
     m = all_met()
     m.ci = {"seconds": MET.ci_minutes * 60 + 1, "cores": MET.ci_cores}
     assert one_row(m).item == "CI wall time"
+    m.ci = {"seconds": MET.ci_minutes * 60, "cores": MET.ci_cores + 1}   # not a 2-core run
+    assert one_row(m).item == "CI wall time"
     m.ci = None
     assert one_row(m).measured.startswith("not measured")
 
@@ -273,46 +274,32 @@ def test_make_release_refuses_on_this_checkout():
     assert unmet(all_met(REQUEST), REQUEST)
 
 
-# ---------------------------------------------------------------- nothing skipped
-SKIPPERS = {"skip", "skipif", "xfail", "importorskip", "skipTest"}
+# ---------------------------------------------------------------- every test runs
+SEEDED = {   # a test that does not run to a pass, each way pytest offers
+    "fixture": "import pytest\n\n@pytest.fixture\ndef f():\n    pytest.skip('no')\n\n"
+               "def test_a(f):\n    pass\n",
+    "mark": "import pytest\n\n@pytest.mark.skipif(True, reason='no')\ndef test_a():\n"
+            "    pass\n",
+    "expected failure": "import pytest\n\n@pytest.mark.xfail\ndef test_a():\n"
+                        "    assert False\n",
+    "expected failure that passes": "import pytest\n\n@pytest.mark.xfail\ndef test_a():\n"
+                                    "    pass\n",
+}
 
 
-def skip_calls(source: str) -> list[str]:
-    """Every skip or xfail a test source can make: pytest.skip/xfail/importorskip, the marks
-    skip/skipif/xfail, unittest's skip and skipTest, and those names imported bare."""
-    hits = []
-    for node in ast.walk(ast.parse(source)):
-        if isinstance(node, ast.Attribute) and node.attr in SKIPPERS:
-            hits.append(f"line {node.lineno}: .{node.attr}")
-        elif isinstance(node, ast.ImportFrom):
-            hits += [f"line {node.lineno}: import {a.name}" for a in node.names
-                     if a.name in SKIPPERS]
-    return hits
-
-
-def test_no_test_skips_or_xfails():
-    found = {p.name: skip_calls(p.read_text()) for p in sorted(Path(__file__).parent.glob("*.py"))}
-    assert not {k: v for k, v in found.items() if v}
-    # seeded: each form is found
-    for src in ("import pytest\ndef test_a():\n    pytest.skip('x')\n",
-                "import pytest\n@pytest.mark.xfail\ndef test_a():\n    pass\n",
-                "import pytest\n@pytest.mark.skipif(True, reason='x')\ndef test_a():\n    pass\n",
-                "from pytest import importorskip\n",
-                "class T:\n    def test_a(self):\n        self.skipTest('x')\n"):
-        assert skip_calls(src), src
-
-
-def test_a_skip_at_run_time_fails_the_session(tmp_path):
-    """The suite's conftest turns a skip (from anywhere: a fixture, a plugin) into a failed
-    session; the same file without the skip passes."""
+@pytest.mark.parametrize("how", sorted(SEEDED))
+def test_a_test_that_does_not_run_fails_the_session(tmp_path, how):
+    """The suite's conftest and pytest settings (pyproject.toml) fail a session in which any
+    collected test did not run to a pass; the same file with a plain test passes."""
     shutil.copy(Path(__file__).parent / "conftest.py", tmp_path / "conftest.py")
-    (tmp_path / "test_s.py").write_text("import pytest\n\n@pytest.fixture\ndef f():\n"
-                                        "    pytest.skip('no')\n\ndef test_a(f):\n    pass\n")
-    args = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "--rootdir",
-            str(tmp_path), str(tmp_path)]
+    (tmp_path / "test_s.py").write_text(SEEDED[how])
+    args = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-c",
+            str(ROOT / "pyproject.toml"), "--rootdir", str(tmp_path), str(tmp_path)]
     env = {**os.environ, "IDLERINGBENCH_BUILD": str(tmp_path / "build")}   # not this run's record
     p = subprocess.run(args, capture_output=True, text=True, cwd=tmp_path, env=env)
-    assert p.returncode == 1 and "skipped or xfail: not allowed" in p.stdout, p.stdout
+    assert p.returncode == 1, p.stdout
+    if how != "expected failure that passes":    # that one fails as a test (strict)
+        assert "tests that did not run: not allowed" in p.stdout, p.stdout
     (tmp_path / "test_s.py").write_text("def test_a():\n    pass\n")
     p = subprocess.run(args, capture_output=True, text=True, cwd=tmp_path, env=env)
     assert p.returncode == 0, p.stdout

@@ -93,6 +93,9 @@ def test_ring_period_follows_the_triangle(ring):
     # that kept 1 token where 2 were placed (its period the 1-token one)
     assert not on_triangle(p2, p1)
     assert not on_triangle(p1, p1)
+    # just inside and just past each limit of the ratio
+    assert on_triangle(1.0, 1.51) and not on_triangle(1.0, 1.49)
+    assert on_triangle(1.0, 2.49) and not on_triangle(1.0, 2.51)
 
 
 def on_triangle(p1: float, p2: float) -> bool:
