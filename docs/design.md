@@ -238,7 +238,8 @@ it) and a gate for `make release`.
 
 The width gate is a row, not a test with an escape: a cell over its target is on the list until it
 meets it, whatever its `width_note` says (the note explains the miss in `reports/widths.md`).
-Nothing is skipped either: the conftest fails a session in which any test skipped or xfailed, and
-`test_no_test_skips_or_xfails` refuses the calls in the sources; tests that only make sense at one
-corner (the seeded-fault arrays, counters and slow node) take a fixture of that corner instead of
-skipping the other.
+Every collected test runs: the conftest fails a session in which any test's report says it did
+not run (from a call in the test, a mark, a fixture or a plugin alike), and pyproject makes an
+expected failure that passes a failure; `test_a_test_that_does_not_run_fails_the_session` shows
+both on seeded files. Tests that only make sense at one corner (the seeded-fault arrays, counters
+and slow node) take a fixture of that corner instead of being collected at the other.
