@@ -4,7 +4,6 @@ from __future__ import annotations
 import json
 import os
 import re
-import shutil
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -15,8 +14,9 @@ from . import cells as library
 from .check.klayout_drc import run_klayout_drc
 from .check.lvs import run_lvs
 from .check.magic import check_cell
-from .parallel import cores
+from .parallel import workers
 from .request import REQUEST
+from .rundir import run_folder
 from .tech import HD, site_size, to_um
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -76,25 +76,22 @@ def check_layout(name: str, folder: Path, width: int, schematic: Path | None = N
 
 
 def build_cell(name: str, out: Path | None = None) -> CellReport:
-    """Write the cell's .mag and check it; the folder appears whole or not at all."""
+    """Write the cell's .mag and check it, in a run folder of its own (rundir.py): the cell's
+    folder is replaced whole when the build ends, and a build that breaks (a tool or the
+    generator raising) leaves the last one as it was."""
     t0 = time.time()
     cell = library.get(name)
-    out = out or BUILD / "cells"
-    final = out / name
-    tmp = out / f".{name}.tmp"
-    shutil.rmtree(tmp, ignore_errors=True)
+    final = (out or BUILD / "cells") / name
     try:
-        mag = cell.create_layout()
-        mag.write(tmp)
-        rep = check_layout(name, tmp, cell.sites * site_size()[0])
-        (tmp / REPORT).write_text(json.dumps(rep.record(), indent=1) + "\n")
+        with run_folder(final) as tmp:
+            mag = cell.create_layout()
+            mag.write(tmp)
+            rep = check_layout(name, tmp, cell.sites * site_size()[0])
+            (tmp / REPORT).write_text(json.dumps(rep.record(), indent=1) + "\n")
     except Exception as e:  # a tool or generator failure is a failed cell, with its reason
         rep = CellReport(name, reasons=[f"{type(e).__name__}: {e}"])
-        shutil.rmtree(tmp, ignore_errors=True)
         rep.seconds = time.time() - t0
         return rep
-    shutil.rmtree(final, ignore_errors=True)
-    tmp.rename(final)
     rep.folder = final
     rep.seconds = time.time() - t0
     return rep
@@ -103,9 +100,8 @@ def build_cell(name: str, out: Path | None = None) -> CellReport:
 def build_cells(names: list[str], jobs: int | None = None, progress=print) -> list[CellReport]:
     for n in names:
         library.get(n)  # unknown names fail before any work starts
-    jobs = jobs or min(len(names), cores())
     reports = []
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
+    with ProcessPoolExecutor(max_workers=workers(len(names), jobs)) as pool:
         for rep in pool.map(build_cell, names):
             progress(rep.line())
             reports.append(rep)
@@ -150,7 +146,7 @@ def main_cells(names: list[str], jobs: int | None = None, report: Path | None = 
     if names == ["all"]:
         names = sorted(library.CELLS)
     t0 = time.time()
-    print(f"building {len(names)} cell(s) on {jobs or min(len(names), cores())} worker(s)",
+    print(f"building {len(names)} cell(s) on {workers(len(names), jobs)} worker(s)",
           file=sys.stderr)
     reps = build_cells(names, jobs)
     if report:

@@ -5,6 +5,7 @@ is one line on stderr and exit code 2; a failed check is exit code 1."""
 from __future__ import annotations
 
 import argparse
+import signal
 import sys
 from pathlib import Path
 
@@ -166,6 +167,11 @@ def cmd_block(a):
     return main_block(names, a.liberty, a.cores)
 
 
+def cmd_tools(a):
+    from .tools import main_tools
+    return main_tools()
+
+
 def cmd_unmet(a):
     from .unmet import main_unmet
     return main_unmet(a.run)
@@ -257,6 +263,8 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--liberty", type=Path, default=None,
                    help="our tt Liberty (default lib/idleringbench__tt.lib, else build/lib/)")
     p.add_argument("--cores", type=int, default=2, help="NUM_CORES for ORFS (default 2, as CI)")
+    add("tools", cmd_tools, "check that every program, ORFS's flow and the kit the project "
+        "uses are here")
     p = add("unmet", cmd_unmet, "every figure and part of the request not yet met, measured by a "
             "test run (request.py beside what the run measured)")
     p.add_argument("--run", type=Path, default=_test_run(),
@@ -270,9 +278,23 @@ def parser() -> argparse.ArgumentParser:
     return ap
 
 
+# commands that read no kit (the `tools` check names a missing kit itself)
+NO_KIT = ("tools", "unmet", "release")
+
+
+def _terminated(signum, frame):
+    """SIGTERM ends the run as an interrupt does: each tool running is stopped with its process
+    group (tools.run), and no half-written result is put in place (rundir.py)."""
+    raise SystemExit(128 + signum)
+
+
 def main(argv=None) -> int:
     args = parser().parse_args(argv)
+    signal.signal(signal.SIGTERM, _terminated)
     try:
+        if args.cmd not in NO_KIT:
+            from .tech import check_kit
+            check_kit()   # before anything is written
         return args.func(args)
     except _user_errors() as e:
         print(f"idleringbench: {e}", file=sys.stderr)

@@ -10,7 +10,7 @@ from pathlib import Path
 from . import cells as library
 from .build import BUILD, ROOT
 from .characterise.run import characterise
-from .parallel import cores
+from .parallel import workers
 from .tech import site_size
 from .views.liberty import write_liberty
 
@@ -39,7 +39,7 @@ def characterise_corners(names, corners, tables=True, write_lib=False) -> tuple[
     write_lib, lib/idleringbench__<corner>.lib. Returns (exit code, {corner: (cells, results)})."""
     t0 = time.time()
     bad, out = [], {}
-    with ProcessPoolExecutor(max_workers=min(len(corners), cores())) as pool:
+    with ProcessPoolExecutor(max_workers=workers(len(corners))) as pool:
         for corner_name, cells, res in pool.map(run_corner, [(names, c, tables) for c in corners]):
             out[corner_name] = (cells, res)
             for c in cells:

@@ -1,4 +1,5 @@
-"""How many worker processes to start."""
+"""How many worker processes to start: the cores shared out by the worker count, each worker's
+tools on one thread (tools.run), so that the threads never outnumber the cores."""
 from __future__ import annotations
 
 import os
@@ -10,3 +11,9 @@ def cores() -> int:
         return len(os.sched_getaffinity(0))
     except AttributeError:   # not on Linux
         return os.cpu_count() or 1
+
+
+def workers(pieces: int, wanted: int | None = None) -> int:
+    """Workers for `pieces` of work: as many as asked (default one a core), never more than
+    the cores or the pieces, at least one."""
+    return max(1, min(wanted or cores(), cores(), pieces))

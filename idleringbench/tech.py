@@ -32,20 +32,54 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PDK = os.environ.get("PDK", "sky130A")
 PDK_DIR = PDK_ROOT / PDK
 HD = PDK_DIR / "libs.ref" / "sky130_fd_sc_hd"
-MAGICRC = PDK_DIR / "libs.tech" / "magic" / f"{PDK}.magicrc"
-NETGEN_SETUP = PDK_DIR / "libs.tech" / "netgen" / f"{PDK}_setup.tcl"
-XSCHEMRC = PDK_DIR / "libs.tech" / "xschem" / "xschemrc"
-KLAYOUT_DRC = PDK_DIR / "libs.tech" / "klayout" / "drc" / f"{PDK}_mr.drc"
+
+
+def _kit_files(kit: Path) -> dict[str, Path]:
+    """What this library reads from a kit: a folder under $PDK_ROOT is a kit it can use when
+    every one is there."""
+    n = kit.name
+    return {"magicrc": kit / "libs.tech" / "magic" / f"{n}.magicrc",
+            "netgen": kit / "libs.tech" / "netgen" / f"{n}_setup.tcl",
+            "xschemrc": kit / "libs.tech" / "xschem" / "xschemrc",
+            "klayout": kit / "libs.tech" / "klayout" / "drc" / f"{n}_mr.drc",
+            "tlef": kit / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef"}
+
+
+_KIT = _kit_files(PDK_DIR)
+MAGICRC = _KIT["magicrc"]
+NETGEN_SETUP = _KIT["netgen"]
+XSCHEMRC = _KIT["xschemrc"]
+KLAYOUT_DRC = _KIT["klayout"]
 TAP_CELL = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 # Kit tap pitch in a row (the sky130hd platform's tapcell distance): every p-diffusion then lies
 # within LU.3's 15 um of an n-tap.
 TAP_PITCH_UM = 14.0
 
 
+def kits() -> list[str]:
+    """The kits under $PDK_ROOT that hold every file this library reads."""
+    if not PDK_ROOT.is_dir():
+        return []
+    return sorted(d.name for d in PDK_ROOT.iterdir()
+                  if d.is_dir() and all(f.is_file() for f in _kit_files(d).values()))
+
+
+class UnknownKit(ValueError):
+    pass
+
+
+def check_kit() -> None:
+    """$PDK names a kit under $PDK_ROOT, or one line saying which kits there are."""
+    if PDK not in kits():
+        found = ", ".join(kits()) or "none"
+        raise UnknownKit(f"unknown kit {PDK!r} ($PDK): kits under {PDK_ROOT} with the "
+                         f"sky130_fd_sc_hd cells: {found}")
+
+
 @lru_cache(maxsize=None)
 def site_size() -> tuple[int, int]:
     """(width, height) of SITE unithd, read from the kit's technology LEF."""
-    text = (HD / "techlef" / "sky130_fd_sc_hd__nom.tlef").read_text()
+    text = _KIT["tlef"].read_text()
     m = re.search(r"SITE unithd\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
     if not m:
         raise RuntimeError("SITE unithd not found in the kit's technology LEF")

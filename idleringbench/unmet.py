@@ -119,10 +119,13 @@ def view_cells(root: Path) -> tuple[dict[str, frozenset[str]], dict[str, str]]:
 
 
 def built_cells(run: Path, root: Path) -> dict[str, CellBuilt]:
-    """Each cell the run built, from its report.json (build.build_cell)."""
+    """Each cell the run built, from its report.json (build.build_cell); the hidden folders of
+    runs that did not end (rundir.py) are no build."""
     from .build import REPORT
     out = {}
     for p in sorted((run / "cells").glob(f"*/{REPORT}")):
+        if p.parent.name.startswith("."):
+            continue
         r = json.loads(p.read_text())
         out[r["name"]] = CellBuilt(r["sites"], r["ok"], _rel(p, root))
     return out

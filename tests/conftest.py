@@ -13,7 +13,7 @@ import pytest
 from idleringbench import cells as library
 from idleringbench.build import TEST_RUN, build_cell
 from idleringbench.check import faults
-from idleringbench.parallel import cores
+from idleringbench.parallel import workers
 from idleringbench.request import REQUEST
 from idleringbench.unmet import PROVED
 
@@ -26,7 +26,7 @@ NAMES = sorted(library.CELLS)
 def built():
     names = sorted(library.CELLS)
     out = TEST_BUILD / "cells"
-    with ProcessPoolExecutor(max_workers=cores()) as pool:
+    with ProcessPoolExecutor(max_workers=workers(len(names))) as pool:
         reps = list(pool.map(build_cell, names, [out] * len(names)))
     return {r.name: r for r in reps}
 
@@ -42,7 +42,7 @@ def fault_results(built):
 @pytest.fixture(scope="session")
 def characterised(built):
     """{corner: ({cell: CellResult}, Liberty path)} for tt and ss, a process per corner."""
-    with ProcessPoolExecutor(max_workers=2) as pool:
+    with ProcessPoolExecutor(max_workers=workers(len(CORNERS))) as pool:
         res = dict(zip(CORNERS, pool.map(_corner_job, CORNERS)))
     return res
 

@@ -2,7 +2,6 @@
 import json
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -15,6 +14,7 @@ from idleringbench.characterise.models import UnknownCorner, corner
 from idleringbench.characterise.run import PERIOD, characterise, pex_path
 from idleringbench.characterise.spice import Run, run_session
 from idleringbench.views.liberty import write_liberty
+from idleringbench.tools import run as run_tool
 
 from conftest import CORNERS, NAMES, TEST_BUILD
 
@@ -99,8 +99,8 @@ set_output_delay 0 -clock v [all_outputs]
 {checks}
 exit
 """)
-    p = subprocess.run(["sta", "-no_init", "-exit", "t.tcl"], cwd=tmp_path, capture_output=True,
-                       text=True, timeout=300)
+    p = run_tool(["sta", "-no_init", "-exit", "t.tcl"], cwd=tmp_path, capture_output=True,
+                 text=True)
     out = p.stdout + p.stderr
     assert "Warning" not in out and "Error" not in out, out[-2000:]
     want = {f"o{k}_{library.get(n).outputs[0]}" for k, n in enumerate(NAMES)}

@@ -1,10 +1,10 @@
 """The CLI's errors, the row template read from the kit, and the width report."""
-import subprocess
 import sys
 
 from idleringbench import cells as library
 from idleringbench.build import kit_sites, width_report, CellReport
 from idleringbench.tech import row, site_size, to_um
+from idleringbench.tools import run as run_tool
 
 
 def test_site_from_kit_tlef():
@@ -17,8 +17,8 @@ def test_row_device_bounds():
 
 
 def test_unknown_cell_is_a_clear_error():
-    p = subprocess.run([sys.executable, "-m", "idleringbench.cli", "cells", "c9_9"],
-                       capture_output=True, text=True)
+    p = run_tool([sys.executable, "-m", "idleringbench.cli", "cells", "c9_9"],
+                 capture_output=True, text=True)
     assert p.returncode == 2
     assert "unknown cell 'c9_9'" in p.stderr and "c2_1" in p.stderr
 

@@ -2,7 +2,6 @@
 in SDC, and signoff of the merged GDS (Magic DRC, KLayout deck, netgen LVS), each check shown to
 catch a seeded fault."""
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +14,7 @@ from idleringbench.flow.access import access_points, pad_only_points, unreachabl
 from idleringbench.flow.netlist import KIT, Block, Inst, arbiter_block, every_block, ring_block
 from idleringbench.flow.orfs import FLOW_HOME, block_views, liberty_cells
 from idleringbench.flow.signoff import sta_block
+from idleringbench.tools import run as run_tool
 
 from conftest import TEST_BUILD
 
@@ -100,8 +100,8 @@ def test_arbiter_block_is_the_simulated_tree():
 
 
 def test_unknown_block_is_a_clear_error():
-    p = subprocess.run([sys.executable, "-m", "idleringbench.cli", "block", "rign"],
-                       capture_output=True, text=True)
+    p = run_tool([sys.executable, "-m", "idleringbench.cli", "block", "rign"],
+                 capture_output=True, text=True)
     assert p.returncode == 2
     assert "unknown block 'rign'" in p.stderr and "every" in p.stderr
 
@@ -269,6 +269,7 @@ def tt_lib(built):
     from concurrent.futures import ProcessPoolExecutor
     from idleringbench.build import ROOT
     from idleringbench.library import sites_from_build
+    from idleringbench.parallel import workers
     from idleringbench.views.liberty import write_liberty
     env = os.environ.get("IDLERINGBENCH_LIBERTY")
     for p in ([Path(env)] if env else []) + [ROOT / "lib" / "idleringbench__tt.lib",
@@ -276,7 +277,7 @@ def tt_lib(built):
         if p.exists() and set(library.CELLS) <= liberty_cells(p):
             return p
     names = sorted(library.CELLS)
-    with ProcessPoolExecutor(max_workers=2) as pool:
+    with ProcessPoolExecutor(max_workers=workers(len(names), 2)) as pool:
         res = dict(zip(names, pool.map(_characterise_one, names)))
     cells = [library.get(n) for n in names]
     for c in cells:
@@ -429,6 +430,21 @@ def test_probe_block_signoff_clean(probe):
     s = probe.signoff
     assert (s.magic_drc, s.klayout_drc, s.lvs_ok) == (0, 0, True), s.reasons
     assert probe.sta.ok and "c2d_1" in probe.sta.through
+
+
+def test_the_seeded_route_repeats(probe, tt_lib, tmp_path):
+    """The probe block's flow run again from the same views gives the same DEF, byte for byte:
+    the detailed route is given its seed with a shuffle (OR_SEED with OR_K: the seed alone
+    shuffles nothing) and a count of iterations, the same in both runs."""
+    from idleringbench.flow.orfs import DRT_ITERATIONS, OR_K, OR_SEED, run_orfs
+    views = block_views(probe.block, tt_lib, TEST_BUILD / "cells", tmp_path / "views")
+    again = run_orfs(probe.block, views, tmp_path, cores=2)
+    first, second = (f.gds.parent / "6_final.def" for f in (probe.flow, again))
+    assert first.read_bytes() == second.read_bytes()
+    for f in (probe.flow, again):
+        (cmd,) = re.findall(r"^detailed_route .*$", f.log.read_text(), re.M)
+        assert f" -or_seed {OR_SEED} -or_k {OR_K} " in cmd, cmd
+        assert f" -droute_end_iter {DRT_ITERATIONS} " in cmd, cmd
 
 
 @pytest.fixture(scope="session")

@@ -4,7 +4,6 @@ import dataclasses
 import json
 import os
 import shutil
-import subprocess
 import sys
 import tarfile
 from pathlib import Path
@@ -20,6 +19,7 @@ from idleringbench.release import release
 from idleringbench.request import REQUEST, fault_key
 from idleringbench.unmet import (CI_RECORD, PROVED, CellBuilt, Measured, NotMeasured, Proof,
                                  built_cells, measure, unmet)
+from idleringbench.tools import run as run_tool
 
 from conftest import CORNERS, TEST_BUILD, proof_record
 
@@ -236,8 +236,8 @@ def test_measure_reads_what_the_run_wrote(tmp_path):
         measure(run)
     write_run(tmp_path / "r2", want)
     (tmp_path / "r2" / PROVED).unlink()
-    p = subprocess.run([sys.executable, "-m", "idleringbench.cli", "unmet", "--run",
-                        str(tmp_path / "r2")], capture_output=True, text=True)
+    p = run_tool([sys.executable, "-m", "idleringbench.cli", "unmet", "--run",
+                  str(tmp_path / "r2")], capture_output=True, text=True)
     assert p.returncode == 2 and len(p.stderr.strip().splitlines()) == 1, p.stderr
     assert "no test record" in p.stderr
 
@@ -296,10 +296,10 @@ def test_a_test_that_does_not_run_fails_the_session(tmp_path, how):
     args = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-c",
             str(ROOT / "pyproject.toml"), "--rootdir", str(tmp_path), str(tmp_path)]
     env = {**os.environ, "IDLERINGBENCH_BUILD": str(tmp_path / "build")}   # not this run's record
-    p = subprocess.run(args, capture_output=True, text=True, cwd=tmp_path, env=env)
+    p = run_tool(args, capture_output=True, text=True, cwd=tmp_path, env=env)
     assert p.returncode == 1, p.stdout
     if how != "expected failure that passes":    # that one fails as a test (strict)
         assert "tests that did not run: not allowed" in p.stdout, p.stdout
     (tmp_path / "test_s.py").write_text("def test_a():\n    pass\n")
-    p = subprocess.run(args, capture_output=True, text=True, cwd=tmp_path, env=env)
+    p = run_tool(args, capture_output=True, text=True, cwd=tmp_path, env=env)
     assert p.returncode == 0, p.stdout

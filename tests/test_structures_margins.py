@@ -1,7 +1,6 @@
 """Pad buffer (measured gamma, taper), mutex tau and filter check, c2d_1 hold, c2k_1 overwrite:
 small sizes at tt and ss, each check shown to catch a seeded fault."""
 import math
-import subprocess
 import sys
 
 import numpy as np
@@ -10,6 +9,7 @@ import pytest
 from idleringbench.characterise.models import corner
 from idleringbench.structures import margins, mutex_tau, padbuffer
 from idleringbench.structures.report import parse_si
+from idleringbench.tools import run as run_tool
 
 from conftest import CORNERS, TEST_BUILD
 
@@ -193,8 +193,8 @@ def test_worst_leakage_corner():
     (["margins", "--corner", "zz"], "unknown corner 'zz'"),
 ])
 def test_cli_errors(args, msg):
-    p = subprocess.run([sys.executable, "-m", "idleringbench.cli"] + args, capture_output=True,
-                       text=True)
+    p = run_tool([sys.executable, "-m", "idleringbench.cli"] + args, capture_output=True,
+                 text=True)
     assert p.returncode == 2 and msg in p.stderr, p.stderr
 
 

@@ -1,7 +1,6 @@
 """Library views: LEF pins on the layout, Verilog UDPs against the post-layout SPICE function bench in
 Icarus, datasheets, and the committed lib/ files equal to the regenerated ones."""
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +14,7 @@ from idleringbench.views import committed
 from idleringbench.views.lef import Macro, parse_lef, pins_off_geometry, write_lef
 from idleringbench.views.transient import function_run
 from idleringbench.views.verilog import SPEC_LOAD, SPEC_SLEW, icarus_outputs, lib_delays, write_verilog
+from idleringbench.tools import run as run_tool
 
 from conftest import CORNERS, NAMES, TEST_BUILD
 
@@ -186,8 +186,8 @@ def test_specify_delays_are_the_tt_liberty(verilog, characterised):
 
 @pytest.mark.proves("view.verilog")
 def test_verilog_compiles_with_power_pins(verilog, tmp_path):
-    p = subprocess.run(["iverilog", "-DUSE_POWER_PINS", "-o", str(tmp_path / "x"), str(verilog)],
-                       capture_output=True, text=True)
+    p = run_tool(["iverilog", "-DUSE_POWER_PINS", "-o", str(tmp_path / "x"), str(verilog)],
+                 capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
 
 
@@ -263,7 +263,7 @@ def test_halved_liberty_delay_is_caught(characterised, tmp_path):
 
 def test_unknown_corner_in_make_corners_is_a_clear_error():
     """`make corners CORNERS=xx` runs this command."""
-    p = subprocess.run([sys.executable, "-m", "idleringbench.cli", "characterise", "all",
-                        "--corner", "ff", "--corner", "xx"], capture_output=True, text=True)
+    p = run_tool([sys.executable, "-m", "idleringbench.cli", "characterise", "all",
+                  "--corner", "ff", "--corner", "xx"], capture_output=True, text=True)
     assert p.returncode == 2
     assert "unknown corner 'xx'" in p.stderr and "ff" in p.stderr

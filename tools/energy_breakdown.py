@@ -17,7 +17,6 @@ from __future__ import annotations
 
 import argparse
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -29,7 +28,8 @@ sys.path.insert(0, str(ROOT))
 from idleringbench.characterise.compare import (REF, SLEW, STEP, FIRST_RAMP,  # noqa: E402
                                                 _inv_subckt, extract_kit_cell)
 from idleringbench.characterise.models import corner, model_deck  # noqa: E402
-from idleringbench.characterise.spice import read_raw  # noqa: E402
+from idleringbench.characterise.spice import CONTROL_HEAD, read_raw  # noqa: E402
+from idleringbench.tools import run  # noqa: E402
 
 CYCLES = 2
 RAILS = ("VPWR", "VPB", "VGND", "VNB")
@@ -145,13 +145,13 @@ def simulate(benches, corner_name, folder: Path):
     raw = folder / f"breakdown_{corner_name}.raw"
     raw.unlink(missing_ok=True)
     chunks = [save[i:i + 60] for i in range(0, len(save), 60)]   # ngspice: a command's args
-    deck += [".control", "set filetype=binary", "set appendwrite"]
+    deck += [".control", *CONTROL_HEAD, "set filetype=binary", "set appendwrite"]
     deck += [f"save {' '.join(c)}" for c in chunks]
     deck += [f"tran 5e-12 {(1 + 4 * CYCLES) * STEP} 0 10e-12"]
     deck += [f"write {raw} time {' '.join(c)}" for c in chunks] + [".endc", ".end"]
     cir = folder / f"breakdown_{corner_name}.cir"
     cir.write_text("\n".join(deck) + "\n")
-    log = subprocess.run(["ngspice", "-b", str(cir)], capture_output=True, text=True, cwd=folder)
+    log = run(["ngspice", "-b", str(cir)], capture_output=True, text=True, cwd=folder)
     if not raw.exists() or re.search(r"too many|^Error", log.stdout + log.stderr, re.M):
         raise RuntimeError(f"ngspice failed on {cir}")
     w = {}

@@ -4,7 +4,8 @@ lv = pya.LayoutView()
 lv.load_layout(gds, 0)
 lv.max_hier()
 import os
-lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+kit = os.environ.get("PDK", "sky130A")   # the kit's layer colours, as idleringbench/tech.py finds it
+lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), kit, "libs.tech", "klayout", "tech", f"{kit}.lyp")
 if os.path.exists(lyp):
     lv.load_layer_props(lyp)
 lv.zoom_fit()

@@ -8,15 +8,19 @@ from __future__ import annotations
 
 import math
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+from ..rundir import run_folder
+from ..tools import run
 from .models import corner, model_deck
 
 TMAX = 10e-12   # largest time step: keeps 50 % crossings of 20 ps-class delays well resolved
+# first lines of every control block: one thread a session (ngspice links OpenMP and would take
+# every core; sessions run a worker per core)
+CONTROL_HEAD = ["set num_threads=1"]
 
 
 def off_grid_stop(t: float, tmax: float = TMAX) -> float:
@@ -84,13 +88,19 @@ class Bisect:
 
 
 def run_session(corner_name: str, benches: list[Bench], runs: list[Run | Bisect], folder: Path,
-                params: dict[str, float] | None = None, timeout: int = 3600,
+                params: dict[str, float] | None = None,
                 tag: str = "session") -> list[dict[str, np.ndarray]]:
     """Simulate every bench for each run, in one ngspice session; a waveform dict per run (per
-    step of a Bisect)."""
+    step of a Bisect).  The session runs in a folder of its own, put in place as
+    `folder/<tag>_<corner>/` when it ends well (rundir.py).  Its work is bounded by counts: each
+    transient by its stop time over TMAX, each Bisect by its steps."""
+    corner(corner_name)
+    with run_folder(folder.resolve() / f"{tag}_{corner_name}") as tmp:
+        return _session(corner_name, benches, runs, tmp, params, tag)
+
+
+def _session(corner_name, benches, runs, folder: Path, params, tag):
     _, temp, vdd = corner(corner_name)
-    folder = folder.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
     models = model_deck(corner_name, folder)
     subckts = sorted({p.resolve() for b in benches for p in b.subckts})
     save = sorted({n for b in benches for n in b.save})
@@ -104,7 +114,7 @@ def run_session(corner_name: str, benches: list[Bench], runs: list[Run | Bisect]
         deck.append(f"* bench {b.name}")
         deck += b.lines
     vecs = " ".join(f"v({n})" if not n.startswith("i(") else n for n in save)
-    ctl = [".control", "set filetype=binary", "set appendwrite"]
+    ctl = [".control", *CONTROL_HEAD, "set filetype=binary", "set appendwrite"]
     for r in runs:
         for k, v in r.params.items():
             ctl.append(f"alterparam {k} = {v}")
@@ -122,8 +132,7 @@ def run_session(corner_name: str, benches: list[Bench], runs: list[Run | Bisect]
     ctl += [".endc", ".end"]
     cir = folder / f"{tag}_{corner_name}.cir"
     cir.write_text("\n".join(deck + ctl) + "\n")
-    proc = subprocess.run(["ngspice", "-b", str(cir)], capture_output=True, text=True,
-                          cwd=folder, timeout=timeout, stdin=subprocess.DEVNULL)
+    proc = run(["ngspice", "-b", str(cir)], capture_output=True, text=True, cwd=folder)
     log = proc.stdout + proc.stderr
     (folder / f"{tag}_{corner_name}.log").write_text(log)
     if not raw.exists() or re.search(r"^Error|simulation interrupted|Fatal|singular", log, re.M | re.I):

@@ -7,12 +7,11 @@ from __future__ import annotations
 
 import json
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..tech import NETGEN_SETUP, XSCHEMRC
-from .magic import ToolError
+from ..tools import ToolError, run
 
 SCHEMATICS = Path(__file__).resolve().parents[2] / "schematics"
 
@@ -25,10 +24,12 @@ FAIL_PATTERNS = (
 def netlist_schematic(sch: Path, out: Path) -> Path:
     """xschem 3.4 batch netlist with a real .subckt line (TOOLCHAIN.md)."""
     out.parent.mkdir(parents=True, exist_ok=True)
-    proc = subprocess.run(
-        ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEMRC),
-         "--tcl", "set lvs_netlist 1; set top_is_subckt 1", "-o", str(out.parent), "-N", out.name,
-         str(sch)], capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=120)
+    # with an empty HOME, parallel runs that each create ~/.xschem can exit 1 with no netlist;
+    # undo kept in memory writes nothing there (docs/toolchain.md, 'xschem in parallel')
+    (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
+    proc = run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEMRC), "--tcl",
+                "set lvs_netlist 1; set top_is_subckt 1; set undo_type memory", "-o", str(out.parent),
+                "-N", out.name, str(sch)], capture_output=True, text=True)
     if proc.returncode != 0 or not out.exists():
         raise ToolError(f"xschem failed on {sch}: {proc.stderr[-500:]}")
     text = out.read_text()
@@ -72,10 +73,9 @@ def run_lvs(cell: str, layout_spice: Path, folder: Path, schematic: Path | None 
         raise ToolError(f"{cell}: no schematic {sch}")
     sch_spice = netlist_schematic(sch, folder / f"{cell}.sch.spice")
     report = folder / f"{cell}.lvs.txt"
-    proc = subprocess.run(
-        ["netgen", "-batch", "lvs", f"{layout_spice.resolve()} {cell}", f"{sch_spice.resolve()} {cell}",
-         str(NETGEN_SETUP), str(report.resolve()), "-json"],
-        cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
+    proc = run(["netgen", "-batch", "lvs", f"{layout_spice.resolve()} {cell}",
+                f"{sch_spice.resolve()} {cell}", str(NETGEN_SETUP), str(report.resolve()), "-json"],
+               cwd=folder, capture_output=True, text=True)
     if not report.exists():
         raise ToolError(f"{cell}: netgen wrote no report: {proc.stdout[-500:]}")
     text = report.read_text()

@@ -2,27 +2,23 @@
 from __future__ import annotations
 
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..layout.magfile import MagCell, Use
 from ..tech import HD, MAGICRC, TAP_CELL, site_size
+from ..tools import ToolError, run
 
 TAP_PATH = HD / "mag"
+__all__ = ["ToolError", "run_magic", "tap_wrapper", "check_cell", "DRC_TCL", "TAP_PATH"]
 
 
-class ToolError(RuntimeError):
-    pass
-
-
-def run_magic(script: str, cwd: Path, log_name: str, timeout: int = 600) -> str:
+def run_magic(script: str, cwd: Path, log_name: str) -> str:
     cwd.mkdir(parents=True, exist_ok=True)
     tcl = cwd / f"{log_name}.tcl"
     tcl.write_text(script + "\nquit -noprompt\n")
-    proc = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl.name)],
-        cwd=cwd, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout)
+    proc = run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl.name)],
+               cwd=cwd, capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     (cwd / f"{log_name}.log").write_text(out)
     return out

@@ -12,7 +12,6 @@ from __future__ import annotations
 import json
 import os
 import re
-import subprocess
 import sys
 import tempfile
 import time
@@ -20,7 +19,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..tech import HD, NM_PER_UNIT, site_size
-from .magic import ToolError
+from ..tools import ToolError, run
 
 KIT_GDS = HD / "gds" / "sky130_fd_sc_hd.gds"
 KIT_LEF = HD / "lef" / "sky130_fd_sc_hd.lef"
@@ -112,9 +111,8 @@ def compare(cands: list[Candidate]) -> list[Match]:
             "height": site_size()[1] * NM_PER_UNIT // DBU_NM, "kit": kit,
             "ours": [{"name": c.name, "gds": str(c.gds.resolve()), "top": c.top,
                       "width": c.width_nm // DBU_NM} for c in cands]}))
-        proc = subprocess.run(["klayout", "-b", "-r", str(SCRIPT), "-rd", f"jobs={jobs}",
-                               "-rd", f"out={out}"], capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL, timeout=900)
+        proc = run(["klayout", "-b", "-r", str(SCRIPT), "-rd", f"jobs={jobs}",
+                    "-rd", f"out={out}"], capture_output=True, text=True)
         if proc.returncode != 0 or not out.exists():
             raise ToolError(f"KLayout XOR failed: {(proc.stdout + proc.stderr)[-800:]}")
         res = json.loads(out.read_text())
@@ -191,8 +189,8 @@ def seed_copy(kit_cell: str, dst: Path, name: str, orient: str = "R0",
                                 "orient": orient, "width": width // DBU_NM,
                                 "height": site_size()[1] * NM_PER_UNIT // DBU_NM,
                                 "add_li1": add_li1}))
-    proc = subprocess.run(["klayout", "-b", "-r", str(SCRIPT), "-rd", f"seed_spec={spec}"],
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
+    proc = run(["klayout", "-b", "-r", str(SCRIPT), "-rd", f"seed_spec={spec}"],
+               capture_output=True, text=True)
     if proc.returncode != 0 or not dst.exists():
         raise ToolError(f"KLayout copy failed: {(proc.stdout + proc.stderr)[-800:]}")
     return Candidate(name, dst, name, width)

@@ -5,13 +5,15 @@ import json
 import shutil
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from ..build import BUILD
 from ..check.klayout_drc import run_klayout_drc
-from ..check.magic import ToolError
+from ..parallel import cores
+from ..rundir import run_folder
 from ..structures.report import write_atomic
+from ..tools import ToolError
 from .netlist import Block, get_block
 from .orfs import FlowResult, block_views, default_liberty, run_orfs
 from .signoff import (StaResult, gds_edit, lvs_block, magic_block, reference_netlist,
@@ -49,7 +51,7 @@ def signoff(block: Block, gds: Path, ref_v: Path, folder: Path) -> Signoff:
     mres = magic_block(final, block.name, folder)
     s.magic_drc = mres.drc_count
     s.reasons += [f"magic: {e}" for e in mres.drc_errors[:5]]
-    kres = run_klayout_drc(final, block.name, folder)
+    kres = run_klayout_drc(final, block.name, folder, threads=cores())   # one check at a time
     s.klayout_drc = kres.count
     s.reasons += [f"klayout: {k} x{v}" for k, v in kres.categories.items()]
     lres = lvs_block(block.name, mres.spice, ref_v, [i.cell for i in block.custom], folder)
@@ -71,10 +73,26 @@ class BlockResult:
 
 def run_block(name: str, liberty: Path | None = None, cores: int = 2, out: Path | None = None,
               cells_dir: Path | None = None, progress=lambda s: print(s, file=sys.stderr)) -> BlockResult:
+    """The block's flow, signoff and STA in a run folder of its own, put in place as
+    `out/<name>/` when it ends (rundir.py); the result's paths point there."""
     block = get_block(name)
     liberty = liberty or default_liberty()
-    folder = (out or BUILD / "blocks") / name
-    (folder / "signoff.json").unlink(missing_ok=True)   # a failed rerun leaves no stale record
+    final = (out or BUILD / "blocks") / name
+    (final / "signoff.json").unlink(missing_ok=True)   # a failed rerun leaves no stale record
+    with run_folder(final) as folder:
+        res = _run_block(block, liberty, cores, folder, cells_dir, progress)
+
+    def moved(p: Path | None) -> Path | None:
+        return final / p.relative_to(folder) if p is not None and p.is_relative_to(folder) else p
+    flow = replace(res.flow, **{k: moved(getattr(res.flow, k))
+                                for k in ("gds", "odb", "verilog", "sdc", "spef", "log")})
+    return BlockResult(block, flow, res.signoff, replace(res.sta, report=moved(res.sta.report)),
+                       final, moved(res.ref_v))
+
+
+def _run_block(block: Block, liberty: Path, cores: int, folder: Path, cells_dir: Path | None,
+               progress) -> BlockResult:
+    name = block.name
     views = block_views(block, liberty, cells_dir or BUILD / "cells", folder / "views")
     flow = run_orfs(block, views, folder, cores, progress)
     so_dir = folder / "signoff"

@@ -10,21 +10,20 @@ import os
 import re
 import resource
 import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..build import BUILD, ROOT
-from ..check.magic import ToolError
+from ..parallel import cores as free_cores
 from ..tech import site_size, to_um
+from ..tools import FLOW_HOME, ToolError, run
 from ..views import lef as lef_view
 from .access import (macro_met1, macro_sizes, macro_sizes_text, unreachable_pins,
                      via_unsafe_pins)
 from .netlist import Block
 
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PLATFORM = "sky130hd"
 HERE = Path(__file__).resolve().parent
 # instance orientations a block may give a cell (LEF SYMMETRY X Y; rows alternate N and FS)
@@ -43,6 +42,12 @@ def _platform_var(name: str) -> str:
     import re
     text = (FLOW_HOME / "platforms" / PLATFORM / "config.mk").read_text()
     return re.search(rf"^export {name}\s*\?=\s*(\S+)", text, re.M).group(1)
+# The detailed route, seeded and bounded by count: OpenROAD shuffles its net order from OR_SEED
+# only with OR_K > 0 (OR_SEED alone changes nothing, docs/toolchain.md), and stops after
+# DRT_ITERATIONS rip-up rounds whatever is left (the signoff then counts any violation).
+OR_SEED = 42
+OR_K = 1
+DRT_ITERATIONS = 64     # ORFS's default, made explicit
 UTILISATION = 0.25      # low: few cells, many pins per cell area, and IO pins on every side
 MIN_CORE_UM = 35.0      # the PDN's met4/met5 straps are 27 um apart: the core spans at least one
 CORE_MARGIN_UM = 5.0
@@ -166,8 +171,8 @@ def openroad_pin_access(lef: Path, folder: Path) -> dict[str, list[str]]:
         "  }",
         "}",
     ]) + "\n")
-    proc = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True,
-                          text=True, cwd=folder, timeout=600)
+    proc = run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
+               cwd=folder)
     out = proc.stdout + proc.stderr
     (folder / "pa.log").write_text(out)
     if "PA_DONE" not in out and "PA_FAILED" not in out:
@@ -271,6 +276,9 @@ def write_config(block: Block, views: Views, folder: Path) -> Path:
            "export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1",
            "export PLACE_DENSITY = 0.4",
            "export TNS_END_PERCENT = 100",
+           f"export OR_SEED = {OR_SEED}",
+           f"export OR_K = {OR_K}",
+           f"export DETAILED_ROUTE_END_ITERATION = {DRT_ITERATIONS}",
            # nothing to gain on blocks this small; saves CI time
            "export SKIP_LAST_GASP = 1",
            "export SKIP_INCREMENTAL_REPAIR = 1",
@@ -300,7 +308,9 @@ def results_dir(work: Path, block: Block) -> Path:
 def run_orfs(block: Block, views: Views, folder: Path, cores: int = 2,
              progress=lambda s: print(s, file=sys.stderr)) -> FlowResult:
     """The whole ORFS flow in one make call (with SYNTH_NETLIST_FILES the netlist always looks
-    stale, so separate calls would rerun everything). The work folder is replaced whole."""
+    stale, so separate calls would rerun everything). The work folder is replaced whole; ORFS
+    gets `cores` threads, never more than this process may run on."""
+    cores = max(1, min(cores, free_cores()))
     cfg = write_config(block, views, folder)
     work = folder / "orfs"
     shutil.rmtree(work, ignore_errors=True)
@@ -310,10 +320,9 @@ def run_orfs(block: Block, views: Views, folder: Path, cores: int = 2,
     progress(f"{block.name}: ORFS on {cores} core(s), log {log}")
     t0, r0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as fh:
-        proc = subprocess.run(
-            ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={cfg.resolve()}",
-             f"WORK_HOME={work.resolve()}", f"NUM_CORES={cores}", "finish"],
-            stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env, timeout=3600)
+        proc = run(["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={cfg.resolve()}",
+                    f"WORK_HOME={work.resolve()}", f"NUM_CORES={cores}", "finish"],
+                   stdout=fh, stderr=fh, env=env, threads=cores)
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.time() - t0
     cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)

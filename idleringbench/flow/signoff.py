@@ -5,14 +5,14 @@ from __future__ import annotations
 
 import json
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..check.klayout_drc import run_klayout_drc
 from ..check.lvs import SCHEMATICS, netlist_schematic, parse_netgen
-from ..check.magic import DRC_TCL, ToolError, run_magic
+from ..check.magic import DRC_TCL, run_magic
 from ..tech import HD, NETGEN_SETUP, TAP_CELL
+from ..tools import ToolError, run
 from .netlist import KIT
 
 HERE = Path(__file__).resolve().parent
@@ -24,10 +24,9 @@ PHYSICAL_ONLY = [TAP_CELL] + [f"{KIT}fill_{n}" for n in (1, 2, 4, 8)]
 
 def gds_edit(mode: str, src: Path, dst: Path) -> str:
     """One of gds_edit.py's edits, by KLayout in batch."""
-    proc = subprocess.run(
-        ["klayout", "-b", "-r", str(HERE / "gds_edit.py"), "-rd", f"mode={mode}",
-         "-rd", f"input={src.resolve()}", "-rd", f"output={dst.resolve()}"],
-        capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
+    proc = run(["klayout", "-b", "-r", str(HERE / "gds_edit.py"), "-rd", f"mode={mode}",
+                "-rd", f"input={src.resolve()}", "-rd", f"output={dst.resolve()}"],
+               capture_output=True, text=True)
     m = re.search(r"EDIT: (.*)", proc.stdout + proc.stderr)
     if proc.returncode != 0 or not m or not dst.exists():
         raise ToolError(f"KLayout edit {mode} of {src} failed: {(proc.stdout + proc.stderr)[-500:]}")
@@ -56,7 +55,7 @@ class MagicBlock:
 
 def magic_block(gds: Path, top: str, folder: Path) -> MagicBlock:
     """DRC of the flattened block (drc(full)) and hierarchical extraction for LVS, one session."""
-    out = run_magic(MAGIC_TCL.format(gds=gds.resolve(), top=top), folder, f"{top}.magic", timeout=1800)
+    out = run_magic(MAGIC_TCL.format(gds=gds.resolve(), top=top), folder, f"{top}.magic")
     m = re.search(r"DRCCOUNT: (\d+)", out)
     if not m or "DONE" not in out:
         raise ToolError(f"{top}: Magic did not finish; see {folder / (top + '.magic.log')}")
@@ -70,8 +69,7 @@ def reference_netlist(odb: Path, out: Path) -> Path:
     tcl.write_text(f"read_db {odb.resolve()}\n"
                    f"write_verilog -include_pwr_gnd -remove_cells {{{' '.join(PHYSICAL_ONLY)}}} "
                    f"{out.resolve()}\nexit\n")
-    proc = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True,
-                          text=True, stdin=subprocess.DEVNULL, timeout=300)
+    proc = run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
     if proc.returncode != 0 or not out.exists():
         raise ToolError(f"openroad write_verilog failed: {(proc.stdout + proc.stderr)[-500:]}")
     return out
@@ -99,8 +97,8 @@ def lvs_block(top: str, layout_spice: Path, ref_v: Path, custom: list[str], fold
     lines += [f"readnet verilog {ref_v.resolve()} $c2",
               f'lvs "$c1 {top}" "$c2 {top}" {NETGEN_SETUP} {report.resolve()} -json']
     script.write_text("\n".join(lines) + "\n")
-    proc = subprocess.run(["netgen", "-batch", "source", str(script.resolve())], cwd=folder,
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=1800)
+    proc = run(["netgen", "-batch", "source", str(script.resolve())], cwd=folder,
+               capture_output=True, text=True)
     (folder / f"{top}.netgen.log").write_text(proc.stdout + proc.stderr)
     if not report.exists():
         raise ToolError(f"{top}: netgen wrote no report: {proc.stdout[-500:]}")
@@ -188,8 +186,8 @@ def sta_block(top: str, netlist: Path, sdc_lines: list[str], liberty: Path, spef
     L.append("exit")
     tcl = folder / f"{top}.sta.tcl"
     tcl.write_text("\n".join(L) + "\n")
-    proc = subprocess.run(["sta", "-no_init", "-exit", str(tcl.resolve())], capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, timeout=600, cwd=folder)
+    proc = run(["sta", "-no_init", "-exit", str(tcl.resolve())], capture_output=True, text=True,
+               cwd=folder)
     out = proc.stdout + proc.stderr
     rep.write_text(out)
     wns = re.search(r"worst slack max (\S+)", out)

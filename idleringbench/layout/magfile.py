@@ -5,6 +5,7 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..tech import PDK
 from .geometry import Rect
 
 # Paint order matters: Magic composes poly over diffusion into its own transistor type, so the
@@ -52,7 +53,7 @@ class MagCell:
         self.shapes[layer].append(r)
 
     def text(self) -> str:
-        out = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
+        out = ["magic", f"tech {PDK}", "magscale 1 2", "timestamp 0"]
         for layer in PAINT_ORDER:
             rects = self.shapes.get(layer)
             if rects:

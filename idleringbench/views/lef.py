@@ -15,6 +15,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..check.magic import ToolError, run_magic
+from ..rundir import run_folder
 
 HEADER = ['VERSION 5.7 ;', '  NOWIREEXTENSIONATPIN ON ;', '  DIVIDERCHAR "/" ;',
           '  BUSBITCHARS "[]" ;']
@@ -214,14 +215,16 @@ def pin_strips(macro: Macro, mag: Path) -> Macro:
 
 
 def write_lef(names: list[str], cell_dir: Path, path: Path, work: Path) -> Path:
-    """The library LEF (atomically: a temp file renamed over the old one)."""
-    files = magic_lef(sorted(names), cell_dir, work)
-    for n, (plain, _) in files.items():
-        add_cut_obstructions(plain, cell_dir / n / f"{n}.mag")
-    parts = ["\n".join(HEADER)]
-    for n in sorted(names):
-        macro = pin_strips(merged_macro(n, *files[n]), cell_dir / n / f"{n}.mag")
-        parts.append(macro.text().rstrip("\n"))
+    """The library LEF (atomically: a temp file renamed over the old one); Magic's LEF in a
+    run folder of its own, put in place as `work`."""
+    with run_folder(work) as folder:
+        files = magic_lef(sorted(names), cell_dir, folder)
+        for n, (plain, _) in files.items():
+            add_cut_obstructions(plain, cell_dir / n / f"{n}.mag")
+        parts = ["\n".join(HEADER)]
+        for n in sorted(names):
+            macro = pin_strips(merged_macro(n, *files[n]), cell_dir / n / f"{n}.mag")
+            parts.append(macro.text().rstrip("\n"))
     parts.append("END LIBRARY\n")
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(path.suffix + f".tmp{os.getpid()}")

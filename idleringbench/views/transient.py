@@ -12,6 +12,7 @@ from ..characterise.function import function_bench
 from ..characterise.measure import logic_level
 from ..characterise.models import corner
 from ..characterise.spice import Run, run_session
+from ..parallel import workers
 
 PERIOD = 1.0e-9   # time per input step at tt: several times the slowest output delay into 5 fF
 
@@ -61,6 +62,6 @@ def function_run(cells, corner_name: str, build: Path, folder: Path,
         b = benches[name]
         return run_session(corner_name, [b], [Run(b.stop)], folder / name, tag="function")[0]
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    with ThreadPoolExecutor(max_workers=workers(len(benches), jobs)) as pool:
         waves = dict(zip(benches, pool.map(one, benches)))
     return FunctionRun(corner_name, vdd, period, seqs, prefix, waves)

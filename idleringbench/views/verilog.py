@@ -10,10 +10,10 @@ from __future__ import annotations
 import itertools
 import os
 import re
-import subprocess
 from pathlib import Path
 
 from ..characterise.arcs import LOADS, SLEWS
+from ..tools import run
 
 # specify delays: the Liberty tables at this (slew, load) point, a typical in-row use
 SPEC_SLEW, SPEC_LOAD = 1, 1
@@ -158,12 +158,11 @@ def icarus_outputs(cells, seqs: dict, vfile: Path, period: float, folder: Path) 
     tb.write_text("\n".join(L))
     exe = folder / "tb.vvp"
     exe.unlink(missing_ok=True)
-    c = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(exe), str(tb),
-                        str(Path(vfile).resolve())], capture_output=True, text=True, cwd=folder)
+    c = run(["iverilog", "-g2012", "-gspecify", "-o", str(exe), str(tb),
+             str(Path(vfile).resolve())], capture_output=True, text=True, cwd=folder)
     if c.returncode or not exe.exists():
         raise RuntimeError(f"iverilog failed:\n{c.stdout}{c.stderr}")
-    r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, cwd=folder,
-                       timeout=600)
+    r = run(["vvp", "-n", str(exe)], capture_output=True, text=True, cwd=folder)
     if r.returncode:
         raise RuntimeError(f"vvp failed:\n{r.stdout}{r.stderr}")
     (folder / "vvp.log").write_text(r.stdout + r.stderr)

@@ -1,0 +1,98 @@
+"""The external tools: the one way they are run, and the list that `.ci/run` checks.
+
+Work is bounded by counts, never by the clock: the cell router's negotiation rounds, OpenROAD's
+detailed-route iterations (flow/orfs.py), each transient's stop time over its largest step and
+each bisection's steps (characterise/spice.py).  A tool still running after HANG_GUARD seconds is
+taken as hung, stopped with every process it started, and named in the error; the guard is no
+limit on a good run.  Every tool runs on one thread unless told `threads` (the worker pools share
+the cores out: parallel.py), so that parallel workers never ask for more threads than cores."""
+from __future__ import annotations
+
+import os
+import shutil
+import signal
+import subprocess
+import sys
+from pathlib import Path
+
+from .tech import PDK, PDK_ROOT, UnknownKit, check_kit
+
+# s.  The longest good tool call is the characterisation's ngspice session at one corner (every
+# cell in one session): 13 min on one core of this machine kind (2026-12-17); machines of the
+# kind differ about 2x in speed.  The guard is over four times the slow machine's 26 min: only a
+# hung tool reaches it.
+HANG_GUARD = 2 * 3600
+
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+
+# every program the project runs (vvp comes with iverilog; make runs ORFS; yosys is ORFS's)
+PROGRAMS = ("magic", "netgen", "ngspice", "klayout", "xschem", "iverilog", "vvp", "openroad",
+            "sta", "yosys", "make")
+
+
+class ToolError(RuntimeError):
+    pass
+
+
+class ToolHung(ToolError):
+    pass
+
+
+def run(cmd: list[str], *, guard: float = HANG_GUARD, threads: int = 1,
+        env: dict[str, str] | None = None, **kw) -> subprocess.CompletedProcess:
+    """subprocess.run with the hang guard; the tool gets its own process group, so a hung tool is
+    stopped with everything it started (ORFS's make and its openroad), also when the caller is
+    interrupted.  OMP_NUM_THREADS caps OpenMP tools (ngspice links it) at `threads`."""
+    tool = Path(str(cmd[0])).name
+    e = dict(os.environ if env is None else env)
+    e["OMP_NUM_THREADS"] = str(threads)
+    kw.setdefault("stdin", subprocess.DEVNULL)
+    if kw.pop("capture_output", False):
+        kw["stdout"] = kw["stderr"] = subprocess.PIPE
+    with subprocess.Popen([str(c) for c in cmd], env=e, start_new_session=True, **kw) as p:
+        try:
+            out, err = p.communicate(timeout=guard)
+        except subprocess.TimeoutExpired:
+            _stop(p)
+            raise ToolHung(f"hang guard: {tool} still running after {guard:g} s was stopped as "
+                           f"hung (no limit on a good run: work is bounded by counts): "
+                           f"{' '.join(str(c) for c in cmd)[:300]}") from None
+        except BaseException:
+            _stop(p)
+            raise
+    return subprocess.CompletedProcess(p.args, p.returncode, out, err)
+
+
+def _stop(p: subprocess.Popen) -> None:
+    try:
+        os.killpg(p.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+    p.communicate()
+
+
+def missing() -> list[str]:
+    """What the project relies on and this machine lacks: programs not on PATH, ORFS's flow
+    folder, the kit; empty when all is there."""
+    out = [p for p in PROGRAMS if shutil.which(p) is None]
+    if not (FLOW_HOME / "Makefile").is_file():
+        out.append(f"$FLOW_HOME ({FLOW_HOME}: no ORFS Makefile)")
+    try:
+        check_kit()
+    except UnknownKit:
+        out.append(f"$PDK_ROOT/$PDK ({PDK_ROOT / PDK})")
+    return out
+
+
+def main_tools() -> int:
+    """`idleringbench tools`: a line per program with its path, or one line naming what is
+    missing (exit 2)."""
+    gone = missing()
+    if gone:
+        print(f"idleringbench: missing: {', '.join(gone)}", file=sys.stderr)
+        return 2
+    for p in PROGRAMS:
+        print(f"{p:9s} {shutil.which(p)}")
+    print(f"{'ORFS':9s} {FLOW_HOME}")
+    print(f"{'kit':9s} {PDK_ROOT / PDK}")
+    return 0
