@@ -4,7 +4,7 @@
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all cells lib corners test unmet release clean reference
+.PHONY: all cells lib corners test tools unmet release clean reference
 
 all: cells
 
@@ -27,6 +27,10 @@ corners: $(VENV)/.installed
 
 test: $(VENV)/.installed
 	$(PY) -m pytest -q
+
+# every program, ORFS's flow and the kit the project uses (one line naming what is missing)
+tools: $(VENV)/.installed
+	$(VENV)/bin/idleringbench tools
 
 unmet: $(VENV)/.installed
 	$(VENV)/bin/idleringbench unmet
