@@ -54,13 +54,25 @@ idleringbench block ring every    # ORFS (sky130hd) place and route; Magic + KLa
                                   # of the merged GDS, OpenSTA (--liberty PATH, --cores N)
 idleringbench block arbiter       # the 4-way arbiter tree as a block (routed outside CI: its
                                   # detailed route takes 7.5 min on 2 cores)
+idleringbench tools               # every program, ORFS's flow and the kit it uses (`make tools`);
+                                  # one line naming what is missing, exit 2
 idleringbench unmet               # what the request still lacks, measured by the last `make test`
 idleringbench release             # build/release/idleringbench-<version>.tar.gz, refused while
                                   # the unmet list holds a row (`make release`)
 ```
 
-Bad input (an unknown cell or corner, an impossible ring) is a one-line error with exit code 2;
-long runs print a progress line per cell or corner. Everything generated goes under `build/`
+Bad input (an unknown cell or corner, an impossible ring, an unknown kit in `$PDK`) is a one-line
+error with exit code 2, before anything is written; long runs print a progress line per cell or
+corner. The kit is `$PDK` under `$PDK_ROOT` (default `sky130A` under `/opt/pdk`).
+
+Runs repeat and never collide: each cell build, damaged copy, ngspice session and routed block
+works in a folder of its own and is moved into place whole when it ends, so two runs started
+together both end well and a run that breaks or is stopped leaves the last result as it was
+(`docs/design.md`, 'Runs that repeat and never collide'). Every tool runs on one thread, a worker
+per core; OpenROAD's detailed route is seeded; work is bounded by counts, and a tool still
+running after `tools.HANG_GUARD` is stopped as hung, named in the error.
+
+Everything generated goes under `build/`
 (never committed); per cell `build/cells/<cell>/` holds the `.mag`, the cell between two kit
 `sky130_fd_sc_hd__tapvpwrvgnd_1` cells (referenced, not copied), its GDS, the LVS and parasitic
 extractions, the schematic netlist and the netgen report. `cells` prints one line per cell: width
@@ -110,7 +122,9 @@ energy stays above 0.8x of that reference.
   Liberty, `proved.json` of the tests that passed, `.ci/run`'s `ci.json`); `release.py` the
   archive it guards.
 - `idleringbench/tech.py`: design rules and the hd row template (the site is read from the kit's
-  technology LEF); the one place that owns these numbers.
+  technology LEF), the kit from `$PDK`; the one place that owns these numbers.
+- `idleringbench/tools.py`: the one runner of every external tool (hang guard, threads) and the
+  list `.ci/run` checks; `rundir.py` the run folders; `parallel.py` the worker count.
 - `idleringbench/layout/`: `.mag` writer, the stack placer (rows of devices from text), and the cell
   router (li1/met1, poly contacts; rule-checked, negotiated congestion).
 - `idleringbench/cells/`: one class per cell: devices, sizes, stack order, nets; `create_layout()`.

@@ -243,3 +243,30 @@ not run (from a call in the test, a mark, a fixture or a plugin alike), and pypr
 expected failure that passes a failure; `test_a_test_that_does_not_run_fails_the_session` shows
 both on seeded files. Tests that only make sense at one corner (the seeded-fault arrays, counters
 and slow node) take a fixture of that corner instead of being collected at the other.
+
+## Runs that repeat and never collide
+
+- **A run folder per worker** (`rundir.py`): a cell's build, a fault's damaged copy, an ngspice
+  session, Magic's LEF for the library and a routed block each run in a fresh folder beside the
+  place of their result (`.NAME.XXXXXXXX.run`) and are moved into place whole when they end: two
+  renames under a lock on the place (`.NAME.lock`). Two `idleringbench cells` started together
+  both build every cell (the work is done twice; each result is whole, and the later one stays);
+  a run that raises or is stopped leaves the last result as it was, and its own folder beside it
+  with the logs its error names (`make clean` removes them). A build whose checks fail is a whole
+  build that says so (`report.json`) and does replace the last one: the folder in place is always
+  what the sources now give. A block's `signoff.json` is removed when a rerun starts, so that the
+  unmet list never reads a record the sources no longer give.
+- **Threads**: every tool runs through `tools.run` on one thread (`OMP_NUM_THREADS=1`, `set
+  num_threads=1` first in each ngspice control block, `-rd thr=1` for the KLayout deck on a cell);
+  the worker pools take at most one worker a core (`parallel.workers`). A block's checks run one
+  at a time and give the deck the cores; ORFS gets `NUM_CORES` threads, never more than the cores.
+- **Seeds**: OpenROAD's detailed route is seeded (`OR_SEED` 42 with `OR_K` 1, flow/orfs.py); the
+  package uses no other randomness (no `random`, no `numpy.random`).
+- **Counts, not seconds**: the cell router's negotiation rounds, the detailed route's
+  `DETAILED_ROUTE_END_ITERATION`, each transient's stop over its TMAX, each bisection's steps bound
+  the work. `tools.HANG_GUARD` stops a tool still running long after any good run would have ended
+  and names it in the error (`hang guard: ngspice still running after ...`); it is no limit.
+- **The kit** is `$PDK` under `$PDK_ROOT` (default `sky130A`): tech.py derives every kit path
+  from it and the `.mag` header carries it; the CLI refuses an unknown kit in one line naming the
+  kits it found, before anything is written. `idleringbench tools` (`make tools`, `.ci/run`) names
+  in one line any program, ORFS's flow or the kit that is missing.

@@ -198,3 +198,38 @@
 - OpenSTA `report_checks -format end` prints one line per endpoint, `o0_Y (output)  10.00  0.22
   9.78 (MET)`: count endpoints by that line (name and `(MET)`/`(VIOLATED)`), not occurrences of
   the word `MET`, which each line holds twice.
+
+## Runs that repeat and never collide
+
+### OpenROAD's seed
+- `detailed_route -or_seed S -or_k K` (ORFS: `OR_SEED`, `OR_K` in the design config) shuffles the
+  net order only with K > 0; ORFS logs the command it ran (`detailed_route ... -or_seed 42 -or_k 1
+  -droute_end_iter 64 ...` in the flow log), which is how a test sees the seed reach the router.
+- The probe block (two c2d_1 and a kit divider, 2 cores) gives a byte-identical `6_final.def` on
+  two runs from different folders, and the same DEF with seed 7 as with seed 42: its route
+  converges in the second iteration, before a shuffle has anything to reorder. The DEF holds no
+  path or date.
+- `DETAILED_ROUTE_END_ITERATION` (default 64) bounds the detailed route by count.
+
+### Threads
+- The kit's KLayout deck reads `-rd thr=N` and takes 4 threads without it; its log does not say
+  how many it used (a stand-in `klayout` on PATH that records its arguments shows what is passed).
+- ngspice 45 takes `set num_threads=1` as the first line of the control block (OpenMP in device
+  evaluation); `OMP_NUM_THREADS` in its environment is set to the same by `tools.run`.
+
+### Stopping a tool with what it started
+- `subprocess.run(timeout=...)` kills only the child: ORFS's `make` dies and its `openroad` runs
+  on. A tool started in a session of its own (`start_new_session=True`) is stopped with
+  `os.killpg`, children included (`tools.run`, tested with `sh -c "sleep & sleep"`).
+- A Python process killed by SIGTERM runs no `finally`; the CLI turns SIGTERM into `SystemExit`,
+  so each tool running is stopped with its group. `ProcessPoolExecutor` workers inherit the
+  handler (fork) and pass the `SystemExit` back as the job's result.
+
+### xschem in parallel
+- With an empty HOME, create `~/.xschem` before starting runs in parallel (two runs creating it at
+  once can exit 1 with no netlist) and pass `set undo_type memory` in `--tcl`.
+
+### The kits under $PDK_ROOT
+- `/opt/pdk` holds other folders beside `sky130A` (another process's kit, single libraries, the
+  source tree); only a folder holding every file the library reads (Magic's rc, netgen's setup,
+  xschemrc, the KLayout deck `<kit>_mr.drc`, the hd tech LEF) counts as a kit (`tech.kits()`).
