@@ -8,6 +8,7 @@ from pathlib import Path
 from ..layout.magfile import MagCell, Use
 from ..tech import TAP_CELL, TAP_PITCH_UM, site_size, um
 from .klayout_drc import run_klayout_drc
+from ..rundir import run_folder
 from .magic import DRC_TCL, TAP_PATH, ToolError, run_magic
 
 
@@ -80,8 +81,13 @@ def array_cell(family: str, seq: list[str], widths: dict[str, int]) -> MagCell:
 
 def check_array(family: str, seq: list[str], widths: dict[str, int], cell_dir: Path,
                 folder: Path):
-    """Magic drc(full) and the KLayout deck on the array; returns (magic, klayout, errors)."""
-    folder.mkdir(parents=True, exist_ok=True)
+    """Magic drc(full) and the KLayout deck on the array, in a run folder of its own put in place
+    as `folder` (rundir.py); returns (magic, klayout, errors)."""
+    with run_folder(folder) as work:
+        return _check_array(family, seq, widths, cell_dir, work)
+
+
+def _check_array(family, seq, widths, cell_dir: Path, folder: Path):
     for n in set(seq):
         src = cell_dir / n / f"{n}.mag"
         if not src.exists():

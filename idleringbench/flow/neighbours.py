@@ -12,6 +12,7 @@ from pathlib import Path
 
 from ..check.klayout_drc import run_klayout_drc
 from ..check.magic import DRC_TCL, TAP_PATH, ToolError, run_magic
+from ..rundir import run_folder
 from ..layout.magfile import MagCell, Use
 from ..tech import TAP_CELL, site_size
 from .netlist import KIT
@@ -46,10 +47,14 @@ def check_neighbours(cell: str, cell_dir: Path, folder: Path) -> tuple[int, int,
     m = re.search(r"^string FIXED_BBOX 0 0 (\d+)", text, re.M)
     if not m:
         raise ToolError(f"{src}: no FIXED_BBOX")
-    folder.mkdir(parents=True, exist_ok=True)
+    with run_folder(folder) as work:   # a run folder of its own, put in place as `folder`
+        return _check_neighbours(cell, text, int(m.group(1)), work)
+
+
+def _check_neighbours(cell: str, text: str, width: int, folder: Path):
     (folder / f"{cell}.mag").write_text(text)
     top = f"{cell}__kitnb"
-    neighbour_cell(cell, int(m.group(1))).write(folder)
+    neighbour_cell(cell, width).write(folder)
     out = run_magic(DRC_TCL.format(top=top) + f"\nload {top}\ngds write {top}.gds\nputs DONE\n",
                     folder, f"{top}.magic")
     mm = re.search(r"DRCCOUNT: (\d+)", out)
