@@ -18,9 +18,9 @@ from pathlib import Path
 from .tech import PDK, PDK_ROOT, UnknownKit, check_kit
 
 # s.  The longest good tool call is the characterisation's ngspice session at one corner (every
-# cell in one session): 13 min on one core of this machine kind (2026-12-17); machines of the
-# kind differ about 2x in speed.  The guard is over four times the slow machine's 26 min: only a
-# hung tool reaches it.
+# cell in one session): 13 min on one core of this machine kind, 16 min in CI on 2 cores
+# (2026-12-17); machines of the kind differ about 2x in speed.  The guard is over three times the
+# slow machine's 32 min: only a hung tool reaches it.
 HANG_GUARD = 2 * 3600
 
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
