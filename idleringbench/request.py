@@ -97,7 +97,8 @@ WIDTH_REFS = ("sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__dlxtp_1")
 
 REQUEST = Request(
     cells=(
-        # release one: the request's cell list; targets from the sizing of issues 2 and 3
+        # release one: the request's cell list; targets from the library's sizing (docs/design.md,
+        # 'Sizing (lecture 4 and 5)')
         CellGoal("c2_1", "static symmetric C-element", 7),
         CellGoal("c2_2", "c2_1 with 2x output drive", 8),
         CellGoal("c2_4", "c2_1 with 4x output drive", 11),
@@ -112,7 +113,8 @@ REQUEST = Request(
         CellGoal("mutex2_2", "mutex2_1 with 2x drive", 12),
         CellGoal("mpstage_1", "Muller pipeline stage", 8),
         CellGoal("tog_1", "toggle", 16),
-        # next release (issue 19 sets its target beside the kit-composed controller)
+        # next release: no target yet; one is set once the controller is drawn beside the
+        # kit-composed controller
         CellGoal("latchctl_1", "four-phase latch controller", None, release=2),
     ),
     commands=("idleringbench cells", "idleringbench ring", "idleringbench chain",

@@ -155,7 +155,7 @@ def test_one_arc_per_cell_resimulates_within_10_percent(characterised):
 
 
 def test_compare_c2_1_against_maj3_with_feedback(built, tmp_path):
-    """issue 4's comparison bench: c2_1 beside maj3_1 with X fed back to C, same FO4 load, one
+    """the request's comparison bench: c2_1 beside maj3_1 with X fed back to C, same FO4 load, one
     run. Area and tp meet their goals (request.py); the load alone is below either cell's
     energy. Seeded fault: c2_1 with its output inverter at minimum width is too slow."""
     from idleringbench.build import kit_sites

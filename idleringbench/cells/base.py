@@ -112,7 +112,8 @@ class Cell:
             "LEFsite": "unithd",
             "LEFsymmetry": "X Y",
             # full-width implant and hvt bands, as the kit's cells are drawn, so that nsdm/psdm/hvtp
-            # abut the neighbour's instead of stopping short (TOOLCHAIN.md, implants)
+            # abut the neighbour's instead of stopping short (docs/toolchain.md,
+            # 'Implant mask hints')
             "MASKHINTS_NSDM": f"0 {-row.band_ovh} {pl.width} {row.nsdm_top}",
             "MASKHINTS_PSDM": f"0 {row.psdm_bot} {pl.width} {row.height + row.band_ovh}",
             "MASKHINTS_HVTP": f"0 {row.hvtp_bot} {pl.width} {row.height}",

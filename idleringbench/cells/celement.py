@@ -110,7 +110,7 @@ class C2_4(CElement2):
     against 20 s for this one, and every test fixture routes each cell again.
     The stack stays at the row's widest (0.65/1.00 um), so x drives 4 x 1.65 um of gate: fanout 8,
     twice lecture 4's optimum of about 4.  Halving it would need a second mirror stack in parallel
-    (ten more devices, about five more sites); the issue asks for the output stage only.
+    (ten more devices, about five more sites); the request's 4x drive is of the output stage only.
     """
 
     name = "c2_4"

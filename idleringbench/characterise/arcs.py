@@ -89,8 +89,8 @@ def start_by_ic(cell, arc) -> Arc:
     outputs instead: a set-up slot long enough for the largest load would lengthen every arc run
     of the session about threefold.  Sound only where the outputs close every storage loop (a
     latch fed back from its output: tog_1); a mutex, whose latch nodes are not its grants, keeps
-    its flips (docs/toolchain.md), and none of its set-ups moves an output.  measure_arc checks
-    the held state before the edge either way."""
+    its flips (docs/toolchain.md, 'ngspice: what the benches cost and measure'), and none of its
+    set-ups moves an output.  measure_arc checks the held state before the edge either way."""
     if not setup_moves_outputs(cell, arc):
         return arc
     return dataclasses.replace(arc, setup=(), ic=arc.outs)
@@ -184,9 +184,10 @@ def arc_bench(cell, pex: Path, arc: Arc, prefix: str, vdd: float, n_setup: int |
 
 
 LEAK_WINDOW = (0.3e-9, 0.05e-9)   # before the measured edge: the quiet level taken as leakage
-# Largest time step of an arc run.  Against a 2 ps step: see docs/toolchain.md.  (A grid of PWL
-# breakpoints in the window only was tried: ngspice cuts the step to a tenth of the interval after
-# every breakpoint, so it cost more points than a uniform step.)
+# Largest time step of an arc run.  Against a 2 ps step: docs/toolchain.md, 'ngspice: what the
+# benches cost and measure'.  (A grid of PWL breakpoints in the window only was tried: ngspice
+# cuts the step to a tenth of the interval after every breakpoint, so it cost more points than a
+# uniform step.)
 ARC_TMAX = 5e-12
 
 

@@ -26,7 +26,7 @@ CONTROL_HEAD = ["set num_threads=1"]
 def off_grid_stop(t: float, tmax: float = TMAX) -> float:
     """A stop at or after t, half a TMAX past a multiple of TMAX: a stop on a multiple can be
     reached a few ulps short after a stretch of TMAX steps, and ngspice then aborts ('timestep too
-    small' at the stop; docs/toolchain.md)."""
+    small' at the stop: docs/toolchain.md, 'ngspice')."""
     return (math.ceil(t / tmax) + 0.5) * tmax
 
 

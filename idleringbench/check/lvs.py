@@ -22,14 +22,15 @@ FAIL_PATTERNS = (
 
 
 def netlist_schematic(sch: Path, out: Path) -> Path:
-    """xschem 3.4 batch netlist with a real .subckt line (TOOLCHAIN.md)."""
+    """xschem 3.4 batch netlist with a real .subckt line (docs/toolchain.md, 'xschem netlists for
+    LVS')."""
     out.parent.mkdir(parents=True, exist_ok=True)
     # with an empty HOME, parallel runs that each create ~/.xschem can exit 1 with no netlist;
     # undo kept in memory writes nothing there (docs/toolchain.md, 'xschem in parallel')
     (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
     proc = run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEMRC), "--tcl",
-                "set lvs_netlist 1; set top_is_subckt 1; set undo_type memory", "-o", str(out.parent),
-                "-N", out.name, str(sch)], capture_output=True, text=True)
+                "set lvs_netlist 1; set top_is_subckt 1; set undo_type memory",
+                "-o", str(out.parent), "-N", out.name, str(sch)], capture_output=True, text=True)
     if proc.returncode != 0 or not out.exists():
         raise ToolError(f"xschem failed on {sch}: {proc.stderr[-500:]}")
     text = out.read_text()

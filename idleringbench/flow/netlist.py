@@ -66,7 +66,8 @@ def ring_block(stages: int = RING_STAGES, period_ns: float = 10.0) -> Block:
     dividing the ring output by two, and the pulse-density monitor (structures/monitor.py: a gate
     synchroniser and a synchronous counter of kit cells) counting the divided output while the
     input `gate` is high; `rst_n` clears it, the count is read at cnt_q*. The clock is defined on
-    a kit buffer outside the ring: a clock on a ring pin sends CTS into our cells (TOOLCHAIN.md)."""
+    a kit buffer outside the ring: a clock on a ring pin sends CTS into our cells (docs/toolchain.md,
+    'ORFS with our cells')."""
     from ..structures.monitor import COUNT_BITS as bits, counter_cells
     if stages < 3:
         raise ValueError(f"a token ring needs at least 3 stages, not {stages}")
@@ -93,7 +94,8 @@ def ring_block(stages: int = RING_STAGES, period_ns: float = 10.0) -> Block:
              f"set_max_delay {period_ns} -from [get_pins stage0/Y] -to [get_pins {last}/Y]",
              f"set_output_delay {period_ns / 5:.3f} -clock ring_clk [get_ports div]",
              # the monitor counts on the divided output: a clock of its own, ring_clk / 2, from
-             # the clock-source pin (a -source inside the loop can hang check_setup, TOOLCHAIN.md)
+             # the clock-source pin (a -source inside the loop can hang check_setup:
+             # docs/toolchain.md, 'ORFS with our cells')
              "create_generated_clock -name div_clk -source [get_pins clkbuf/X] "
              "-master_clock ring_clk -divide_by 2 [get_pins divff/Q]",
              # the gate is asynchronous to the ring (two synchroniser flip-flops), the reset is

@@ -1,7 +1,8 @@
 """Place and route a block with OpenROAD-flow-scripts (platform sky130hd) and our views.
 
 The netlist goes in as SYNTH_NETLIST_FILES, so Yosys never sees our cells; our LEF, Liberty and GDS
-are ADDITIONAL_*; PRE_FLOORPLAN_TCL ties supplies then marks our cells dont_touch (TOOLCHAIN.md)."""
+are ADDITIONAL_*; PRE_FLOORPLAN_TCL ties supplies then marks our cells dont_touch
+(docs/toolchain.md, 'ORFS with our cells')."""
 from __future__ import annotations
 
 import inspect
@@ -43,7 +44,8 @@ def _platform_var(name: str) -> str:
     text = (FLOW_HOME / "platforms" / PLATFORM / "config.mk").read_text()
     return re.search(rf"^export {name}\s*\?=\s*(\S+)", text, re.M).group(1)
 # The detailed route, seeded and bounded by count: OpenROAD shuffles its net order from OR_SEED
-# only with OR_K > 0 (OR_SEED alone changes nothing, docs/toolchain.md), and stops after
+# only with OR_K > 0 (OR_SEED alone changes nothing: docs/toolchain.md,
+# 'OpenROAD's seed'), and stops after
 # DRT_ITERATIONS rip-up rounds whatever is left (the signoff then counts any violation).
 OR_SEED = 42
 OR_K = 1

@@ -1,7 +1,8 @@
 """lib/idleringbench.lef: one MACRO per cell, every shape written by Magic's `lef write` from the
 built layout (build/cells/<cell>/<cell>.mag).
 
-Magic puts the li1 rails and the li1 straps that touch them into VPWR/VGND (TOOLCHAIN.md, ORFS);
+Magic puts the li1 rails and the li1 straps that touch them into VPWR/VGND (docs/toolchain.md,
+'Magic: extraction and LEF');
 the kit's cells have their supply pins on met1 only, with that li1 in OBS, so a router connects
 the rails on met1 and never through li1. Magic's `lef write -toplayer` gives exactly those met1
 supply ports; the signal pins keep every layer of the plain `lef write` (li1 and the met1 a net

@@ -20,7 +20,8 @@ PERIOD = 1.0e-9   # time per input step at tt: several times the slowest output 
 @dataclass
 class FunctionRun:
     """Function benches of several cells; each cell in its own transient (benches side by side
-    in one transient cost far more: every time step solves the whole matrix, TOOLCHAIN.md)."""
+    in one transient cost far more: every time step solves the whole matrix:
+    docs/toolchain.md, 'ngspice')."""
     corner: str
     vdd: float
     period: float

@@ -1,36 +1,107 @@
-# Tool facts learned in this project (beyond ../shared/TOOLCHAIN.md)
+# Tool facts learned in this project
+
+## Magic: layout and DRC
 
 - A strap of a signal node must keep li.3 (0.17 um) from the li1 rail: signal contacts start
   0.33 um above the cell's bottom edge.
 - The kit's implant bands bound device widths (see docs/design.md); KLayout reports it as nsdm.1 on
   the tap, not on our cell.
-- `sky130_fd_pr__special_nfet_01v8` has no bins for L != 0.15 um, and `pfet_01v8_hvt` at
-  W = 0.42 um, L = 0.5 um fails BSIM bin checks at ss.
-- Fast model loading: expand `.lib <corner>` of `libs.tech/combined/sky130.lib.spice` into absolute
-  `.include` lines (0.4 s per session instead of 4 s).
-- netgen needs absolute netlist paths when run from another folder.
 - Magic warns "Mask-hint property number of values is not divisible by four" while flattening a
   wrapper with several cells; the hints still reach the GDS (KLayout finds no implant error).
+- The kit's hd GDS and Magic's `gds write` both use a 1 nm database unit; kit cells sit with
+  their boundary at (0, 0), so a same-width XOR needs no alignment beyond the four orientations.
+- The router's notch fills (`heal`) between two wires of one net can reach within m1.2 of a
+  keep-out the wires themselves respected, and one pass of fills can leave a new notch between a
+  fill and a third shape (Magic met1.2): fills are repeated until none is added, and the landing
+  is checked again on the finished cell.
+- Kit logic cells draw npc (95/20) from edge to edge of the cell (inv_1, clkbuf_1: y 0.975-1.345;
+  dfxtp_1: 0.685-1.925). A neighbour's npc must then reach the shared edge or keep npc.2's 0.27 um
+  from it; the kit deck flags npc.2, Magic's drc(full) does not. Taps carry no npc, so a cell
+  checked only between taps can pass and still fail in a placed block.
+- Magic's sky130A npc rule is `grow 100; bridge; and-not diffcutarea; ...; mask-hints NPC`: the
+  `MASKHINTS_NPC` property (x0 y0 x1 y1 in internal units, several rectangles allowed) is ORed in
+  after the diffusion-contact subtraction, so a hint band must itself keep licon.13 (0.09 um) from
+  diffusion contacts and npc.4 (0.09 um) from gates. Our cells draw one full-width band over the
+  poly-contact row (y 0.98-1.35, overlapping inv_1's 0.975-1.345: the union is one polygon, which
+  npc.2's `isolated` does not check inside).
+- Magic (met1.1/li.1) and KLayout (m1.1) measure width euclidean across the inside of a merged
+  polygon: two rectangles of one net overlapping only at a corner (a via pad and a wire one grid
+  step off) leave two concave corners closer than the width rule even though each rectangle is
+  wide enough. The router's heal step puts a minimum-width square over such overlaps. A fill can
+  also leave a 5 nm slot to a third shape of its net, which Magic reports as met1.2 and KLayout as
+  m1.2 plus an m1.7 hole; heal repeats its gap fills on the new fills.
+- Magic's met1.2 and li.3 spacing is euclidean at corners, as KLayout's and OpenROAD's: met1
+  squares 0.10 x 0.10 um apart diagonally (0.141 um) pass, 0.09 x 0.09 (0.127 um) is met1.2; li1
+  0.125 x 0.125 passes. The cell router's Chebyshev gap is stricter; checks of what a block's
+  router may place (via pads beside a cell's met1) measure euclidean (`Rect.dist`).
+
+## Implant mask hints
+
+- Magic derives nsdm, psdm and hvtp from the devices and stops them 0.2 um short of the cell
+  edge; beside a tap or a kit cell the kit's KLayout deck then flags nsdm.1/psdm.1 (and hvtp.2,
+  npc.2 in a block). Full-width bands given as `.mag` properties (`string MASKHINTS_NSDM x0 y0 x1
+  y1`, likewise PSDM, HVTP, NPC; internal units) reach the GDS as drawn, so a cell's implants
+  abut its neighbour's as the kit's own cells are drawn (cells/base.py).
+
+## Magic: extraction and LEF
+
+- Magic's `lef write` puts li1 shapes connected to the rails (the li1 rails and the straps that
+  touch them) into the supply pins; the kit's cells keep that li1 in OBS. ORFS routes either way;
+  lib/idleringbench.lef follows the kit (views/lef.py).
+- Magic marks caps to an unlabelled substrate as `**FLOATING` in ext2spice output; ngspice rejects
+  the token. The kit's own cells (extracted in place with `path search` + `extract path`) need it
+  stripped.
+- Magic's `lef write` (no cell argument) writes the *selected* cell when there is a selection, not
+  the loaded one: after `select top cell` on a flattened DRC wrapper every cell's LEF was the
+  wrapper's. Select the cell (or clear the selection) first.
+- Magic `lef write` writes the *selected* cell when there is a selection (e.g. the flattened
+  wrapper after `select top cell` for DRC), whatever was loaded last: `select clear` first.
+- `lef write x.lef -toplayer` keeps only a pin's top layer in its PORT (VPWR/VGND on met1, as the
+  kit has them) and moves the layers below into OBS; a signal pin with a met1 route then loses its
+  li1. lib/idleringbench.lef takes the supply pins from the -toplayer write and the signal pins
+  (li1, and met1 where routed) from the plain write (views/lef.py).
+- Magic 8.3.629's `lef write` leaves contacts (mcon) out of the LEF (fixed in 8.3.684). OpenROAD
+  then cannot see a cell's own mcons and dropped an L1M1 via against one on an output strap in the
+  every block (two cuts merged into 0.17 x 0.34: KLayout ct.1_b). views/lef.add_cut_obstructions
+  adds every mcon of the cell to its OBS, as the kit's LEFs list them.
+
+## xschem netlists for LVS
+
+- `xschem -n -s -q -x --rcfile <kit>/libs.tech/xschem/xschemrc --tcl "set lvs_netlist 1; set
+  top_is_subckt 1" -o DIR -N NAME cell.sch`: without both `--tcl` settings the `.subckt` line is
+  commented out, and without `--rcfile` every device is missing. A wrong symbol path still exits 0
+  and writes `IS MISSING` into the netlist: check/lvs.py fails on it.
+
+## netgen LVS
+
+- netgen needs absolute netlist paths when run from another folder.
+- netgen does not reorder series devices: exchanging the labels of two functionally equivalent
+  inputs (A/B of a C-element) whose devices sit at different places in the stacks gives
+  "Netlists match uniquely" and then "Top level cell failed pin matching".
+- Magic `gds read` of ORFS's 6_final.gds, `extract all; ext2spice lvs` gives a hierarchical netlist
+  whose kit subcircuits netgen compares against the kit's spice (`readnet spice` the kit file, our
+  schematic netlists, then `readnet verilog` OpenROAD's `write_verilog -include_pwr_gnd` netlist
+  into the same circuit set). Fill and tap cells: left out of the Verilog, ignored in the layout by
+  the kit's netgen setup. ORFS's IO pins land on the labels Magic needs for top-level ports.
+- Deleting one routed shape may not open a net (segments overlap at vias and corners): a seeded open
+  is a gap cut through every top-cell shape of the layer across one wire.
+
+## KLayout
+
+- `klayout -b -r script.py -rd name=value` runs a Python script (the binary's own `pya`, no pip
+  package needed); each `-rd` value is a global string in the script.
+- Cost of one cell's check: Magic DRC + GDS + extraction about 1.2 s CPU, the KLayout deck about
+  5 s, netgen under 0.2 s; faults that LVS must catch skip the KLayout deck.
+
+## ngspice
+
+- Fast model loading: expand `.lib <corner>` of `libs.tech/combined/sky130.lib.spice` into absolute
+  `.include` lines (0.4 s per session instead of 4 s).
 - Many benches side by side in one transient are slow (each step solves the whole matrix): 200
   benches took 160 s where each alone takes 0.25 s. One netlist per corner with one bench per arc
   and `alterparam` + `reset` between runs (slew, load) keeps one session per corner and costs
   about 1 s a run for four cells. `.tran` with TMAX (4th argument) set; without it TMAX = TSTEP.
 - `set appendwrite` + `write` after each run gives one raw file with a plot per run.
-- Magic marks caps to an unlabelled substrate as `**FLOATING` in ext2spice output; ngspice rejects
-  the token. The kit's own cells (extracted in place with `path search` + `extract path`) need it
-  stripped.
-- OpenSTA 3.1 reads `statetable` + `state_function` without warnings and times through the
-  output's timing arcs: the way our C-elements and mutexes are described.
-- A mutex grant into 68 fF takes over 1 ns at ss: arc set-up steps are 3 ns.
-- `klayout -b -r script.py -rd name=value` runs a Python script (the binary's own `pya`, no pip
-  package needed); each `-rd` value is a global string in the script.
-- The kit's hd GDS and Magic's `gds write` both use a 1 nm database unit; kit cells sit with
-  their boundary at (0, 0), so a same-width XOR needs no alignment beyond the four orientations.
-- netgen does not reorder series devices: exchanging the labels of two functionally equivalent
-  inputs (A/B of a C-element) whose devices sit at different places in the stacks gives
-  "Netlists match uniquely" and then "Top level cell failed pin matching".
-- Cost of one cell's check: Magic DRC + GDS + extraction about 1.2 s CPU, the KLayout deck about
-  5 s, netgen under 0.2 s; faults that LVS must catch skip the KLayout deck.
 - ngspice 45 `reset` after `alterparam` re-loads the whole circuit, models included: about 1 s a
   run even for a 10-device bench, whatever the transient's length. A skew sweep of 13 runs with
   two mutexes took 18 s; the same 26 benches side by side in one run took 40 s, so separate runs
@@ -38,13 +109,82 @@
 - PWL breakpoints may be quoted parameter expressions (`'0.5e-9+dt'`) changed by `alterparam`:
   request skews down to 0.1 fs resolve (a mutex's resolution time stays log-linear in the skew
   from 10 ps down to 0.1 fs at the default tolerances, TMAX 10 ps).
-- The extracted mutexes are not balanced at zero skew: their balance skew is -0.3 to -0.6 ps
-  (layout asymmetry), so tau is fitted with the balance point as a free parameter.
 - `m=` on a kit device sub-circuit instance (`Xn d g s b sky130_fd_pr__nfet_01v8 w=... m=8`) is
   accepted and scales the device; wide buffer stages use fingers of at most 5 um (inside one bin).
-- Magic's `lef write` (no cell argument) writes the *selected* cell when there is a selection, not
-  the loaded one: after `select top cell` on a flattened DRC wrapper every cell's LEF was the
-  wrapper's. Select the cell (or clear the selection) first.
+- ngspice `.ic` reaches a subcircuit's internal node as `v(xinst.node)`, Magic's extracted names
+  included (`v(xr0_s3.a_71_200#)=0`); without `uic` the node is held only for the operating point,
+  which is how a ring without reset starts from a chosen token pattern. The internal node's
+  extracted name changes with the layout: find it from the devices (the gate of the nfet between
+  Y and VGND), not by name.
+- Kit cells simulate from `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` included whole
+  (18k lines, parses in well under a second); their `w=650000u` sizes work with the combined model
+  deck as they are.
+- A grid of PWL breakpoints as a local TMAX does not pay: after each breakpoint ngspice cuts the
+  next step to a tenth of the interval, so 300 breakpoints gave more points than a uniform step.
+- Several ngspice sessions at once on the loaded 8-core machine cost far more CPU than the same
+  sessions one after another (13 function benches: 25 s serially, 70 s four at a time).
+- ngspice 45 `.options klu`: no faster on the characterisation session (50 s with it, 46 s without, for one
+  arc run of all 73 benches); device evaluation, not the matrix, dominates.
+- ngspice control loops (`while`, `if`, `meas tran ... when`, `alterparam p = $&vec`, `reset`,
+  `tran`) run a bisection inside one session (`spice.Bisect`). A `let` lands in the *current*
+  plot and every `tran` makes a new one, so loop state must be kept in the `const` plot
+  (`setplot const` before each update), or the next iteration finds no vector. `$&vec` passes 6
+  significant digits: bisect an offset near 0 (a skew), never an absolute time.
+- A transient whose stop is a multiple of TMAX can end with "Timestep too small ... trouble with
+  node v...#branch" *at* the stop time: after a quiet stretch of TMAX steps the accumulated time
+  lands a few ulps short of the stop (an arbiter run to 42 ns at TMAX 10 ps; 38 or 40.5 ns ran).
+  The arbiter's runs stop half a TMAX past a multiple (`spice.off_grid_stop`). The monitor hit it
+  too (kit flip-flops switching at a stop of 74, 74.1 or 76 ns: "timestep = 1.25e-23"; 76.005 ns
+  ran).
+
+## ngspice: what the benches cost and measure
+
+- `sky130_fd_pr__special_nfet_01v8` has no bins for L != 0.15 um, and `pfet_01v8_hvt` at
+  W = 0.42 um, L = 0.5 um fails BSIM bin checks at ss.
+- A mutex grant into 68 fF takes over 1 ns at ss: arc set-up steps are 3 ns.
+- The extracted mutexes are not balanced at zero skew: their balance skew is -0.3 to -0.6 ps
+  (layout asymmetry), so tau is fitted with the balance point as a free parameter.
+- Characterising one cell per ngspice session (a few benches each) took 15-260 s a cell under load;
+  all 13 cells in one session (73 benches) ran 38 min and wrote 15 of 26 runs.
+- Simulation cost scales with devices x simulated time (TMAX-bound steps): an extracted mpstage_1
+  costs about 0.05 CPU-s per stage per ns at TMAX = 10 ps on an idle core (two to three times that
+  on a loaded machine), so ring tests are sized by ring periods, not by stage count alone.
+- A kit `inv_1` driving 64 gate inputs is too slow to write an array within 1 ns: buffer data per
+  row. Six levels of `mux2_1` take about 1 ns at tt.
+- Characterisation cost is (devices in the netlist) x (time points of each run): every bench of a
+  session is solved at every time point of every run, parked or not. So the arc benches all make
+  their measured edge at one time (`arcs.edge_time`), start from the last state on their set-up
+  path that the inputs alone determine (at most two set-up edges, 1 ns apart, instead of the
+  whole path at 3 ns a step), and the benches a run does not use are parked by scaling their PWL
+  times with a session parameter (`tf`, `ta`) so their edges fall after the run. A 13-cell session
+  went from 21.8 ns to 6.1 ns per arc run.
+- `.ic` on a cell's outputs does not set a mutex's state: the latch nodes are not the grants, and
+  the operating point with both requests high resolves either way. Starting from an
+  input-determined state and flipping into the hold state does; `measure_arc` checks the output
+  level before each measured edge, so a state that was not reached is an error, not a number.
+- Arc runs at TMAX 5 ps against 2 ps (c2_1, mutex2_1, 25 points each): delay within 0.35 %,
+  10-90 % transition within 2.8 %, energy within 0.9 %; at 10 ps the transition of a 30 ps edge
+  was 9 % off.
+- An arc bench's set-up must settle before the leakage level is taken: with a grant rising into
+  68 fF 3 ns earlier, 360 nA still flowed and the subtracted "leakage" erased 95 % of a 18 fJ
+  transition energy.
+- A kit flip-flop is expensive to simulate: a 9-stage mpstage_1 ring took 1.4 ms a time step
+  (TMAX 10 ps); with three 3-bit counters beside it (15 `dfrtp_1`, 9 `xor2_1`, 6 `and2_1`) 8 ms.
+
+## ORFS with our cells
+
+- A design config whose `SYNTH_NETLIST_FILES` names a structural netlist skips Yosys, so our
+  cells are never touched; they come in as `ADDITIONAL_LEFS`, `ADDITIONAL_LIBS`,
+  `ADDITIONAL_GDS`. The netlist always looks stale then, so the flow runs in one `make ... finish`.
+- Supplies are tied (`add_global_connection`, `global_connect`) in `PRE_FLOORPLAN_TCL` before any
+  `set_dont_touch`: the PDN's global connect skips dont_touch instances.
+- A clock defined on a ring pin sends CTS into our cells and it fails: the ring block's clock is
+  a kit buffer's output outside the ring.
+- `create_generated_clock -source` on a pin downstream of a loop can hang OpenSTA's
+  `check_setup`; the clock-source pin with `-master_clock` does not.
+
+## OpenROAD: pin access and detailed route
+
 - ORFS detailed routing stops with `DRT-0073 No access point` when a pin drawn only on li1 has no
   place for an mcon with its met1 pad (L1M1_PR: 0.29 x 0.23 um) at m1.2 spacing from the cell's
   other met1. The error names one instance per orientation/offset class, not every instance.
@@ -63,86 +203,6 @@
   A free spot anywhere on the 5 nm grid is not enough (the first check said 33 points for c2r_1/R
   where DRT found none). `orfs.openroad_pin_access` runs the real `pin_access` on a LEF in ~25 s
   (`read_lef`s, `initialize_floorplan`, `make_tracks.tcl`, `place_inst`, `pin_access`).
-- The router's notch fills (`heal`) between two wires of one net can reach within m1.2 of a
-  keep-out the wires themselves respected, and one pass of fills can leave a new notch between a
-  fill and a third shape (Magic met1.2): fills are repeated until none is added, and the landing
-  is checked again on the finished cell.
-- OpenSTA 3.1 `check_setup -loops` lists every structural combinational loop even after
-  `set_disable_timing` has cut it; `report_disabled_edges` shows the cuts ("constraint"). A loop is
-  handled when one of its cell arcs is disabled. `set_max_delay -from/-to` internal pins warns
-  "not a valid start point" and still times the path as an internal path start point.
-- Magic `gds read` of ORFS's 6_final.gds, `extract all; ext2spice lvs` gives a hierarchical netlist
-  whose kit subcircuits netgen compares against the kit's spice (`readnet spice` the kit file, our
-  schematic netlists, then `readnet verilog` OpenROAD's `write_verilog -include_pwr_gnd` netlist
-  into the same circuit set). Fill and tap cells: left out of the Verilog, ignored in the layout by
-  the kit's netgen setup. ORFS's IO pins land on the labels Magic needs for top-level ports.
-- Deleting one routed shape may not open a net (segments overlap at vias and corners): a seeded open
-  is a gap cut through every top-cell shape of the layer across one wire.
-- Kit logic cells draw npc (95/20) from edge to edge of the cell (inv_1, clkbuf_1: y 0.975-1.345;
-  dfxtp_1: 0.685-1.925). A neighbour's npc must then reach the shared edge or keep npc.2's 0.27 um
-  from it; the kit deck flags npc.2, Magic's drc(full) does not. Taps carry no npc, so a cell
-  checked only between taps can pass and still fail in a placed block.
-- Magic's sky130A npc rule is `grow 100; bridge; and-not diffcutarea; ...; mask-hints NPC`: the
-  `MASKHINTS_NPC` property (x0 y0 x1 y1 in internal units, several rectangles allowed) is ORed in
-  after the diffusion-contact subtraction, so a hint band must itself keep licon.13 (0.09 um) from
-  diffusion contacts and npc.4 (0.09 um) from gates. Our cells draw one full-width band over the
-  poly-contact row (y 0.98-1.35, overlapping inv_1's 0.975-1.345: the union is one polygon, which
-  npc.2's `isolated` does not check inside).
-- Characterising one cell per ngspice session (a few benches each) took 15-260 s a cell under load;
-  all 13 cells in one session (73 benches) ran 38 min and wrote 15 of 26 runs.
-- ngspice `.ic` reaches a subcircuit's internal node as `v(xinst.node)`, Magic's extracted names
-  included (`v(xr0_s3.a_71_200#)=0`); without `uic` the node is held only for the operating point,
-  which is how a ring without reset starts from a chosen token pattern. The internal node's
-  extracted name changes with the layout: find it from the devices (the gate of the nfet between
-  Y and VGND), not by name.
-- Kit cells simulate from `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` included whole
-  (18k lines, parses in well under a second); their `w=650000u` sizes work with the combined model
-  deck as they are.
-- Simulation cost scales with devices x simulated time (TMAX-bound steps): an extracted mpstage_1
-  costs about 0.05 CPU-s per stage per ns at TMAX = 10 ps on an idle core (two to three times that
-  on a loaded machine), so ring tests are sized by ring periods, not by stage count alone.
-- A kit `inv_1` driving 64 gate inputs is too slow to write an array within 1 ns: buffer data per
-  row. Six levels of `mux2_1` take about 1 ns at tt.
-- Characterisation cost is (devices in the netlist) x (time points of each run): every bench of a
-  session is solved at every time point of every run, parked or not. So the arc benches all make
-  their measured edge at one time (`arcs.edge_time`), start from the last state on their set-up
-  path that the inputs alone determine (at most two set-up edges, 1 ns apart, instead of the
-  whole path at 3 ns a step), and the benches a run does not use are parked by scaling their PWL
-  times with a session parameter (`tf`, `ta`) so their edges fall after the run. A 13-cell session
-  went from 21.8 ns to 6.1 ns per arc run.
-- `.ic` on a cell's outputs does not set a mutex's state: the latch nodes are not the grants, and
-  the operating point with both requests high resolves either way. Starting from an
-  input-determined state and flipping into the hold state does; `measure_arc` checks the output
-  level before each measured edge, so a state that was not reached is an error, not a number.
-- A grid of PWL breakpoints as a local TMAX does not pay: after each breakpoint ngspice cuts the
-  next step to a tenth of the interval, so 300 breakpoints gave more points than a uniform step.
-- Arc runs at TMAX 5 ps against 2 ps (c2_1, mutex2_1, 25 points each): delay within 0.35 %,
-  10-90 % transition within 2.8 %, energy within 0.9 %; at 10 ps the transition of a 30 ps edge
-  was 9 % off.
-- An arc bench's set-up must settle before the leakage level is taken: with a grant rising into
-  68 fF 3 ns earlier, 360 nA still flowed and the subtracted "leakage" erased 95 % of a 18 fJ
-  transition energy.
-- Magic `lef write` writes the *selected* cell when there is a selection (e.g. the flattened
-  wrapper after `select top cell` for DRC), whatever was loaded last: `select clear` first.
-- `lef write x.lef -toplayer` keeps only a pin's top layer in its PORT (VPWR/VGND on met1, as the
-  kit has them) and moves the layers below into OBS; a signal pin with a met1 route then loses its
-  li1. lib/idleringbench.lef takes the supply pins from the -toplayer write and the signal pins
-  (li1, and met1 where routed) from the plain write (views/lef.py).
-- Icarus Verilog 13: a sequential UDP starts at X; rows whose next value does not depend on the
-  current state need `?` in the current-state column, or the output stays X from power-up.
-  Module `specify` path delays are applied only with `-gspecify`.
-- Several ngspice sessions at once on the loaded 8-core machine cost far more CPU than the same
-  sessions one after another (13 function benches: 25 s serially, 70 s four at a time).
-- Magic (met1.1/li.1) and KLayout (m1.1) measure width euclidean across the inside of a merged
-  polygon: two rectangles of one net overlapping only at a corner (a via pad and a wire one grid
-  step off) leave two concave corners closer than the width rule even though each rectangle is
-  wide enough. The router's heal step puts a minimum-width square over such overlaps. A fill can
-  also leave a 5 nm slot to a third shape of its net, which Magic reports as met1.2 and KLayout as
-  m1.2 plus an m1.7 hole; heal repeats its gap fills on the new fills.
-- Magic 8.3.629's `lef write` leaves contacts (mcon) out of the LEF (fixed in 8.3.684). OpenROAD
-  then cannot see a cell's own mcons and dropped an L1M1 via against one on an output strap in the
-  every block (two cuts merged into 0.17 x 0.34: KLayout ct.1_b). views/lef.add_cut_obstructions
-  adds every mcon of the cell to its OBS, as the kit's LEFs list them.
 - Keeping a landing free costs routing time: a second negotiated routing for the cells with a
   hemmed-in pin, and failed orders cost 40 rounds each. Cold build of the 13 cells (8 workers,
   shared machine): 15.6 CPU-min, 4.5 min wall, against 7.7 CPU-min, 2.2 min before.
@@ -157,21 +217,6 @@
   does not reproduce; OpenROAD itself is the check (tests/test_flow.py, every orientation).
 - OpenROAD names only the first unreachable pin of an instance (DRT-0073), one line per
   instance: a check that expects a set of pins must expect the cell, not the pin.
-- ngspice 45 `.options klu`: no faster on the characterisation session (50 s with it, 46 s without, for one
-  arc run of all 73 benches); device evaluation, not the matrix, dominates.
-- ngspice control loops (`while`, `if`, `meas tran ... when`, `alterparam p = $&vec`, `reset`,
-  `tran`) run a bisection inside one session (`spice.Bisect`). A `let` lands in the *current*
-  plot and every `tran` makes a new one, so loop state must be kept in the `const` plot
-  (`setplot const` before each update), or the next iteration finds no vector. `$&vec` passes 6
-  significant digits: bisect an offset near 0 (a skew), never an absolute time.
-- A transient whose stop is a multiple of TMAX can end with "Timestep too small ... trouble with
-  node v...#branch" *at* the stop time: after a quiet stretch of TMAX steps the accumulated time
-  lands a few ulps short of the stop (an arbiter run to 42 ns at TMAX 10 ps; 38 or 40.5 ns ran).
-  The arbiter's runs stop half a TMAX past a multiple (`spice.off_grid_stop`). The monitor hit it
-  too (kit flip-flops switching at a stop of 74, 74.1 or 76 ns: "timestep = 1.25e-23"; 76.005 ns
-  ran).
-- A kit flip-flop is expensive to simulate: a 9-stage mpstage_1 ring took 1.4 ms a time step
-  (TMAX 10 ps); with three 3-bit counters beside it (15 `dfrtp_1`, 9 `xor2_1`, 6 `and2_1`) 8 ms.
 - OpenROAD 26Q2 `pin_access` keeps, per instance pin, the access point its pattern chose:
   `[$iterm getPrefAccessPoints]`, and `[$ap getPoint]` gives "x y" in DBU relative to the placed
   instance's lower-left corner in its own orientation (MX: y' = H - y, MY: x' = W - x), `[$ap
@@ -182,22 +227,36 @@
 - OpenROAD's `pin_access` and detailed route accept an li1 PIN of 0.17 x 0.17 um (below li.6's
   area; the real li1 around it is larger) with the rest of the net's li1 as OBS touching it: the
   access point is the square's centre, and a three-instance test block routed with 0 violations.
-- Magic's met1.2 and li.3 spacing is euclidean at corners, as KLayout's and OpenROAD's: met1
-  squares 0.10 x 0.10 um apart diagonally (0.141 um) pass, 0.09 x 0.09 (0.127 um) is met1.2; li1
-  0.125 x 0.125 passes. The cell router's Chebyshev gap is stricter; checks of what a block's
-  router may place (via pads beside a cell's met1) measure euclidean (`Rect.dist`).
 - Detailed route of a small test block without ORFS (seconds): `read_lef` the platform's tlef,
   merged kit LEF and ours, `read_verilog`, `link_design`, `initialize_floorplan`, `make_tracks.tcl`,
   `place_inst ... -status FIRM`, `set_routing_layers -signal met1-met5`, `global_route
   -allow_congestion`, `detailed_route -droute_end_iter N`.
+
+## OpenSTA
+
+- OpenSTA 3.1 reads `statetable` + `state_function` without warnings and times through the
+  output's timing arcs: the way our C-elements and mutexes are described.
+- OpenSTA 3.1 `check_setup -loops` lists every structural combinational loop even after
+  `set_disable_timing` has cut it; `report_disabled_edges` shows the cuts ("constraint"). A loop is
+  handled when one of its cell arcs is disabled. `set_max_delay -from/-to` internal pins warns
+  "not a valid start point" and still times the path as an internal path start point.
+- OpenSTA `report_checks -format end` prints one line per endpoint, `o0_Y (output)  10.00  0.22
+  9.78 (MET)`: count endpoints by that line (name and `(MET)`/`(VIOLATED)`), not occurrences of
+  the word `MET`, which each line holds twice.
+
+## Icarus Verilog
+
+- Icarus Verilog 13: a sequential UDP starts at X; rows whose next value does not depend on the
+  current state need `?` in the current-state column, or the output stays X from power-up.
+  Module `specify` path delays are applied only with `-gspecify`.
+
+## pytest
+
 - pytest 9: run with no arguments, `config.args` holds the ini `testpaths` (here `tests`), so a
   whole-suite run is told from a selection by its args (plus no `-k`, `-m`, `--deselect`, `--lf`,
   `--collect-only`). A skip raised inside a fixture arrives as a setup report with
   `skipped=True` and an xfail as a skipped report carrying `wasxfail`: a `pytest_runtest_logreport`
   hook sees both, a scan of the test sources sees only the calls written there.
-- OpenSTA `report_checks -format end` prints one line per endpoint, `o0_Y (output)  10.00  0.22
-  9.78 (MET)`: count endpoints by that line (name and `(MET)`/`(VIOLATED)`), not occurrences of
-  the word `MET`, which each line holds twice.
 
 ## Runs that repeat and never collide
 
