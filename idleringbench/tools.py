@@ -44,12 +44,9 @@ def run(cmd: list[str], *, guard: float = HANG_GUARD, threads: int = 1,
     stopped with everything it started (ORFS's make and its openroad), also when the caller is
     interrupted.  OMP_NUM_THREADS caps OpenMP tools (ngspice links it) at `threads`."""
     tool = Path(str(cmd[0])).name
-    e = dict(os.environ if env is None else env)
-    e["OMP_NUM_THREADS"] = str(threads)
-    kw.setdefault("stdin", subprocess.DEVNULL)
     if kw.pop("capture_output", False):
         kw["stdout"] = kw["stderr"] = subprocess.PIPE
-    with subprocess.Popen([str(c) for c in cmd], env=e, start_new_session=True, **kw) as p:
+    with start(cmd, threads=threads, env=env, **kw) as p:
         try:
             out, err = p.communicate(timeout=guard)
         except subprocess.TimeoutExpired:
@@ -61,6 +58,16 @@ def run(cmd: list[str], *, guard: float = HANG_GUARD, threads: int = 1,
             _stop(p)
             raise
     return subprocess.CompletedProcess(p.args, p.returncode, out, err)
+
+
+def start(cmd: list[str], *, threads: int = 1, env: dict[str, str] | None = None,
+          **kw) -> subprocess.Popen:
+    """A tool started in a process group of its own, on `threads` threads: what run() waits on,
+    and what a caller that stops runs part-way (the tests) starts them with."""
+    e = dict(os.environ if env is None else env)
+    e["OMP_NUM_THREADS"] = str(threads)
+    kw.setdefault("stdin", subprocess.DEVNULL)
+    return subprocess.Popen([str(c) for c in cmd], env=e, start_new_session=True, **kw)
 
 
 def _stop(p: subprocess.Popen) -> None:

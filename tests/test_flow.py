@@ -432,19 +432,44 @@ def test_probe_block_signoff_clean(probe):
     assert probe.sta.ok and "c2d_1" in probe.sta.through
 
 
+def route_not_seeded(log: str) -> list[str]:
+    """What the one detailed_route command of a flow log lacks of orfs.py's seeded, counted route
+    (OR_SEED with OR_K: the seed alone shuffles nothing; DRT_ITERATIONS)."""
+    from idleringbench.flow.orfs import DRT_ITERATIONS, OR_K, OR_SEED
+    cmds = re.findall(r"^detailed_route .*$", log, re.M)
+    if len(cmds) != 1:
+        return [f"{len(cmds)} detailed_route commands"]
+    args = cmds[0].split()
+    pairs = set(zip(args, args[1:]))
+    return [f"{k} {v}" for k, v in (("-or_seed", OR_SEED), ("-or_k", OR_K),
+                                    ("-droute_end_iter", DRT_ITERATIONS))
+            if (k, str(v)) not in pairs]
+
+
+def test_the_route_seed_check():
+    """Seeded logs: the seeded route passes; without the shuffle, with a shuffle of 0, another
+    seed, one iteration fewer, no route or two, each fails on what it lacks."""
+    from idleringbench.flow.orfs import DRT_ITERATIONS as N, OR_K as K, OR_SEED as S
+    ok = f"detailed_route -output_drc x.rpt -or_seed {S} -or_k {K} -droute_end_iter {N} -verbose 1"
+    assert route_not_seeded(f"[INFO] a\n{ok}\n") == []
+    assert route_not_seeded(ok.replace(f" -or_k {K}", "")) == [f"-or_k {K}"]
+    assert route_not_seeded(ok.replace(f"-or_k {K}", "-or_k 0")) == [f"-or_k {K}"]
+    assert route_not_seeded(ok.replace(f"-or_seed {S}", f"-or_seed {S + 1}")) == [f"-or_seed {S}"]
+    assert route_not_seeded(ok.replace(f"-droute_end_iter {N}", f"-droute_end_iter {N - 1}")) \
+        == [f"-droute_end_iter {N}"]
+    assert route_not_seeded("no route\n") and route_not_seeded(f"{ok}\n{ok}\n")
+
+
 def test_the_seeded_route_repeats(probe, tt_lib, tmp_path):
-    """The probe block's flow run again from the same views gives the same DEF, byte for byte:
-    the detailed route is given its seed with a shuffle (OR_SEED with OR_K: the seed alone
-    shuffles nothing) and a count of iterations, the same in both runs."""
-    from idleringbench.flow.orfs import DRT_ITERATIONS, OR_K, OR_SEED, run_orfs
+    """The probe block's flow run again from the same views gives the same DEF, byte for byte,
+    with the detailed route seeded and counted in both runs."""
+    from idleringbench.flow.orfs import run_orfs
     views = block_views(probe.block, tt_lib, TEST_BUILD / "cells", tmp_path / "views")
     again = run_orfs(probe.block, views, tmp_path, cores=2)
     first, second = (f.gds.parent / "6_final.def" for f in (probe.flow, again))
     assert first.read_bytes() == second.read_bytes()
     for f in (probe.flow, again):
-        (cmd,) = re.findall(r"^detailed_route .*$", f.log.read_text(), re.M)
-        assert f" -or_seed {OR_SEED} -or_k {OR_K} " in cmd, cmd
-        assert f" -droute_end_iter {DRT_ITERATIONS} " in cmd, cmd
+        assert route_not_seeded(f.log.read_text()) == []
 
 
 @pytest.fixture(scope="session")

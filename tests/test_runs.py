@@ -43,12 +43,13 @@ def collide(mod, final: Path, runs: int = 2) -> list[str]:
         try:
             with mod.run_folder(final) as f:
                 (f / f"run{k}").write_text(str(k))
-                barrier.wait(timeout=60)   # a hang guard: the other run writes at once
+                barrier.wait()   # every run has written
                 others = sorted(p.name for p in f.iterdir() if p.name != f"run{k}")
                 if others:
                     errors.append(f"run {k} finds {others} in its folder")
-                barrier.wait(timeout=60)   # every run has looked before any ends
-        except Exception as e:   # a run that breaks is reported, not lost in its thread
+                barrier.wait()   # every run has looked before any ends
+        except Exception as e:   # a run that breaks is reported, and frees the others' waits
+            barrier.abort()
             errors.append(f"run {k}: {e!r}")
     ts = [threading.Thread(target=one, args=(k,)) for k in range(runs)]
     for t in ts:
@@ -116,11 +117,11 @@ def test_the_swap_waits_for_the_lock(tmp_path):
 
 
 def _cells_run(names, build: Path) -> subprocess.Popen:
+    """`idleringbench cells` started, not waited on (its own process group, as tools.run's)."""
     env = dict(os.environ, IDLERINGBENCH_BUILD=str(build),
                IDLERINGBENCH_ROUTE_CACHE=str(BUILD / "route_cache"))
-    return subprocess.Popen(CLI + ["cells", *names], stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True, env=env, cwd=ROOT,
-                            start_new_session=True)
+    return tools.start(CLI + ["cells", *names], stdout=subprocess.PIPE,
+                       stderr=subprocess.STDOUT, text=True, env=env, cwd=ROOT)
 
 
 WHOLE = {"{c}.mag", "{c}.gds", "{c}.lef", "{c}.lvs.spice", "{c}.pex.spice", "{c}.lvs.txt",
@@ -177,7 +178,7 @@ def test_a_hung_tool_is_stopped_by_the_guard_and_named():
     with pytest.raises(ToolHung, match=r"hang guard: sh still running after 0\.5 s"):
         tools.run(["sh", "-c", f"sleep {mark} & sleep {mark}"], guard=0.5)
     time.sleep(0.2)
-    left = subprocess.run(["pgrep", "-f", f"sleep {mark}"], capture_output=True, text=True)
+    left = tools.run(["pgrep", "-f", f"sleep {mark}"], capture_output=True, text=True)
     assert left.stdout == "", "the hung tool's children outlived the guard"
     assert tools.run(["sleep", "0.2"], guard=2.0).returncode == 0
 
@@ -222,48 +223,48 @@ def test_workers_never_outnumber_the_cores():
     assert workers(1) == 1 and workers(0) == 1
 
 
-# a tool call in the package's or the tools' sources: subprocess (or os.system) is tools.run's
-# alone, and no call carries a timeout of its own
+# a tool call in the package's, the tools' or the tests' sources: starting a process is tools.py's
+# alone, and no call carries a timeout of its own (subprocess.PIPE and friends are constants)
 def tool_calls_outside_the_runner(src: str) -> list[str]:
     bad = []
     for node in ast.walk(ast.parse(src)):
         if isinstance(node, ast.Call):
             f = ast.unparse(node.func)
-            if f.startswith(("subprocess.", "os.system", "os.popen")) or \
+            if f.startswith(("subprocess.", "os.system", "os.popen", "os.exec", "os.spawn")) or \
                     any(k.arg == "timeout" for k in node.keywords):
                 bad.append(f"line {node.lineno}: {ast.unparse(node)[:80]}")
         elif isinstance(node, (ast.Import, ast.ImportFrom)):
-            names = [a.name for a in node.names] + [getattr(node, "module", None) or ""]
-            if "subprocess" in names:
-                bad.append(f"line {node.lineno}: imports subprocess")
+            if isinstance(node, ast.ImportFrom) and node.module == "subprocess":
+                bad.append(f"line {node.lineno}: imports from subprocess")
     return bad
 
 
 def test_no_tool_call_is_bounded_in_seconds_but_by_the_hang_guard():
     srcs = [p for p in sorted((ROOT / "idleringbench").rglob("*.py")) if p.name != "tools.py"]
-    srcs += sorted((ROOT / "tools").glob("*.py")) + sorted((ROOT / "tests").glob("test_*.py"))
+    srcs += sorted((ROOT / "tools").glob("*.py")) + sorted((ROOT / "tests").glob("*.py"))
     found = {str(p.relative_to(ROOT)): tool_calls_outside_the_runner(p.read_text()) for p in srcs}
-    allowed = {"tests/test_runs.py"}   # this file starts CLI runs of its own to stop them
-    assert {k: v for k, v in found.items() if v and k not in allowed} == {}
-    # seeded: each form the scan must see
-    for case in ('import subprocess\nsubprocess.run(["magic"], timeout=600)\n',
+    assert {k: v for k, v in found.items() if v} == {}
+    # seeded: each form the scan must see, and the constant it must not
+    for case in ('import subprocess\nsubprocess.run(["magic"])\n',
+                 'import subprocess\nsubprocess.Popen(["magic"])\n',
                  'from subprocess import run\n', 'run(["x"], timeout=3)\n',
-                 'import os\nos.system("ngspice -b x")\n'):
+                 'b.wait(timeout=60)\n', 'import os\nos.system("ngspice -b x")\n'):
         assert tool_calls_outside_the_runner(case), case
+    assert tool_calls_outside_the_runner("import subprocess\nx = subprocess.PIPE\n") == []
 
 
 # ---------------------------------------------------------------- $PDK
 def test_an_unknown_kit_is_one_line_and_writes_nothing(tmp_path):
     build = tmp_path / "b"
     env = dict(os.environ, PDK="nokit", IDLERINGBENCH_BUILD=str(build))
-    p = subprocess.run(CLI + ["cells", "c2_1"], capture_output=True, text=True, env=env)
+    p = tools.run(CLI + ["cells", "c2_1"], capture_output=True, text=True, env=env)
     assert p.returncode == 2
     assert p.stdout == "" and len(p.stderr.splitlines()) == 1, p.stderr
     assert "'nokit'" in p.stderr and f"{tech.PDK_ROOT}" in p.stderr and "sky130A" in p.stderr
     assert not build.exists()
     # no kit under the root at all
     env["PDK_ROOT"] = str(tmp_path / "empty")
-    p = subprocess.run(CLI + ["characterise", "c2_1"], capture_output=True, text=True, env=env)
+    p = tools.run(CLI + ["characterise", "c2_1"], capture_output=True, text=True, env=env)
     assert p.returncode == 2 and p.stderr.strip().endswith("cells: none"), p.stderr
     assert not build.exists()
 
@@ -272,9 +273,9 @@ def test_the_mag_header_carries_the_kit_from_one_place():
     from idleringbench.layout.magfile import MagCell
     assert MagCell("x").text().splitlines()[1] == f"tech {tech.PDK}"
     env = dict(os.environ, PDK="nokit")
-    p = subprocess.run([sys.executable, "-c", "from idleringbench.layout.magfile import MagCell;"
-                        "print(MagCell('x').text().splitlines()[1])"],
-                       capture_output=True, text=True, env=env)
+    p = tools.run([sys.executable, "-c", "from idleringbench.layout.magfile import MagCell;"
+                   "print(MagCell('x').text().splitlines()[1])"],
+                  capture_output=True, text=True, env=env)
     assert p.stdout.strip() == "tech nokit"
 
 
@@ -293,7 +294,7 @@ def test_a_kit_lacking_one_file_is_no_kit(tmp_path, monkeypatch):
 
 # ---------------------------------------------------------------- the tools CI relies on
 def _tools_check(env) -> subprocess.CompletedProcess:
-    return subprocess.run(CLI + ["tools"], capture_output=True, text=True, env=env)
+    return tools.run(CLI + ["tools"], capture_output=True, text=True, env=env)
 
 
 def test_the_tools_check_passes_here():

@@ -260,7 +260,7 @@ and slow node) take a fixture of that corner instead of being collected at the o
   num_threads=1` first in each ngspice control block, `-rd thr=1` for the KLayout deck on a cell);
   the worker pools take at most one worker a core (`parallel.workers`). A block's checks run one
   at a time and give the deck the cores; ORFS gets `NUM_CORES` threads, never more than the cores.
-- **Seeds**: OpenROAD's detailed route is seeded (`OR_SEED` 42 with `OR_K` 1, flow/orfs.py); the
+- **Seeds**: OpenROAD's detailed route is seeded (`OR_SEED` with `OR_K`, flow/orfs.py); the
   package uses no other randomness (no `random`, no `numpy.random`).
 - **Counts, not seconds**: the cell router's negotiation rounds, the detailed route's
   `DETAILED_ROUTE_END_ITERATION`, each transient's stop over its TMAX, each bisection's steps bound

@@ -262,12 +262,12 @@
 
 ### OpenROAD's seed
 - `detailed_route -or_seed S -or_k K` (ORFS: `OR_SEED`, `OR_K` in the design config) shuffles the
-  net order only with K > 0; ORFS logs the command it ran (`detailed_route ... -or_seed 42 -or_k 1
-  -droute_end_iter 64 ...` in the flow log), which is how a test sees the seed reach the router.
+  net order only with K > 0; ORFS logs the command it ran (`detailed_route ... -or_seed S -or_k K
+  -droute_end_iter N ...` in the flow log), which is how a test sees the seed reach the router.
 - The probe block (two c2d_1 and a kit divider, 2 cores) gives a byte-identical `6_final.def` on
-  two runs from different folders, and the same DEF with seed 7 as with seed 42: its route
-  converges in the second iteration, before a shuffle has anything to reorder. The DEF holds no
-  path or date.
+  two runs from different folders, and the same DEF with another seed (7 against flow/orfs.py's):
+  its route converges in the second iteration, before a shuffle has anything to reorder. The DEF
+  holds no path or date.
 - `DETAILED_ROUTE_END_ITERATION` (default 64) bounds the detailed route by count.
 
 ### Threads
