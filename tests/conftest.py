@@ -20,6 +20,9 @@ from idleringbench.unmet import PROVED
 TEST_BUILD = TEST_RUN
 CORNERS = REQUEST.ci_corners   # characterised in CI (request.py); the rest by `make corners`
 NAMES = sorted(library.CELLS)
+# The cases, a folder of <case>/case.json: $IDLERINGBENCH_CASES where it is set (.ci/run sets it to
+# the platform's case folder beside the project when there is one), else the copies committed here
+CASES = Path(os.environ.get("IDLERINGBENCH_CASES") or Path(__file__).parent / "cases" / "shared")
 
 
 @pytest.fixture(scope="session")

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from idleringbench.check.lvs import NO_JSON, parse_netgen, parse_netgen_files
+from idleringbench.check.lvs import (NO_JSON, parse_netgen, parse_netgen_files, port_order_reason,
+                                     subckt_ports)
 
 CASES = Path(__file__).parent / "cases" / "netgen"
 MATCH = (CASES / "match.txt").read_text()
@@ -92,3 +93,38 @@ def test_run_without_json_fails(tmp_path):
     assert not res.ok and res.reasons == [NO_JSON]
     shutil.copy(CASES / "match.json", jpath)
     assert parse_netgen_files(MATCH, jpath).ok
+
+
+# ---- the port order of the two .subckt lines --------------------------------------------------
+PORTS = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+def test_subckt_ports_as_written():
+    text = "* x\n.subckt other Y A\n.ends\n.SUBCKT c2_1 A B VGND\n+ VNB VPB\n+ VPWR Y w=1\nX0\n.ends\n"
+    assert subckt_ports(text, "c2_1") == PORTS
+    assert subckt_ports(".subckt c A B params: w=1\n", "c") == ["A", "B"]
+    assert subckt_ports(".subckt c\n", "c") == []
+
+
+@pytest.mark.parametrize("text", ["", ".subckt C2_1 A B\n", ".subckt c2_1 A B\n.subckt c2_1 B A\n"])
+def test_subckt_ports_none_or_two_refused(text):
+    with pytest.raises(ValueError):
+        subckt_ports(text, "c2_1")
+
+
+def test_port_order_equal_passes():
+    assert port_order_reason(PORTS, list(PORTS)) is None
+
+
+@pytest.mark.parametrize("layout, places", [
+    (["B", "A", "VGND", "VNB", "VPB", "VPWR", "Y"], ["1: B vs A", "2: A vs B"]),       # first two
+    (["A", "B", "VGND", "VNB", "VPB", "Y", "VPWR"], ["6: Y vs VPWR", "7: VPWR vs Y"]),  # last two
+    (["Y", "B", "VGND", "VNB", "VPB", "VPWR", "A"], ["1: Y vs A", "7: A vs Y"]),        # in and out
+    (["A", "B", "VGND", "VNB", "VPB", "VPWR", "y"], ["7: y vs Y"]),                    # case alone
+    (["A", "B", "VGND", "VNB", "VPB", "VPWR"], ["7: (none) vs Y"]),                    # one short
+    (PORTS + ["Z"], ["8: Z vs (none)"]),                                               # one more
+])
+def test_port_order_one_difference_fails(layout, places):
+    why = port_order_reason(layout, PORTS)
+    assert why is not None and why.startswith("port order differs")
+    assert why.split("): ", 1)[1].split("; ") == places, why

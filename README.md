@@ -88,7 +88,14 @@ Everything generated goes under `build/`
 `sky130_fd_sc_hd__tapvpwrvgnd_1` cells (referenced, not copied), its GDS, the LVS and parasitic
 extractions, the schematic netlist and the netgen report. `cells` prints one line per cell: width
 in sites, DRC counts (Magic `drc(full)` and the kit's `sky130A_mr.drc` with feol/beol/offgrid), LVS
-verdict, time. The structure commands (`ring`, `monitor`, `chain`, `array`, `arbiter`, `padbuffer`,
+verdict, time. LVS is netgen with the kit's setup read strictly, plus two terms netgen does not
+judge: the ports of the extracted `.subckt` line must stand in the schematic's order, place by
+place (netgen pairs pins by name, but a netlist that instantiates the cell by position connects
+them by place), and every device's W and L is held to the kit's 1 % on its own (the kit's setup
+merges parallel devices first, so one finger of two could be 1.2 % off); `make test` fails LVS,
+with DRC clean, on every cell with any two ports exchanged and with any one device's W or L 1.2 %
+off (wider or narrower), and passes it at 0.8 % off (docs/toolchain.md, 'netgen: port order and
+parallel devices'). The structure commands (`ring`, `monitor`, `chain`, `array`, `arbiter`, `padbuffer`,
 `mutex-tau`, `margins`) write a short report and plot to `build/reports/structures/` (`--reports DIR`
 for another folder); `make reports` is the only command that writes the committed
 `reports/structures/`. `monitor` judges its count against the ring report's period, from the

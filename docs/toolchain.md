@@ -94,6 +94,27 @@
   "... has no property match in circuit 1.") hold no failure pattern of check/lvs.py; the "No
   property ad/as/... found" lines appear in clean block runs.
 
+## netgen: port order and parallel devices
+
+- netgen pairs the two circuits' pins by name, not by place. A layout-extracted netlist whose
+  `.subckt` line has two ports exchanged (`.subckt c2_1 Y B VGND VNB VPB VPWR A`, the body
+  unchanged) gives "Cell pin lists are equivalent." and "Circuits match uniquely.", and its JSON
+  `pins` pairs are identical. A netlist that instantiates the cell by position (SPICE, CDL)
+  connects each port by its place, so check/lvs.py compares the two `.subckt` lines itself, place
+  by place.
+- The kit's setup (`sky130A_setup.tcl`) gives each MOSFET class `parallel enable`, `{w add}`,
+  `{l critical}` and `tolerance {w 0.01} {l 0.01}`: parallel devices of one L are merged, their W
+  summed, and the tolerance applies to the sum. One finger of two at W x1.012 is the sum at
+  x1.006 and matches (c2_2's and c2_4's output inverters, mutex2_2's filter and grant pull-ups,
+  all drawn as parallel devices). `property "-circuitN <class>" parallel disable` after the kit's
+  setup turns the merge off; every cell still matches, each of its devices now held to the 1 %
+  (W or L x1.012 fails, x1.008 passes, on every device of every cell). Symmetric parallel devices
+  of unequal W are paired by netgen by property value ("Resolving symmetries by property value"),
+  so a layout that draws them in another order still matches. The blocks' LVS (flow/signoff.py)
+  keeps the kit's setup as it is: their cells come from the GDS that passed the cells' own LVS, and
+  the kit's cells are compared against the kit's spice as the kit sets them up.
+- netgen runs a cell's LVS in about 40 ms.
+
 ## KLayout
 
 - `klayout -b -r script.py -rd name=value` runs a Python script (the binary's own `pya`, no pip
