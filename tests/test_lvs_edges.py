@@ -166,8 +166,8 @@ def parallel_twin(text: str) -> int:
 
 
 def test_kit_setup_alone_misses_a_finger(built, lvs_copy, monkeypatch):
-    """Why the cells' setup turns the parallel merge off: with the kit's setup alone (a patch on
-    a copy of check/lvs.py's cell_setup), one of c2_2's parallel output devices at W just past the
+    """Why the cells' setup turns the parallel merge off: with the kit's setup alone (check/lvs.py's
+    cell_setup patched in this test's process), one of c2_2's parallel output devices at W just past the
     tolerance matches, as its share of the merged W is within it."""
     from idleringbench.check import lvs
     _, sch = texts(built, "c2_2")
@@ -179,8 +179,8 @@ def test_kit_setup_alone_misses_a_finger(built, lvs_copy, monkeypatch):
 
 
 def test_netgen_alone_misses_a_port_exchange(lvs_copy, monkeypatch):
-    """Why the port order is compared here: without that term (a patch on a copy of
-    check/lvs.py), a copy with A and Y exchanged in the layout's .subckt line matches."""
+    """Why the port order is compared here: without that term (check/lvs.py's
+    port_order_reason patched in this test's process), a copy with A and Y exchanged in the layout's .subckt line matches."""
     from idleringbench.check import lvs
     monkeypatch.setattr(lvs, "port_order_reason", lambda a, b: None)
     assert lvs_copy("c2_1", layout=lambda t: exchange_ports(t, "c2_1", "A", "Y")).ok
