@@ -16,12 +16,13 @@ from __future__ import annotations
 import itertools
 import json
 import re
-from pathlib import Path
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from conftest import CASES, NAMES
 from idleringbench.check.lvs import compare, subckt_ports
+from idleringbench.parallel import workers
 from idleringbench.tech import DEVICES, NETGEN_SETUP
 
 PORT_ORDER = "port order differs"
@@ -106,6 +107,12 @@ def lvs_copy(built, tmp_path):
     return run
 
 
+def verdicts(lvs_copy, cell: str, damages: list[dict]) -> list:
+    """lvs_copy(cell, **d) for each d, a netgen run per core at a time (each in its folder)."""
+    with ThreadPoolExecutor(max_workers=workers(len(damages))) as pool:
+        return list(pool.map(lambda d: lvs_copy(cell, **d), damages))
+
+
 def texts(built, cell):
     return ((built[cell].folder / f"{cell}.lvs.spice").read_text(),
             (built[cell].folder / f"{cell}.sch.spice").read_text())
@@ -121,11 +128,10 @@ def test_ports_exchanged_fail(built, lvs_copy, name):
     assert lvs_copy(name).ok
     lay, _ = texts(built, name)
     ports = subckt_ports(lay, name)
-    missed = []
-    for a, b in itertools.combinations(ports, 2):
-        res = lvs_copy(name, layout=lambda t: exchange_ports(t, name, a, b))
-        if res.ok or [r.startswith(PORT_ORDER) for r in res.reasons] != [True]:
-            missed.append((a, b, res.reasons))
+    pairs = list(itertools.combinations(ports, 2))
+    damages = [{"layout": lambda t, a=a, b=b: exchange_ports(t, name, a, b)} for a, b in pairs]
+    missed = [(pair, res.reasons) for pair, res in zip(pairs, verdicts(lvs_copy, name, damages))
+              if res.ok or [r.startswith(PORT_ORDER) for r in res.reasons] != [True]]
     assert not missed, missed
     res = lvs_copy(name, schematic=lambda t: exchange_ports(t, name, ports[0], ports[-1]))
     assert not res.ok and [r.startswith(PORT_ORDER) for r in res.reasons] == [True], res.reasons
@@ -137,18 +143,15 @@ def test_device_size_at_the_tolerance(built, lvs_copy, name):
     """Every device's W and L in the schematic netlist, and the first device's in the layout's:
     just past the tolerance fails on a property error, just inside passes."""
     lay, sch = texts(built, name)
-    wrong = []
-    cases = [("schematic", k) for k in devices(sch)] + [("layout", devices(lay)[0])]
-    assert len(cases) > 1
-    for side, k in cases:
-        for prop in ("w", "l"):
-            for factor, should_pass in edge_factors(prop):
-                def damage(t, k=k, prop=prop, factor=factor):
-                    return scale(t, k, prop, factor)
-                res = lvs_copy(name, **{side: damage})
-                if res.ok != should_pass or (not res.ok and not any(
-                        "propert" in r.lower() for r in res.reasons)):
-                    wrong.append((side, k, prop, factor, res.reasons))
+    places = [("schematic", k) for k in devices(sch)] + [("layout", devices(lay)[0])]
+    assert len(places) > 1
+    cases = [(side, k, prop, factor, should_pass) for side, k in places for prop in ("w", "l")
+             for factor, should_pass in edge_factors(prop)]
+    damages = [{side: lambda t, k=k, prop=prop, factor=factor: scale(t, k, prop, factor)}
+               for side, k, prop, factor, _ in cases]
+    wrong = [(case, res.reasons) for case, res in zip(cases, verdicts(lvs_copy, name, damages))
+             if res.ok != case[-1]
+             or (not res.ok and not any("propert" in r.lower() for r in res.reasons))]
     assert not wrong, wrong
 
 
