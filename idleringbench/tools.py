@@ -16,9 +16,10 @@ import signal
 import subprocess
 import sys
 import time
-from contextlib import contextmanager
+from contextlib import ExitStack, contextmanager
 from pathlib import Path
 
+from .rundir import signals_held
 from .tech import PDK, PDK_ROOT, UnknownKit, check_kit
 
 # s.  The longest good tool call is the characterisation's ngspice session at one corner (every
@@ -52,9 +53,22 @@ def run(cmd: list[str], *, guard: float = HANG_GUARD, threads: int = 1,
     interrupted.  OMP_NUM_THREADS caps OpenMP tools (ngspice links it) at `threads`."""
     if kw.pop("capture_output", False):
         kw["stdout"] = kw["stderr"] = subprocess.PIPE
-    with start(cmd, threads=threads, env=env, **kw) as p, _guarded(p, cmd, guard):
+    with _tool(cmd, guard, threads=threads, env=env, **kw) as p:
         out, err = p.communicate(timeout=guard)
     return subprocess.CompletedProcess(p.args, p.returncode, out, err)
+
+
+@contextmanager
+def _tool(cmd: list[str], guard: float, **kw):
+    """start() and _guarded() as one step: SIGINT and SIGTERM wait while the tool is started and
+    the guard put on it (rundir.signals_held), so an interrupt that comes between the fork and the
+    guard (Popen still starting the tool) stops the tool like any other instead of leaving it
+    running, unheld, in its own process group."""
+    with ExitStack() as stack:
+        with signals_held():
+            p = stack.enter_context(start(cmd, **kw))
+            stack.enter_context(_guarded(p, cmd, guard))
+        yield p
 
 
 @contextmanager
@@ -88,8 +102,8 @@ def run_lines(cmd: list[str], on_line, *, guard: float = HANG_GUARD, threads: in
     `on_line` as it comes, for a progress report (a line ends at \\n or \\r: ngspice ends its own
     progress in \\r).  Both outputs come back whole, decoded as run() decodes them; same guard."""
     deadline = time.monotonic() + guard
-    with start(cmd, threads=threads, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-               text=True, **kw) as p, _guarded(p, cmd, guard):
+    with _tool(cmd, guard, threads=threads, env=env, stdout=subprocess.PIPE,
+               stderr=subprocess.PIPE, text=True, **kw) as p:
         out, err = _read_both(p, on_line, deadline)
         p.wait(timeout=max(0.0, deadline - time.monotonic()))
     return subprocess.CompletedProcess(p.args, p.returncode, out, err)

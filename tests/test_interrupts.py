@@ -140,6 +140,29 @@ def test_jobs_end_with_their_parent_even_killed(tmp_path):
     assert [x.name for x in (b / "cells").iterdir() if not x.name.endswith(".lock")] == []
 
 
+@pytest.mark.parametrize("sig, stop", [(signal.SIGINT, KeyboardInterrupt),
+                                       (signal.SIGTERM, parallel.Terminated)])
+def test_an_interrupt_while_a_tool_starts_stops_the_tool(monkeypatch, sig, stop):
+    """Ctrl-C or kill that comes while Popen is still starting a tool, before run() holds it
+    (planted: the signal raised as tools.start returns): the tool is stopped all the same, not
+    left running in its process group (a cell run stopped then left Magic running)."""
+    real, started = tools.start, []
+
+    def start_then_interrupt(cmd, **kw):
+        started.append(real(cmd, **kw))
+        signal.raise_signal(sig)
+        return started[-1]
+    monkeypatch.setattr(tools, "start", start_then_interrupt)
+    old = signal.signal(signal.SIGTERM, parallel.terminated)   # as a run's parent and jobs have
+    try:
+        with pytest.raises(stop):
+            tools.run(["sleep", "60"])
+    finally:
+        signal.signal(signal.SIGTERM, old)
+    (p,) = started
+    assert p.poll() == -signal.SIGKILL
+
+
 # ---------------------------------------------------------------- run folders
 def test_an_interrupted_run_leaves_no_folder_and_a_failed_one_keeps_its_own(tmp_path):
     final = tmp_path / "c"

@@ -332,6 +332,12 @@
   PR_SET_PDEATHSIG), so even `kill -9` of the parent leaves no job (tests/test_interrupts.py).
 - A handler set to `SIG_IGN` while a signal is already on its way makes Python print "Signal 15
   ignored due to race condition" with a traceback on stderr; a handler that does nothing does not.
+- An interrupt that lands while `subprocess.Popen` is still starting a tool (after the fork, while
+  Popen waits for the exec) raises out of Popen with the tool already running and nobody holding
+  it: in its own session, no `killpg` reaches it. Stopping a 2-core `idleringbench cells` run
+  with `kill` hit that window in about one run of ten and left Magic running, or its run folder
+  behind. `tools.run` holds SIGINT and SIGTERM while it starts the tool and puts its guard on
+  (`rundir.signals_held`), then acts on them, so the tool is stopped with its group.
 
 ### xschem in parallel
 - With an empty HOME, create `~/.xschem` before starting runs in parallel (two runs creating it at
