@@ -216,17 +216,56 @@ def test_interpolation_is_bilinear():
 # ---- array ----------------------------------------------------------------------------------
 
 _ARRAY = {}
+SEEDED = "a1_"     # the prefix of the array that the seeded copy replaces
+
+
+def mux_selects_swapped(bench, prefix):
+    """A copy of an array's bench whose first two mux levels take each other's address bit
+    (level 0 selects with a1, level 1 with a0): reading address 1 returns cell 2, and 2 cell 1."""
+    swap = {f"{prefix}a0": f"{prefix}a1", f"{prefix}a1": f"{prefix}a0"}
+    muxes = (f"X{prefix}mx0_", f"X{prefix}mx1_")
+    lines = [" ".join(swap.get(t, t) for t in l.split()) if l.startswith(muxes) else l
+             for l in bench.lines]
+    return dataclasses.replace(bench, lines=lines)
+
+
+def seeded_array_bench(cell, rows, cols, ops, prefix, build, vdd, t_op):
+    """A.array_bench, with the bench under SEEDED replaced by its mux_selects_swapped copy."""
+    b, t_reset = REAL_ARRAY_BENCH(cell, rows, cols, ops, prefix, build, vdd, t_op)
+    return (mux_selects_swapped(b, prefix) if prefix == SEEDED else b), t_reset
+
+
+REAL_ARRAY_BENCH = A.array_bench
 
 
 def _array(c):
-    """The 2 x 2 array at corner c, simulated once per session (array and array_tt share it); the
-    mux-swap fault array (a netlist of its own) runs beside it at tt only: it tests the check."""
+    """The 2 x 2 array at corner c, simulated once per session (array and array_tt share it); at
+    tt a seeded copy (mux selects swapped, patched into a copy of the netlist) runs beside it in
+    the same session: it tests the check."""
     if c not in _ARRAY:
-        faults = (False, True) if c == "tt" else (False,)
-        res, wave, ops, t_op, t_reset = A.simulate(2, 2, "c2r_1", c, TEST_BUILD,
-                                                   ops=A.small_ops(2, 2), faults=faults)
+        with pytest.MonkeyPatch.context() as m:
+            if c == "tt":
+                m.setattr(A, "array_bench", seeded_array_bench)
+            res, wave, ops, t_op, t_reset = A.simulate(2, 2, "c2r_1", c, TEST_BUILD,
+                                                       ops=A.small_ops(2, 2),
+                                                       arrays=2 if c == "tt" else 1)
         _ARRAY[c] = c, res, ops, wave, t_op, t_reset
     return _ARRAY[c]
+
+
+def test_the_seeded_mux_patch_changes_only_mux_selects_on_a_copy(cells_ok):
+    """The patch touches the S pins of the first two mux levels alone, on a copy: the array's own
+    netlist stays as the product writes it."""
+    cell, ops = A.check_array(2, 2, "c2r_1"), A.small_ops(2, 2)
+    good, _ = A.array_bench(cell, 2, 2, ops, SEEDED, TEST_BUILD, 1.8, 1e-9)
+    before = list(good.lines)
+    bad = mux_selects_swapped(good, SEEDED)
+    assert good.lines == before
+    changed = [(g, b) for g, b in zip(good.lines, bad.lines) if g != b]
+    assert sorted(g.split()[0] for g, _ in changed) == ["Xa1_mx0_0", "Xa1_mx0_1", "Xa1_mx1_0"]
+    for g, b in changed:
+        diff = [(x, y) for x, y in zip(g.split(), b.split()) if x != y]
+        assert diff in ([("a1_a0", "a1_a1")], [("a1_a1", "a1_a0")]), diff
 
 
 @pytest.fixture(scope="session", params=CORNERS)

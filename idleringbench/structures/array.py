@@ -81,8 +81,8 @@ def _bits(x: int, n: int) -> list[int]:
     return [(x >> k) & 1 for k in range(n)]
 
 
-def array_bench(cell, rows, cols, ops, prefix, build, vdd, t_op, mux_swap=False):
-    """mux_swap (seeded fault): the select bits of the first two mux levels are exchanged."""
+def array_bench(cell, rows, cols, ops, prefix, build, vdd, t_op):
+    """The array, its decoders, drivers and read mux tree as one bench under `prefix`."""
     nl = Netlist(prefix, build)
     nl.supply("vdd", vdd)
     nl.supply("vdut", vdd)
@@ -153,17 +153,14 @@ def array_bench(cell, rows, cols, ops, prefix, build, vdd, t_op, mux_swap=False)
             if not has_reset:
                 nl.set_ic(f"y{a}", 0.0)
                 nl.set_ic(f"{inst}.{x}", vdd)
-    # mux tree: level l selects with address bit l (or, faulted, the first two swapped)
-    sel_bit = list(range(nbits))
-    if mux_swap:
-        sel_bit[0], sel_bit[1] = sel_bit[1], sel_bit[0]
+    # mux tree: level l selects with address bit l
     level = [f"y{a}" for a in range(rows * cols)]
     for lv in range(nbits):
         nxt = []
         for i in range(0, len(level), 2):
             out = "q" if len(level) == 2 else f"m{lv}_{i // 2}"
             nl.kit(f"mx{lv}_{i // 2}", "mux2_1", {"A0": level[i], "A1": level[i + 1],
-                                                   "S": f"a{sel_bit[lv]}", "X": out})
+                                                   "S": f"a{lv}", "X": out})
             nxt.append(out)
         level = nxt
     nl.kit("qload", "inv_1", {"A": "q", "Y": "qn"})
@@ -214,16 +211,17 @@ def measure_array(wave, cell, rows, cols, ops, prefix, vdd, t_op, t_reset) -> Ar
     return r
 
 
-def simulate(rows, cols, dut, corner_name, build: Path, ops=None, faults=(False,),
+def simulate(rows, cols, dut, corner_name, build: Path, ops=None, arrays=1,
              progress=lambda s: print(s, file=sys.stderr)):
-    """One array per entry of `faults` (mux_swap flags), side by side in one ngspice run."""
+    """`arrays` arrays, each array_bench under its own prefix (a0_, a1_, ...), side by side in
+    one ngspice run; a result each."""
     cell = check_array(rows, cols, dut)
     _, _, vdd = corner(corner_name)
     ops = ops or default_ops(rows, cols)
     t_op = op_time(corner_name, rows, cols)
     benches, t_reset = [], 0.0
-    for j, f in enumerate(faults):
-        b, t_reset = array_bench(cell, rows, cols, ops, f"a{j}_", build, vdd, t_op, mux_swap=f)
+    for j in range(arrays):
+        b, t_reset = array_bench(cell, rows, cols, ops, f"a{j}_", build, vdd, t_op)
         benches.append(b)
     stop = benches[0].stop
     progress(f"array {corner_name}: {len(benches)} array(s) {rows}x{cols} of {dut}, {len(ops)} "
@@ -231,7 +229,7 @@ def simulate(rows, cols, dut, corner_name, build: Path, ops=None, faults=(False,
     wave = run_session(corner_name, benches, [Run(stop)], build / "structures" / "array",
                        tag=f"array_{dut}")[0]
     res = [measure_array(wave, cell, rows, cols, ops, f"a{j}_", vdd, t_op, t_reset)
-           for j in range(len(faults))]
+           for j in range(arrays)]
     return res, wave, ops, t_op, t_reset
 
 
