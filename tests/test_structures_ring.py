@@ -58,16 +58,48 @@ def test_token_pattern():
 # ---- ring -----------------------------------------------------------------------------------
 
 RING_N = 5
-RING_SPECS = [R.RingSpec(RING_N, 1, divide=1),
-              # seeded fault on the second ring: its divider has no feedback inverter (D = Q)
-              R.RingSpec(RING_N, 2, divide=1, divider_stuck=True)]
+RING_SPECS = [R.RingSpec(RING_N, 1, divide=1), R.RingSpec(RING_N, 2, divide=1)]
+STUCK = "r1_"     # seeded fault on the second ring's copy of its netlist: divider_stuck
 INVERTERS = [RING_N, RING_N - 1]      # the even one is a seeded fault: it latches
+REAL_RING_BENCH = R.ring_bench
+
+
+def divider_stuck(bench, prefix):
+    """A copy of a ring's bench whose divider has no feedback inverter: each flip-flop's D is
+    tied to its Q (a 1 ohm resistor in place of the kit inv_1), so it never toggles."""
+    lines = []
+    for line in bench.lines:
+        tok = line.split()
+        if tok and tok[0].startswith(f"X{prefix}fi"):
+            k = tok[0].removeprefix(f"X{prefix}fi")
+            line = f"R{prefix}fb{k} {prefix}q{k} {prefix}d{k} 1"
+        lines.append(line)
+    return dataclasses.replace(bench, lines=lines)
+
+
+def seeded_ring_bench(spec, prefix, build, vdd):
+    b, meta = REAL_RING_BENCH(spec, prefix, build, vdd)
+    return (divider_stuck(b, prefix) if prefix == STUCK else b), meta
 
 
 @pytest.fixture(scope="session", params=CORNERS)
 def ring(request, cells_ok):
-    rings, invs, wave, t0s = R.simulate(RING_SPECS, request.param, TEST_BUILD, INVERTERS)
+    with pytest.MonkeyPatch.context() as m:
+        m.setattr(R, "ring_bench", seeded_ring_bench)
+        rings, invs, wave, t0s = R.simulate(RING_SPECS, request.param, TEST_BUILD, INVERTERS)
     return request.param, rings, invs, wave, t0s
+
+
+def test_the_stuck_divider_patch_changes_only_the_feedback_on_a_copy(cells_ok):
+    """The patch replaces the divider's feedback inverters alone, on a copy: the ring's own
+    netlist stays as the product writes it."""
+    good, _ = R.ring_bench(RING_SPECS[1], STUCK, TEST_BUILD, 1.8)
+    before = list(good.lines)
+    bad = divider_stuck(good, STUCK)
+    assert good.lines == before
+    assert sorted(set(good.lines) - set(bad.lines)) == [l for l in before
+                                                        if l.startswith(f"X{STUCK}fi")]
+    assert sorted(set(bad.lines) - set(good.lines)) == [f"R{STUCK}fb0 {STUCK}q0 {STUCK}d0 1"]
 
 
 @pytest.mark.proves("ring")
@@ -78,7 +110,7 @@ def test_ring_holds_the_placed_tokens(ring):
         assert r.tokens_measured == spec.tokens, (c, r)
     # seeded fault: the 2-token ring claimed as a 1-token ring is caught by its measured tokens
     vdd = {"tt": 1.8, "ss": 1.6}[c]
-    wrong = dataclasses.replace(RING_SPECS[1], label_tokens=1)
+    wrong = dataclasses.replace(RING_SPECS[1], tokens=1)
     bad = R.measure_ring(wave, wrong, "r1_", vdd, t0s[1])
     assert any("claims 1" in e for e in bad.errors), bad.errors
 

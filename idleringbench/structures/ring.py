@@ -87,18 +87,11 @@ class RingSpec:
     stages: int
     tokens: int
     divide: int = 3               # flip-flops: output period = 2**divide ring periods
-    label_tokens: int | None = None   # seeded fault: the tokens the ring claims to hold
-    divider_stuck: bool = False       # seeded fault: D = Q (no feedback inverter)
-
-    @property
-    def claimed(self) -> int:
-        return self.tokens if self.label_tokens is None else self.label_tokens
 
 
 def ring_bench(spec: RingSpec, prefix: str, build: Path, vdd: float) -> tuple[Bench, dict]:
     n, t = spec.stages, spec.tokens
-    if spec.label_tokens is None:
-        check_ring(n, t)
+    check_ring(n, t)
     pat = make_pattern(n, t)
     x = output_driver_gate(pex_path(build, STAGE), STAGE)
     nl = Netlist(prefix, build)
@@ -114,14 +107,11 @@ def ring_bench(spec: RingSpec, prefix: str, build: Path, vdd: float) -> tuple[Be
     clk = "tap0"
     for k in range(spec.divide):
         nl.kit(f"ff{k}", FF, {"CLK": clk, "D": f"d{k}", "Q": f"q{k}"})
-        if spec.divider_stuck:
-            nl.lines.append(f"R{prefix}fb{k} {nl.n(f'q{k}')} {nl.n(f'd{k}')} 1")
-        else:
-            nl.kit(f"fi{k}", INV, {"A": f"q{k}", "Y": f"d{k}"})
+        nl.kit(f"fi{k}", INV, {"A": f"q{k}", "Y": f"d{k}"})
         nl.set_ic(f"q{k}", 0.0)
         clk = f"q{k}"
     save = [nl.n(f"y{i}") for i in range(n)] + [nl.n(f"q{spec.divide - 1}"), f"i(v{prefix}vring)"]
-    return Bench(f"ring {n}x{spec.claimed}", nl.deck_lines(), [s.lower() for s in save], 0.0,
+    return Bench(f"ring {n}x{t}", nl.deck_lines(), [s.lower() for s in save], 0.0,
                  nl.subckts), {"pattern": pat}
 
 
@@ -151,7 +141,7 @@ def period(t, v, vdd, after, need=3):
 @dataclass
 class RingResult:
     stages: int
-    tokens: int                      # as placed (claimed, for a mislabelled ring)
+    tokens: int                      # as the spec places them
     period: float | None = None
     tokens_measured: int | None = None
     lag: float | None = None         # mean forward latency per stage (a rising wave)
@@ -167,7 +157,7 @@ class RingResult:
 def measure_ring(wave, spec: RingSpec, prefix: str, vdd: float, t0: float) -> RingResult:
     t = wave["time"]
     n = spec.stages
-    r = RingResult(n, spec.claimed)
+    r = RingResult(n, spec.tokens)
     ys = [wave[f"{prefix}y{i}".lower()] for i in range(n)]
     p = period(t, ys[0], vdd, t0)
     if p is None:
@@ -190,8 +180,8 @@ def measure_ring(wave, spec: RingSpec, prefix: str, vdd: float, t0: float) -> Ri
         lags.append(float(np.mean(d)))
     r.lag = float(np.mean(lags))
     r.tokens_measured = int(round(sum(lags) / p))
-    if r.tokens_measured != spec.claimed:
-        r.errors.append(f"measured {r.tokens_measured} tokens, ring claims {spec.claimed}")
+    if r.tokens_measured != spec.tokens:
+        r.errors.append(f"measured {r.tokens_measured} tokens, ring claims {spec.tokens}")
     q = wave[f"{prefix}q{spec.divide - 1}".lower()]
     r.divided_period = period(t, q, vdd, t0, need=2)
     if r.divided_period is None:
