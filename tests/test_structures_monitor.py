@@ -1,8 +1,10 @@
 """Pulse-density monitor (structures/monitor.py) at a CI size: the committed 9-stage, 3-token ring
 (so the count is judged against its committed report) divided by 2, a 3-bit counter, a 20 ns
 window (4 counts at tt, 2-3 at ss). Each check is paired with a seeded fault it must catch; the
-counters with a seeded fault run beside the good one at tt only (they test the checks)."""
+counters with a seeded fault (patched copies of the counter's netlist, here) run beside the good
+one at tt only (they test the checks)."""
 import dataclasses
+import re
 
 import numpy as np
 import pytest
@@ -22,8 +24,37 @@ RING = R.RingSpec(9, 3, divide=1)
 WINDOW = 20e-9
 BITS = 3
 GOOD = M.CounterSpec(BITS)
-MISWIRED = M.CounterSpec(BITS, miswired_bit=1)       # bit 1 clocked by bit 0's Q
-STUCK = M.CounterSpec(BITS, gate_stuck_open=True)    # the window never closes
+REAL_COUNTER_BENCH = M.counter_bench
+
+
+def miswired(cells, bit, name="cnt"):
+    """A copy of counter_cells' list with bit `bit`'s flip-flop clocked by the bit below's Q."""
+    return [(c, i, {**p, "CLK": f"{name}_q{bit - 1}"} if i == f"{name}_ff{bit}" else p)
+            for c, i, p in cells]
+
+
+def miswired_bench(bench, name, prefix, clk, bit=1):
+    """A copy of a counter's bench with bit `bit`'s flip-flop clocked by bit `bit - 1`'s Q."""
+    inst = f"X{prefix}{name}_ff{bit}"
+    lines = [" ".join(f"{prefix}{name}_q{bit - 1}" if t == f"{prefix}{clk}" else t
+                      for t in l.split()) if l.split()[0] == inst else l for l in bench.lines]
+    return dataclasses.replace(bench, lines=lines)
+
+
+def gate_stuck_open(bench, name, prefix, clk):
+    """A copy of a counter's bench whose gate opens and never closes (its falling edge gone)."""
+    src = f"V{prefix}{name}_gate "
+    lines = [re.sub(r"PWL\((\S+ \S+ \S+ \S+ \S+ \S+) .*\)$", r"PWL(\1)", l)
+             if l.startswith(src) else l for l in bench.lines]
+    return dataclasses.replace(bench, lines=lines)
+
+
+SEEDED = {"m1": miswired_bench, "m2": gate_stuck_open}   # counter name -> patch of its copy
+
+
+def seeded_counter_bench(cs, name, clk, prefix, build, vdd, tm):
+    b = REAL_COUNTER_BENCH(cs, name, clk, prefix, build, vdd, tm)
+    return SEEDED[name](b, name, prefix, clk) if name in SEEDED else b
 
 
 @pytest.fixture(scope="session")
@@ -113,7 +144,7 @@ def test_counter_netlist():
     assert counter_problems(M.counter_cells(4, "clk", "gate", "rst_n"), 4) == []
     assert len(M.counter_cells(4, "clk", "gate", "rst_n")) == (4 + M.SYNC) + 4 + 3
     # seeded fault: bit 2's flip-flop clocked by bit 1's Q
-    bad = counter_problems(M.counter_cells(4, "clk", "gate", "rst_n", miswired_bit=2), 4)
+    bad = counter_problems(miswired(M.counter_cells(4, "clk", "gate", "rst_n"), 2), 4)
     assert bad == ["cnt_ff2: CLK cnt_q1, RESET_B rst_n"], bad
 
 
@@ -126,6 +157,26 @@ def test_ring_report_period():
     assert M.ring_report_period(REPORTS, 7, 3, "tt") == (None, None)
 
 
+def test_each_seeded_counter_patch_changes_only_its_lines_on_a_copy():
+    """The miswiring changes bit 1's flip-flop's clock alone, the stuck gate its gate source's
+    falling edge alone, each on a copy: the counter's own netlist stays as the product writes it."""
+    tm = M.plan(RING, WINDOW, "tt")
+    for name, patch in SEEDED.items():
+        good = M.counter_bench(GOOD, name, "q0", M.PREFIX, TEST_BUILD, 1.8, tm)
+        before = list(good.lines)
+        bad = patch(good, name, M.PREFIX, "q0")
+        assert good.lines == before
+        diff = [(g, b) for g, b in zip(good.lines, bad.lines) if g != b]
+        assert len(diff) == 1 and len(bad.lines) == len(good.lines), diff
+        (g, b), = diff
+        if patch is miswired_bench:
+            assert g.split()[0] == f"X{M.PREFIX}{name}_ff1"
+            assert [(x, y) for x, y in zip(g.split(), b.split()) if x != y] == \
+                [(f"{M.PREFIX}q0", f"{M.PREFIX}{name}_q0")]
+        else:
+            assert g.startswith(f"V{M.PREFIX}{name}_gate ") and g.count(" ") == b.count(" ") + 4
+
+
 # ---- simulation -----------------------------------------------------------------------------
 
 _MONITOR = {}
@@ -134,10 +185,12 @@ _MONITOR = {}
 def _monitor(c):
     """The monitor at corner c, simulated once per session (monitor and monitor_tt share it)."""
     if c not in _MONITOR:
-        counters = [GOOD] + ([MISWIRED, STUCK] if c == "tt" else [])
+        counters = [GOOD] * (1 + len(SEEDED) if c == "tt" else 1)
         p_rep, _ = M.ring_report_period(REPORTS, RING.stages, RING.tokens, c)
         assert p_rep, f"no committed ring report for 9x3 at {c}"
-        res, wave, tm = M.simulate(RING, counters, WINDOW, c, TEST_BUILD, p_rep)
+        with pytest.MonkeyPatch.context() as m:
+            m.setattr(M, "counter_bench", seeded_counter_bench)
+            res, wave, tm = M.simulate(RING, counters, WINDOW, c, TEST_BUILD, p_rep)
         _MONITOR[c] = c, dict(zip(("good", "miswired", "stuck"), res)), wave, tm, p_rep
     return _MONITOR[c]
 

@@ -58,11 +58,10 @@ FAST = 1.5
 PREFIX = "r0_"          # the ring bench's node prefix; the counters' nets live under it
 
 
-def counter_cells(bits: int, clk: str, gate: str, rst_n: str, name: str = "cnt",
-                  miswired_bit: int | None = None) -> list[tuple[str, str, dict[str, str]]]:
+def counter_cells(bits: int, clk: str, gate: str, rst_n: str,
+                  name: str = "cnt") -> list[tuple[str, str, dict[str, str]]]:
     """(kit cell, instance, {pin: net}) of the synchroniser and counter. Count bit k is net
-    f"{name}_q{k}"; other nets and instances start with `name`. `miswired_bit` (seeded fault):
-    that bit's flip-flop is clocked by the bit below's Q instead of the counted signal."""
+    f"{name}_q{k}"; other nets and instances start with `name`."""
     if bits < 1:
         raise StructureError(f"a counter needs at least 1 bit; got {bits}")
     out = []
@@ -74,9 +73,8 @@ def counter_cells(bits: int, clk: str, gate: str, rst_n: str, name: str = "cnt",
     carry = f"{name}_en"
     for k in range(bits):
         q = f"{name}_q{k}"
-        ck = f"{name}_q{k - 1}" if miswired_bit == k and k > 0 else clk
         out.append((XOR, f"{name}_x{k}", {"A": q, "B": carry, "X": f"{name}_d{k}"}))
-        out.append((FF, f"{name}_ff{k}", {"CLK": ck, "D": f"{name}_d{k}", "RESET_B": rst_n,
+        out.append((FF, f"{name}_ff{k}", {"CLK": clk, "D": f"{name}_d{k}", "RESET_B": rst_n,
                                           "Q": q}))
         if k < bits - 1:
             nxt = f"{name}_c{k + 1}"
@@ -131,8 +129,6 @@ def check_monitor(stages: int, tokens: int, window: float, bits: int, divide: in
 class CounterSpec:
     """One counter on the ring's divided output, with its own gate and supply."""
     bits: int
-    miswired_bit: int | None = None   # seeded fault: see counter_cells
-    gate_stuck_open: bool = False     # seeded fault: the gate window never closes
 
 
 @dataclass
@@ -162,13 +158,11 @@ def counter_bench(cs: CounterSpec, name: str, clk: str, prefix: str, build: Path
     sup = nl.supply(f"{name}_vdd", vdd)
     gate, rst = f"{name}_gate", f"{name}_rst_n"
     a, b = tm.t_open - EDGE / 2, tm.t_close - EDGE / 2
-    pwl = f"0 0 {a:.6g} 0 {a + EDGE:.6g} {vdd}"
-    if not cs.gate_stuck_open:
-        pwl += f" {b:.6g} {vdd} {b + EDGE:.6g} 0"
+    pwl = f"0 0 {a:.6g} 0 {a + EDGE:.6g} {vdd} {b:.6g} {vdd} {b + EDGE:.6g} 0"
     nl.lines.append(f"V{prefix}{gate} {nl.n(gate)} 0 PWL({pwl})")
     nl.lines.append(f"V{prefix}{rst} {nl.n(rst)} 0 PWL(0 0 {T_RESET:.6g} 0 "
                     f"{T_RESET + EDGE:.6g} {vdd})")
-    for cell, inst, pins in counter_cells(cs.bits, clk, gate, rst, name, cs.miswired_bit):
+    for cell, inst, pins in counter_cells(cs.bits, clk, gate, rst, name):
         nl.kit(inst, cell, pins, vdd=sup)
     save = [nl.n(f"{name}_q{k}") for k in range(cs.bits)] + [nl.n(gate), nl.n(f"{name}_en"),
                                                                f"i(v{prefix}{sup})"]
