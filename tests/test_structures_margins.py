@@ -1,11 +1,13 @@
 """Pad buffer (measured gamma, taper), mutex tau and filter check, c2d_1 hold, c2k_1 overwrite:
 small sizes at tt and ss, each check shown to catch a seeded fault."""
+import dataclasses
 import math
 import sys
 
 import numpy as np
 import pytest
 
+from idleringbench import cells as library
 from idleringbench.characterise.models import corner
 from idleringbench.structures import margins, mutex_tau, padbuffer
 from idleringbench.structures.report import parse_si
@@ -206,11 +208,24 @@ def test_grants_never_high_together(tau):
 @pytest.mark.proves("mutex.no_double_grant")
 @pytest.mark.parametrize("corner_name", CORNERS)
 def test_overlap_check_catches_no_arbitration(cells, corner_name):
-    """Seeded fault: filter removed and cross-coupling cut; both grants follow the requests."""
+    """Seeded fault on a copy of the netlist: filter removed and cross-coupling cut; both grants
+    follow the requests."""
     res = mutex_tau.mutex_tau(corner_name, cells=("mutex2_1",), dts=[0.0],
-                              fault=mutex_tau.no_arbitration, build=TEST_BUILD, **quiet)
+                              variant=no_arbitration, build=TEST_BUILD, **quiet)
     w = res["mutex2_1"].worst_overlap
     assert w.overlap_t > 1e-9
+
+
+def no_arbitration(nl):
+    """Seeded fault: the filter removed and the latch's cross-coupling cut (each NAND's feedback
+    nfet always on, its feedback pfet always off), so each grant just follows its request."""
+    outs = set(library.get(nl.cell).filter_outputs)
+    latch = {d.g for d in nl.devices if "nfet" in d.model and {d.d, d.s} & outs}
+    mutex_tau.filter_removed(nl)
+    for d in nl.devices:
+        if d.g in latch and not {d.d, d.s} & outs:
+            d.g = "VPWR"
+    return nl
 
 
 # --- margins --------------------------------------------------------------------------------------
@@ -227,11 +242,42 @@ def test_c2d_1_holds_under_leakage(cells, corner_name):
 
 @pytest.mark.proves("margin.c2d_1_hold")
 @pytest.mark.parametrize("corner_name", CORNERS)
-def test_hold_check_catches_an_open_keeper(cells, corner_name):
-    """Seeded fault: the keeper devices' x port left open; x floats and at least one state is
-    reported lost."""
-    pts = margins.hold(corner_name, build=TEST_BUILD, fault=margins.keeper_open, **quiet)
+def test_hold_check_catches_an_open_keeper(cells, corner_name, monkeypatch):
+    """Seeded fault: the keeper devices' x port left open (a patched copy of the benches); x
+    floats and at least one state is reported lost."""
+    monkeypatch.setattr(margins, "hold_benches", keeper_open(margins.hold_benches))
+    pts = margins.hold(corner_name, build=TEST_BUILD, **quiet)
     assert any(not p.held for p in pts)
+
+
+def keeper_open(real):
+    """hold_benches returning copies whose keeper x port is left unconnected: each bench's 0 V
+    source joining x to the keeper's port (and its current's save) removed."""
+    def benches(*args):
+        out = []
+        for b in real(*args):
+            src = [l for l in b.lines if l.startswith("V") and l.split()[0].endswith("_k")]
+            assert len(src) == 1, b.lines
+            cur = f"i({src[0].split()[0].lower()})"
+            out.append(dataclasses.replace(b, lines=[l for l in b.lines if l != src[0]],
+                                           save=[v for v in b.save if v != cur]))
+        return out
+    return benches
+
+
+def test_the_open_keeper_patch_removes_only_the_keeper_source(cells):
+    """On a copy: one line and one saved current fewer per bench, the product's benches as they
+    were."""
+    args = (TEST_BUILD / "x.spice", "c2d_1_hold", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y",
+                                                  "XN", "XK"], 1.8)
+    good = margins.hold_benches(*args)
+    before = [(list(b.lines), list(b.save)) for b in good]
+    bad = keeper_open(lambda *a: good)(*args)
+    assert [(b.lines, b.save) for b in good] == before
+    for g, b in zip(good, bad):
+        assert set(g.lines) - set(b.lines) == {l for l in g.lines if l.startswith("V")
+                                               and l.split()[0].endswith("_k")}
+        assert len(b.lines) == len(g.lines) - 1 and len(b.save) == len(g.save) - 1
 
 
 @pytest.mark.proves("margin.c2k_1_overwrite")

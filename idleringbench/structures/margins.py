@@ -12,8 +12,9 @@ off.  A state holds indefinitely when x, on the held side of VDD/2, is not drift
 VDD/2 faster than DRIFT_EQ over the last HOLD_TAIL (the leakage balanced by a conducting static
 path; a node still recovering from the edges' coupling moves away from VDD/2); the droop
 is x's distance from its rail there.  Otherwise the hold time is when x crosses VDD/2 in the
-window, or a linear extrapolation of the drift (marked as such).  The seeded fault `keeper_open`
-leaves the keeper devices' x port unconnected (the node floats).
+window, or a linear extrapolation of the drift (marked as such).  The tests show the check
+catching a keeper whose x port is left unconnected (the node floats), on a patched copy of the
+benches.
 
 Overwrite (c2k_1).  A copy of the netlist moves the stacks' rail terminals (the A/B-gated devices
 on VPWR and VGND) onto ports SP and SN.  A series resistance R between the rail and that port
@@ -76,11 +77,6 @@ def keeper_probe(nl: Netlist, out: str = "Y") -> str:
     return x
 
 
-def keeper_open(lines: list[str], prefix: str) -> list[str]:
-    """Seeded fault: the keeper devices' x port left unconnected."""
-    return [ln for ln in lines if not ln.startswith(f"V{prefix}k ")]
-
-
 def _pwl(edges, vdd: float) -> str:
     pts, v = ["0 0"], 0
     for k in edges:
@@ -91,7 +87,7 @@ def _pwl(edges, vdd: float) -> str:
     return f"PWL({' '.join(pts)})"
 
 
-def hold_benches(netlist: Path, subckt: str, ports: list[str], vdd: float, fault=None):
+def hold_benches(netlist: Path, subckt: str, ports: list[str], vdd: float):
     benches = []
     for k, (state, (ea, eb, _)) in enumerate(HOLD_STATES.items()):
         p = f"h{k}_"
@@ -100,9 +96,7 @@ def hold_benches(netlist: Path, subckt: str, ports: list[str], vdd: float, fault
         lines = [f"V{p}dd {p}vdd 0 {vdd}", f"V{p}a {p}a 0 {_pwl(ea, vdd)}",
                  f"V{p}b {p}b 0 {_pwl(eb, vdd)}", f"X{p}c {' '.join(nodes)} {subckt}",
                  f"C{p}y {p}y 0 {LOAD}", f"V{p}k {p}x {p}xk 0"]
-        if fault is not None:
-            lines = fault(lines, p)
-        save = [f"{p}x", f"{p}y"] + ([f"i(v{p}k)"] if fault is None else [])
+        save = [f"{p}x", f"{p}y", f"i(v{p}k)"]
         benches.append(Bench(f"hold {state}", lines, save, hold_stop(), {netlist}))
     return benches
 
@@ -152,7 +146,7 @@ def measure_hold(w, k: int, state: str, high: bool, vdd: float, t_state: float) 
                      None if ik is None else float(ik[-1]), lost, extrap)
 
 
-def hold(corner_name: str, cell: str = "c2d_1", build: Path = BUILD, fault=None,
+def hold(corner_name: str, cell: str = "c2d_1", build: Path = BUILD,
          progress=lambda s: print(s, file=sys.stderr)) -> list[HoldPoint]:
     _, _, vdd = corner(corner_name)
     library.get(cell)
@@ -163,10 +157,9 @@ def hold(corner_name: str, cell: str = "c2d_1", build: Path = BUILD, fault=None,
     path = nl.write(folder / f"{name}.spice", name, {x: "XN", "__xk": "XK"})
     ports = nl.ports + ["XN", "XK"]
     progress(f"margins {corner_name}: hold of {cell}, {len(HOLD_STATES)} states "
-             f"x {si(HOLD_WINDOW, 's')}" + (f" (fault {fault.__name__})" if fault else ""))
-    benches = hold_benches(path, name, ports, vdd, fault)
-    w = run_session(corner_name, benches, [Run(hold_stop())], folder,
-                    tag="hold" + (f"_{fault.__name__}" if fault else ""))[0]
+             f"x {si(HOLD_WINDOW, 's')}")
+    benches = hold_benches(path, name, ports, vdd)
+    w = run_session(corner_name, benches, [Run(hold_stop())], folder, tag="hold")[0]
     out = []
     for k, (state, (ea, eb, high)) in enumerate(HOLD_STATES.items()):
         t_state = max(ea + eb) * T_SET

@@ -12,8 +12,8 @@ largest min(G1, G2) and the time both sit above OVERLAP_LEVEL (20 % of VDD: meas
 bound of a clean 0).  The seeded fault `filter_removed` ties each filter pfet's source to VPWR
 (each grant becomes a plain inverter of its NAND output).  In these cells the latch's metastable
 level sits above that inverter's trip point, so even without the filter both grants stay near 0
-(the report measures it); the fault that the check is shown to catch is `no_arbitration` (filter
-removed and the cross-coupling cut: each grant follows its request).
+(the report measures it); the fault that the tests show the check catching is a copy with the
+filter removed and the cross-coupling cut (each grant follows its request).
 """
 from __future__ import annotations
 
@@ -65,18 +65,6 @@ def filter_removed(nl: Netlist) -> Netlist:
                 d.s = "VPWR"
             elif d.s in outs and d.d != "VPWR":
                 d.d = "VPWR"
-    return nl
-
-
-def no_arbitration(nl: Netlist) -> Netlist:
-    """Seeded fault: the filter removed and the latch's cross-coupling cut (each NAND's feedback
-    nfet always on, its feedback pfet always off), so each grant just follows its request."""
-    outs = set(library.get(nl.cell).filter_outputs)
-    latch = {d.g for d in nl.devices if "nfet" in d.model and {d.d, d.s} & outs}
-    filter_removed(nl)
-    for d in nl.devices:
-        if d.g in latch and not {d.d, d.s} & outs:
-            d.g = "VPWR"
     return nl
 
 
@@ -179,10 +167,12 @@ def _session(corner_name, benches, per_cell_dts, folder, tag, vdd):
 
 
 def mutex_tau(corner_name: str, cells=CELLS, coarse=COARSE, fine=FINE, dts=None,
-              build: Path = BUILD, fault=None,
+              build: Path = BUILD, variant=None,
               progress=lambda s: print(s, file=sys.stderr)) -> dict[str, TauResult]:
     """One ngspice session per pass (a run per skew, alterparam), the cells side by side.
-    With `dts` (a list, or a list per cell) or a fault: those skews only, no fit."""
+    `variant`: a function applied to a copy of each cell's extracted netlist (the report's
+    filter_removed), simulated under the cell name with the function's name appended.
+    With `dts` (a list, or a list per cell) or a variant: those skews only, no fit."""
     _, _, vdd = corner(corner_name)
     folder = build / "structures" / "mutex_tau" / corner_name
     benches = []
@@ -190,20 +180,20 @@ def mutex_tau(corner_name: str, cells=CELLS, coarse=COARSE, fine=FINE, dts=None,
         library.get(cell)
         pex = pex_path(build, cell)
         name = cell
-        if fault is not None:
-            name = f"{cell}_{fault.__name__}"
-            pex = fault(Netlist.read(pex, cell)).write(folder / f"{name}.spice", name)
+        if variant is not None:
+            name = f"{cell}_{variant.__name__}"
+            pex = variant(Netlist.read(pex, cell)).write(folder / f"{name}.spice", name)
         benches.append(bench(cell, pex, name, f"m{k}_", vdd, f"dt{k}"))
     out = {c: TauResult(c, corner_name) for c in cells}
     first = dts if dts is not None else coarse
     first = [list(first[c]) if isinstance(first, dict) else list(first) for c in cells]
     progress(f"mutex-tau {corner_name}: {len(cells)} cell(s), {len(first[0])} skews"
-             + (f" (fault {fault.__name__})" if fault else ""))
+             + (f" (variant {variant.__name__})" if variant else ""))
     pts = _session(corner_name, benches, first, folder,
-                   "skew" + (f"_{fault.__name__}" if fault else ""), vdd)
+                   "skew" + (f"_{variant.__name__}" if variant else ""), vdd)
     for c, p in zip(cells, pts):
         out[c].points = p
-    if dts is not None or fault is not None:
+    if dts is not None or variant is not None:
         return out
     # pass 2: around each cell's balance skew, then one fit over both passes
     bal = [fit_tau(out[c].points)[2] for c in cells]
@@ -295,7 +285,7 @@ def main(corners: list[str], cells=CELLS, out: Path | None = None) -> int:
         res = mutex_tau(c, cells)
         results += res.values()
         near = {n: [res[n].balance + d for d in FINE] for n in cells}
-        unfiltered += mutex_tau(c, cells, dts=near, fault=filter_removed).values()
+        unfiltered += mutex_tau(c, cells, dts=near, variant=filter_removed).values()
     path = write_report(results, unfiltered, out=out)
     bad = 0
     for r in results:
