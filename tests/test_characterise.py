@@ -235,7 +235,8 @@ def test_leakage_is_static_power(characterised, corner_name):
 def test_leakage_check_catches_a_conducting_path(built, tmp_path):
     """Seeded fault: c2_1 with 1 Mohm from VPWR to VGND inside the cell leaks 3 uW, which the
     operating points measure and the bound refuses; the undamaged cell passes."""
-    from idleringbench.characterise.function import dc_states, leakage, start_params
+    from idleringbench.characterise.function import (LEAK_OPTIONS, dc_states, leakage,
+                                                     start_params)
     _, _, vdd = corner("tt")
     cell = library.get("c2_1")
     pex = pex_path(TEST_BUILD, "c2_1")
@@ -249,7 +250,7 @@ def test_leakage_check_catches_a_conducting_path(built, tmp_path):
     runs = []
     for st in dc_states(cell):
         runs.append(Run(0, {"tf": 1e6, **start_params(cell, "g_", vdd, st),
-                            **start_params(cell, "w_", vdd, st)}))
+                            **start_params(cell, "w_", vdd, st)}, options=LEAK_OPTIONS))
     params = {"tf": 1e6, **start_params(cell, "g_", vdd), **start_params(cell, "w_", vdd)}
     ops = run_session("tt", [good_b, bad_b], runs, TEST_BUILD / "leak_fault", params=params)
     assert 0 < leakage(ops, "g_", vdd) < LEAK_MAX

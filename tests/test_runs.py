@@ -200,6 +200,25 @@ def test_every_ngspice_session_runs_on_one_thread(tmp_path):
     assert ctl[0] == "set num_threads=1"
 
 
+def test_a_runs_options_hold_for_that_run_alone(tmp_path):
+    """Options a Run sets (the leakage operating points' gmin) apply to it and not to the runs
+    after it: an off nfet's drain current with gmin 1e-15 S, then with the deck's own 1e-12 S,
+    then 1e-15 S again."""
+    from idleringbench.characterise.function import LEAK_OPTIONS
+    b = Bench("off", ["Vo o_d 0 1.8", f"Xo o_d 0 0 0 {tech.DEVICES.nfet} w=1 l=0.15"],
+              ["i(vo)"], 0)
+    low, default, again = run_session("tt", [b], [Run(0, options=LEAK_OPTIONS), Run(0),
+                                                   Run(0, options=LEAK_OPTIONS)], tmp_path)
+    i = [-float(w["i(vo)"][0]) for w in (low, default, again)]
+    assert i[0] == pytest.approx(i[2], rel=1e-6)
+    assert i[1] > 2 * i[0] > 0, i   # the default gmin's current is not the device's
+    (cir,) = (tmp_path / "session_tt").glob("*.cir")
+    ctl = cir.read_text().split(".control\n", 1)[1].splitlines()
+    at = [k for k, line in enumerate(ctl) if line == "op"]
+    assert [ctl[k - 1].startswith("option gmin=") for k in at] == [True, False, True]
+    assert ctl[at[1] - 1] == "reset"
+
+
 def test_the_klayout_deck_runs_on_one_thread_per_worker(tmp_path, monkeypatch):
     """The deck takes 4 threads unless told: `-rd thr=1` on every cell check (a stand-in klayout
     on PATH records the command line)."""
@@ -242,6 +261,7 @@ def tool_calls_outside_the_runner(src: str) -> list[str]:
 def test_no_tool_call_is_bounded_in_seconds_but_by_the_hang_guard():
     srcs = [p for p in sorted((ROOT / "idleringbench").rglob("*.py")) if p.name != "tools.py"]
     srcs += sorted((ROOT / "tools").glob("*.py")) + sorted((ROOT / "tests").glob("*.py"))
+    srcs += sorted((ROOT / "referee").glob("*.py"))
     found = {str(p.relative_to(ROOT)): tool_calls_outside_the_runner(p.read_text()) for p in srcs}
     assert {k: v for k, v in found.items() if v} == {}
     # seeded: each form the scan must see, and the constant it must not
@@ -358,6 +378,7 @@ def test_no_randomness_but_the_seeded_route():
     """OpenROAD's route is the one random step (seeded, flow/orfs.py); the package draws no
     random number of its own.  Seeded forms the scan must see."""
     srcs = sorted((ROOT / "idleringbench").rglob("*.py")) + sorted((ROOT / "tools").glob("*.py"))
+    srcs += sorted((ROOT / "referee").glob("*.py"))
     assert {str(p.relative_to(ROOT)): unseeded_randomness(p.read_text()) for p in srcs
             if unseeded_randomness(p.read_text())} == {}
     for case in ("import random\n", "from random import shuffle\n", "x = np.random.rand(3)\n",

@@ -177,9 +177,18 @@ def start_params(cell, prefix: str, vdd: float, inputs: dict | None = None) -> d
     return {input_param(prefix, p): vdd * inputs[p] for p in cell.inputs}
 
 
+# Options of the leakage operating points.  ngspice's default gmin (1e-12 S across every
+# junction and channel) carries more current at 1.8 V than a cell's devices leak (2-5x for these
+# cells: docs/toolchain.md, 'ngspice: gmin and leakage'); 1e-15 S is small enough that halving it
+# moves no cell's leakage by 1 % (tests/test_referee.py), and abstol at the same scale lets the
+# solution converge on picoampere currents.
+LEAK_OPTIONS = {"gmin": 1e-15, "abstol": 1e-15}
+
+
 def leakage(ops: list[dict], prefix: str, vdd: float) -> float:
-    """Static power: the mean supply current over DC operating points, one per state in dc_states
-    (a transient's quiet end is no measure: its capacitor currents ring under the trapezoidal
-    rule at +-2 uA, and floating stack nodes still settle nanoseconds after an edge)."""
+    """Static power: the mean supply current over DC operating points (run with LEAK_OPTIONS),
+    one per state in dc_states (a transient's quiet end is no measure: its capacitor currents
+    ring under the trapezoidal rule at +-2 uA, and floating stack nodes still settle nanoseconds
+    after an edge)."""
     vals = [-vdd * float(w[f"i(v{prefix}dd)"][0]) for w in ops]
     return sum(vals) / len(vals)

@@ -9,7 +9,8 @@ from pathlib import Path
 from ..structures.report import layout_digest
 from .arcs import (LOADS, ARC_TMAX, SLEWS, Arc, arc_bench, find_arcs, input_cap, window,
                    measure_arc, setup_edges)
-from .function import check_function, dc_states, function_bench, leakage, start_params
+from .function import (LEAK_OPTIONS, check_function, dc_states, function_bench, leakage,
+                       start_params)
 from .models import corner
 from .spice import Run, run_session
 
@@ -65,7 +66,7 @@ def characterise(cells, corner_name: str, build: Path, tables: bool = True,
         p = dict(parked)
         for cell, _, pre in fmeta:
             p.update(start_params(cell, pre, vdd, states[cell.name][k % len(states[cell.name])]))
-        runs.append(Run(0, p))
+        runs.append(Run(0, p, options=LEAK_OPTIONS))
     start = {k: v for cell, _, pre in fmeta for k, v in start_params(cell, pre, vdd).items()}
     runs.append(Run(fstop, {"sl": SLEWS[0], "ld": LOADS[0], "tf": 1, "ta": PARKED, **start},
                     FUNCTION_TMAX))

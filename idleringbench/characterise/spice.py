@@ -47,6 +47,9 @@ class Run:
     stop: float                  # 0 for a DC operating point
     params: dict[str, float] = field(default_factory=dict)
     tmax: float = TMAX
+    # simulator options for this run alone (`option` after its reset; the next run's reset puts
+    # the deck's own back: docs/toolchain.md, 'ngspice: options for one run')
+    options: dict[str, float] = field(default_factory=dict)
 
     @property
     def op(self) -> bool:
@@ -182,16 +185,22 @@ def _session(corner_name, benches, runs, folder: Path, params, tag, progress=_st
     vecs = " ".join(f"v({n})" if not n.startswith("i(") else n for n in save)
     ctl = [".control", *CONTROL_HEAD, "set filetype=binary", "set appendwrite"]
     written = f"echo {RUN_WRITTEN}"   # after every write: output only
+    optioned = False   # the last run set options of its own: a reset restores the deck's
     for r in runs:
         for k, v in r.params.items():
             ctl.append(f"alterparam {k} = {v}")
         if isinstance(r, Bisect):
+            # each of its steps resets, which also drops a previous run's options
             write = f"write {raw} time {vecs}"
             for line in r.control(write):
                 ctl += [line, written] if line == write else [line]
+            optioned = False
             continue
-        if r.params:
+        if r.params or r.options or optioned:
             ctl.append("reset")
+        if r.options:
+            ctl.append("option " + " ".join(f"{k}={v}" for k, v in r.options.items()))
+        optioned = bool(r.options)
         if r.op:
             ctl.append("op")
             ctl.append(f"write {raw} {vecs}")

@@ -1,0 +1,317 @@
+"""The referee (referee/) against the Liberty files: each entry type read from the file as written
+and compared with a simulation by the referee's own code.
+
+Leakage: every cell's cell_leakage_power, committed and regenerated, at each CI corner, within
+referee.leakage.TOLERANCE of the mean static power over the states the inputs force, found from
+the extracted netlist without the behaviour model; the simulation settled in gmin.  The verdict
+has a case just past and just inside each side of its limit, a case for each of its terms, and
+the cases of `c-leakage/case.json` under CASES (conftest.py) with their bad inputs, each read
+from its words (words not understood fail).  Damaged Liberty files are patches on copies.
+"""
+from __future__ import annotations
+
+import ast
+import difflib
+import json
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from conftest import CASES, CORNERS, NAMES, TEST_BUILD
+from idleringbench.parallel import workers
+from referee import leakage as leak
+from referee.liberty import read
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAK_CASE = CASES / "c-leakage" / "case.json"
+
+
+def pex_of(name: str) -> Path:
+    return TEST_BUILD / "cells" / name / f"{name}.pex.spice"
+
+
+def committed(corner_name: str) -> Path:
+    return ROOT / "lib" / f"idleringbench__{corner_name}.lib"
+
+
+@pytest.fixture(scope="session")
+def leak_sims(built):
+    """{corner: {cell: Leakage}} from the committed Liberty's cells and operating conditions."""
+    out = {}
+    for c in CORNERS:
+        lib = read(committed(c))
+        out[c] = leak.simulate_library(lib, pex_of, TEST_BUILD / "referee" / "leakage",
+                                       workers(len(lib.cells)))
+    return out
+
+
+# ---------------------------------------------------------------- the Liberty files
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_committed_leakage_against_the_referee(leak_sims, corner_name):
+    lib = read(committed(corner_name))
+    assert sorted(lib.cells) == NAMES
+    assert leak.judge(lib, leak_sims[corner_name]) == []
+
+
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_regenerated_leakage_against_the_referee(leak_sims, characterised, corner_name):
+    lib = read(characterised[corner_name][1])
+    assert leak.judge(lib, leak_sims[corner_name]) == []
+
+
+# ---------------------------------------------------------------- Liberty copies (patches)
+def with_leakage(text: str, cell: str, value: str | None) -> str:
+    """The Liberty text with `cell`'s cell_leakage_power set to `value` (a number in the file's
+    unit), or its line removed (None)."""
+    at = text.index(f'cell ("{cell}")')
+    m = re.compile(r"^ *cell_leakage_power : ([^;]+);\n", re.M).search(text, at)
+    assert m and m.start() < text.index("pin (", at), cell
+    new = "" if value is None else m.group(0).replace(m.group(1), value)
+    return text[:m.start()] + new + text[m.end():]
+
+
+def leak_copy(tmp_path: Path, corner_name: str, cell: str, value: str | None):
+    text = committed(corner_name).read_text()
+    path = tmp_path / f"{corner_name}_{cell}.lib"
+    path.write_text(with_leakage(text, cell, value))
+    diff = [l for l in difflib.ndiff(text.splitlines(), path.read_text().splitlines())
+            if l[:2] in ("- ", "+ ")]
+    # the one line touched: changed (removed and added) or removed
+    assert [l[:2] for l in diff] in (["- ", "+ "], ["- "]), diff
+    assert all("cell_leakage_power" in l for l in diff), diff
+    return read(path)
+
+
+@pytest.mark.parametrize("corner_name", CORNERS)
+@pytest.mark.parametrize("side", [+1, -1])
+def test_one_cell_just_past_the_tolerance_fails_alone(leak_sims, tmp_path, corner_name, side):
+    """Each cell in turn set just past (1.05 x TOLERANCE) the simulation on one side fails with
+    one line naming it; just inside (0.95 x) passes."""
+    sims = leak_sims[corner_name]
+    for name in NAMES:
+        ref = sims[name].mean_forced() * 1e9
+        past = leak_copy(tmp_path, corner_name, name, f"{ref * (1 + side * 1.05 * leak.TOLERANCE):.9f}")
+        bad = leak.judge(past, sims)
+        assert len(bad) == 1 and bad[0].startswith(f"{name}: cell_leakage_power"), bad
+        inside = leak_copy(tmp_path, corner_name, name,
+                           f"{ref * (1 + side * 0.95 * leak.TOLERANCE):.9f}")
+        assert leak.judge(inside, sims) == [], name
+
+
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_a_cell_without_leakage_or_simulation_fails(leak_sims, tmp_path, corner_name):
+    sims = leak_sims[corner_name]
+    for name in NAMES:
+        assert leak.judge(leak_copy(tmp_path, corner_name, name, None), sims) == \
+            [f"{name}: no cell_leakage_power in idleringbench__{corner_name}"]
+    lib = read(committed(corner_name))
+    fewer = {k: v for k, v in sims.items() if k != NAMES[0]}
+    assert leak.judge(lib, fewer) == [f"{NAMES[0]}: in idleringbench__{corner_name} but not "
+                                      "simulated"]
+    more = dict(sims, extra_1=sims[NAMES[0]])
+    assert leak.judge(lib, more) == [f"extra_1: simulated but not in idleringbench__{corner_name}"]
+
+
+def test_a_simulation_not_settled_in_gmin_fails(leak_sims):
+    """One forced state of one cell moved 1.05 % by halving gmin fails; 0.95 % passes."""
+    corner_name = CORNERS[0]
+    sims = leak_sims[corner_name]
+    lib = read(committed(corner_name))
+    name = NAMES[0]
+    for k, shift, ok in ((0, 1.05, False), (0, 0.95, True), (-1, -1.05, False), (-1, -0.95, True)):
+        sols = list(sims[name].solutions)
+        forced = [i for i, s in enumerate(sols) if s in sims[name].forced().values()]
+        i = forced[k]
+        sols[i] = replace(sols[i], power_half=sols[i].power * (1 + shift * leak.GMIN_SETTLED))
+        got = leak.judge(lib, dict(sims, **{name: leak.Leakage(name, sols)}))
+        assert (got == []) == ok, (shift, got)
+        assert ok or (len(got) == 1 and "halving gmin" in got[0]), got
+
+
+# ---------------------------------------------------------------- the verdict's parts
+def sol(inputs, outputs, power, half=None):
+    return leak.Solution(inputs, outputs, power, power if half is None else half)
+
+
+def test_forced_states_are_those_every_start_agrees_on():
+    L = leak.Leakage
+    p = 1e-12
+    cases = {
+        "one solution": ([sol((0,), (1,), p)], True),
+        "two starts, same outputs and power": ([sol((0,), (1,), p), sol((0,), (1,), p)], True),
+        "outputs differ (a held state)": ([sol((0,), (1,), p), sol((0,), (0,), p)], False),
+        "between the rails": ([sol((0,), (None,), p)], False),
+        "power just past AGREE": ([sol((0,), (1,), p),
+                                   sol((0,), (1,), p * (1 + 1.05 * leak.AGREE))], False),
+        "power just inside AGREE": ([sol((0,), (1,), p),
+                                     sol((0,), (1,), p * (1 + 0.95 * leak.AGREE))], True),
+    }
+    for what, (sols, forced) in cases.items():
+        for order in (sols, sols[::-1]):   # the larger power first and last
+            assert (len(L("c", order).forced()) == 1) == forced, what
+
+
+def test_mean_and_gmin_shift_take_the_right_extremes():
+    """gmin_shift is the largest change of any forced state (in either order); the mean is over
+    forced states only; a cell with none is an error, not a zero."""
+    a = sol((0,), (0,), 2e-12, 2e-12 * 1.002)
+    b = sol((1,), (1,), 6e-12, 6e-12 * 1.009)
+    held = [sol((2,), (0,), 1e-9, 2e-9), sol((2,), (1,), 1e-6, 1e-6)]
+    for sols in ([a, b, *held], [*held, b, a]):
+        r = leak.Leakage("c", sols)
+        assert r.gmin_shift() == pytest.approx(0.009)
+        assert r.mean_forced() == pytest.approx(4e-12)
+    with pytest.raises(ValueError, match="no input vector forces"):
+        leak.Leakage("c", held).mean_forced()
+
+
+def test_forced_states_are_the_behaviour_models(leak_sims):
+    """The states the referee finds forced from the netlist alone are, cell by cell and corner by
+    corner, those the behaviour model leaves no choice in (function.dc_states)."""
+    from idleringbench import cells as library
+    from idleringbench.characterise.function import dc_states
+    for corner_name, sims in leak_sims.items():
+        for name in NAMES:
+            cell = library.get(name)
+            lib = read(committed(corner_name)).cells[name]
+            want = {tuple(st[p] for p in lib.inputs) for st in dc_states(cell)}
+            assert set(sims[name].forced()) == want, (corner_name, name)
+
+
+def test_a_deck_that_needs_stepping_is_split(monkeypatch, tmp_path):
+    """Stepping forgets every nodeset of a deck: the deck is split until the start that needs it
+    is alone, and only that start is marked unsettled.  The deck runner is a stand-in that steps
+    on any deck holding start 5 and answers each start's own nodeset otherwise."""
+    decks = []
+
+    def fake_run(deck, folder, name):
+        starts = [int(l.split()[0][2:]) for l in deck if l.startswith("Vs") and "_" not in
+                  l.split()[0]]
+        decks.append(starts)
+        got = {}
+        for k in starts:
+            ns = next(l for l in deck if l.startswith(".nodeset") and f"v(s{k}_Y)" in l)
+            v = float(ns.split("=")[-1])
+            got[f"i(vs{k})"] = [-1e-12, -1e-12]
+            got[f"v(s{k}_y)"] = [v, v]
+        return got, 5 in starts
+
+    monkeypatch.setattr(leak, "run", fake_run)
+    pex = tmp_path / "c.spice"
+    pex.write_text(".subckt c A B VGND VNB VPB VPWR Y\nX0 Y A VGND VNB n w=1 l=1\n.ends\n")
+    r = leak.simulate(pex, "c", ["A", "B"], ["Y"], "tt", 25, 1.8, tmp_path)
+    assert len(r.solutions) == 8
+    assert [s.settled for s in r.solutions] == [k != 5 for k in range(8)]
+    assert decks[0] == list(range(8)) and [5] in decks
+    assert sorted(k for d in decks if 5 not in d for k in d) == [k for k in range(8) if k != 5]
+
+
+# ---------------------------------------------------------------- the shared case
+def case_corners(case: dict) -> dict[str, tuple[float, float, dict]]:
+    """{corner: (temperature C, VDD V, {input vector: nW})} from keys such as
+    'tt (25 C, 1.80 V)' and states such as 'A=0 B=1'; ValueError on other words."""
+    out = {}
+    for key, states in case["states_forced_by_inputs_nW"].items():
+        m = re.fullmatch(r"(\w+) \((-?[0-9.]+) C, ([0-9.]+) V\)", key)
+        if not m:
+            raise ValueError(f"corner not understood: {key!r}")
+        vecs = {}
+        for words, nw in states.items():
+            if words == "mean":
+                continue
+            pins = re.fullmatch(r"((?:\w+=[01] ?)+)", words)
+            if not pins:
+                raise ValueError(f"state not understood: {words!r}")
+            vecs[tuple(sorted(tuple(p.split("=")) for p in words.split()))] = nw
+        out[m.group(1)] = (float(m.group(2)), float(m.group(3)), vecs, states["mean"])
+    return out
+
+
+def bad_input(words: str, cell: str):
+    """A Liberty copy's damage from a bad input's words: (cell, value function of the figure),
+    the function returning None for a removed figure; ValueError on other words."""
+    if re.fullmatch(rf"a Liberty copy whose {cell} cell_leakage_power is doubled must fail",
+                    words):
+        return cell, lambda v: f"{2 * v:.6f}"
+    if re.fullmatch(r"a Liberty copy with cell_leakage_power removed from one cell must fail, "
+                    r"not pass", words):
+        return cell, lambda v: None
+    raise ValueError(f"bad input not understood: {words!r}")
+
+
+def test_case_words_read():
+    case = json.loads(LEAK_CASE.read_text())
+    cs = case_corners(case)
+    assert set(cs) >= set(CORNERS)
+    cell = case["cell"]
+    for w in case["bad_inputs"]:
+        assert bad_input(w, cell)[0] == cell
+    for w in ("a Liberty copy whose c2_1 cell_leakage_power is halved must fail", ""):
+        with pytest.raises(ValueError):
+            bad_input(w, cell)
+    with pytest.raises(ValueError):
+        case_corners({"states_forced_by_inputs_nW": {"tt at 25 C": {"mean": 1}}})
+    with pytest.raises(ValueError):
+        case_corners({"states_forced_by_inputs_nW": {"tt (25 C, 1.80 V)": {"A B": 1,
+                                                                             "mean": 1}}})
+
+
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_shared_leakage_case(leak_sims, characterised, tmp_path, corner_name):
+    """The case's cell at each corner: the Liberty's operating conditions are the case's, the
+    referee's forced states and their mean are the case's figures (within 1 %: they are given to
+    3 digits), every reachable state's mean too; the Liberty (committed and regenerated) passes,
+    and each bad input and the case's gmin-current figure fail."""
+    case = json.loads(LEAK_CASE.read_text())
+    cell = case["cell"]
+    temp, vdd, vecs, mean = case_corners(case)[corner_name]
+    lib = read(committed(corner_name))
+    assert (lib.temperature, lib.voltage) == (temp, vdd)
+    sim = leak_sims[corner_name][cell]
+    ins = lib.cells[cell].inputs
+    forced = {tuple(sorted((p, str(b)) for p, b in zip(ins, vec))): s.power * 1e9
+              for vec, s in sim.forced().items()}
+    assert set(forced) == set(vecs)
+    for k, nw in vecs.items():
+        assert forced[k] == pytest.approx(nw, rel=0.01), k
+    assert sim.mean_forced() * 1e9 == pytest.approx(mean, rel=0.01)
+    every = {(s.inputs, s.outputs): s.power for s in sim.solutions if None not in s.outputs}
+    assert sum(every.values()) / len(every) * 1e9 == pytest.approx(
+        case["all_six_reachable_states_mean_nW"][corner_name], rel=0.01)
+    assert len(every) == 6
+    sims = leak_sims[corner_name]
+    for path in (committed(corner_name), characterised[corner_name][1]):
+        assert leak.judge(read(path), sims) == []
+    figure = lib.cells[cell].leakage * 1e9
+    for words in case["bad_inputs"]:
+        name, damage = bad_input(words, cell)
+        assert leak.judge(leak_copy(tmp_path, corner_name, name, damage(figure)), sims), words
+    gmin_figure = case["committed_liberty_nW"][corner_name]
+    assert leak.judge(leak_copy(tmp_path, corner_name, cell, f"{gmin_figure:.6f}"), sims)
+
+
+# ---------------------------------------------------------------- independence
+def package_imports(src: str) -> list[str]:
+    """What a source imports from idleringbench beyond its process runner (tools)."""
+    names = []
+    for node in ast.walk(ast.parse(src)):
+        if isinstance(node, ast.Import):
+            names += [a.name for a in node.names]
+        elif isinstance(node, ast.ImportFrom) and node.module and node.level == 0:
+            names += [f"{node.module}.{a.name}" for a in node.names]
+    return [n for n in names if (n == "idleringbench" or n.startswith("idleringbench."))
+            and n != "idleringbench.tools"]
+
+
+def test_the_referee_imports_only_the_process_runner():
+    found = {p.name: package_imports(p.read_text())
+             for p in sorted((ROOT / "referee").glob("*.py"))}
+    assert {k: v for k, v in found.items() if v} == {}
+    # seeded: each form the scan must see, and the runner it allows
+    for src in ("import idleringbench.characterise.run\n",
+                "from idleringbench.characterise import run\n",
+                "from idleringbench import views\n", "import idleringbench\n"):
+        assert package_imports(src), src
+    assert package_imports("from idleringbench import tools\nimport re\n") == []

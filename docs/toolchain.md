@@ -178,6 +178,29 @@
   refuses (a pause left unresumed writes a cut-short run), and a `resume` with nothing paused
   starts a new run ("Note: run starting").
 
+## ngspice: gmin and leakage
+
+- ngspice's default `gmin` (1e-12 S) is put across every device junction and channel; at 1.8 V its
+  current is larger than these cells' leakage (c2_1 at tt: 14.5 pW with the default, 4.79 pW with
+  1e-15 S; 2-5x over the library). Leakage operating points run with `gmin=1e-15` and
+  `abstol=1e-15` (`function.LEAK_OPTIONS`); halving gmin again moves no cell's forced-state power
+  by 0.4 % (the referee checks under 1 %).
+- The kit's own Liberty is no anchor for that figure within a factor of 2: ngspice 45 with the
+  kit's models and the kit's netlists gives, against the kit's tt `cell_leakage_power`, 0.34x
+  (maj3_1), 3.6x (inv_1), 1.4x (nand2_1), 0.97x (dlxtp_1), 0.57x (o21ai_1).
+
+## ngspice: options for one run
+
+- `option gmin=... abstol=...` in the control block takes effect for the next analysis without a
+  `reset`; a `reset` puts back the deck's own options (its `.option` lines, else ngspice's
+  defaults). `spice.Run.options` writes the `option` line after the run's reset and makes the next
+  run reset, so a run's options are its own.
+- `.nodeset` holds only while Newton's iteration converges from it: when an operating point falls
+  back on dynamic gmin stepping or source stepping ("Starting dynamic gmin stepping" in the log)
+  the nodesets are forgotten, and a deck of many cells started at random rail values on every
+  node landed every copy of c2k_1 in one state. Started from each combination of the outputs alone
+  the same decks converge directly; the referee refuses a log that mentions stepping.
+
 ## ngspice: what the benches cost and measure
 
 - `sky130_fd_pr__special_nfet_01v8` has no bins for L != 0.15 um, and `pfet_01v8_hvt` at

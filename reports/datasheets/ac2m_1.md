@@ -52,4 +52,4 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 | ss | A→Y | 236 | 316 | 276 | 279 | 172 | 38.5 | 18.3 |
 | ss | B→Y | - | 279 | - | - | 173 | - | 16.5 |
 
-Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 15.9 pW, ss 20.5 pW
+Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 3.9 pW, ss 10.9 pW

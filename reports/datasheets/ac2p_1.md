@@ -52,4 +52,4 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 | ss | A→Y | 284 | 230 | 257 | 296 | 142 | 35.1 | 22.6 |
 | ss | B→Y | 268 | - | - | 296 | - | 35.0 | - |
 
-Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 16.0 pW, ss 21.4 pW
+Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 3.7 pW, ss 11.7 pW

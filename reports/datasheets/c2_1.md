@@ -52,4 +52,4 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 | ss | A→Y | 321 | 430 | 375 | 281 | 187 | 33.6 | 16.9 |
 | ss | B→Y | 328 | 437 | 382 | 281 | 187 | 34.7 | 17.6 |
 
-Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 14.5 pW, ss 15.7 pW
+Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 4.8 pW, ss 8.0 pW

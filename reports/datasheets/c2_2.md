@@ -52,4 +52,4 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 | ss | A→Y | 254 | 391 | 323 | 168 | 133 | 38.7 | 28.2 |
 | ss | B→Y | 255 | 382 | 319 | 168 | 133 | 40.2 | 27.8 |
 
-Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 18.7 pW, ss 21.3 pW
+Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 5.6 pW, ss 11.0 pW

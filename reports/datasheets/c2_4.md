@@ -52,4 +52,4 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 | ss | A→Y | 279 | 489 | 384 | 130 | 144 | 48.5 | 36.3 |
 | ss | B→Y | 287 | 500 | 393 | 130 | 144 | 50.0 | 37.1 |
 
-Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 28.1 pW, ss 34.6 pW
+Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 8.6 pW, ss 19.1 pW

@@ -52,4 +52,4 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 | ss | A→Y | 429 | 427 | 428 | 323 | 184 | 44.2 | 16.6 |
 | ss | B→Y | 426 | 415 | 421 | 323 | 184 | 44.8 | 16.5 |
 
-Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 14.5 pW, ss 15.7 pW
+Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 4.8 pW, ss 8.0 pW

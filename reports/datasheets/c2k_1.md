@@ -52,4 +52,4 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 | ss | A→Y | 345 | 503 | 424 | 433 | 289 | 47.1 | 35.7 |
 | ss | B→Y | 351 | 504 | 427 | 433 | 289 | 48.8 | 35.7 |
 
-Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 13.6 pW, ss 18.6 pW
+Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 3.8 pW, ss 10.9 pW

@@ -59,4 +59,4 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 | ss | B→Y | 488 | 439 | 464 | 576 | 192 | 35.1 | 18.4 |
 | ss | R→Y | 340 | 174 | 257 | 573 | 259 | 34.6 | 3.0 |
 
-Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 16.5 pW, ss 17.7 pW
+Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 3.5 pW, ss 7.3 pW

@@ -59,4 +59,4 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 | ss | B→Y | 370 | 475 | 422 | 293 | 210 | 35.2 | 21.3 |
 | ss | S→Y | 332 | 569 | 451 | 288 | 210 | 40.2 | 23.3 |
 
-Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 19.8 pW, ss 23.7 pW
+Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 5.4 pW, ss 12.2 pW

@@ -59,4 +59,4 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 | ss | B→Y | 329 | 504 | 416 | 283 | 197 | 33.8 | 20.4 |
 | ss | C→Y | 327 | 469 | 398 | 282 | 196 | 35.3 | 19.2 |
 
-Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 14.6 pW, ss 18.2 pW
+Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 4.8 pW, ss 10.5 pW

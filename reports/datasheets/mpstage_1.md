@@ -52,4 +52,4 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 | ss | A→Y | 365 | 532 | 449 | 443 | 297 | 50.0 | 36.5 |
 | ss | B→Y | 519 | 589 | 554 | 443 | 297 | 60.7 | 37.1 |
 
-Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 18.4 pW, ss 23.4 pW
+Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 5.4 pW, ss 13.1 pW

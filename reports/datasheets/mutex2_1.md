@@ -61,4 +61,4 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 | ss | R2→G1 | 494 | - | - | 374 | - | 55.9 | - |
 | ss | R2→G2 | 343 | 221 | 282 | 377 | 128 | 35.7 | 15.3 |
 
-Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 26.6 pW, ss 33.5 pW
+Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 9.3 pW, ss 19.9 pW

@@ -61,4 +61,4 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 | ss | R2→G1 | 566 | - | - | 255 | - | 71.0 | - |
 | ss | R2→G2 | 337 | 254 | 295 | 261 | 100 | 45.5 | 20.5 |
 
-Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 44.8 pW, ss 45.4 pW
+Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 16.7 pW, ss 23.2 pW

@@ -57,4 +57,4 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 | ss | T→Y0 | 573 | 490 | 532 | 700 | 216 | 42.1 | 16.2 |
 | ss | T→Y1 | 530 | 503 | 516 | 306 | 210 | 55.6 | 30.7 |
 
-Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 43.1 pW, ss 44.6 pW
+Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 5.6 pW, ss 15.1 pW
