@@ -1,5 +1,5 @@
-"""The referee (referee/) against the Liberty files: each entry type read from the file as written
-and compared with a simulation by the referee's own code.
+"""The referee (referee/) against the Liberty files and the reports: each figure read from the file
+as written and compared with a simulation by the referee's own code.
 
 Leakage: every cell's cell_leakage_power, committed and regenerated, at each CI corner, within
 referee.leakage.TOLERANCE of the mean static power over the states the inputs force, found from
@@ -7,10 +7,16 @@ the extracted netlist without the behaviour model; the simulation settled in gmi
 has a case just past and just inside each side of its limit, a case for each of its terms, and
 the cases of `c-leakage/case.json` under CASES (conftest.py) with their bad inputs, each read
 from its words (words not understood fail).  Damaged Liberty files are patches on copies.
+
+Keeper current: the margins report's held-off currents (each hold state, each corner's worst,
+the worst corner) against operating points of c2d_1's extracted netlist at the conditions the
+report states, within referee.keeper's tolerance, with the cases at its limits and of each term,
+and the cases of `c-keeper-leakage/case.json`; margins.hold() itself against the same points.
 """
 from __future__ import annotations
 
 import ast
+import dataclasses
 import difflib
 import json
 import re
@@ -21,6 +27,7 @@ import pytest
 
 from conftest import CASES, CORNERS, NAMES, TEST_BUILD
 from idleringbench.parallel import workers
+from referee import keeper
 from referee import leakage as leak
 from referee.liberty import read
 
@@ -315,3 +322,209 @@ def test_the_referee_imports_only_the_process_runner():
                 "from idleringbench import views\n", "import idleringbench\n"):
         assert package_imports(src), src
     assert package_imports("from idleringbench import tools\nimport re\n") == []
+
+
+# ---------------------------------------------------------------- keeper current (margins report)
+MARGINS = sorted((ROOT / "reports" / "structures").glob("margins_*.md"))
+KEEPER_CASE = CASES / "c-keeper-leakage" / "case.json"
+HOLD_CELL = "c2d_1"
+
+
+def hold_states(rep) -> list[str]:
+    return sorted({s for t in rep.hold.values() for s in t} | {s for s, _ in rep.worst.values()})
+
+
+@pytest.fixture(scope="session")
+def keeper_sims(built):
+    """{report name: {corner: {state: KeeperOp}}}: the referee's operating points at every corner
+    a committed margins report names, for every state it names."""
+    from concurrent.futures import ThreadPoolExecutor
+    (output,) = read(committed(CORNERS[0])).cells[HOLD_CELL].outputs
+    jobs = []
+    for path in MARGINS:
+        rep = keeper.read_report(path.read_text())
+        for c, (process, temp, vdd) in rep.conditions.items():
+            jobs.append((path.name, c, process, temp, vdd, hold_states(rep)))
+
+    def one(job):
+        name, c, process, temp, vdd, states = job
+        return name, c, keeper.simulate(pex_of(HOLD_CELL), HOLD_CELL, output, states, process,
+                                        temp, vdd, TEST_BUILD / "referee" / "keeper" / name / c)
+    out: dict = {}
+    with ThreadPoolExecutor(max_workers=workers(len(jobs))) as pool:
+        for name, c, ops in pool.map(one, jobs):
+            out.setdefault(name, {})[c] = ops
+    return out
+
+
+def test_there_is_a_margins_report():
+    assert MARGINS
+
+
+@pytest.mark.parametrize("path", MARGINS, ids=lambda p: p.name)
+def test_margins_report_keeper_currents_against_the_referee(keeper_sims, path):
+    rep = keeper.read_report(path.read_text())
+    assert rep.hold and rep.worst and rep.worst_corner
+    assert keeper.judge(rep, keeper_sims[path.name]) == []
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "ss", "ff"])
+def test_hold_keeper_currents_against_the_referee(keeper_sims, corner_name):
+    """margins.hold() as the product runs it, state by state, against the referee."""
+    from idleringbench.structures import margins
+    sims = next(iter(keeper_sims.values()))[corner_name]
+    pts = margins.hold(corner_name, build=TEST_BUILD, progress=lambda s: None)
+    assert {p.state for p in pts} == set(sims)
+    for p in pts:
+        assert keeper.close(abs(p.i_keeper), sims[p.state].i_keeper), (p, sims[p.state])
+
+
+def with_cell(text: str, row_start: str, column: int, value: str) -> str:
+    """A report copy with one table cell (the row that starts so; column from 0) replaced."""
+    lines = text.splitlines()
+    (k,) = [i for i, l in enumerate(lines) if l.startswith(row_start)]
+    cells = lines[k].split("|")
+    cells[column + 1] = f" {value} "
+    lines[k] = "|".join(cells)
+    return "\n".join(lines) + "\n"
+
+
+def fmt(a: float) -> str:
+    return f"{a * 1e15:.4f} fA"
+
+
+def test_a_keeper_figure_just_past_the_tolerance_fails_alone(keeper_sims):
+    """Each figure of the hold tables and of the corner rows, set just past the tolerance on either
+    side of the referee's value (10 % above FLOOR / TOLERANCE, FLOOR below it), fails with one
+    line; just inside passes."""
+    path = MARGINS[0]
+    text = path.read_text()
+    sims = keeper_sims[path.name]
+    rep = keeper.read_report(text)
+    T, F = keeper.TOLERANCE, keeper.FLOOR
+
+    def edits():
+        for c, rows in rep.hold.items():
+            section = text.index(f"## Hold at {c}")
+            for state in rows:
+                yield c, sims[c][state].i_keeper, ("hold", section, state)
+        for c, (state, _) in rep.worst.items():
+            yield c, sims[c][state].i_keeper, ("worst", c)
+
+    for c, ref, where in edits():
+        for side in (+1, -1):
+            for k, ok in ((1.05, False), (0.95, True)):
+                v = ref * (1 + side * k * T) if T * ref > F else ref + side * k * F
+                if v <= 0:
+                    continue
+                if where[0] == "hold":
+                    end = text.index("\n## ", where[1])   # the section's table alone
+                    body = with_cell(text[where[1]:end], f"| {where[2]} |", 5, fmt(v))
+                    copy = text[:where[1]] + body.rstrip("\n") + text[end:]
+                else:
+                    row = next(l for l in text.splitlines() if l.startswith(f"| {c} ("))
+                    state = rep.worst[c][0]
+                    copy = with_cell(text, row[:row.index(")") + 1], 1, f"{fmt(v)} ({state})")
+                got = keeper.judge(keeper.read_report(copy), sims)
+                assert (got == []) == ok, (c, where, side, k, got)
+                assert ok or len(got) == 1, got
+
+
+def test_worst_state_and_corner_are_the_largest(keeper_sims):
+    """Naming the least state of a corner, or the corner of the least current, as the worst
+    fails; the verdict finds the largest in either order of its inputs."""
+    path = MARGINS[0]
+    text = path.read_text()
+    sims = keeper_sims[path.name]
+    rep = keeper.read_report(text)
+    for c, (state, _) in rep.worst.items():
+        least = min(sims[c].values(), key=lambda o: o.i_keeper)
+        row = next(l for l in text.splitlines() if l.startswith(f"| {c} ("))
+        copy = with_cell(text, row[:row.index(")") + 1], 1,
+                         f"{fmt(least.i_keeper)} ({least.state})")
+        got = keeper.judge(keeper.read_report(copy), sims)
+        assert got == [f"{c}: worst state reported {least.state!r}, largest current in "
+                       f"{state!r}"], got
+    tops = {c: max(o.i_keeper for o in ops.values()) for c, ops in sims.items()}
+    least_c = min(tops, key=tops.get)
+    named = text.replace(f"**{rep.worst_corner}**", f"**{least_c}**")
+    assert keeper.judge(keeper.read_report(named), sims) == [
+        f"worst leakage corner reported {least_c}, largest current at {rep.worst_corner}"]
+    for order in (sims, dict(reversed(list(sims.items()))),
+                  {c: dict(reversed(list(ops.items()))) for c, ops in sims.items()}):
+        assert keeper.judge(rep, order) == []
+
+
+def test_the_keeper_verdicts_other_terms(keeper_sims):
+    path = MARGINS[0]
+    text = path.read_text()
+    sims = keeper_sims[path.name]
+    rep = keeper.read_report(text)
+    c = next(iter(rep.worst))
+    row = next(l for l in text.splitlines() if l.startswith(f"| {c} ("))
+    gone = keeper.read_report(text.replace(row + "\n", ""))
+    assert keeper.judge(gone, sims) == [f"{c}: no leakage corner row"]
+    fewer = {k: v for k, v in sims.items() if k != c}
+    assert keeper.judge(rep, fewer) == [f"{c}: no operating points"]
+    op = max(sims[c].values(), key=lambda o: o.i_keeper)
+    for k, ok in ((1.05, False), (0.95, True)):
+        moved = dataclasses.replace(op, i_half=op.i_keeper * (1 + k * keeper.TOLERANCE))
+        got = keeper.judge(rep, dict(sims, **{c: dict(sims[c], **{op.state: moved})}))
+        assert (got == []) == ok and (ok or "halving gmin" in got[0]), got
+
+
+def test_report_words_read():
+    assert keeper.parse_state("A=1 B=0, x high") == ({"A": 1, "B": 0}, True)
+    assert keeper.amps("1.44 pA") == pytest.approx(1.44e-12)
+    assert keeper.amps("32.2 fA") == pytest.approx(32.2e-15)
+    for bad in ("A=1 B=0 x high", "A=2, x low", ""):
+        with pytest.raises(ValueError):
+            keeper.parse_state(bad)
+    for bad in ("1.44 pV", "1.44", "pA"):
+        with pytest.raises(ValueError):
+            keeper.amps(bad)
+    with pytest.raises(ValueError):
+        keeper.read_report("## Leakage corners\n\n| tt | 1.44 pA (A=0 B=1, x low) | - | yes |\n")
+
+
+def keeper_bound(words: str) -> tuple[float, float, float]:
+    """(ceiling A, factor, floor A) from the case's bound; ValueError on other words."""
+    m = re.fullmatch(r"every state at every corner below ([0-9.e-]+) A \(\d+ pA\); a figure "
+                     r"reported as the leakage held off agrees with a DC operating point of the "
+                     r"same netlist in the same state \(gmin [0-9.e-]+\) within a factor of "
+                     r"(\d+) or (\d+) pA, whichever is larger", words)
+    if not m:
+        raise ValueError(f"bound not understood: {words!r}")
+    return float(m.group(1)), float(m.group(2)), float(m.group(3)) * 1e-12
+
+
+def agrees(a: float, b: float, factor: float, floor: float) -> bool:
+    return abs(a - b) <= floor or (b / factor <= a <= b * factor)
+
+
+def test_shared_keeper_case(keeper_sims):
+    """Each state of the case at each of its corners: the margins report's conditions are the
+    case's, the referee's operating point agrees with the case's figure, and the product's
+    (margins.hold on this run's cells) is below the case's ceiling and agrees with the referee,
+    by the case's words."""
+    from idleringbench.structures import margins
+    case = json.loads(KEEPER_CASE.read_text())
+    assert case["cell"] == HOLD_CELL
+    ceiling, factor, floor = keeper_bound(case["bound"])
+    path = MARGINS[0]
+    rep = keeper.read_report(path.read_text())
+    for c, cond in case["corners"].items():
+        m = re.fullmatch(r"(-?[0-9.]+) C, ([0-9.]+) V", cond)
+        assert m and rep.conditions[c][1:] == (float(m.group(1)), float(m.group(2))), (c, cond)
+        sims = keeper_sims[path.name][c]
+        pts = {p.state: p for p in margins.hold(c, build=TEST_BUILD, progress=lambda s: None)}
+        for state, want in zip(case["states"], case["expected_abs_keeper_current_A"][c]):
+            ref = sims[state].i_keeper
+            assert agrees(ref, want, factor, floor), (c, state, ref, want)
+            got = abs(pts[state].i_keeper)
+            assert got < ceiling and agrees(got, ref, factor, floor), (c, state, got, ref)
+    # the figures the report gave before (a transient's last sample) fail the case's words
+    for c, old in (("tt", 16.9e-9), ("ss", 2.61e-9)):
+        assert not (old < ceiling)
+    with pytest.raises(ValueError):
+        keeper_bound("every state below 1e-10 A")

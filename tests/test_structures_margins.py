@@ -252,22 +252,19 @@ def test_hold_check_catches_an_open_keeper(cells, corner_name, monkeypatch):
 
 def keeper_open(real):
     """hold_benches returning copies whose keeper x port is left unconnected: each bench's 0 V
-    source joining x to the keeper's port (and its current's save) removed."""
+    source joining x to the keeper's port removed."""
     def benches(*args):
         out = []
         for b in real(*args):
             src = [l for l in b.lines if l.startswith("V") and l.split()[0].endswith("_k")]
             assert len(src) == 1, b.lines
-            cur = f"i({src[0].split()[0].lower()})"
-            out.append(dataclasses.replace(b, lines=[l for l in b.lines if l != src[0]],
-                                           save=[v for v in b.save if v != cur]))
+            out.append(dataclasses.replace(b, lines=[l for l in b.lines if l != src[0]]))
         return out
     return benches
 
 
 def test_the_open_keeper_patch_removes_only_the_keeper_source(cells):
-    """On a copy: one line and one saved current fewer per bench, the product's benches as they
-    were."""
+    """On a copy: one line fewer per bench, the product's benches as they were."""
     args = (TEST_BUILD / "x.spice", "c2d_1_hold", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y",
                                                   "XN", "XK"], 1.8)
     good = margins.hold_benches(*args)
@@ -277,7 +274,7 @@ def test_the_open_keeper_patch_removes_only_the_keeper_source(cells):
     for g, b in zip(good, bad):
         assert set(g.lines) - set(b.lines) == {l for l in g.lines if l.startswith("V")
                                                and l.split()[0].endswith("_k")}
-        assert len(b.lines) == len(g.lines) - 1 and len(b.save) == len(g.save) - 1
+        assert len(b.lines) == len(g.lines) - 1 and b.save == g.save
 
 
 @pytest.mark.proves("margin.c2k_1_overwrite")
@@ -293,9 +290,17 @@ def test_c2k_1_overwrite_margin(cells, corner_name):
 
 
 def test_worst_leakage_corner():
+    """The corner of the largest |current| over its states, whichever order the corners and the
+    states come in, and whatever the current's sign."""
     P = margins.HoldPoint
-    hc = {"tt": [P("s", True, 0, 0, 0, 1e-9, None)], "ss": [P("s", True, 0, 0, 0, -2e-9, None)]}
-    assert margins.worst_leakage_corner(hc) == "ss"
+    hc = {"tt": [P("s", True, 0, 0, 0, 1e-12, None), P("t", True, 0, 0, 0, 3e-12, None)],
+          "ss": [P("s", True, 0, 0, 0, -2e-12, None), P("t", True, 0, 0, 0, 1e-13, None)]}
+    for order in (hc, dict(reversed(list(hc.items()))),
+                  {c: pts[::-1] for c, pts in hc.items()}):
+        assert margins.worst_leakage_corner(order) == "tt"
+    hc["ss"][1] = P("t", True, 0, 0, 0, -4e-12, None)
+    for order in (hc, dict(reversed(list(hc.items())))):
+        assert margins.worst_leakage_corner(order) == "ss"
 
 
 # --- command line ---------------------------------------------------------------------------

@@ -8,7 +8,9 @@ Hold (c2d_1).  Its stacks drive x only when A = B; in 10 and 01 x is held by the
 with x low) are entered with 20 ps edges and held for HOLD_WINDOW.  A copy of the extracted
 netlist brings x out and splits the keeper devices' x terminal onto their own port, joined to x
 by a 0 V source, so the keeper's current is measured: at equilibrium it is the leakage it holds
-off.  A state holds indefinitely when x, on the held side of VDD/2, is not drifting towards
+off, taken at a DC operating point of each state (hold_op_benches, at function.LEAK_OPTIONS'
+gmin), since a transient's last sample still carries nanoamperes of capacitor current where the
+node leaks picoamperes.  A state holds indefinitely when x, on the held side of VDD/2, is not drifting towards
 VDD/2 faster than DRIFT_EQ over the last HOLD_TAIL (the leakage balanced by a conducting static
 path; a node still recovering from the edges' coupling moves away from VDD/2); the droop
 is x's distance from its rail there.  Otherwise the hold time is when x crosses VDD/2 in the
@@ -34,7 +36,7 @@ import numpy as np
 
 from .. import cells as library
 from ..build import BUILD, ROOT
-from ..characterise.function import LOAD
+from ..characterise.function import LEAK_OPTIONS, LOAD
 from ..characterise.measure import crossing, delay, logic_level
 from ..characterise.models import corner
 from ..characterise.run import pex_path
@@ -96,8 +98,25 @@ def hold_benches(netlist: Path, subckt: str, ports: list[str], vdd: float):
         lines = [f"V{p}dd {p}vdd 0 {vdd}", f"V{p}a {p}a 0 {_pwl(ea, vdd)}",
                  f"V{p}b {p}b 0 {_pwl(eb, vdd)}", f"X{p}c {' '.join(nodes)} {subckt}",
                  f"C{p}y {p}y 0 {LOAD}", f"V{p}k {p}x {p}xk 0"]
-        save = [f"{p}x", f"{p}y", f"i(v{p}k)"]
+        save = [f"{p}x", f"{p}y"]
         benches.append(Bench(f"hold {state}", lines, save, hold_stop(), {netlist}))
+    return benches
+
+
+def hold_op_benches(netlist: Path, subckt: str, ports: list[str], vdd: float):
+    """Each hold state as a DC operating point: the inputs at their values in the state, x and Y
+    started on the state's side (`.nodeset`), the keeper's current through the same 0 V source."""
+    benches = []
+    for k, (state, (ea, eb, high)) in enumerate(HOLD_STATES.items()):
+        p = f"q{k}_"
+        conn = {"A": "a", "B": "b", "Y": "y", "XN": "x", "XK": "xk", "VPWR": "vdd", "VPB": "vdd"}
+        nodes = ["0" if q in ("VGND", "VNB") else f"{p}{conn[q]}" for q in ports]
+        # an input ends high after an odd number of edges
+        lines = [f"V{p}dd {p}vdd 0 {vdd}", f"V{p}a {p}a 0 {vdd * (len(ea) % 2)}",
+                 f"V{p}b {p}b 0 {vdd * (len(eb) % 2)}", f"X{p}c {' '.join(nodes)} {subckt}",
+                 f"V{p}k {p}x {p}xk 0",
+                 f".nodeset v({p}x)={vdd * high} v({p}y)={vdd * (not high)}"]
+        benches.append(Bench(f"hold op {state}", lines, [f"{p}x", f"i(v{p}k)"], 0, {netlist}))
     return benches
 
 
@@ -113,7 +132,7 @@ class HoldPoint:
     droop: float           # V from the held rail at the end of the window
     worst_droop: float     # largest distance from the rail after settling in the window
     drift: float           # V/s over the window's tail (towards the trip point > 0)
-    i_keeper: float | None  # A, at the end (the leakage the keeper holds off)
+    i_keeper: float | None  # A, at the state's DC operating point: the leakage it holds off
     lost_at: float | None  # s after entering the state; None if held
     extrapolated: bool = False
 
@@ -122,7 +141,10 @@ class HoldPoint:
         return self.lost_at is None
 
 
-def measure_hold(w, k: int, state: str, high: bool, vdd: float, t_state: float) -> HoldPoint:
+def measure_hold(w, op, k: int, state: str, high: bool, vdd: float,
+                 t_state: float) -> HoldPoint:
+    """The state's hold from the transient `w`, its keeper current from the operating point `op`
+    (a transient's last sample is no equilibrium: capacitor currents of nanoamperes remain)."""
     p = f"h{k}_"
     t, x = w["time"], w[f"{p}x"]
     rail = vdd if high else 0.0
@@ -130,7 +152,10 @@ def measure_hold(w, k: int, state: str, high: bool, vdd: float, t_state: float) 
     settle = t >= t_state + 2e-9
     tail = t >= t[-1] - HOLD_TAIL
     drift = float(np.polyfit(t[tail], dist[tail], 1)[0])
-    ik = w.get(f"i(v{p}k)")
+    ik = op.get(f"i(vq{k}_k)")
+    x_op = float(op[f"q{k}_x"][0])
+    if (x_op > vdd / 2) != high:
+        raise RuntimeError(f"{state}: the operating point left the held state (x = {x_op:.3g} V)")
     lost = crossing(t, x, vdd / 2, rising=not high, after=t_state + EDGE)
     extrap = False
     if lost is not None:
@@ -160,10 +185,12 @@ def hold(corner_name: str, cell: str = "c2d_1", build: Path = BUILD,
              f"x {si(HOLD_WINDOW, 's')}")
     benches = hold_benches(path, name, ports, vdd)
     w = run_session(corner_name, benches, [Run(hold_stop())], folder, tag="hold")[0]
+    op = run_session(corner_name, hold_op_benches(path, name, ports, vdd),
+                     [Run(0, options=LEAK_OPTIONS)], folder, tag="hold_op")[0]
     out = []
     for k, (state, (ea, eb, high)) in enumerate(HOLD_STATES.items()):
         t_state = max(ea + eb) * T_SET
-        out.append(measure_hold(w, k, state, high, vdd, t_state))
+        out.append(measure_hold(w, op, k, state, high, vdd, t_state))
     return out
 
 
@@ -308,8 +335,12 @@ def write_report(results: list[MarginResult], out: Path | None = None,
              f"({', '.join(r.corner for r in results)})", "",
              "Written by `idleringbench margins`, on the extracted netlists. Method in "
              "idleringbench/structures/margins.py. Hold: each hold state is entered with 20 ps "
-             f"edges and simulated for {si(HOLD_WINDOW, 's')}; the keeper's current is measured "
-             "through a 0 V source between the keeper devices and x. A state holds indefinitely "
+             f"edges and simulated for {si(HOLD_WINDOW, 's')}. The keeper's current is measured "
+             "through a 0 V source between the keeper devices and x, at a DC operating point of "
+             "each hold state (inputs at their values in the state, x and Y started on its side, "
+             f"gmin {LEAK_OPTIONS['gmin']:.0e} S: ngspice's default gmin carries more than "
+             "the node leaks); a transient's last sample is no equilibrium. A state holds "
+             "indefinitely "
              f"when x, on its side of VDD/2, drifts towards VDD/2 by less than "
              f"{DRIFT_EQ:.0f} uV/us over the last {si(HOLD_TAIL, 's')}: a static equilibrium "
              "in which the "
@@ -320,7 +351,7 @@ def write_report(results: list[MarginResult], out: Path | None = None,
     for r in results:
         lines += [f"## Hold at {r.corner}", "",
                   "| state | held | droop (end) | worst droop (from 2 ns in) | "
-                  "drift towards VDD/2 (last 5 ns) | keeper current (end) |",
+                  "drift towards VDD/2 (last 5 ns) | keeper current (operating point) |",
                   "|---|---|---|---|---|---|"]
         for p in r.hold:
             held = "indefinitely" if p.held else (
@@ -331,12 +362,15 @@ def write_report(results: list[MarginResult], out: Path | None = None,
         lines.append("")
     lines += ["## Leakage corners", "",
               "Keeper current (= leakage held off) and droop per corner, worst hold state:", "",
-              "| corner | worst keeper current (state) | worst droop | all states held |",
+              "| corner (models, temperature, VDD) | worst keeper current (state) | worst droop "
+              "| all states held |",
               "|---|---|---|---|"]
     for c, pts in hc.items():
         wi = max(pts, key=lambda p: abs(p.i_keeper))
         wd = max(pts, key=lambda p: p.droop)
-        lines.append(f"| {c} | {si(abs(wi.i_keeper), 'A')} ({wi.state}) | "
+        process, temp, vdd = corner(c)
+        lines.append(f"| {c} ({process}, {temp:g} C, {vdd:.2f} V) | "
+                     f"{si(abs(wi.i_keeper), 'A')} ({wi.state}) | "
                      f"{wd.droop * 1e6:.1f} uV ({wd.state}) | "
                      f"{'yes' if all(p.held for p in pts) else 'no'} |")
     lines += ["", f"Worst leakage corner (largest keeper current): **{worst_leakage_corner(hc)}**.",

@@ -159,9 +159,11 @@ reference.
 - `idleringbench/views/`: LEF, Liberty, Verilog, datasheets.
 - `referee/`: separate code that reads the Liberty files as written and compares their entries
   with ngspice runs of its own decks on the extracted netlists (the kit's models by `.lib`); of
-  the package it imports only the process runner. Today it judges `cell_leakage_power`: the mean
-  static power over the states the inputs force, found from the netlist alone (gmin 1e-15 S,
-  docs/toolchain.md, 'ngspice: gmin and leakage'), within 10 % (`tests/test_referee.py`).
+  the package it imports only the process runner. Today it judges `cell_leakage_power` (the mean
+  static power over the states the inputs force, found from the netlist alone; gmin 1e-15 S,
+  docs/toolchain.md, 'ngspice: gmin and leakage') within 10 %, and the margins report's keeper
+  currents (c2d_1's held-off leakage in each hold state, at each corner the report states)
+  within 10 % or 10 fA (`tests/test_referee.py`).
 - `idleringbench/structures/`: token ring, its pulse-density monitor (a counter of kit cells),
   delay chain, addressable array, pad buffers, mutex tau, arbiter tree (its module docstring
   states the node's protocol and why it is correct).

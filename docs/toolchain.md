@@ -185,6 +185,11 @@
   1e-15 S; 2-5x over the library). Leakage operating points run with `gmin=1e-15` and
   `abstol=1e-15` (`function.LEAK_OPTIONS`); halving gmin again moves no cell's forced-state power
   by 0.4 % (the referee checks under 1 %).
+- A transient's last sample is no equilibrium current: 20 ns after c2d_1 entered a hold state
+  the 0 V source on its keeper still carried 0.6-17 nA at tt (up to 115 nA at ff) of capacitor
+  and settling current, where the state's DC operating point gives 0.03-1.4 pA at tt and at most
+  3.8 pA at any corner. The held-off leakage is taken at an operating point (`.nodeset` on x and
+  Y for the state, gmin 1e-15 S).
 - The kit's own Liberty is no anchor for that figure within a factor of 2: ngspice 45 with the
   kit's models and the kit's netlists gives, against the kit's tt `cell_leakage_power`, 0.34x
   (maj3_1), 3.6x (inv_1), 1.4x (nand2_1), 0.97x (dlxtp_1), 0.57x (o21ai_1).

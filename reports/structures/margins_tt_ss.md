@@ -1,38 +1,38 @@
 # Margins: keeper hold of c2d_1, overwrite strength of c2k_1 (tt, ss)
 
-Written by `idleringbench margins`, on the extracted netlists. Method in idleringbench/structures/margins.py. Hold: each hold state is entered with 20 ps edges and simulated for 20 ns; the keeper's current is measured through a 0 V source between the keeper devices and x. A state holds indefinitely when x, on its side of VDD/2, drifts towards VDD/2 by less than 10 uV/us over the last 5 ns: a static equilibrium in which the conducting keeper supplies exactly the leakage. Droop = distance of x from its rail at the end.
+Written by `idleringbench margins`, on the extracted netlists. Method in idleringbench/structures/margins.py. Hold: each hold state is entered with 20 ps edges and simulated for 20 ns. The keeper's current is measured through a 0 V source between the keeper devices and x, at a DC operating point of each hold state (inputs at their values in the state, x and Y started on its side, gmin 1e-15 S: ngspice's default gmin carries more than the node leaks); a transient's last sample is no equilibrium. A state holds indefinitely when x, on its side of VDD/2, drifts towards VDD/2 by less than 10 uV/us over the last 5 ns: a static equilibrium in which the conducting keeper supplies exactly the leakage. Droop = distance of x from its rail at the end.
 
 Cells (layout: sha256 of the generated .mag, first 12 hex): `c2d_1` 82dfe59902f6, `c2k_1` 56227b9a0fca.
 
 ## Hold at tt
 
-| state | held | droop (end) | worst droop (from 2 ns in) | drift towards VDD/2 (last 5 ns) | keeper current (end) |
+| state | held | droop (end) | worst droop (from 2 ns in) | drift towards VDD/2 (last 5 ns) | keeper current (operating point) |
 |---|---|---|---|---|---|
-| A=1 B=0, x high | indefinitely | 0.0 uV | 0.00 mV | 6.51e-08 uV/us | 1.83 pA |
-| A=0 B=1, x high | indefinitely | 6.3 uV | 0.09 mV | -366 uV/us | 600 pA |
-| A=0 B=1, x low | indefinitely | 0.0 uV | 0.00 mV | -0.0978 uV/us | 722 pA |
-| A=1 B=0, x low | indefinitely | 3.7 uV | 0.06 mV | -283 uV/us | 16.9 nA |
+| A=1 B=0, x high | indefinitely | 0.0 uV | 0.00 mV | -4.15e-08 uV/us | 32.2 fA |
+| A=0 B=1, x high | indefinitely | 6.3 uV | 0.09 mV | -366 uV/us | 27.8 fA |
+| A=0 B=1, x low | indefinitely | 0.0 uV | 0.00 mV | -0.0978 uV/us | 1.44 pA |
+| A=1 B=0, x low | indefinitely | 3.7 uV | 0.06 mV | -283 uV/us | 79.8 fA |
 
 ## Hold at ss
 
-| state | held | droop (end) | worst droop (from 2 ns in) | drift towards VDD/2 (last 5 ns) | keeper current (end) |
+| state | held | droop (end) | worst droop (from 2 ns in) | drift towards VDD/2 (last 5 ns) | keeper current (operating point) |
 |---|---|---|---|---|---|
-| A=1 B=0, x high | indefinitely | 0.1 uV | 0.00 mV | -2.48e-06 uV/us | 2.12 pA |
-| A=0 B=1, x high | indefinitely | 11.6 uV | 0.17 mV | -678 uV/us | 740 pA |
-| A=0 B=1, x low | indefinitely | 0.0 uV | 0.00 mV | -0.116 uV/us | 597 pA |
-| A=1 B=0, x low | indefinitely | 9.6 uV | 0.17 mV | -714 uV/us | 2.61 nA |
+| A=1 B=0, x high | indefinitely | 0.1 uV | 0.00 mV | 1.7e-06 uV/us | 522 fA |
+| A=0 B=1, x high | indefinitely | 11.6 uV | 0.17 mV | -678 uV/us | 1.04 pA |
+| A=0 B=1, x low | indefinitely | 0.0 uV | 0.00 mV | -0.116 uV/us | 1.11 pA |
+| A=1 B=0, x low | indefinitely | 9.6 uV | 0.17 mV | -714 uV/us | 1.19 pA |
 
 ## Leakage corners
 
 Keeper current (= leakage held off) and droop per corner, worst hold state:
 
-| corner | worst keeper current (state) | worst droop | all states held |
+| corner (models, temperature, VDD) | worst keeper current (state) | worst droop | all states held |
 |---|---|---|---|
-| tt | 16.9 nA (A=1 B=0, x low) | 6.3 uV (A=0 B=1, x high) | yes |
-| ss | 2.61 nA (A=1 B=0, x low) | 11.6 uV (A=0 B=1, x high) | yes |
-| ff | 115 nA (A=1 B=0, x low) | 3.7 uV (A=0 B=1, x high) | yes |
-| sf | 57.1 nA (A=1 B=0, x low) | 6.7 uV (A=0 B=1, x high) | yes |
-| fs | 11.2 nA (A=1 B=0, x low) | 6.1 uV (A=0 B=1, x high) | yes |
+| tt (tt, 25 C, 1.80 V) | 1.44 pA (A=0 B=1, x low) | 6.3 uV (A=0 B=1, x high) | yes |
+| ss (ss, 100 C, 1.60 V) | 1.19 pA (A=1 B=0, x low) | 11.6 uV (A=0 B=1, x high) | yes |
+| ff (ff, -40 C, 1.95 V) | 3.77 pA (A=0 B=1, x low) | 3.7 uV (A=0 B=1, x high) | yes |
+| sf (sf, 25 C, 1.80 V) | 1.43 pA (A=0 B=1, x low) | 6.7 uV (A=0 B=1, x high) | yes |
+| fs (fs, 25 C, 1.80 V) | 1.77 pA (A=0 B=1, x low) | 6.1 uV (A=0 B=1, x high) | yes |
 
 Worst leakage corner (largest keeper current): **ff**.
 
