@@ -89,15 +89,20 @@ def _pwl(edges, vdd: float) -> str:
     return f"PWL({' '.join(pts)})"
 
 
+def _held_cell(p: str, subckt: str, ports: list[str]) -> list[str]:
+    """The hold copy under prefix p with the 0 V source that measures its keeper (x to XK)."""
+    conn = {"A": "a", "B": "b", "Y": "y", "XN": "x", "XK": "xk", "VPWR": "vdd", "VPB": "vdd"}
+    nodes = ["0" if q in ("VGND", "VNB") else f"{p}{conn[q]}" for q in ports]
+    return [f"X{p}c {' '.join(nodes)} {subckt}", f"V{p}k {p}x {p}xk 0"]
+
+
 def hold_benches(netlist: Path, subckt: str, ports: list[str], vdd: float):
     benches = []
     for k, (state, (ea, eb, _)) in enumerate(HOLD_STATES.items()):
         p = f"h{k}_"
-        conn = {"A": "a", "B": "b", "Y": "y", "XN": "x", "XK": "xk", "VPWR": "vdd", "VPB": "vdd"}
-        nodes = ["0" if q in ("VGND", "VNB") else f"{p}{conn[q]}" for q in ports]
         lines = [f"V{p}dd {p}vdd 0 {vdd}", f"V{p}a {p}a 0 {_pwl(ea, vdd)}",
-                 f"V{p}b {p}b 0 {_pwl(eb, vdd)}", f"X{p}c {' '.join(nodes)} {subckt}",
-                 f"C{p}y {p}y 0 {LOAD}", f"V{p}k {p}x {p}xk 0"]
+                 f"V{p}b {p}b 0 {_pwl(eb, vdd)}", *_held_cell(p, subckt, ports),
+                 f"C{p}y {p}y 0 {LOAD}"]
         save = [f"{p}x", f"{p}y"]
         benches.append(Bench(f"hold {state}", lines, save, hold_stop(), {netlist}))
     return benches
@@ -109,12 +114,9 @@ def hold_op_benches(netlist: Path, subckt: str, ports: list[str], vdd: float):
     benches = []
     for k, (state, (ea, eb, high)) in enumerate(HOLD_STATES.items()):
         p = f"q{k}_"
-        conn = {"A": "a", "B": "b", "Y": "y", "XN": "x", "XK": "xk", "VPWR": "vdd", "VPB": "vdd"}
-        nodes = ["0" if q in ("VGND", "VNB") else f"{p}{conn[q]}" for q in ports]
         # an input ends high after an odd number of edges
         lines = [f"V{p}dd {p}vdd 0 {vdd}", f"V{p}a {p}a 0 {vdd * (len(ea) % 2)}",
-                 f"V{p}b {p}b 0 {vdd * (len(eb) % 2)}", f"X{p}c {' '.join(nodes)} {subckt}",
-                 f"V{p}k {p}x {p}xk 0",
+                 f"V{p}b {p}b 0 {vdd * (len(eb) % 2)}", *_held_cell(p, subckt, ports),
                  f".nodeset v({p}x)={vdd * high} v({p}y)={vdd * (not high)}"]
         benches.append(Bench(f"hold op {state}", lines, [f"{p}x", f"i(v{p}k)"], 0, {netlist}))
     return benches
