@@ -56,7 +56,8 @@ def flatten(body: list[list[str]], mapping: dict[str, str], prefix: str) -> list
 
 
 def run(deck: list[str], folder: Path, name: str) -> tuple[dict[str, list[float]], bool]:
-    """Run a deck in batch mode: every `name = value` line it prints, in order, by name; and
+    """Run a deck in batch mode: every `name = value` it prints first on a line, in order, by
+    name (a `meas` that fails prints none); and
     whether an operating point needed gmin or source stepping (which starts the solution afresh,
     forgetting the nodesets)."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -68,7 +69,8 @@ def run(deck: list[str], folder: Path, name: str) -> tuple[dict[str, list[float]
     if p.returncode or re.search(r"^\s*Error|singular|no convergence|Fatal", log, re.M | re.I):
         raise RuntimeError(f"ngspice failed on {cir}: see {folder / (name + '.log')}")
     out: dict[str, list[float]] = {}
-    for m in re.finditer(r"^(\S+) = (\S+)$", p.stdout, re.M):
+    # `print` lines ("i(vs0) = -3.65e-12") and `meas` lines ("d0   =  1.54e-10 targ= ...")
+    for m in re.finditer(r"^(\S+)\s+=\s+(\S+)(?:\s|$)", p.stdout, re.M):
         try:
             out.setdefault(m.group(1).lower(), []).append(float(m.group(2)))
         except ValueError:

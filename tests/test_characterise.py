@@ -120,21 +120,13 @@ def timed_through(out: str, endpoints: set[str]) -> bool:
             and all(v == "MET" for _, v in got))
 
 
-def _interp(table, s, l):
-    """Bilinear interpolation in (slew, load), as an STA tool reads an NLDM table."""
-    i = max(k for k in range(len(SLEWS) - 1) if SLEWS[k] <= s)
-    j = max(k for k in range(len(LOADS) - 1) if LOADS[k] <= l)
-    fs = (s - SLEWS[i]) / (SLEWS[i + 1] - SLEWS[i])
-    fl = (l - LOADS[j]) / (LOADS[j + 1] - LOADS[j])
-    v = lambda a, b: table[(SLEWS[a], LOADS[b])].delay
-    return ((1 - fs) * (1 - fl) * v(i, j) + fs * (1 - fl) * v(i + 1, j)
-            + (1 - fs) * fl * v(i, j + 1) + fs * fl * v(i + 1, j + 1))
+RESIM_BOUND = 0.10   # the request: one arc a cell re-simulates within 10 % of its table
 
 
-@pytest.mark.proves("ci.arc_resim")
-def test_one_arc_per_cell_resimulates_within_10_percent(characterised):
-    """Off the table's grid (geometric midpoints), a fresh session lands within 10 % of the
-    interpolated table for the first arc of every cell."""
+@pytest.fixture(scope="session")
+def resim(characterised):
+    """A fresh session (off the table's grid, at geometric midpoints) of the first arc of every
+    cell: {cell: (arc, slew s, load F, delay s)}."""
     from idleringbench.characterise.arcs import arc_bench, measure_arc, MEASURE_WINDOW
     s = math.sqrt(SLEWS[1] * SLEWS[2])
     l = math.sqrt(LOADS[2] * LOADS[3])
@@ -148,10 +140,86 @@ def test_one_arc_per_cell_resimulates_within_10_percent(characterised):
         meta.append((n, arc, f"r{k}_", te))
     wave = run_session("tt", benches, [Run(max(b.stop for b in benches), {"sl": s, "ld": l})],
                        TEST_BUILD / "resim", params={"sl": s, "ld": l})[0]
-    for n, arc, pre, te in meta:
-        got = measure_arc(wave, arc, pre, te, vdd, MEASURE_WINDOW).delay
-        want = _interp(characterised["tt"][0][n].tables[arc], s, l)
-        assert abs(got - want) / want < 0.10, f"{n} {arc.pin}->{arc.out}: {got} vs {want}"
+    return {n: (arc, s, l, measure_arc(wave, arc, pre, te, vdd, MEASURE_WINDOW).delay)
+            for n, arc, pre, te in meta}
+
+
+def _table_group(text: str, cell: str, arc) -> re.Match:
+    """The delay table of an arc in a Liberty text: its values group."""
+    at = text.index(f'cell ("{cell}")')
+    at = text.index(f'pin ("{arc.out}")', at)
+    at = text.index(f'related_pin : "{arc.pin}";', at)
+    name = "cell_rise" if arc.out_rise else "cell_fall"
+    m = re.compile(name + r" \(\w+\) \{[^}]*?values \(([^)]*)\)").search(text, at)
+    assert m, (cell, arc)
+    return m
+
+
+def table_at(lib, n: str, arc, s: float, l: float) -> float:
+    """A parsed Liberty's delay table of an arc, read bilinearly on its own indices at (s, l),
+    as an STA tool reads it."""
+    cell = next(c for c in lib.get_groups("cell") if str(c.args[0]).strip('"') == n)
+    pin = next(p for p in cell.get_groups("pin") if str(p.args[0]).strip('"') == arc.out)
+    t = next(t for t in pin.get_groups("timing") if str(t["related_pin"]).strip('"') == arc.pin)
+    g = next(g for g in t.groups if g.group_name == ("cell_rise" if arc.out_rise
+                                                       else "cell_fall"))
+    i1 = [float(v) * 1e-9 for v in g.get_array("index_1")[0]]
+    i2 = [float(v) * 1e-12 for v in g.get_array("index_2")[0]]
+    vals = [[float(v) * 1e-9 for v in row] for row in g.get_array("values")]
+    i = max(k for k in range(len(i1) - 1) if i1[k] <= s)
+    j = max(k for k in range(len(i2) - 1) if i2[k] <= l)
+    fs, fl = (s - i1[i]) / (i1[i + 1] - i1[i]), (l - i2[j]) / (i2[j + 1] - i2[j])
+    return ((1 - fs) * (1 - fl) * vals[i][j] + fs * (1 - fl) * vals[i + 1][j]
+            + (1 - fs) * fl * vals[i][j + 1] + fs * fl * vals[i + 1][j + 1])
+
+
+def resim_faults(lib_path: Path, measured: dict) -> list[str]:
+    """The Liberty file as written (read with liberty-parser: a missing or unparsable file
+    raises) against the fresh runs: a line per arc whose table is more than RESIM_BOUND off."""
+    lib = parse_liberty(lib_path.read_text())
+    bad = []
+    for n, (arc, s, l, got) in measured.items():
+        want = table_at(lib, n, arc, s, l)
+        if not abs(got - want) / want < RESIM_BOUND:
+            bad.append(f"{n} {arc.pin}->{arc.out}: re-simulated {got * 1e9:.4f} ns, table "
+                       f"{want * 1e9:.4f} ns")
+    return bad
+
+
+@pytest.mark.proves("ci.arc_resim")
+def test_one_arc_per_cell_resimulates_within_10_percent(resim, characterised):
+    """Off the table's grid, a fresh session lands within 10 % of the written Liberty's table
+    (the regenerated file; the committed one equals it) for the first arc of every cell."""
+    assert resim_faults(characterised["tt"][1], resim) == []
+
+
+def test_the_resim_gate_at_its_edge(resim, characterised, tmp_path):
+    """Each cell's table scaled so that its re-simulation is 10.1 % off (the table high, then
+    low) fails for that cell alone; 9.9 % off passes; a missing or garbled file fails."""
+    text = characterised["tt"][1].read_text()
+    lib = parse_liberty(text)
+    for n, (arc, s, l, got) in resim.items():
+        m = _table_group(text, n, arc)
+        w0 = table_at(lib, n, arc, s, l)
+        for off, ok in ((0.101, False), (0.099, True)):
+            # the table high (the run off by -off of it) and low (+off): a table k times the
+            # written one reads k times its value
+            for k in (got / (w0 * (1 - off)), got / (w0 * (1 + off))):
+                vals = re.sub(r"[0-9]+\.[0-9]+", lambda v: f"{float(v.group(0)) * k:.6f}",
+                              m.group(1))
+                scaled = tmp_path / "scaled.lib"
+                scaled.write_text(text[:m.start(1)] + vals + text[m.end(1):])
+                got_faults = resim_faults(scaled, resim)
+                if ok:
+                    assert got_faults == [], (n, off, k, got_faults)
+                else:
+                    assert len(got_faults) == 1 and got_faults[0].startswith(n), (n, off, k)
+    with pytest.raises(FileNotFoundError):
+        resim_faults(tmp_path / "missing.lib", resim)
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(text[:len(text) // 2])
+    with pytest.raises(Exception):
+        resim_faults(garbled, resim)
 
 
 def test_compare_c2_1_against_maj3_with_feedback(built, tmp_path):
@@ -232,6 +300,17 @@ def test_leakage_is_static_power(characterised, corner_name):
         assert 0 < r.leakage < LEAK_MAX, f"{name}: {r.leakage}"
 
 
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_leakage_over_a_window_is_no_part_of_an_arcs_energy(characterised, corner_name):
+    """measure_arc takes no quiet level off an arc's energy: the cell's static power over the
+    longest window is under 0.1 % of the least energy of any of its table points."""
+    from idleringbench.characterise.arcs import window
+    longest = window(LOADS[-1], SLEWS[-1])
+    for name, r in characterised[corner_name][0].items():
+        least = min(abs(p.energy) for t in r.tables.values() for p in t.values())
+        assert r.leakage * longest < 1e-3 * least, (name, r.leakage, least)
+
+
 def test_leakage_check_catches_a_conducting_path(built, tmp_path):
     """Seeded fault: c2_1 with 1 Mohm from VPWR to VGND inside the cell leaks 3 uW, which the
     operating points measure and the bound refuses; the undamaged cell passes."""
@@ -255,3 +334,69 @@ def test_leakage_check_catches_a_conducting_path(built, tmp_path):
     ops = run_session("tt", [good_b, bad_b], runs, TEST_BUILD / "leak_fault", params=params)
     assert 0 < leakage(ops, "g_", vdd) < LEAK_MAX
     assert leakage(ops, "w_", vdd) > LEAK_MAX
+
+
+def test_slowest_takes_each_largest_in_either_order():
+    """A table point over an arc's conditions: each of delay, transition and energy the largest,
+    on unequal inputs in both orders (min for max would fail); a condition without a value does
+    not hide another's."""
+    from idleringbench.characterise.arcs import ArcPoint, slowest
+    a = ArcPoint(1.0e-10, 3.0e-10, 2e-14)
+    b = ArcPoint(1.2e-10, 2.0e-10, 5e-14)
+    for pts in ([a, b], [b, a]):
+        assert slowest(pts) == ArcPoint(1.2e-10, 3.0e-10, 5e-14)
+    none = ArcPoint(None, None, 1e-14)
+    assert slowest([none, a]) == ArcPoint(1.0e-10, 3.0e-10, 2e-14)
+    assert slowest([none]).delay is None
+
+
+def test_every_condition_of_a_mutex_release_is_an_arc_condition():
+    """mutex2_1's grant falls on its request's fall with the other request low and with it
+    waiting (the hand-over, where the other grant rises); a C-element's arcs occur in one state
+    each."""
+    from idleringbench.characterise.arcs import arc_conditions
+    conds = arc_conditions(library.get("mutex2_1"))
+    fall = next(v for a, v in conds.items() if (a.pin, a.out, a.out_rise) == ("R1", "G1", False))
+    assert [dict(c.state) for c in fall] == [{"R1": 1, "R2": 0}, {"R1": 1, "R2": 1}]
+    assert all(len(v) == 1 for v in arc_conditions(library.get("c2_1")).values())
+
+
+def test_an_arcs_energy_takes_off_the_charge_its_loads_took():
+    """measure_arc on made-up waves (VDD 1.8 V, 10 fF on each output, the supply delivering
+    100 uA for 1 ns: 180 fJ): the hand-over (G1 falls, G2 rises to 98 % of VDD by the window's
+    end) is 180 fJ less 10 fF x 1.8 V x 0.98 x 1.8 V, the other grant's charge; a grant that
+    rises to 98 % is 180 fJ less the charge it took plus 10 fF x VDD^2 (its energy settled); and
+    an output that falls gives nothing back."""
+    import numpy as np
+    from idleringbench.characterise.arcs import arc_conditions, measure_arc
+    vdd, load, te, win = 1.8, 1e-14, 2e-9, 5e-9
+    t = np.linspace(0, 8e-9, 16001)
+    conds = arc_conditions(library.get("mutex2_1"))
+    (release, handover) = next(v for a, v in conds.items()
+                               if (a.pin, a.out, a.out_rise) == ("R1", "G1", False))
+    (grant,) = next(v for a, v in conds.items()
+                    if (a.pin, a.out, a.out_rise) == ("R1", "G1", True))
+
+    def ramp(t0, t1, v0, v1):
+        return np.interp(t, [t0, t1], [v0, v1])
+
+    i = np.where((t >= te) & (t <= te + 1e-9), -1e-4, 0.0)
+    fall = ramp(te + 0.1e-9, te + 0.5e-9, vdd, 0.0)
+    slow = ramp(te + 0.2e-9, te + win, 0.0, 0.98 * vdd)
+    wave = {"time": t, "p_r1": ramp(te, te + 20e-12, vdd, 0.0), "p_g1": fall, "p_g2": slow,
+            "i(vp_dd)": i}
+    p = measure_arc(wave, handover, "p_", te, vdd, win, load)
+    assert p.energy == pytest.approx(180e-15 - load * vdd * 0.98 * vdd, rel=1e-3)
+    assert p.delay > 0 and p.transition > 0
+    # the other request low: nothing else rises
+    wave["p_g2"] = np.zeros_like(t)
+    assert measure_arc(wave, release, "p_", te, vdd, win, load).energy == \
+        pytest.approx(180e-15, rel=1e-3)
+    # the grant itself rising to 98 %, the other grant low throughout
+    wave = {"time": t, "p_r1": ramp(te, te + 20e-12, 0.0, vdd), "p_g1": slow,
+            "p_g2": np.zeros_like(t), "i(vp_dd)": i}
+    e = measure_arc(wave, grant, "p_", te, vdd, win, load).energy
+    assert e == pytest.approx(180e-15 - load * vdd * 0.98 * vdd + load * vdd * vdd, rel=1e-3)
+    # an output that falls in the window gives no charge back to the supply
+    wave["p_g2"] = ramp(te + 0.1e-9, te + 0.5e-9, vdd, 0.0)
+    assert measure_arc(wave, grant, "p_", te, vdd, win, load).energy == pytest.approx(e)

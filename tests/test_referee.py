@@ -12,13 +12,21 @@ Keeper current: the margins report's held-off currents (each hold state, each co
 the worst corner) against operating points of c2d_1's extracted netlist at the conditions the
 report states, within referee.keeper's tolerance, with the cases at its limits and of each term,
 and the cases of `c-keeper-leakage/case.json`; margins.hold() itself against the same points.
+
+Timing, power and pin capacitance: every delay and transition table at four grid points against
+the slowest state its arc occurs in (read from the statetable), every internal_power table against
+the most energetic state, every input's capacitance against the largest charge its source moves,
+each within 10 %; the cases just past and inside, the slowest or largest state in either order,
+and the cases of `c-mutex-release` and `c-liberty-entries` (with its damaged copies).
 """
 from __future__ import annotations
 
 import ast
+import copy
 import dataclasses
 import difflib
 import json
+import math
 import re
 from dataclasses import replace
 from pathlib import Path
@@ -27,7 +35,7 @@ import pytest
 
 from conftest import CASES, CORNERS, NAMES, TEST_BUILD
 from idleringbench.parallel import workers
-from referee import keeper
+from referee import arcs, keeper
 from referee import leakage as leak
 from referee.liberty import read
 
@@ -528,3 +536,358 @@ def test_shared_keeper_case(keeper_sims):
         assert not (old < ceiling)
     with pytest.raises(ValueError):
         keeper_bound("every state below 1e-10 A")
+
+
+# ---------------------------------------------------------------- timing tables
+MUTEX_CASE = CASES / "c-mutex-release" / "case.json"
+
+
+def grid_points(lib) -> list[tuple[float, float]]:
+    """The points simulated, read from the first table of the Liberty: its second slew at its
+    first load (where the pin capacitances are defined: PIN_POINT) and at its second, and its
+    first and last slew at its last load."""
+    t = next(e[n] for c in lib.cells.values() for e in c.timing.values() for n in e
+             if n != "timing_sense")
+    return [(t.index_1[1], t.index_2[0]), (t.index_1[1], t.index_2[1]),
+            (t.index_1[0], t.index_2[-1]), (t.index_1[-1], t.index_2[-1])]
+
+
+PIN_POINT = 0   # grid_points' index of the pin capacitance's point
+
+
+@pytest.fixture(scope="session")
+def arc_sims(built):
+    """{corner: {cell: [Measured]}}: every condition of every arc at grid_points, at the
+    operating conditions of the committed Liberty."""
+    from concurrent.futures import ThreadPoolExecutor
+    jobs = []
+    for c in CORNERS:
+        lib = read(committed(c))
+        jobs += [(c, lib, name) for name in NAMES]
+
+    def one(job):
+        c, lib, name = job
+        return c, name, arcs.simulate(lib, lib.cells[name], pex_of(name), grid_points(lib),
+                                      TEST_BUILD / "referee" / "arcs" / c)
+    out: dict = {}
+    with ThreadPoolExecutor(max_workers=workers(len(jobs))) as pool:
+        for c, name, ms in pool.map(one, jobs):
+            out.setdefault(c, {})[name] = ms
+    return out
+
+
+def judge_all(lib, sims) -> list[str]:
+    return [b for name in NAMES for b in arcs.judge(lib, lib.cells[name], sims[name])]
+
+
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_committed_timing_against_the_referee(arc_sims, corner_name):
+    """Every delay and transition table of every cell, at three points, against the slowest
+    state its arc occurs in."""
+    assert judge_all(read(committed(corner_name)), arc_sims[corner_name]) == []
+
+
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_regenerated_timing_against_the_referee(arc_sims, characterised, corner_name):
+    assert judge_all(read(characterised[corner_name][1]), arc_sims[corner_name]) == []
+
+
+def with_value(cell, out: str, pin: str, name: str, slew: float, load: float, value: float):
+    """A copy of a parsed cell whose one table point is `value` (s)."""
+    cell = copy.deepcopy(cell)
+    t = cell.timing[(out, pin)][name]
+    i = min(range(len(t.index_1)), key=lambda k: abs(t.index_1[k] - slew))
+    j = min(range(len(t.index_2)), key=lambda k: abs(t.index_2[k] - load))
+    t.values[i][j] = value
+    return cell
+
+
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_a_table_point_just_past_the_tolerance_fails_alone(arc_sims, corner_name):
+    """In every cell, each kind of table (delay and transition, rise and fall) of its first arc
+    with it, at each point simulated, set just past the tolerance of the slowest state on either
+    side fails with one line naming it; just inside passes."""
+    lib = read(committed(corner_name))
+    T = arcs.TOLERANCE
+    for name in NAMES:
+        cell, ms = lib.cells[name], arc_sims[corner_name][name]
+        for tab, rise in arcs.TABLES:
+            kind = arcs.TABLES[(tab, rise)]
+            arc = next(((m.condition.out, m.condition.pin) for m in ms
+                        if m.condition.out_rise == rise and tab in
+                        cell.timing[(m.condition.out, m.condition.pin)]), None)
+            if arc is None:
+                continue
+            for slew, load in grid_points(lib):
+                ref = max(getattr(m, kind) for m in ms if (m.condition.out, m.condition.pin) ==
+                          arc and m.condition.out_rise == rise and (m.slew, m.load) ==
+                          (slew, load))
+                for side in (+1, -1):
+                    past = with_value(cell, *arc, tab, slew, load, ref * (1 + side * 1.05 * T))
+                    got = arcs.judge(lib, past, ms)
+                    assert len(got) == 1 and tab in got[0], (name, tab, got)
+                    inside = with_value(cell, *arc, tab, slew, load, ref * (1 + side * 0.95 * T))
+                    assert arcs.judge(lib, inside, ms) == [], (name, tab)
+
+
+def test_a_missing_table_or_arc_fails(arc_sims):
+    lib = read(committed(CORNERS[0]))
+    name = "mutex2_1"
+    cell, ms = lib.cells[name], arc_sims[CORNERS[0]][name]
+    for tab in ("cell_fall", "fall_transition"):
+        gone = copy.deepcopy(cell)
+        del gone.timing[("G1", "R1")][tab]
+        assert arcs.judge(lib, gone, ms) == [f"{name} R1->G1: no {tab} table"]
+    extra = copy.deepcopy(cell)
+    extra.timing[("G1", "R2")]["cell_fall"] = extra.timing[("G1", "R1")]["cell_fall"]
+    assert arcs.judge(lib, extra, ms) == [
+        f"{name} R2->G1: a cell_fall table, and no such arc in the function"]
+    # the output already at its new level before the edge: the state was not reached
+    stuck = [dataclasses.replace(m, before=lib.voltage if m.condition.out_rise else 0.0)
+             if k == 0 else m for k, m in enumerate(ms)]
+    assert [b for b in arcs.judge(lib, cell, stuck) if "before the edge" in b]
+    silent = [dataclasses.replace(m, delay=None) if k == 0 else m for k, m in enumerate(ms)]
+    assert any("no delay" in b for b in arcs.judge(lib, cell, silent))
+
+
+def test_the_slowest_state_sets_the_table():
+    """Two states of one arc, 20 % apart, in either order: a table at the slower passes, at the
+    faster fails (min taken for max)."""
+    from referee.function import Condition
+    from referee.liberty import Cell, Library, Table
+    lib = Library("l", "tt", 25.0, 1.8, thresholds={})
+    c1 = Condition("A", "Y", False, False, (1, 0), (1,), ())
+    c2 = Condition("A", "Y", False, False, (1, 1), (1,), ("B",))
+    s, l = 1e-11, 1e-14
+
+    def cell(v):
+        t = Table([s], [l], [[v]])
+        return Cell("c", ["A", "B"], ["Y"], 0.0, timing={("Y", "A"): {
+            "timing_sense": "positive_unate", "cell_fall": t, "fall_transition": Table(
+                [s], [l], [[1e-10]])}})
+    fast = arcs.Measured(c1, s, l, 1.0e-10, 1e-10, 1.8)
+    slow = arcs.Measured(c2, s, l, 1.2e-10, 1e-10, 1.8)
+    for ms in ([fast, slow], [slow, fast]):
+        assert arcs.judge(lib, cell(1.2e-10), ms) == []
+        assert len(arcs.judge(lib, cell(1.0e-10), ms)) == 1
+
+
+def mutex_case_points(case: dict) -> dict:
+    """{corner: {(slew s, load F): {side words: s}}} from the case; ValueError on other words."""
+    out = {}
+    for c, pts in case["measured_ns"].items():
+        for words, sides in pts.items():
+            m = re.fullmatch(r"slew ([0-9.]+) load ([0-9.]+)", words)
+            if not m or set(sides) != {"R2 low", "R2 waiting"}:
+                raise ValueError(f"point not understood: {words!r} {sides}")
+            out.setdefault(c, {})[(float(m.group(1)) * 1e-9, float(m.group(2)) * 1e-12)] = {
+                k: v * 1e-9 for k, v in sides.items()}
+    return out
+
+
+def test_shared_mutex_release_case(arc_sims, characterised, tmp_path):
+    """mutex2_1's R1 -> G1 fall: the referee's two states are the case's figures (within 1 %:
+    given to 4 digits), the Liberty (committed and regenerated) is within 10 % of the slower at
+    every point of the case, and the figure the Liberty gave before (the faster state) fails."""
+    case = json.loads(MUTEX_CASE.read_text())
+    assert case["cell"] == "mutex2_1"
+    for c, pts in mutex_case_points(case).items():
+        ms = arc_sims[c]["mutex2_1"]
+        for (slew, load), sides in pts.items():
+            got = {m.condition.inputs: m.delay for m in ms
+                   if (m.condition.pin, m.condition.out, m.condition.out_rise) ==
+                   ("R1", "G1", False) and math.isclose(m.slew, slew, rel_tol=1e-6)
+                   and math.isclose(m.load, load, rel_tol=1e-6)}
+            assert got, (c, slew, load)
+            assert got[(1, 0)] == pytest.approx(sides["R2 low"], rel=0.01)
+            assert got[(1, 1)] == pytest.approx(sides["R2 waiting"], rel=0.01)
+            slow = max(sides.values())
+            for path in (committed(c), characterised[c][1]):
+                v = read(path).cells["mutex2_1"].timing[("G1", "R1")]["cell_fall"].at(slew, load)
+                assert abs(v - slow) <= 0.10 * slow, (c, slew, load, v, slow)
+    lib = read(committed("tt"))
+    old = case["committed_liberty_tt_R1_G1_cell_fall_at_slew_0.0100_load_0.0679"] * 1e-9
+    bad = with_value(lib.cells["mutex2_1"], "G1", "R1", "cell_fall", 0.01e-9, 0.0679e-12, old)
+    assert any("R1->G1 cell_fall" in b for b in arcs.judge(lib, bad, arc_sims["tt"]["mutex2_1"]))
+    with pytest.raises(ValueError):
+        mutex_case_points({"measured_ns": {"tt": {"slew 1": {"R2 low": 1, "R2 waiting": 1}}}})
+
+
+# ---------------------------------------------------------------- internal power, pin capacitance
+def judge_entries(lib, sims) -> list[str]:
+    """Every entry type the arc benches measure: delay, transition, internal power, pin
+    capacitance."""
+    pin = grid_points(lib)[PIN_POINT]
+    return [b for name in NAMES for b in (
+        arcs.judge(lib, lib.cells[name], sims[name])
+        + arcs.judge_power(lib, lib.cells[name], sims[name])
+        + arcs.judge_pin_caps(lib, lib.cells[name], sims[name], *pin))]
+
+
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_committed_power_and_pin_caps_against_the_referee(arc_sims, corner_name):
+    lib = read(committed(corner_name))
+    pin = grid_points(lib)[PIN_POINT]
+    bad = [b for name in NAMES for b in (
+        arcs.judge_power(lib, lib.cells[name], arc_sims[corner_name][name])
+        + arcs.judge_pin_caps(lib, lib.cells[name], arc_sims[corner_name][name], *pin))]
+    assert bad == []
+
+
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_regenerated_power_and_pin_caps_against_the_referee(arc_sims, characterised,
+                                                            corner_name):
+    assert judge_entries(read(characterised[corner_name][1]), arc_sims[corner_name]) == []
+
+
+def test_power_and_pin_cap_just_past_the_tolerance_fail_alone(arc_sims):
+    """In every cell: its first arc's energy at each point, and each input's capacitance, set
+    just past the tolerance on either side fails with one line; just inside passes; the most
+    energetic state and the largest charge set the figure, in either order of the states."""
+    corner_name = CORNERS[0]
+    lib = read(committed(corner_name))
+    T = arcs.TOLERANCE
+    pin = grid_points(lib)[PIN_POINT]
+    for name in NAMES:
+        cell, ms = lib.cells[name], arc_sims[corner_name][name]
+        c0 = ms[0].condition
+        tab = arcs.POWER_TABLES[c0.out_rise]
+        for slew, load in grid_points(lib):
+            same = [m for m in ms if (m.condition.out, m.condition.pin, m.condition.out_rise)
+                    == (c0.out, c0.pin, c0.out_rise) and (m.slew, m.load) == (slew, load)]
+            ref = max(m.energy for m in same)
+            for side in (+1, -1):
+                for k, ok in ((1.05, False), (0.95, True)):
+                    bad = copy.deepcopy(cell)
+                    t = bad.power[(c0.out, c0.pin)][tab]
+                    i, j = t.index_1.index(slew), t.index_2.index(load)
+                    t.values[i][j] = ref + side * k * T * abs(ref)
+                    got = arcs.judge_power(lib, bad, ms)
+                    assert (got == []) == ok and (ok or len(got) == 1), (name, got)
+            assert arcs.judge_power(lib, cell, same[::-1] + ms) == []
+        for p in cell.inputs:
+            ref = max(m.charge for m in ms if m.condition.pin == p and
+                      (m.slew, m.load) == pin) / lib.voltage
+            for side in (+1, -1):
+                for k, ok in ((1.05, False), (0.95, True)):
+                    bad = copy.deepcopy(cell)
+                    bad.pin_cap[p] = ref * (1 + side * k * T)
+                    got = arcs.judge_pin_caps(lib, bad, ms, *pin)
+                    assert (got == []) == ok and (ok or len(got) == 1), (name, p, got)
+            assert arcs.judge_pin_caps(lib, cell, ms[::-1], *pin) == []
+            gone = copy.deepcopy(cell)
+            del gone.pin_cap[p]
+            assert len(arcs.judge_pin_caps(lib, gone, ms, *pin)) == 1
+
+
+# ---------------------------------------------------------------- c-liberty-entries
+ENTRIES_CASE = CASES / "c-liberty-entries" / "case.json"
+
+
+def transitions_doubled(text: str) -> str:
+    def double(m):
+        vals = re.sub(r"[0-9]+\.[0-9]+", lambda v: f"{2 * float(v.group(0)):.6f}", m.group(2))
+        return m.group(1) + vals
+    return re.sub(r"((?:rise|fall)_transition \(\w+\) \{[^}]*?values )(\([^)]*\))", double,
+                  text)
+
+
+def pin_caps_doubled(text: str) -> str:
+    return re.sub(r"(direction : input;\n\s*capacitance : )([0-9.]+)",
+                  lambda m: f"{m.group(1)}{2 * float(m.group(2)):.6f}", text)
+
+
+def transitions_exchanged(text: str) -> str:
+    return re.sub(r"(rise|fall)_transition", lambda m: {"rise": "fall", "fall": "rise"}[
+        m.group(1)] + "_transition", text)
+
+
+def one_transition_removed(text: str, cell: str) -> str:
+    at = text.index(f'cell ("{cell}")')
+    m = re.compile(r"\n *rise_transition \(\w+\) \{[^}]*\}").search(text, at)
+    return text[:m.start()] + text[m.end():]
+
+
+def entries_damage(words: str, cell: str):
+    """A damaged copy's patch from the case's words; ValueError on other words."""
+    w = words.strip()
+    if w == "a Liberty copy with every rise_transition/fall_transition doubled must fail":
+        return transitions_doubled
+    if w == "a copy with every input pin capacitance doubled must fail":
+        return pin_caps_doubled
+    if w == "a copy with rise_transition and fall_transition exchanged must fail":
+        return transitions_exchanged
+    if w == "a copy with one cell's transition table removed must fail":
+        return lambda text: one_transition_removed(text, cell)
+    raise ValueError(f"damaged copy not understood: {words!r}")
+
+
+def entries_copies(case: dict) -> list[str]:
+    """The damaged copies the case's expectation names, one clause each."""
+    _, copies = case["expect"].split("; ", 1)
+    return copies.split("; ")
+
+
+def test_entries_case_words_read():
+    case = json.loads(ENTRIES_CASE.read_text())
+    assert len(entries_copies(case)) == 4
+    for w in entries_copies(case):
+        entries_damage(w, "c2_1")
+    for w in ("a copy with every delay doubled must fail", ""):
+        with pytest.raises(ValueError):
+            entries_damage(w, "c2_1")
+
+
+def test_the_patches_touch_only_their_entries():
+    """Each patch changes its entries and nothing else: the copy and the file are the same once
+    the entries are blanked out of both."""
+    text = committed(CORNERS[0]).read_text()
+    trans = re.compile(r"(?:rise|fall)_transition (\(\w+\) \{[^}]*\})")
+    caps = re.compile(r"(direction : input;\n\s*capacitance : )[0-9.]+")
+    for patch, blank in ((transitions_doubled, lambda t: trans.sub("T", t)),
+                         (transitions_exchanged, lambda t: trans.sub(r"T \1", t)),
+                         (pin_caps_doubled, lambda t: caps.sub(r"\1C", t))):
+        bad = patch(text)
+        assert bad != text and blank(bad) == blank(text), patch.__name__
+    gone = one_transition_removed(text, "c2_1")
+    assert gone.count("rise_transition") == text.count("rise_transition") - 1
+    assert len(text) - len(gone) < 1000
+
+
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_shared_liberty_entries_case(corner_name, characterised, arc_sims, tmp_path):
+    """c2_1 at the case's points: the referee's delays and transitions are the case's figures
+    (within 2 %), the Liberty's (committed and regenerated) within the referee's tolerance of
+    them; the Liberty's pin capacitances within 25 % of the case's held-state figures; and each
+    damaged copy the case names fails the referee's verdict on every cell."""
+    case = json.loads(ENTRIES_CASE.read_text())
+    pts = [p for p in case["points_ns_pF"] if p["corner"] == corner_name]
+    assert len(pts) == 3
+    lib = read(committed(corner_name))
+    cond = case["corners"][corner_name]
+    m = re.fullmatch(r"(-?[0-9.]+) C, ([0-9.]+) V", cond)
+    assert (lib.temperature, lib.voltage) == (float(m.group(1)), float(m.group(2)))
+    points = [(p["slew"] * 1e-9, p["load"] * 1e-12) for p in pts]
+    ms = arcs.simulate(lib, lib.cells["c2_1"], pex_of("c2_1"), points,
+                       TEST_BUILD / "referee" / "entries" / corner_name)
+    keys = {"A->Y rise delay": ("A", True, "delay", "cell_rise"),
+            "rise_transition": ("A", True, "transition", "rise_transition"),
+            "B->Y fall delay": ("B", False, "delay", "cell_fall"),
+            "fall_transition": ("B", False, "transition", "fall_transition")}
+    for p, (slew, load) in zip(pts, points):
+        for words, (pin, rise, kind, tab) in keys.items():
+            (got,) = [getattr(x, kind) for x in ms if (x.condition.pin, x.condition.out_rise,
+                      x.slew, x.load) == (pin, rise, slew, load)]
+            assert got == pytest.approx(p[words] * 1e-9, rel=0.02), (p, words, got)
+            for path in (committed(corner_name), characterised[corner_name][1]):
+                v = read(path).cells["c2_1"].timing[("Y", pin)][tab].at(slew, load)
+                assert abs(v - got) <= arcs.TOLERANCE * got, (path.name, p, words, v, got)
+    for pin, ff in case["pin_capacitance_fF_held"][corner_name].items():
+        assert lib.cells["c2_1"].pin_cap[pin] == pytest.approx(ff * 1e-15, rel=0.25), pin
+    sims = arc_sims[corner_name]
+    assert judge_entries(lib, sims) == []
+    text = committed(corner_name).read_text()
+    for words in entries_copies(case):
+        bad = tmp_path / "bad.lib"
+        bad.write_text(entries_damage(words, "c2_1")(text))
+        assert judge_entries(read(bad), sims), words

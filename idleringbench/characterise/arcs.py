@@ -105,15 +105,19 @@ def edge_time(n_setup: int) -> float:
     return T_START + n_setup * SETUP_SLOT
 
 
-def find_arcs(cell) -> list[Arc]:
-    """For every (input, output, output edge) the shortest set-up path to a state where flipping
-    that input makes that output edge; the first found (fewest flips) is the arc's condition."""
+def arc_conditions(cell) -> dict[Arc, list[Arc]]:
+    """Every state in which each arc occurs.  For every (input, output, output edge): each
+    reachable state (inputs and held outputs) in which flipping that input makes that output
+    edge, as an Arc with the shortest set-up path to it, in the order a breadth-first walk from
+    the start inputs meets them; keyed by the first (fewest flips).  A mutex's grant falls on its
+    request's fall with the other request low, and with it high and waiting (the hand-over): the
+    table must cover the slower (slowest)."""
     ins = list(cell.inputs)
     start = dict(cell.start_inputs())
     s0 = (start, cell.behaviour(start, None))
     seen = {(tuple(start.items()), tuple(s0[1].items()))}
     q = deque([(s0, ())])
-    arcs = {}
+    conds: dict[tuple, list[Arc]] = {}
     while q:
         (i, o), path = q.popleft()
         for p in ins:
@@ -122,16 +126,22 @@ def find_arcs(cell) -> list[Arc]:
             no = cell.behaviour(ni, o)
             for out in cell.outputs:
                 if no[out] != o[out]:
-                    key = (p, out, bool(no[out]))
-                    if key not in arcs:
-                        arcs[key] = start_by_ic(cell, Arc(
-                            p, out, bool(ni[p]), bool(no[out]), path, tuple(i.items()),
-                            tuple(o.items()), setup_flips(cell, path)))
+                    conds.setdefault((p, out, bool(no[out])), []).append(start_by_ic(cell, Arc(
+                        p, out, bool(ni[p]), bool(no[out]), path, tuple(i.items()),
+                        tuple(o.items()), setup_flips(cell, path))))
             k = (tuple(ni.items()), tuple(no.items()))
             if k not in seen:
                 seen.add(k)
                 q.append(((ni, no), path + (p,)))
-    return sorted(arcs.values(), key=lambda a: (a.pin, a.out, not a.out_rise))
+    out = {v[0]: v for v in conds.values()}
+    return dict(sorted(out.items(), key=lambda kv: (kv[0].pin, kv[0].out, not kv[0].out_rise)))
+
+
+def find_arcs(cell) -> list[Arc]:
+    """For every (input, output, output edge) the shortest set-up path to a state where flipping
+    that input makes that output edge; the first found (fewest flips) stands for the arc (its
+    table covers every condition: arc_conditions, slowest)."""
+    return list(arc_conditions(cell))
 
 
 def arc_bench(cell, pex: Path, arc: Arc, prefix: str, vdd: float, n_setup: int | None = None,
@@ -177,13 +187,13 @@ def arc_bench(cell, pex: Path, arc: Arc, prefix: str, vdd: float, n_setup: int |
         lines.append(f"C{prefix}{o} {prefix}{o} 0 'ld'")
     if arc.ic:
         lines.append(".ic " + " ".join(f"v({prefix}{o})={vdd * v}" for o, v in arc.ic))
-    save = [f"{prefix}{arc.pin}".lower(), f"{prefix}{arc.out}".lower(), f"i(v{prefix}dd)",
-            f"i(v{prefix}{arc.pin})".lower()]
+    save = ([f"{prefix}{arc.pin}".lower(), f"i(v{prefix}dd)", f"i(v{prefix}{arc.pin})".lower()]
+            + [f"{prefix}{o}".lower() for o in cell.outputs])
     stop = t_edge + window(LOADS[-1], SLEWS[-1])
     return Bench(f"{cell.name} {arc.pin}->{arc.out}", lines, save, stop, {pex}), t_edge
 
 
-LEAK_WINDOW = (0.3e-9, 0.05e-9)   # before the measured edge: the quiet level taken as leakage
+BEFORE = 0.05e-9   # before the measured edge: where the held output is read
 # Largest time step of an arc run.  Against a 2 ps step: docs/toolchain.md, 'ngspice: what the
 # benches cost and measure'.  (A grid of PWL breakpoints in the window only was tried: ngspice
 # cuts the step to a tenth of the interval after every breakpoint, so it cost more points than a
@@ -198,23 +208,46 @@ class ArcPoint:
     energy: float
 
 
-def measure_arc(wave, arc: Arc, prefix: str, t_edge: float, vdd: float, window: float) -> ArcPoint:
+def slowest(points: list[ArcPoint]) -> ArcPoint:
+    """One table point over the conditions an arc occurs in: the largest delay, the largest
+    transition and the largest energy (measure_arc), each on its own (an STA tool reads each table
+    alone, and none may be faster or cheaper than the arc in any state it occurs in); None only
+    where no condition gives a value."""
+    def worst(vals):
+        vals = [v for v in vals if v is not None]
+        return max(vals) if vals else None
+    return ArcPoint(worst(p.delay for p in points), worst(p.transition for p in points),
+                    max(p.energy for p in points))
+
+
+def measure_arc(wave, arc: Arc, prefix: str, t_edge: float, vdd: float, window: float,
+                load: float = 0.0) -> ArcPoint:
+    """Delay, transition and energy of one arc.  The energy is what the supply delivers from
+    just before the edge to the window's end, less VDD x the charge every output's load took
+    from it by then (load x its rise), plus load x VDD^2 when the arc's own output rises: the
+    arc's own energy per transition as if its output had settled (a slow output into a large
+    load is a few % short of VDD at the window's end, and a full load x VDD^2 taken off would
+    take energy the run never drew; another output's rise, a mutex's hand-over, belongs to that
+    output's arc).  No quiet level is taken off: these cells leak under 0.1 nW (their
+    cell_leakage_power), under 1e-3 fJ over a window, and a level read shortly after a set-up
+    edge is that edge's settling, not leakage
+    (docs/toolchain.md, 'ngspice: energy of an arc')."""
     t = wave["time"]
     vin = wave[f"{prefix}{arc.pin}".lower()]
     vout = wave[f"{prefix}{arc.out}".lower()]
     i = wave[f"i(v{prefix}dd)"]
-    before = float(vout[min(np.searchsorted(t, t_edge - LEAK_WINDOW[1]), len(t) - 1)])
+    before = float(vout[min(np.searchsorted(t, t_edge - BEFORE), len(t) - 1)])
     if logic_level(before, vdd) != (0 if arc.out_rise else 1):
         raise ArcError(f"{arc.pin}->{arc.out}: output at {before:.3f} V before the edge; "
                        f"the held state {dict(arc.outs)} was not there")
     d = delay(t, vin, vout, vdd, arc.in_rise, arc.out_rise, after=t_edge - 1e-12)
     tr = transition(t, vout, vdd, arc.out_rise, after=t_edge - 1e-12)
-    e = energy(t, i, vdd, t_edge - 10e-12, t_edge + window)
-    # leakage over the window is not switching energy: take it off with the quiet level before
-    m = (t > t_edge - LEAK_WINDOW[0]) & (t < t_edge - LEAK_WINDOW[1])
-    leak = (float(-vdd * np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0])) if m.sum() > 1
-            else 0.0)
-    return ArcPoint(d, tr, e - leak * (window + 10e-12))
+    t0, t1 = t_edge - 10e-12, t_edge + window
+    e = energy(t, i, vdd, t0, t1)
+    for o, _ in arc.outs:
+        v = wave[f"{prefix}{o}".lower()]
+        e -= load * vdd * max(0.0, float(np.interp(t1, t, v) - np.interp(t0, t, v)))
+    return ArcPoint(d, tr, e + (load * vdd * vdd if arc.out_rise else 0.0))
 
 
 def input_cap(wave, arc: Arc, prefix: str, t_edge: float, vdd: float, ramp: float) -> float:

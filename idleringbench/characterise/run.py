@@ -7,8 +7,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..structures.report import layout_digest
-from .arcs import (LOADS, ARC_TMAX, SLEWS, Arc, arc_bench, find_arcs, input_cap, window,
-                   measure_arc, setup_edges)
+from .arcs import (LOADS, ARC_TMAX, SLEWS, Arc, arc_bench, arc_conditions, input_cap, window,
+                   measure_arc, setup_edges, slowest)
 from .function import (LEAK_OPTIONS, check_function, dc_states, function_bench, leakage,
                        start_params)
 from .models import corner
@@ -24,10 +24,21 @@ class CellResult:
     name: str
     function_errors: list[str] = field(default_factory=list)
     steps: int = 0
-    tables: dict = field(default_factory=dict)   # Arc -> {(slew, load): ArcPoint}
+    tables: dict = field(default_factory=dict)   # Arc -> {(slew, load): ArcPoint}, the slowest
+    # of its conditions; Arc -> {condition Arc: {(slew, load): ArcPoint}}, each as measured
+    conditions: dict = field(default_factory=dict)
     leakage: float = 0.0                         # W, mean over dc_states (operating points)
     pin_cap: dict = field(default_factory=dict)  # input pin -> F
     layout: str = ""     # digest of the layout characterised (structures/report.py)
+
+
+def greatest_caps(pairs) -> dict[str, float]:
+    """An input pin's Liberty capacitance: the greatest over its arcs and their conditions (the
+    load a driver must be sized for), from (pin, capacitance) pairs in any order."""
+    out: dict[str, float] = {}
+    for pin, c in pairs:
+        out[pin] = max(out.get(pin, c), c)
+    return out
 
 
 def pex_path(build: Path, name: str) -> Path:
@@ -44,17 +55,18 @@ def characterise(cells, corner_name: str, build: Path, tables: bool = True,
     # parked, then the arc benches (their measured edges at one time) run per slew x load point
     # while the function benches are parked.  Parked benches add matrix size but no time steps.
     benches, fmeta, ameta = [], [], []
-    arcs = {cell.name: find_arcs(cell) if tables else [] for cell in cells}
-    n_setup = setup_edges([a for v in arcs.values() for a in v])
+    arcs = {cell.name: arc_conditions(cell) if tables else {} for cell in cells}
+    n_setup = setup_edges([c for v in arcs.values() for cs in v.values() for c in cs])
     for ci, cell in enumerate(cells):
         pex = pex_path(build, cell.name)
         fb, seq = function_bench(cell, pex, f"f{ci}_", PERIOD, vdd, park="tf")
         benches.append(fb)
         fmeta.append((cell, seq, f"f{ci}_"))
-        for ai, arc in enumerate(arcs[cell.name]):
-            ab, t_edge = arc_bench(cell, pex, arc, f"a{ci}_{ai}_", vdd, n_setup, park="ta")
+        conds = [(arc, c) for arc, cs in arcs[cell.name].items() for c in cs]
+        for ai, (arc, cond) in enumerate(conds):
+            ab, t_edge = arc_bench(cell, pex, cond, f"a{ci}_{ai}_", vdd, n_setup, park="ta")
             benches.append(ab)
-            ameta.append((cell, arc, f"a{ci}_{ai}_", t_edge))
+            ameta.append((cell, arc, cond, f"a{ci}_{ai}_", t_edge))
     fstop = max(len(seq) for _, seq, _ in fmeta) * PERIOD
     # leakage: DC operating points, round k putting every function bench in its k-th state that
     # the inputs alone determine (cells with fewer states repeat theirs; the mean is per state)
@@ -90,13 +102,20 @@ def characterise(cells, corner_name: str, build: Path, tables: bool = True,
         out[cell.name].steps = len(seq)
         out[cell.name].function_errors = check_function(cell, seq, fwave, pre, PERIOD, vdd)
         out[cell.name].leakage = leakage(ops[:len(states[cell.name])], pre, vdd)
+    charges: dict[str, list] = {}   # cell -> (pin, input capacitance) of every condition
     for k, (s, l) in enumerate(points):
         w = waves[k]
-        for cell, arc, pre, t_edge in ameta:
-            out[cell.name].tables.setdefault(arc, {})[(s, l)] = measure_arc(
-                w, arc, pre, t_edge, vdd, window(l, s) - 20e-12)
+        for cell, arc, cond, pre, t_edge in ameta:
+            out[cell.name].conditions.setdefault(arc, {}).setdefault(cond, {})[(s, l)] = \
+                measure_arc(w, cond, pre, t_edge, vdd, window(l, s) - 20e-12, l)
             if (s, l) == (SLEWS[1], LOADS[0]):
-                caps = out[cell.name].pin_cap
-                c = input_cap(w, arc, pre, t_edge, vdd, s / 0.8)
-                caps[arc.pin] = max(caps.get(arc.pin, 0.0), c)
+                charges.setdefault(cell.name, []).append(
+                    (arc.pin, input_cap(w, cond, pre, t_edge, vdd, s / 0.8)))
+    for name, pairs in charges.items():
+        out[name].pin_cap = greatest_caps(pairs)
+    for cell in cells:
+        r = out[cell.name]
+        for arc, conds in r.conditions.items():
+            r.tables[arc] = {(s, l): slowest([t[(s, l)] for t in conds.values()])
+                             for s, l in points}
     return out

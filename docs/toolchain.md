@@ -240,6 +240,30 @@
 - A kit flip-flop is expensive to simulate: a 9-stage mpstage_1 ring took 1.4 ms a time step
   (TMAX 10 ps); with three 3-bit counters beside it (15 `dfrtp_1`, 9 `xor2_1`, 6 `and2_1`) 8 ms.
 
+- An arc's delay depends on the state it occurs in, not only on its pins: mutex2_1's G1 falls
+  0.331 ns after R1 with R2 low and 0.378 ns with R2 high and waiting (tt, 10 ps slew, 68 fF;
+  its fall transition 0.42 against 0.52 ns), as the latch hands the grant over. The tables take
+  every condition (`arcs.arc_conditions`) and keep the slowest (`arcs.slowest`); in the hand-over
+  the other grant's load charge (68 fF x VDD^2, 0.22 pJ at tt) belongs to that grant's arc, not
+  to the release's energy ('ngspice: energy of an arc').
+- `meas tran NAME trig v(a) val=.. rise=1 td=.. targ v(y) val=.. fall=1 td=..` in a control
+  block prints `NAME = <value> targ= .. trig= ..` (a measurement that fails prints an error line
+  and no value); `meas tran NAME find v(y) at=..` prints `NAME = <value>`.
+
+## ngspice: energy of an arc
+
+- An output into 68 fF at ss is not at VDD when a 5-6 ns window ends: c2r_1's Y (10-90 % 3.1 ns)
+  stands at 1.576 of 1.60 V, tog_1's Y0 (3.2 ns) further off. Taking a full load x VDD^2 off the
+  supply's energy then takes what the run never drew (2.6 fJ for c2r_1 against 7-10 fJ of
+  internal energy). `arcs.measure_arc` takes off VDD x the charge each output's load took in the
+  window (load x its rise), and adds load x VDD^2 back for the arc's own rising output; an other
+  output's rise (a mutex's hand-over) is that output's arc's.
+- A supply level read just before the edge is no leakage when a set-up edge came 1 ns earlier:
+  c2r_1 at ss after B falls (A high, Y held high) still drew 226 nA there, and that level over
+  the window took 2.1 fJ off an arc of 18.5 fJ. These cells leak under 0.1 nW (under 1e-3 fJ
+  over a window), so no quiet level is taken off; the referee's set-up edges are 8 ns apart and
+  it takes none off either.
+
 ## ORFS with our cells
 
 - A design config whose `SYNTH_NETLIST_FILES` names a structural netlist skips Yosys, so our
