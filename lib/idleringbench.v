@@ -33,7 +33,7 @@ module ac2m_1 (A, B, Y
 `endif
   ac2m_1__Y_udp u_Y (Y, A, B);
   specify
-    (A => Y) = (0.120, 0.184);
+    (A => Y) = (0.122, 0.184);
     (B => Y) = (0.159, 0.159);
   endspecify
 endmodule
@@ -447,7 +447,7 @@ module mutex2_1 (R1, R2, G1, G2
     (R1 => G1) = (0.154, 0.126);
     (R1 => G2) = (0.264, 0.264);
     (R2 => G1) = (0.264, 0.264);
-    (R2 => G2) = (0.157, 0.127);
+    (R2 => G2) = (0.157, 0.128);
   endspecify
 endmodule
 

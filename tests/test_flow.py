@@ -24,7 +24,7 @@ BLOCKS_DIR = TEST_BUILD / "blocks"
 
 # ---------------------------------------------------------------- netlists
 def test_ring_netlist_is_a_token_ring_with_a_divider():
-    b = ring_block(stages=5)
+    b = ring_block(stages=5, period_ns=2.0, chain_ns=4.0)
     st = {i.name: i.pins for i in b.insts if i.cell == "mpstage_1"}
     assert len(st) == 5
     for k in range(5):

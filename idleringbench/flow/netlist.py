@@ -2,6 +2,7 @@
 rebuild or drop state-holding cells it cannot map, so ORFS takes these netlists as they are)."""
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 from .. import cells as library
@@ -61,7 +62,42 @@ def pins_of(cell: str) -> tuple[tuple[str, ...], tuple[str, ...]]:
     return tuple(c.inputs), tuple(c.outputs)
 
 
-def ring_block(stages: int = RING_STAGES, period_ns: float = 10.0) -> Block:
+RING_CORNER = "tt"   # the blocks are built and timed at tt (flow/orfs.py: the tt Liberty)
+
+
+def ring_periods(stages: int, corner_name: str = RING_CORNER) -> dict[int, float]:
+    """Tokens -> period (ns) of each ring of `stages` that oscillates, from the committed sweep
+    report of that ring at that corner (structures/ring.py)."""
+    import json
+    from ..build import ROOT
+    path = ROOT / "reports" / "structures" / f"ring_{stages}_sweep_{corner_name}.json"
+    if not path.exists():
+        raise FileNotFoundError(f"no ring sweep report {path.name}: run `idleringbench ring "
+                                f"--stages {stages} --sweep --corner {corner_name}`")
+    periods = {r["tokens"]: r["period"] * 1e9 for r in json.loads(path.read_text())["rings"]
+               if r.get("period")}
+    if not periods:
+        raise ValueError(f"{path.name}: no ring period")
+    return periods
+
+
+def fastest_ring_period(stages: int, corner_name: str = RING_CORNER) -> float:
+    """The shortest period (ns) over every token count: the fastest clock the ring block's
+    divider and counter can see, so its timing is judged against that."""
+    return min(ring_periods(stages, corner_name).values())
+
+
+def lone_token_round(stages: int, corner_name: str = RING_CORNER) -> float:
+    """The period (ns) of the ring with one token: a lone token's trip round all `stages` (it
+    meets no other token, so each stage adds its forward latency alone, the report's df)."""
+    periods = ring_periods(stages, corner_name)
+    if 1 not in periods:
+        raise ValueError(f"ring of {stages}: no one-token period in the sweep report")
+    return periods[1]
+
+
+def ring_block(stages: int = RING_STAGES, period_ns: float | None = None,
+               chain_ns: float | None = None) -> Block:
     """A token ring of mpstage_1 (A = previous stage's Y, B = next stage's Y), a kit flip-flop
     dividing the ring output by two, and the pulse-density monitor (structures/monitor.py: a gate
     synchroniser and a synchronous counter of kit cells) counting the divided output while the
@@ -71,6 +107,11 @@ def ring_block(stages: int = RING_STAGES, period_ns: float = 10.0) -> Block:
     from ..structures.monitor import COUNT_BITS as bits, counter_cells
     if stages < 3:
         raise ValueError(f"a token ring needs at least 3 stages, not {stages}")
+    if period_ns is None:
+        # to 0.1 ps, rounded down: a clock no slower than the ring
+        period_ns = math.floor(fastest_ring_period(stages) * 1e4) / 1e4
+    if chain_ns is None:
+        chain_ns = math.floor(lone_token_round(stages) * 1e4) / 1e4
     b = Block("irb_ring", inputs=["gate", "rst_n"],
               outputs=["div"] + [f"cnt_q{k}" for k in range(bits)])
     y = [f"ring_y{k}" for k in range(stages)]
@@ -86,12 +127,14 @@ def ring_block(stages: int = RING_STAGES, period_ns: float = 10.0) -> Block:
     # Y(k) -> A(k+1) -> Y(k+1) -> B(k) -> Y(k)) and stage0's A->Y (the forward ring). What remains
     # is the forward chain stage0/Y -> stage1 .. stage{n-1}/Y, bounded by a max delay so that
     # OpenSTA times our cells' A->Y arcs (OpenSTA warns that an internal pin is not a start point,
-    # then times it as an internal path start point).
+    # then times it as an internal path start point).  The bound is the simulated ring's own: a
+    # token crosses these n-1 stages within a lone token's round of all n (chain_ns); the clock
+    # period is no bound on it (with T tokens a token's round takes T periods).
     last = f"stage{stages - 1}"
     b.sdc = [f"create_clock -name ring_clk -period {period_ns} [get_pins clkbuf/X]",
              "set_disable_timing -from B -to Y [get_cells stage*]",
              "set_disable_timing -from A -to Y [get_cells stage0]",
-             f"set_max_delay {period_ns} -from [get_pins stage0/Y] -to [get_pins {last}/Y]",
+             f"set_max_delay {chain_ns} -from [get_pins stage0/Y] -to [get_pins {last}/Y]",
              f"set_output_delay {period_ns / 5:.3f} -clock ring_clk [get_ports div]",
              # the monitor counts on the divided output: a clock of its own, ring_clk / 2, from
              # the clock-source pin (a -source inside the loop can hang check_setup:

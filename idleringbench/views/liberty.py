@@ -5,6 +5,7 @@ State-holding cells are written with a `statetable` derived from the cell's beha
 from __future__ import annotations
 
 import itertools
+import math
 import os
 from pathlib import Path
 
@@ -56,6 +57,40 @@ def statetable(cell) -> list[str]:
             f'      table : "{body}";', "    }"], dict(zip(outs, states))
 
 
+# The library's max_transition, the kit's hd libraries' own (default_max_transition 1.5 ns in
+# sky130_fd_sc_hd's tt and ss Liberty files).
+MAX_TRANSITION = 1.5e-9
+
+
+def max_capacitance(res, out: str, limit: float = MAX_TRANSITION) -> float:
+    """The largest load (F) at which no transition into `out`, from any of its arcs at any input
+    slew of the grid, exceeds `limit`: each table row read linear in the load between grid
+    loads, as an STA tool reads it; the grid's last load where every row stays under the limit
+    there.  So a tool that keeps a net under max_capacitance keeps its transition under
+    max_transition (the kit sets its outputs' max_capacitance the same way)."""
+    best = LOADS[-1]
+    for arc, table in res.tables.items():
+        if arc.out != out:
+            continue
+        for s in SLEWS:
+            row = [table[(s, l)].transition for l in LOADS]
+            for j in range(len(LOADS)):
+                if row[j] <= limit:
+                    continue
+                if j == 0:
+                    raise ValueError(f"{arc.pin}->{out}: transition {row[0]:.3g} s above "
+                                     f"{limit:.3g} s at the least load")
+                x0, x1, y0, y1 = LOADS[j - 1], LOADS[j], row[j - 1], row[j]
+                best = min(best, x0 + (x1 - x0) * (limit - y0) / (y1 - y0))
+                break
+    return best
+
+
+def _floor(x: float) -> str:
+    """x to the file's 6 decimals, rounded down (a limit must not round past itself)."""
+    return f"{math.floor(x * 1e6) / 1e6:.6f}"
+
+
 def write_liberty(cells, results, corner_name: str, path: Path) -> Path:
     process, temp, vdd = corner(corner_name)
     w, h = site_size()
@@ -75,7 +110,7 @@ def write_liberty(cells, results, corner_name: str, path: Path) -> Path:
          "  slew_lower_threshold_pct_rise : 10; slew_upper_threshold_pct_rise : 90;",
          "  slew_lower_threshold_pct_fall : 10; slew_upper_threshold_pct_fall : 90;",
          "  slew_derate_from_library : 1.0;",
-         "  default_max_transition : 1.5;",
+         f"  default_max_transition : {_fmt(MAX_TRANSITION * 1e9)};",
          "  lu_table_template (nldm_5x5) {",
          "    variable_1 : input_net_transition;",
          "    variable_2 : total_output_net_capacitance;",
@@ -119,7 +154,7 @@ def _cell(cell, res, corner_name, w, h, vdd) -> list[str]:
     for o in cell.outputs:
         L += [f'    pin ("{o}") {{', "      direction : output;",
               f'      state_function : "{state_of[o]}";',
-              f"      max_capacitance : {_fmt(max(LOADS) * 1e12)};",
+              f"      max_capacitance : {_floor(max_capacitance(res, o) * 1e12)};",
               '      related_power_pin : "VPWR"; related_ground_pin : "VGND";']
         arcs = [a for a in res.tables if a.out == o]
         for p in sorted({a.pin for a in arcs}):

@@ -105,7 +105,19 @@ for another folder); `make reports` is the only command that writes the committe
 ## What is committed
 
 - `lib/idleringbench__tt.lib`, `lib/idleringbench__ss.lib`, `lib/idleringbench.lef`,
-  `lib/idleringbench.v` (UDP + specify), `reports/datasheets/<cell>.md`;
+  `lib/idleringbench.v` (UDP + specify), `reports/datasheets/<cell>.md`. Each table of an arc is
+  the slowest (and most energetic) of the states the arc occurs in; each output's
+  `max_capacitance` is the load at which its worst transition reaches the library's
+  `max_transition` (1.5 ns, the kit's), or the tables' last load, 0.0679 pF, where it never does
+  (`tests/test_limits.py`, `referee/limits.py`). The blocks' SDC is checked against these limits
+  and the kit's; the ring block's clock is the fastest ring of the committed tt sweep report
+  (1.8165 ns, two tokens), and its forward chain's max delay (the path that makes OpenSTA time
+  the stages) a lone token's round, the one-token ring's period (3.663 ns), since with T tokens
+  a token's round takes T periods; the every and arbiter blocks' 10 ns virtual clock bounds their
+  combinational paths only: the request states no clock for them. The routed blocks' parasitics
+  come from the platform's one RC extraction rule set (nominal) and are timed with the tt
+  Liberty files only, ours and the kit's; the platform has no slow RC corner, so no block is
+  timed at ss;
 - `reports/widths.md` (sites against the kit's maj3_1 and dlxtp_1, and why a target is missed),
   `reports/compare.md` (area, delay, energy against the kit's cells), `reports/faults.md`,
   `reports/originality.md`, `reports/structures/` (written by `make reports` only).
@@ -161,9 +173,16 @@ reference.
   with ngspice runs of its own decks on the extracted netlists (the kit's models by `.lib`); of
   the package it imports only the process runner. Today it judges `cell_leakage_power` (the mean
   static power over the states the inputs force, found from the netlist alone; gmin 1e-15 S,
-  docs/toolchain.md, 'ngspice: gmin and leakage') within 10 %, and the margins report's keeper
-  currents (c2d_1's held-off leakage in each hold state, at each corner the report states)
-  within 10 % or 10 fA (`tests/test_referee.py`).
+  docs/toolchain.md, 'ngspice: gmin and leakage') within 10 %; every delay and transition table
+  at three points of its grid, against the slowest of the states its arc occurs in (read from
+  the Liberty's statetable: a mutex's grant release with the other request low and waiting),
+  within 10 %; the internal power of each arc (rise_power/fall_power: the energy drawn from the
+  supply, less VDD x the charge each output's load took, load x its rise) at the same points,
+  against the most energetic state, and each input pin's capacitance (the greatest over its
+  arcs) within 10 %; each output's `max_capacitance` against its own transition tables
+  (`referee/limits.py`); and the margins report's keeper currents (c2d_1's held-off leakage in
+  each hold state, at each corner the report states) within 10 % or 10 fA
+  (`tests/test_referee.py`, `tests/test_limits.py`).
 - `idleringbench/structures/`: token ring, its pulse-density monitor (a counter of kit cells),
   delay chain, addressable array, pad buffers, mutex tau, arbiter tree (its module docstring
   states the node's protocol and why it is correct).

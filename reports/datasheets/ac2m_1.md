@@ -21,7 +21,7 @@ Next outputs for each input combination; `hold`: the output keeps its value.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 2.38 |
+| A | input | 2.39 |
 | B | input | 1.97 |
 | Y | output | - |
 | VPWR, VGND | supply (met1 rails) | - |
@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 166 | 211 | 188 | 203 | 113 | 48.1 | 22.9 |
+| tt | A→Y | 168 | 211 | 189 | 203 | 113 | 48.1 | 22.9 |
 | tt | B→Y | - | 185 | - | - | 113 | - | 20.6 |
-| ss | A→Y | 236 | 316 | 276 | 279 | 172 | 38.5 | 18.3 |
+| ss | A→Y | 240 | 316 | 278 | 279 | 172 | 38.5 | 18.3 |
 | ss | B→Y | - | 279 | - | - | 173 | - | 16.5 |
 
 Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 3.9 pW, ss 10.9 pW

@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 189 | 160 | 175 | 213 | 93 | 44.0 | 28.2 |
+| tt | A→Y | 189 | 162 | 176 | 213 | 101 | 44.0 | 28.2 |
 | tt | B→Y | 180 | - | - | 213 | - | 44.0 | - |
-| ss | A→Y | 284 | 230 | 257 | 296 | 142 | 35.1 | 22.6 |
+| ss | A→Y | 284 | 236 | 260 | 296 | 155 | 35.1 | 22.6 |
 | ss | B→Y | 268 | - | - | 296 | - | 35.0 | - |
 
 Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 3.7 pW, ss 11.7 pW

@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 203 | 285 | 244 | 200 | 123 | 42.4 | 21.7 |
+| tt | A→Y | 203 | 285 | 244 | 200 | 123 | 42.4 | 21.8 |
 | tt | B→Y | 208 | 286 | 247 | 200 | 123 | 43.7 | 22.4 |
-| ss | A→Y | 321 | 430 | 375 | 281 | 187 | 33.6 | 16.9 |
-| ss | B→Y | 328 | 437 | 382 | 281 | 187 | 34.7 | 17.6 |
+| ss | A→Y | 321 | 430 | 375 | 281 | 187 | 33.7 | 16.9 |
+| ss | B→Y | 328 | 437 | 382 | 281 | 187 | 34.6 | 17.6 |
 
 Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 4.8 pW, ss 8.0 pW

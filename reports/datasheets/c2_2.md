@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 163 | 262 | 212 | 118 | 90 | 48.5 | 35.6 |
+| tt | A→Y | 163 | 262 | 212 | 118 | 90 | 48.6 | 35.7 |
 | tt | B→Y | 164 | 254 | 209 | 118 | 90 | 50.4 | 34.9 |
-| ss | A→Y | 254 | 391 | 323 | 168 | 133 | 38.7 | 28.2 |
+| ss | A→Y | 254 | 391 | 323 | 168 | 133 | 38.9 | 28.4 |
 | ss | B→Y | 255 | 382 | 319 | 168 | 133 | 40.2 | 27.8 |
 
 Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 5.6 pW, ss 11.0 pW

@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 174 | 325 | 249 | 87 | 99 | 60.6 | 46.1 |
+| tt | A→Y | 174 | 325 | 249 | 87 | 99 | 60.7 | 46.2 |
 | tt | B→Y | 180 | 331 | 255 | 87 | 99 | 62.4 | 46.9 |
-| ss | A→Y | 279 | 489 | 384 | 130 | 144 | 48.5 | 36.3 |
-| ss | B→Y | 287 | 500 | 393 | 130 | 144 | 50.0 | 37.1 |
+| ss | A→Y | 279 | 489 | 384 | 130 | 144 | 48.6 | 36.4 |
+| ss | B→Y | 287 | 500 | 393 | 130 | 144 | 49.9 | 37.1 |
 
 Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 8.6 pW, ss 19.1 pW

@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 252 | 282 | 267 | 225 | 121 | 54.7 | 21.2 |
+| tt | A→Y | 252 | 282 | 267 | 225 | 121 | 54.8 | 21.3 |
 | tt | B→Y | 252 | 274 | 263 | 225 | 121 | 55.5 | 20.9 |
-| ss | A→Y | 429 | 427 | 428 | 323 | 184 | 44.2 | 16.6 |
+| ss | A→Y | 429 | 427 | 428 | 323 | 184 | 44.3 | 16.7 |
 | ss | B→Y | 426 | 415 | 421 | 323 | 184 | 44.8 | 16.5 |
 
 Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 4.8 pW, ss 8.0 pW

@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 234 | 372 | 303 | 310 | 199 | 59.2 | 48.8 |
-| tt | B→Y | 238 | 371 | 305 | 310 | 199 | 61.5 | 48.6 |
-| ss | A→Y | 345 | 503 | 424 | 433 | 289 | 47.1 | 35.7 |
-| ss | B→Y | 351 | 504 | 427 | 433 | 289 | 48.8 | 35.7 |
+| tt | A→Y | 234 | 372 | 303 | 310 | 199 | 58.9 | 48.9 |
+| tt | B→Y | 238 | 371 | 305 | 310 | 199 | 61.0 | 48.6 |
+| ss | A→Y | 345 | 503 | 424 | 433 | 289 | 46.7 | 35.8 |
+| ss | B→Y | 351 | 504 | 427 | 433 | 289 | 48.3 | 35.6 |
 
 Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 3.8 pW, ss 10.9 pW

@@ -27,7 +27,7 @@ Next outputs for each input combination; `hold`: the output keeps its value.
 |---|---|---|
 | A | input | 2.74 |
 | B | input | 3.02 |
-| R | input | 1.87 |
+| R | input | 1.88 |
 | Y | output | - |
 | VPWR, VGND | supply (met1 rails) | - |
 | VPB, VNB | n-well, p-well (body) | - |
@@ -52,11 +52,11 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 314 | 289 | 301 | 404 | 126 | 43.1 | 23.1 |
+| tt | A→Y | 314 | 289 | 301 | 404 | 126 | 43.1 | 23.2 |
 | tt | B→Y | 317 | 288 | 303 | 404 | 126 | 44.4 | 23.4 |
-| tt | R→Y | 237 | 93 | 165 | 403 | 128 | 43.8 | 3.5 |
-| ss | A→Y | 485 | 437 | 461 | 576 | 191 | 34.1 | 18.0 |
+| tt | R→Y | 237 | 93 | 165 | 403 | 130 | 43.8 | 15.5 |
+| ss | A→Y | 485 | 437 | 461 | 576 | 191 | 34.2 | 18.1 |
 | ss | B→Y | 488 | 439 | 464 | 576 | 192 | 35.1 | 18.4 |
-| ss | R→Y | 340 | 174 | 257 | 573 | 259 | 34.6 | 3.0 |
+| ss | R→Y | 340 | 174 | 257 | 573 | 262 | 34.6 | 12.7 |
 
 Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 3.5 pW, ss 7.3 pW

@@ -27,7 +27,7 @@ Next outputs for each input combination; `hold`: the output keeps its value.
 |---|---|---|
 | A | input | 3.07 |
 | B | input | 3.43 |
-| S | input | 1.90 |
+| S | input | 1.94 |
 | Y | output | - |
 | VPWR, VGND | supply (met1 rails) | - |
 | VPB, VNB | n-well, p-well (body) | - |
@@ -53,10 +53,10 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
 | tt | A→Y | 223 | 327 | 275 | 207 | 139 | 42.4 | 27.2 |
-| tt | B→Y | 231 | 312 | 271 | 207 | 139 | 44.1 | 26.9 |
+| tt | B→Y | 231 | 312 | 271 | 207 | 139 | 43.9 | 26.9 |
 | tt | S→Y | 200 | 376 | 288 | 204 | 139 | 50.7 | 29.7 |
-| ss | A→Y | 356 | 496 | 426 | 293 | 210 | 33.7 | 21.3 |
-| ss | B→Y | 370 | 475 | 422 | 293 | 210 | 35.2 | 21.3 |
+| ss | A→Y | 356 | 496 | 426 | 293 | 210 | 33.6 | 21.3 |
+| ss | B→Y | 370 | 475 | 422 | 293 | 210 | 34.8 | 21.3 |
 | ss | S→Y | 332 | 569 | 451 | 288 | 210 | 40.2 | 23.3 |
 
 Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 5.4 pW, ss 12.2 pW

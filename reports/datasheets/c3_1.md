@@ -52,11 +52,11 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 211 | 328 | 269 | 200 | 129 | 42.1 | 25.6 |
-| tt | B→Y | 212 | 338 | 275 | 201 | 130 | 43.0 | 26.4 |
-| tt | C→Y | 211 | 308 | 260 | 200 | 129 | 44.2 | 24.2 |
-| ss | A→Y | 328 | 491 | 409 | 282 | 196 | 33.4 | 19.8 |
-| ss | B→Y | 329 | 504 | 416 | 283 | 197 | 33.8 | 20.4 |
-| ss | C→Y | 327 | 469 | 398 | 282 | 196 | 35.3 | 19.2 |
+| tt | A→Y | 211 | 328 | 269 | 200 | 129 | 42.4 | 25.9 |
+| tt | B→Y | 212 | 338 | 275 | 201 | 130 | 43.1 | 26.5 |
+| tt | C→Y | 211 | 308 | 260 | 200 | 129 | 44.0 | 24.2 |
+| ss | A→Y | 328 | 491 | 409 | 282 | 196 | 33.7 | 20.2 |
+| ss | B→Y | 329 | 504 | 416 | 283 | 197 | 34.0 | 20.6 |
+| ss | C→Y | 327 | 469 | 398 | 282 | 196 | 35.0 | 19.2 |
 
 Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 4.8 pW, ss 10.5 pW

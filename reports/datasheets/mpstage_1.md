@@ -47,9 +47,9 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A→Y | 245 | 391 | 318 | 317 | 205 | 62.9 | 50.0 |
-| tt | B→Y | 346 | 423 | 384 | 317 | 205 | 76.4 | 50.2 |
-| ss | A→Y | 365 | 532 | 449 | 443 | 297 | 50.0 | 36.5 |
-| ss | B→Y | 519 | 589 | 554 | 443 | 297 | 60.7 | 37.1 |
+| tt | A→Y | 245 | 391 | 318 | 317 | 205 | 62.4 | 50.1 |
+| tt | B→Y | 346 | 423 | 384 | 317 | 205 | 75.8 | 50.2 |
+| ss | A→Y | 365 | 532 | 449 | 443 | 297 | 49.5 | 36.7 |
+| ss | B→Y | 519 | 589 | 554 | 443 | 297 | 60.0 | 36.9 |
 
 Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 5.4 pW, ss 13.1 pW

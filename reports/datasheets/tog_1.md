@@ -48,13 +48,13 @@ At input slew 53.1 ps (10-90 %) and load 9.5 fF. Energy: drawn from VDD over the
 
 | corner | arc | tpLH ps | tpHL ps | tp ps | tr ps | tf ps | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | R→Y0 | 279 | 107 | 193 | 491 | 158 | 48.3 | 7.4 |
+| tt | R→Y0 | 279 | 107 | 193 | 491 | 160 | 48.7 | 38.3 |
 | tt | R→Y1 | - | 484 | - | - | 140 | - | 38.3 |
 | tt | T→Y0 | 372 | 313 | 343 | 491 | 141 | 53.1 | 20.1 |
 | tt | T→Y1 | 337 | 326 | 332 | 217 | 139 | 70.2 | 38.3 |
-| ss | R→Y0 | 398 | 172 | 285 | 699 | 268 | 37.8 | 6.1 |
+| ss | R→Y0 | 398 | 172 | 285 | 699 | 272 | 38.5 | 30.8 |
 | ss | R→Y1 | - | 772 | - | - | 211 | - | 30.8 |
-| ss | T→Y0 | 573 | 490 | 532 | 700 | 216 | 42.1 | 16.2 |
+| ss | T→Y0 | 573 | 490 | 532 | 700 | 216 | 42.3 | 16.2 |
 | ss | T→Y1 | 530 | 503 | 516 | 306 | 210 | 55.6 | 30.7 |
 
 Leakage (DC operating points, mean over the input vectors that alone determine the outputs): tt 5.6 pW, ss 15.1 pW
