@@ -21,7 +21,7 @@ from ..layout.geometry import Rect
 from .. import parallel
 from ..request import REQUEST, fault_key
 from ..rundir import run_folder
-from ..tech import KLAYOUT_DRC, RULES as R
+from ..tech import KLAYOUT_DRC, RULES as R, to_um, um
 
 
 @dataclass
@@ -37,8 +37,9 @@ def _copy(mag):
     return m
 
 
-def spacing_cut(cell, mag):
-    """Bring two li1 shapes to 0.10 um apart (li.3 asks 0.17): the closest legal facing pair."""
+def spacing_cut(cell, mag, space: int = um(0.10)):
+    """Bring two li1 shapes to `space` apart (0.10 um; li.3 asks 0.17): the closest legal facing
+    pair."""
     m = _copy(mag)
     li = m.shapes["locali"]
     best = None
@@ -61,8 +62,10 @@ def spacing_cut(cell, mag):
         raise RuntimeError(f"{cell.name}: no facing li1 pair to cut")
     _, a, b = best
     y0, y1 = max(a.y0, b.y0), min(a.y1, b.y1)
-    li.append(Rect(a.x1, y0, b.x0 - 20, y1))     # 20 units = 0.10 um short of b
-    return m, Fault("spacing_cut", "drc", f"li1 widened to 0.10 um from its neighbour at y={y0}")
+    li.append(Rect(a.x1, y0, b.x0 - space, y1))
+    # 5 nm units: an even count is a whole hundredth of a um
+    shown = f"{to_um(space):.2f}" if space % 2 == 0 else f"{to_um(space):.3f}"
+    return m, Fault("spacing_cut", "drc", f"li1 widened to {shown} um from its neighbour at y={y0}")
 
 
 def contact_removed(cell, mag, net=None):
