@@ -318,6 +318,11 @@ def test_sta_ring_loops_cut_in_sdc(tt_lib, tmp_path):
     nogen = [l for l in b.sdc if not l.startswith("create_generated_clock")]
     assert f"{KIT}dfrtp_1" not in sta_block(b.name, v, nogen, tt_lib, None, tmp_path / "nogen",
                                             b.chain).through
+    # the chain's max delay is a gate: 1 % under the chain as timed it fails, 1 % over it passes
+    for f, ok in ((0.99, False), (1.01, True)):
+        c = ring_block(chain_ns=round(r.chain_delay * f, 4))
+        assert sta_block(c.name, v, c.sdc, tt_lib, None, tmp_path / f"chain{f}",
+                         c.chain).ok == ok, (f, r.chain_delay)
     sdc = [l for l in b.sdc if "[get_cells stage0]" not in l]
     bad = sta_block(b.name, v, sdc, tt_lib, None, tmp_path / "fault", b.chain)
     assert len(bad.open_loops) == 1 and not bad.ok
