@@ -34,8 +34,8 @@ characterises the extracted cells at tt and ss and compares the regenerated Libe
 Verilog with the committed ones, simulates the test structures, and places and routes the two
 OpenROAD blocks with signoff. It prints the wall time of each test file. On a 2-core machine
 (`taskset -c 0,1 bash .ci/run` on a clean clone; `.ci/run` gives itself an empty HOME) it took
-42 minutes on 2026-12-17 in the slowest of three runs on one machine (38 and 24 in the others; 708
-tests, none skipped), the characterisation tests 8 to 17 minutes of them (one ngspice session per
+42 minutes on 2026-12-18, the slowest of the runs on one machine so far (24 to 42; 785 tests,
+none skipped), the characterisation tests 8 to 17 minutes of them (one ngspice session per
 corner, each on one core); everything is parallel per cell and per corner.
 
 ## Using it
