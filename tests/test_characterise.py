@@ -386,17 +386,18 @@ def test_an_arcs_energy_takes_off_the_charge_its_loads_took():
     wave = {"time": t, "p_r1": ramp(te, te + 20e-12, vdd, 0.0), "p_g1": fall, "p_g2": slow,
             "i(vp_dd)": i}
     p = measure_arc(wave, handover, "p_", te, vdd, win, load)
-    assert p.energy == pytest.approx(180e-15 - load * vdd * 0.98 * vdd, rel=1e-3)
+    assert p.energy == pytest.approx(180e-15 - load * vdd * 0.98 * vdd, rel=1e-3, abs=0)
     assert p.delay > 0 and p.transition > 0
     # the other request low: nothing else rises
     wave["p_g2"] = np.zeros_like(t)
     assert measure_arc(wave, release, "p_", te, vdd, win, load).energy == \
-        pytest.approx(180e-15, rel=1e-3)
+        pytest.approx(180e-15, rel=1e-3, abs=0)
     # the grant itself rising to 98 %, the other grant low throughout
     wave = {"time": t, "p_r1": ramp(te, te + 20e-12, 0.0, vdd), "p_g1": slow,
             "p_g2": np.zeros_like(t), "i(vp_dd)": i}
     e = measure_arc(wave, grant, "p_", te, vdd, win, load).energy
-    assert e == pytest.approx(180e-15 - load * vdd * 0.98 * vdd + load * vdd * vdd, rel=1e-3)
+    assert e == pytest.approx(180e-15 - load * vdd * 0.98 * vdd + load * vdd * vdd, rel=1e-3, abs=0)
     # an output that falls in the window gives no charge back to the supply
     wave["p_g2"] = ramp(te + 0.1e-9, te + 0.5e-9, vdd, 0.0)
-    assert measure_arc(wave, grant, "p_", te, vdd, win, load).energy == pytest.approx(e)
+    assert measure_arc(wave, grant, "p_", te, vdd, win, load).energy == \
+        pytest.approx(e, rel=1e-6, abs=0)

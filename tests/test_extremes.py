@@ -46,13 +46,13 @@ def test_mutex_worst_overlap_in_both_orders():
         r = mutex_tau.TauResult("mutex2_1", "tt", [skew_point(p) for p in pts])
         w = r.worst_overlap
         assert (w.overlap_v, w.dt) == pytest.approx((int(m.group(1)) * 1e-3,
-                                                      float(m.group(2)) * 1e-12))
-        low = int(m.group(4)) * 1e-3
+                                                      float(m.group(2)) * 1e-12), rel=1e-6, abs=0)
+        low = pytest.approx(int(m.group(4)) * 1e-3, rel=1e-6, abs=0)
         timed = [mutex_tau.SkewPoint(p.dt, p.winner, p.t_res, p.overlap_v,
-                                     float(m.group(3)) if p.overlap_v == pytest.approx(low)
-                                     else p.overlap_t) for p in r.points]
+                                     float(m.group(3)) if p.overlap_v == low else p.overlap_t)
+                 for p in r.points]
         w = mutex_tau.TauResult("mutex2_1", "tt", timed).worst_overlap
-        assert w.overlap_v == pytest.approx(low) and w.overlap_t == float(m.group(3))
+        assert w.overlap_v == low and w.overlap_t == float(m.group(3))
 
 
 def test_margins_worst_leakage_corner_in_both_orders():
@@ -73,7 +73,7 @@ def test_pin_capacitance_is_the_greatest_in_both_orders():
     want = re.search(r"([0-9.]+) fF both times", e["expect"]).group(1)
     for caps in e["inputs"]:
         got = greatest_caps([("A", c) for c in caps] + [("B", 1e-15)])
-        assert got == {"A": pytest.approx(float(want) * 1e-15), "B": 1e-15}
+        assert got == {"A": pytest.approx(float(want) * 1e-15, rel=1e-6, abs=0), "B": 1e-15}
 
 
 def gate_cases(gate: str) -> list[str]:

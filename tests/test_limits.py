@@ -270,8 +270,8 @@ def test_the_ring_clock_is_the_ring():
     count, as the committed tt sweep report gives it (read here from its table), to 0.1 ps; the
     forward chain's max delay is the one-token ring's period (a lone token's round), not the
     clock's (a token's round takes T periods: with two tokens the chain could not fit one)."""
-    from idleringbench.flow.netlist import RING_CORNER, RING_STAGES, ring_block
-    assert RING_CORNER == "tt"
+    from idleringbench.flow.netlist import BLOCK_CORNER, RING_STAGES, ring_block
+    assert BLOCK_CORNER == "tt"
     report = ROOT / "reports" / "structures" / f"ring_{RING_STAGES}_sweep_tt.md"
     periods = {}
     for line in report.read_text().splitlines():
@@ -297,9 +297,11 @@ def test_the_flow_times_the_kit_cells_at_our_corner():
     ours = parse_liberty(committed("tt").read_text())
     head = kit_liberty().read_text()[:20000]    # the library's attributes, before its cells
     kit = {k: float(re.search(rf"^\s*{k} : ([0-9.]+);", head, re.M).group(1))
-           for k in ("nom_temperature", "nom_voltage")}
+           for k in ("nom_temperature", "nom_voltage", "default_max_transition")}
     assert kit["nom_temperature"] == float(ours["nom_temperature"])
     assert kit["nom_voltage"] == float(ours["nom_voltage"])
+    # the library's max_transition, which sets every output's max_capacitance, is the kit's
+    assert kit["default_max_transition"] == float(ours["default_max_transition"])
     assert kit_liberty().name.startswith("sky130_fd_sc_hd__tt_")
 
 
@@ -321,3 +323,54 @@ def test_the_rc_corner_paired_with_the_tt_liberty(tmp_path):
         assert not re.search(rf"^export {name}\b", cfg, re.M), name
     (libs,) = re.findall(r"^export ADDITIONAL_LIBS = (.*)$", cfg, re.M)
     assert libs.split() == [str(committed("tt").resolve())]
+
+
+def test_max_capacitance_is_the_least_crossing_in_either_order():
+    """views.liberty.max_capacitance on made-up tables: two arcs into one output, the one whose
+    transition reaches the limit at the smaller load sets it, in either order of the arcs and of
+    the slews' rows; an output whose rows never reach it keeps the last load; a row over the
+    limit at the least load is refused."""
+    from types import SimpleNamespace
+    from idleringbench.characterise.arcs import LOADS, SLEWS, ArcPoint
+    from idleringbench.views.liberty import max_capacitance
+
+    def table(scale):
+        # transition linear in load: scale x (load / last load) x 2 ns, the same at every slew
+        # but the last, which is 10 % slower
+        return {(sl, l): ArcPoint(None, scale * 2e-9 * l / LOADS[-1]
+                                  * (1.1 if sl == SLEWS[-1] else 1.0), 0.0)
+                for sl in SLEWS for l in LOADS}
+
+    from collections import namedtuple
+    arc = namedtuple("arc", "pin out")
+    fast, slow = arc("A", "Y"), arc("B", "Y")
+    # slow reaches 1.5 ns where 2.2 ns x l / L = 1.5 ns (its slowest row), fast at 1.1 x 1.0
+    want = 1.5 / 2.2 * LOADS[-1]
+    for order in ([(fast, 1.0), (slow, 2.0)], [(slow, 2.0), (fast, 1.0)]):
+        res = SimpleNamespace(tables={a: table(k) for a, k in order})
+        assert max_capacitance(res, "Y", 1.5e-9) == pytest.approx(want / 2, rel=1e-9, abs=0)
+    res = SimpleNamespace(tables={fast: table(0.5)})
+    assert max_capacitance(res, "Y", 1.5e-9) == LOADS[-1]
+    assert max_capacitance(res, "X", 1.5e-9) == LOADS[-1]
+    with pytest.raises(ValueError):
+        max_capacitance(SimpleNamespace(tables={fast: table(1e4)}), "Y", 1.5e-9)
+
+
+def test_ring_periods_fastest_and_lone_token_in_either_order(tmp_path, monkeypatch):
+    """The ring clock is the least period of the sweep, the chain's bound the one-token ring's,
+    whatever the order of the report's rows; a token count that cannot oscillate (no period) is
+    left out, and a sweep without the one-token ring is refused."""
+    import idleringbench.build as build
+    from idleringbench.flow import netlist
+    folder = tmp_path / "reports" / "structures"
+    folder.mkdir(parents=True)
+    monkeypatch.setattr(build, "ROOT", tmp_path)
+    rows = [{"tokens": 1, "period": 3.0e-9}, {"tokens": 2, "period": 1.5e-9},
+            {"tokens": 3, "period": 2.0e-9}, {"tokens": 4, "period": None}]
+    for order in (rows, rows[::-1]):
+        (folder / "ring_7_sweep_tt.json").write_text(json.dumps({"rings": order}))
+        assert netlist.fastest_ring_period(7) == pytest.approx(1.5, rel=1e-6, abs=0)
+        assert netlist.lone_token_round(7) == pytest.approx(3.0, rel=1e-6, abs=0)
+    (folder / "ring_7_sweep_tt.json").write_text(json.dumps({"rings": rows[1:]}))
+    with pytest.raises(ValueError):
+        netlist.lone_token_round(7)

@@ -176,8 +176,8 @@ def test_mean_and_gmin_shift_take_the_right_extremes():
     held = [sol((2,), (0,), 1e-9, 2e-9), sol((2,), (1,), 1e-6, 1e-6)]
     for sols in ([a, b, *held], [*held, b, a]):
         r = leak.Leakage("c", sols)
-        assert r.gmin_shift() == pytest.approx(0.009)
-        assert r.mean_forced() == pytest.approx(4e-12)
+        assert r.gmin_shift() == pytest.approx(0.009, rel=1e-6, abs=0)
+        assert r.mean_forced() == pytest.approx(4e-12, rel=1e-6, abs=0)
     with pytest.raises(ValueError, match="no input vector forces"):
         leak.Leakage("c", held).mean_forced()
 
@@ -290,11 +290,11 @@ def test_shared_leakage_case(leak_sims, characterised, tmp_path, corner_name):
               for vec, s in sim.forced().items()}
     assert set(forced) == set(vecs)
     for k, nw in vecs.items():
-        assert forced[k] == pytest.approx(nw, rel=0.01), k
-    assert sim.mean_forced() * 1e9 == pytest.approx(mean, rel=0.01)
+        assert forced[k] == pytest.approx(nw, rel=0.01, abs=0), k
+    assert sim.mean_forced() * 1e9 == pytest.approx(mean, rel=0.01, abs=0)
     every = {(s.inputs, s.outputs): s.power for s in sim.solutions if None not in s.outputs}
     assert sum(every.values()) / len(every) * 1e9 == pytest.approx(
-        case["all_six_reachable_states_mean_nW"][corner_name], rel=0.01)
+        case["all_six_reachable_states_mean_nW"][corner_name], rel=0.01, abs=0)
     assert len(every) == 6
     sims = leak_sims[corner_name]
     for path in (committed(corner_name), characterised[corner_name][1]):
@@ -483,8 +483,8 @@ def test_the_keeper_verdicts_other_terms(keeper_sims):
 
 def test_report_words_read():
     assert keeper.parse_state("A=1 B=0, x high") == ({"A": 1, "B": 0}, True)
-    assert keeper.amps("1.44 pA") == pytest.approx(1.44e-12)
-    assert keeper.amps("32.2 fA") == pytest.approx(32.2e-15)
+    assert keeper.amps("1.44 pA") == pytest.approx(1.44e-12, rel=1e-6, abs=0)
+    assert keeper.amps("32.2 fA") == pytest.approx(32.2e-15, rel=1e-6, abs=0)
     for bad in ("A=1 B=0 x high", "A=2, x low", ""):
         with pytest.raises(ValueError):
             keeper.parse_state(bad)
@@ -699,8 +699,8 @@ def test_shared_mutex_release_case(arc_sims, characterised, tmp_path):
                    ("R1", "G1", False) and math.isclose(m.slew, slew, rel_tol=1e-6)
                    and math.isclose(m.load, load, rel_tol=1e-6)}
             assert got, (c, slew, load)
-            assert got[(1, 0)] == pytest.approx(sides["R2 low"], rel=0.01)
-            assert got[(1, 1)] == pytest.approx(sides["R2 waiting"], rel=0.01)
+            assert got[(1, 0)] == pytest.approx(sides["R2 low"], rel=0.01, abs=0)
+            assert got[(1, 1)] == pytest.approx(sides["R2 waiting"], rel=0.01, abs=0)
             slow = max(sides.values())
             for path in (committed(c), characterised[c][1]):
                 v = read(path).cells["mutex2_1"].timing[("G1", "R1")]["cell_fall"].at(slew, load)
@@ -878,12 +878,12 @@ def test_shared_liberty_entries_case(corner_name, characterised, arc_sims, tmp_p
         for words, (pin, rise, kind, tab) in keys.items():
             (got,) = [getattr(x, kind) for x in ms if (x.condition.pin, x.condition.out_rise,
                       x.slew, x.load) == (pin, rise, slew, load)]
-            assert got == pytest.approx(p[words] * 1e-9, rel=0.02), (p, words, got)
+            assert got == pytest.approx(p[words] * 1e-9, rel=0.02, abs=0), (p, words, got)
             for path in (committed(corner_name), characterised[corner_name][1]):
                 v = read(path).cells["c2_1"].timing[("Y", pin)][tab].at(slew, load)
                 assert abs(v - got) <= arcs.TOLERANCE * got, (path.name, p, words, v, got)
     for pin, ff in case["pin_capacitance_fF_held"][corner_name].items():
-        assert lib.cells["c2_1"].pin_cap[pin] == pytest.approx(ff * 1e-15, rel=0.25), pin
+        assert lib.cells["c2_1"].pin_cap[pin] == pytest.approx(ff * 1e-15, rel=0.25, abs=0), pin
     sims = arc_sims[corner_name]
     assert judge_entries(lib, sims) == []
     text = committed(corner_name).read_text()

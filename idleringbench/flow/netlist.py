@@ -62,10 +62,11 @@ def pins_of(cell: str) -> tuple[tuple[str, ...], tuple[str, ...]]:
     return tuple(c.inputs), tuple(c.outputs)
 
 
-RING_CORNER = "tt"   # the blocks are built and timed at tt (flow/orfs.py: the tt Liberty)
+BLOCK_CORNER = "tt"   # the corner the blocks are built and timed at (orfs.default_liberty), and
+# the ring sweep their ring clock is read from
 
 
-def ring_periods(stages: int, corner_name: str = RING_CORNER) -> dict[int, float]:
+def ring_periods(stages: int, corner_name: str = BLOCK_CORNER) -> dict[int, float]:
     """Tokens -> period (ns) of each ring of `stages` that oscillates, from the committed sweep
     report of that ring at that corner (structures/ring.py)."""
     import json
@@ -81,13 +82,13 @@ def ring_periods(stages: int, corner_name: str = RING_CORNER) -> dict[int, float
     return periods
 
 
-def fastest_ring_period(stages: int, corner_name: str = RING_CORNER) -> float:
+def fastest_ring_period(stages: int, corner_name: str = BLOCK_CORNER) -> float:
     """The shortest period (ns) over every token count: the fastest clock the ring block's
     divider and counter can see, so its timing is judged against that."""
     return min(ring_periods(stages, corner_name).values())
 
 
-def lone_token_round(stages: int, corner_name: str = RING_CORNER) -> float:
+def lone_token_round(stages: int, corner_name: str = BLOCK_CORNER) -> float:
     """The period (ns) of the ring with one token: a lone token's trip round all `stages` (it
     meets no other token, so each stage adds its forward latency alone, the report's df)."""
     periods = ring_periods(stages, corner_name)

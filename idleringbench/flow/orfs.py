@@ -23,7 +23,7 @@ from ..tools import FLOW_HOME, ToolError, run
 from ..views import lef as lef_view
 from .access import (macro_met1, macro_sizes, macro_sizes_text, unreachable_pins,
                      via_unsafe_pins)
-from .netlist import Block
+from .netlist import BLOCK_CORNER, Block
 
 PLATFORM = "sky130hd"
 HERE = Path(__file__).resolve().parent
@@ -57,9 +57,11 @@ CORE_MARGIN_UM = 5.0
 
 
 def default_liberty() -> Path:
-    """The committed tt Liberty once it exists, else a development one under build/."""
-    committed = ROOT / "lib" / "idleringbench__tt.lib"
-    return committed if committed.exists() else BUILD / "lib" / "idleringbench__tt.lib"
+    """The committed Liberty of the blocks' corner once it exists, else a development one under
+    build/."""
+    name = f"idleringbench__{BLOCK_CORNER}.lib"
+    committed = ROOT / "lib" / name
+    return committed if committed.exists() else BUILD / "lib" / name
 
 
 def liberty_cells(lib: Path) -> set[str]:
