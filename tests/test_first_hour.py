@@ -264,7 +264,7 @@ def test_monitor_reads_the_ring_report_beside_it_else_the_committed(tmp_path, mo
         "| tokens T | period ns |\n|---|---|\n| 3 | 1.2345 |\n")
     with pytest.raises(_Stop):
         M.run_monitor(9, 3, 1000e-9, "tt", tmp_path / "build", tmp_path / "reports")
-    assert got == [committed, pytest.approx(1.2345e-9)]
+    assert got == [committed, pytest.approx(1.2345e-9, rel=1e-9, abs=0)]
 
 
 # ---- (d) unmet without a run ---------------------------------------------------------------------

@@ -210,7 +210,7 @@ def test_a_runs_options_hold_for_that_run_alone(tmp_path):
     low, default, again = run_session("tt", [b], [Run(0, options=LEAK_OPTIONS), Run(0),
                                                    Run(0, options=LEAK_OPTIONS)], tmp_path)
     i = [-float(w["i(vo)"][0]) for w in (low, default, again)]
-    assert i[0] == pytest.approx(i[2], rel=1e-6)
+    assert i[0] == pytest.approx(i[2], rel=1e-6, abs=0)
     assert i[1] > 2 * i[0] > 0, i   # the default gmin's current is not the device's
     (cir,) = (tmp_path / "session_tt").glob("*.cir")
     ctl = cir.read_text().split(".control\n", 1)[1].splitlines()

@@ -320,8 +320,8 @@ def test_cli_errors(args, msg):
 
 
 def test_parse_si():
-    assert parse_si("10p") == pytest.approx(10e-12)
-    assert parse_si("10pF") == pytest.approx(10e-12)
-    assert parse_si("2.5e-12") == pytest.approx(2.5e-12)
+    assert parse_si("10p") == pytest.approx(10e-12, rel=1e-9, abs=0)
+    assert parse_si("10pF") == pytest.approx(10e-12, rel=1e-9, abs=0)
+    assert parse_si("2.5e-12") == pytest.approx(2.5e-12, rel=1e-9, abs=0)
     assert parse_si("1meg") == pytest.approx(1e6)
     assert np.isclose(parse_si("3k"), 3e3)

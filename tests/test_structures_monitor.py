@@ -104,10 +104,10 @@ def test_no_ring_report_is_refused(tmp_path):
 
 
 def test_window_parsing():
-    assert M.parse_window("20") == pytest.approx(20e-9)
-    assert M.parse_window("20ns") == pytest.approx(20e-9)
-    assert M.parse_window("1us") == pytest.approx(1e-6)
-    assert M.parse_window("1.5e3") == pytest.approx(1.5e-6)
+    assert M.parse_window("20") == pytest.approx(20e-9, rel=1e-9, abs=0)
+    assert M.parse_window("20ns") == pytest.approx(20e-9, rel=1e-9, abs=0)
+    assert M.parse_window("1us") == pytest.approx(1e-6, rel=1e-9, abs=0)
+    assert M.parse_window("1.5e3") == pytest.approx(1.5e-6, rel=1e-9, abs=0)
 
 
 def counter_problems(cells, bits, clk="clk", gate="gate", rst="rst_n", name="cnt"):
@@ -150,8 +150,8 @@ def test_counter_netlist():
 
 def test_ring_report_period():
     p, path = M.ring_report_period(REPORTS, 9, 3, "tt")
-    assert p == pytest.approx(2.410e-9) and path.name == "ring_9x3_tt.md"
-    assert M.ring_report_period(REPORTS, 9, 3, "ss")[0] == pytest.approx(3.616e-9)
+    assert p == pytest.approx(2.410e-9, rel=1e-9, abs=0) and path.name == "ring_9x3_tt.md"
+    assert M.ring_report_period(REPORTS, 9, 3, "ss")[0] == pytest.approx(3.616e-9, rel=1e-9, abs=0)
     p2, path2 = M.ring_report_period(REPORTS, 9, 2, "tt")    # only in the sweep report
     assert path2.name == "ring_9_sweep_tt.md" and 0 < p2 < p
     assert M.ring_report_period(REPORTS, 7, 3, "tt") == (None, None)
