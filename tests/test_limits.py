@@ -344,11 +344,15 @@ def test_max_capacitance_is_the_least_crossing_in_either_order():
     from collections import namedtuple
     arc = namedtuple("arc", "pin out")
     fast, slow = arc("A", "Y"), arc("B", "Y")
-    # slow reaches 1.5 ns where 2.2 ns x l / L = 1.5 ns (its slowest row), fast at 1.1 x 1.0
-    want = 1.5 / 2.2 * LOADS[-1]
+    # slow reaches 1.5 ns where 2 x 2.2 ns x l / L = 1.5 ns (its slowest row, as the file
+    # writes it: 6 decimals of ns), fast at 1.1 x 1.0 x 2 ns x l / L, at twice that load
+    row = [round(2.0 * 2.2 * l / LOADS[-1], 6) for l in LOADS]
+    j = next(k for k, v in enumerate(row) if v > 1.5)
+    want = LOADS[j - 1] + (LOADS[j] - LOADS[j - 1]) * (1.5 - row[j - 1]) / (row[j] - row[j - 1])
+    assert want == pytest.approx(1.5 / 4.4 * LOADS[-1], rel=1e-5, abs=0)
     for order in ([(fast, 1.0), (slow, 2.0)], [(slow, 2.0), (fast, 1.0)]):
         res = SimpleNamespace(tables={a: table(k) for a, k in order})
-        assert max_capacitance(res, "Y", 1.5e-9) == pytest.approx(want / 2, rel=1e-9, abs=0)
+        assert max_capacitance(res, "Y", 1.5e-9) == pytest.approx(want, rel=1e-9, abs=0)
     res = SimpleNamespace(tables={fast: table(0.5)})
     assert max_capacitance(res, "Y", 1.5e-9) == LOADS[-1]
     assert max_capacitance(res, "X", 1.5e-9) == LOADS[-1]
@@ -374,3 +378,35 @@ def test_ring_periods_fastest_and_lone_token_in_either_order(tmp_path, monkeypat
     (folder / "ring_7_sweep_tt.json").write_text(json.dumps({"rings": rows[1:]}))
     with pytest.raises(ValueError):
         netlist.lone_token_round(7)
+
+
+def test_max_capacitance_is_read_on_the_rows_as_written():
+    """A row whose last value is rounded up in the file (6 decimals of ns) crosses the limit at
+    a smaller load than the unrounded row: the max_capacitance written is the written row's
+    crossing, rounded down, so the file's own tables stay under max_transition there.  Made-up
+    rows, the first found (in a fixed order) where the unrounded crossing rounds past the file's."""
+    import math
+    from collections import namedtuple
+    from types import SimpleNamespace
+    from idleringbench.characterise.arcs import LOADS, SLEWS, ArcPoint
+    from idleringbench.views.liberty import max_capacitance
+    l3, l4 = LOADS[-2] * 1e12, LOADS[-1] * 1e12
+
+    def crossing(y4):    # pF where 1.0 ns at l3 and y4 ns at l4 reach 1.5 ns
+        return l3 + (l4 - l3) * 0.5 / (y4 - 1.0)
+    found = None
+    for k in range(1_900_000, 2_200_000):
+        written = k * 1e-6
+        exact = written - 4.9e-7            # written rounds it up
+        if math.floor(crossing(exact) * 1e6) / 1e6 > crossing(written):
+            found = exact, written
+            break
+    assert found, "no row rounds past its crossing: the check below could not fail"
+    exact, written = found
+    arc = namedtuple("arc", "pin out")("A", "Y")
+    vals = {LOADS[-2]: 1.0e-9, LOADS[-1]: exact * 1e-9}
+    res = SimpleNamespace(tables={arc: {(s, l): ArcPoint(None, vals.get(l, 0.5e-9), 0.0)
+                                        for s in SLEWS for l in LOADS}})
+    cap = math.floor(max_capacitance(res, "Y", 1.5e-9) * 1e18) / 1e18    # as _floor writes it
+    row = [0.5, 0.5, 0.5, 1.0, written]
+    assert limits.at_load([l * 1e12 for l in LOADS], row, cap * 1e12) <= 1.5

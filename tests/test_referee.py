@@ -13,11 +13,14 @@ the worst corner) against operating points of c2d_1's extracted netlist at the c
 report states, within referee.keeper's tolerance, with the cases at its limits and of each term,
 and the cases of `c-keeper-leakage/case.json`; margins.hold() itself against the same points.
 
-Timing, power and pin capacitance: every delay and transition table at four grid points against
-the slowest state its arc occurs in (read from the statetable), every internal_power table against
-the most energetic state, every input's capacitance against the largest charge its source moves,
-each within 10 %; the cases just past and inside, the slowest or largest state in either order,
-and the cases of `c-mutex-release` and `c-liberty-entries` (with its damaged copies).
+Timing, power and pin capacitance: every delay and transition table at every point of its grid
+(every point an STA tool reads) against the slowest state its arc occurs in (read from the
+statetable), every internal_power table at every point against the most energetic state, every
+input's capacitance against the largest charge its source moves, each within 10 %; a table point
+no run simulated and a run whose outputs had not settled fail; the cases just past and inside,
+the slowest or largest state in either order, and the cases of `c-mutex-release`,
+`c-liberty-entries` (with its damaged copies) and `c-liberty-grid` (points no longer judged
+before, each with a damaged value that must fail).
 """
 from __future__ import annotations
 
@@ -543,16 +546,23 @@ MUTEX_CASE = CASES / "c-mutex-release" / "case.json"
 
 
 def grid_points(lib) -> list[tuple[float, float]]:
-    """The points simulated, read from the first table of the Liberty: its second slew at its
-    first load (where the pin capacitances are defined: PIN_POINT) and at its second, and its
-    first and last slew at its last load."""
+    """The points simulated: every point of every table's grid in the file (arcs.grid)."""
+    return arcs.grid(lib)
+
+
+def pin_point(lib) -> tuple[float, float]:
+    """Where the pin capacitances are judged: the first table's second slew at its first load."""
     t = next(e[n] for c in lib.cells.values() for e in c.timing.values() for n in e
              if n != "timing_sense")
-    return [(t.index_1[1], t.index_2[0]), (t.index_1[1], t.index_2[1]),
-            (t.index_1[0], t.index_2[-1]), (t.index_1[-1], t.index_2[-1])]
+    return t.index_1[1], t.index_2[0]
 
 
-PIN_POINT = 0   # grid_points' index of the pin capacitance's point
+def sim_cost(lib, name: str) -> int:
+    """A cell's simulated set-up edges over its conditions: the long runs start first."""
+    from referee.function import Function, conditions
+    f = Function(lib.cells[name])
+    return sum(1 + len(arcs.start_of(f, c)[1]) for cs in conditions(lib.cells[name]).values()
+               for c in cs)
 
 
 @pytest.fixture(scope="session")
@@ -564,6 +574,7 @@ def arc_sims(built):
     for c in CORNERS:
         lib = read(committed(c))
         jobs += [(c, lib, name) for name in NAMES]
+    jobs.sort(key=lambda j: -sim_cost(j[1], j[2]))
 
     def one(job):
         c, lib, name = job
@@ -582,8 +593,8 @@ def judge_all(lib, sims) -> list[str]:
 
 @pytest.mark.parametrize("corner_name", CORNERS)
 def test_committed_timing_against_the_referee(arc_sims, corner_name):
-    """Every delay and transition table of every cell, at three points, against the slowest
-    state its arc occurs in."""
+    """Every delay and transition table of every cell, at every point of its grid, against the
+    slowest state its arc occurs in."""
     assert judge_all(read(committed(corner_name)), arc_sims[corner_name]) == []
 
 
@@ -605,12 +616,13 @@ def with_value(cell, out: str, pin: str, name: str, slew: float, load: float, va
 @pytest.mark.parametrize("corner_name", CORNERS)
 def test_a_table_point_just_past_the_tolerance_fails_alone(arc_sims, corner_name):
     """In every cell, each kind of table (delay and transition, rise and fall) of its first arc
-    with it, at each point simulated, set just past the tolerance of the slowest state on either
-    side fails with one line naming it; just inside passes."""
+    with it, at every point of its grid, set just past the tolerance of the slowest state on
+    either side fails with one line naming it; just inside passes."""
     lib = read(committed(corner_name))
     T = arcs.TOLERANCE
     for name in NAMES:
-        cell, ms = lib.cells[name], arc_sims[corner_name][name]
+        ms = arc_sims[corner_name][name]
+        cell = copy.deepcopy(lib.cells[name])     # one point changed at a time, then put back
         for tab, rise in arcs.TABLES:
             kind = arcs.TABLES[(tab, rise)]
             arc = next(((m.condition.out, m.condition.pin) for m in ms
@@ -618,16 +630,75 @@ def test_a_table_point_just_past_the_tolerance_fails_alone(arc_sims, corner_name
                         cell.timing[(m.condition.out, m.condition.pin)]), None)
             if arc is None:
                 continue
-            for slew, load in grid_points(lib):
-                ref = max(getattr(m, kind) for m in ms if (m.condition.out, m.condition.pin) ==
-                          arc and m.condition.out_rise == rise and (m.slew, m.load) ==
-                          (slew, load))
-                for side in (+1, -1):
-                    past = with_value(cell, *arc, tab, slew, load, ref * (1 + side * 1.05 * T))
-                    got = arcs.judge(lib, past, ms)
-                    assert len(got) == 1 and tab in got[0], (name, tab, got)
-                    inside = with_value(cell, *arc, tab, slew, load, ref * (1 + side * 0.95 * T))
-                    assert arcs.judge(lib, inside, ms) == [], (name, tab)
+            t = cell.timing[arc][tab]
+            for i, slew in enumerate(t.index_1):
+                for j, load in enumerate(t.index_2):
+                    ref = max(getattr(m, kind) for m in ms if (m.condition.out, m.condition.pin)
+                              == arc and m.condition.out_rise == rise and (m.slew, m.load) ==
+                              (slew, load))
+                    was = t.values[i][j]
+                    for side in (+1, -1):
+                        t.values[i][j] = ref * (1 + side * 1.05 * T)
+                        got = arcs.judge(lib, cell, ms)
+                        assert len(got) == 1 and tab in got[0], (name, tab, got)
+                        t.values[i][j] = ref * (1 + side * 0.95 * T)
+                        assert arcs.judge(lib, cell, ms) == [], (name, tab, slew, load)
+                    t.values[i][j] = was
+
+
+def test_a_point_no_run_simulated_fails(arc_sims):
+    """The runs of one grid point left out (each point in turn, in one cell a corner): every
+    timing and internal_power table of the cell fails there, with a line per table naming the
+    point, and nothing else; every point of every table is judged."""
+    for corner_name in CORNERS:
+        lib = read(committed(corner_name))
+        name = NAMES[(CORNERS.index(corner_name) * 5) % len(NAMES)]
+        cell, ms = lib.cells[name], arc_sims[corner_name][name]
+        n_timing = sum(n != "timing_sense" for e in cell.timing.values() for n in e)
+        n_power = sum(len(e) for e in cell.power.values())
+        for slew, load in grid_points(lib):
+            left = [m for m in ms if (m.slew, m.load) != (slew, load)]
+            got = arcs.judge(lib, cell, left)
+            assert len(got) == n_timing and all(b.endswith(": no simulation") for b in got), got
+            where = f"at slew {slew * 1e9:.4f} ns, load {load * 1e12:.4f} pF"
+            assert all(where in b for b in got), (where, got)
+            got = arcs.judge_power(lib, cell, left)
+            assert len(got) == n_power and all(b.endswith(": no simulation") for b in got), got
+
+
+def test_a_run_not_settled_fails(arc_sims):
+    """One run whose outputs were just past SETTLED x VDD off their rails (before the edge or
+    at its end) fails the timing and the power verdict with one line each; just inside passes;
+    a run whose levels were not read fails."""
+    lib = read(committed(CORNERS[0]))
+    for name in ("c2_1", "tog_1"):
+        cell, ms = lib.cells[name], arc_sims[CORNERS[0]][name]
+        limit = arcs.SETTLED * lib.voltage
+        for k in (0, len(ms) - 1):
+            for off, ok in ((1.01 * limit, False), (0.99 * limit, True), (None, False)):
+                bad = [dataclasses.replace(m, off_rail=off) if q == k else m
+                       for q, m in enumerate(ms)]
+                for verdict in (arcs.judge, arcs.judge_power):
+                    got = verdict(lib, cell, bad)
+                    assert (got == []) == ok and (ok or (len(got) == 1 and "off its rail"
+                                                         in got[0])), (name, k, off, got)
+
+
+def test_set_up_edges_that_move_an_output_are_found():
+    """Which set-up flips move an output, from the statetable as written: every flip of a
+    toggle after its reset is released moves one, a mutex's second request moves none."""
+    from referee.function import Function
+    for path, want in ((("tog_1", (0, 1), ("T", "R", "T", "T", "R")),
+                        [False, True, True, True, False]),
+                       (("mutex2_1", (1, 0), ("R2",)), [False]),
+                       (("c2r_1", (0, 0, 0), ("A", "B")), [False, True])):
+        name, v0, flips = path
+        f = Function(read(committed(CORNERS[0])).cells[name])
+        assert arcs.moves(f, v0, flips) == want, name
+    # a moving flip waits for its load, longer at a larger load; a quiet one does not
+    assert arcs.slot_after(68e-15, True) > arcs.slot_after(1e-15, True) > 0
+    assert arcs.slot_after(68e-15, False) == arcs.slot_after(1e-15, False) == arcs.QUIET_SLOT
+    assert arcs.settle_after(68e-15) > arcs.settle_after(1e-15) > 0
 
 
 def test_a_missing_table_or_arc_fails(arc_sims):
@@ -665,8 +736,8 @@ def test_the_slowest_state_sets_the_table():
         return Cell("c", ["A", "B"], ["Y"], 0.0, timing={("Y", "A"): {
             "timing_sense": "positive_unate", "cell_fall": t, "fall_transition": Table(
                 [s], [l], [[1e-10]])}})
-    fast = arcs.Measured(c1, s, l, 1.0e-10, 1e-10, 1.8)
-    slow = arcs.Measured(c2, s, l, 1.2e-10, 1e-10, 1.8)
+    fast = arcs.Measured(c1, s, l, 1.0e-10, 1e-10, 1.8, off_rail=0.0)
+    slow = arcs.Measured(c2, s, l, 1.2e-10, 1e-10, 1.8, off_rail=0.0)
     for ms in ([fast, slow], [slow, fast]):
         assert arcs.judge(lib, cell(1.2e-10), ms) == []
         assert len(arcs.judge(lib, cell(1.0e-10), ms)) == 1
@@ -717,7 +788,7 @@ def test_shared_mutex_release_case(arc_sims, characterised, tmp_path):
 def judge_entries(lib, sims) -> list[str]:
     """Every entry type the arc benches measure: delay, transition, internal power, pin
     capacitance."""
-    pin = grid_points(lib)[PIN_POINT]
+    pin = pin_point(lib)
     return [b for name in NAMES for b in (
         arcs.judge(lib, lib.cells[name], sims[name])
         + arcs.judge_power(lib, lib.cells[name], sims[name])
@@ -727,7 +798,7 @@ def judge_entries(lib, sims) -> list[str]:
 @pytest.mark.parametrize("corner_name", CORNERS)
 def test_committed_power_and_pin_caps_against_the_referee(arc_sims, corner_name):
     lib = read(committed(corner_name))
-    pin = grid_points(lib)[PIN_POINT]
+    pin = pin_point(lib)
     bad = [b for name in NAMES for b in (
         arcs.judge_power(lib, lib.cells[name], arc_sims[corner_name][name])
         + arcs.judge_pin_caps(lib, lib.cells[name], arc_sims[corner_name][name], *pin))]
@@ -747,7 +818,7 @@ def test_power_and_pin_cap_just_past_the_tolerance_fail_alone(arc_sims):
     corner_name = CORNERS[0]
     lib = read(committed(corner_name))
     T = arcs.TOLERANCE
-    pin = grid_points(lib)[PIN_POINT]
+    pin = pin_point(lib)
     for name in NAMES:
         cell, ms = lib.cells[name], arc_sims[corner_name][name]
         c0 = ms[0].condition
@@ -891,3 +962,117 @@ def test_shared_liberty_entries_case(corner_name, characterised, arc_sims, tmp_p
         bad = tmp_path / "bad.lib"
         bad.write_text(entries_damage(words, "c2_1")(text))
         assert judge_entries(read(bad), sims), words
+
+
+# ---------------------------------------------------------------- c-liberty-grid
+GRID_CASE = CASES / "c-liberty-grid" / "case.json"
+EDGE = {"rises": True, "falls": False}
+
+
+def grid_case_arc(words: str) -> tuple[str, bool, str, bool, dict[str, int]]:
+    """(input, input rises, output, output rises, {pin: level before the edge}) from the case's
+    words, e.g. 'R1 falls -> G1 falls (R2 high and waiting)' (a mutex's other request high, its
+    grant low: the hand-over); ValueError on other words."""
+    m = re.fullmatch(r"(\w+) (rises|falls) -> (\w+) (rises|falls) \((.+)\)", words.strip())
+    if not m:
+        raise ValueError(f"arc not understood: {words!r}")
+    levels = {}
+    for clause in m.group(5).split(", "):
+        c = re.fullmatch(r"(\w+(?: and \w+)*) (high|low)( and waiting)?", clause)
+        if not c or (c.group(3) and c.group(2) != "high"):
+            raise ValueError(f"condition not understood: {clause!r}")
+        for pin in c.group(1).split(" and "):
+            levels[pin] = int(c.group(2) == "high")
+    return m.group(1), EDGE[m.group(2)], m.group(3), EDGE[m.group(4)], levels
+
+
+def with_table_text(text: str, cell: str, out: str, pin: str, table: str, slew: float,
+                    load: float, value: float) -> str:
+    """The Liberty text with one point (slew s, load F) of one table set to `value` (s), in the
+    file's own format; nothing else changed."""
+    at = text.index(f'cell ("{cell}")')
+    end = text.find("\n  cell (", at + 1)
+    end = len(text) if end < 0 else end
+    at = text.index(f'pin ("{out}")', at, end)
+    at = text.index(f'related_pin : "{pin}";', at, end)
+    g = re.compile(table + r" \(\w+\) \{(.*?)\}", re.S).search(text, at, end)
+    body = g.group(1)
+    i1 = [float(v) * 1e-9 for v in re.search(r'index_1 \("([^"]*)"\)', body).group(1).split(",")]
+    i2 = [float(v) * 1e-12 for v in re.search(r'index_2 \("([^"]*)"\)', body).group(1).split(",")]
+    i = min(range(len(i1)), key=lambda k: abs(i1[k] - slew))
+    j = min(range(len(i2)), key=lambda k: abs(i2[k] - load))
+    vals = re.search(r"values \((.*?)\);", body, re.S)
+    rows = list(re.finditer(r'"([^"]*)"', vals.group(1)))
+    row = rows[i].group(1).split(", ")
+    row[j] = f"{value * 1e9:.6f}"
+    start = g.start(1) + vals.start(1) + rows[i].start(1)
+    stop = g.start(1) + vals.start(1) + rows[i].end(1)
+    return text[:start] + ", ".join(row) + text[stop:]
+
+
+def test_grid_case_words_read():
+    case = json.loads(GRID_CASE.read_text())
+    assert case["cases"]
+    for e in case["cases"]:
+        grid_case_arc(e["arc"])
+    assert grid_case_arc("R1 falls -> G1 falls (R2 high and waiting)") == (
+        "R1", False, "G1", False, {"R2": 1})
+    assert grid_case_arc("R rises -> Y falls (A and B high)") == (
+        "R", True, "Y", False, {"A": 1, "B": 1})
+    for words in ("B falls -> Y falls", "B falls -> Y falls (A floating)",
+                  "B drops -> Y falls (A low)", "B falls -> Y falls (A low and waiting)"):
+        with pytest.raises(ValueError):
+            grid_case_arc(words)
+
+
+def test_a_table_patch_touches_one_value():
+    """with_table_text changes the one number it names: every point of a table in turn, in the
+    committed file, reads back changed there and nowhere else."""
+    path = committed(CORNERS[0])
+    text = path.read_text()
+    lib = read(path)
+    t = lib.cells["mutex2_2"].timing[("G1", "R1")]["cell_fall"]
+    for i, slew in enumerate(t.index_1):
+        for j, load in enumerate(t.index_2):
+            bad = with_table_text(text, "mutex2_2", "G1", "R1", "cell_fall", slew, load, 9e-9)
+            diff = [ln for ln in difflib.ndiff(text.splitlines(), bad.splitlines())
+                    if ln[:1] in "+-"]
+            assert len(diff) == 2, diff
+            assert diff[0].replace("-", "+", 1).replace(f"{t.values[i][j] * 1e9:.6f}",
+                                                        "9.000000") == diff[1]
+
+
+def test_shared_liberty_grid_case(arc_sims, characterised, tmp_path):
+    """Each point of the case, none of them judged before: the referee's run of the stated state
+    is the case's simulated figure (within 2 %: given to 4 digits, from decks of its own); the
+    Liberty (committed and regenerated) is within the referee's tolerance of the slowest state
+    there and of the case's figure; and the committed file with that one value set to the
+    case's damaged value fails the referee's verdict, with one line naming that table and point."""
+    case = json.loads(GRID_CASE.read_text())
+    for e in case["cases"]:
+        pin, in_rise, out, out_rise, levels = grid_case_arc(e["arc"])
+        kind = arcs.TABLES[(e["table"], out_rise)]
+        corner_name, name = e["corner"], e["cell"]
+        slew, load = e["slew_ns"] * 1e-9, e["load_pF"] * 1e-12
+        lib = read(committed(corner_name))
+        cell = lib.cells[name]
+        at = [m for m in arc_sims[corner_name][name]
+              if (m.condition.pin, m.condition.in_rise, m.condition.out, m.condition.out_rise)
+              == (pin, in_rise, out, out_rise) and arcs.key(m.slew, m.load) == arcs.key(slew, load)]
+        stated = [m for m in at if all(m.condition.inputs[cell.inputs.index(p)] == v
+                                       for p, v in levels.items())]
+        assert len(stated) == 1, (e, [m.condition for m in at])
+        want = e["simulated_ns"] * 1e-9
+        assert getattr(stated[0], kind) == pytest.approx(want, rel=0.02, abs=0), e
+        slowest = max(getattr(m, kind) for m in at)
+        for path in (committed(corner_name), characterised[corner_name][1]):
+            v = read(path).cells[name].timing[(out, pin)][e["table"]].at(slew, load)
+            assert abs(v - slowest) <= arcs.TOLERANCE * slowest, (path.name, e, v, slowest)
+            assert abs(v - want) <= arcs.TOLERANCE * want, (path.name, e, v)
+        bad = tmp_path / f"{corner_name}_{name}.lib"
+        bad.write_text(with_table_text(committed(corner_name).read_text(), name, out, pin,
+                                       e["table"], slew, load, e["damaged_value_ns"] * 1e-9))
+        got = judge_all(read(bad), arc_sims[corner_name])
+        where = (f"{name} {pin}->{out} {e['table']} at slew {slew * 1e9:.4f} ns, load "
+                 f"{load * 1e12:.4f} pF")
+        assert len(got) == 1 and got[0].startswith(where), (e, got)

@@ -73,7 +73,9 @@ def max_capacitance(res, out: str, limit: float = MAX_TRANSITION) -> float:
         if arc.out != out:
             continue
         for s in SLEWS:
-            row = [table[(s, l)].transition for l in LOADS]
+            # the row as the file gives it (6 decimals of ns): a crossing of the unrounded row
+            # can lie past the written row's, and a tool reads the written one
+            row = [float(_fmt(table[(s, l)].transition * 1e9)) * 1e-9 for l in LOADS]
             for j in range(len(LOADS)):
                 if row[j] <= limit:
                     continue

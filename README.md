@@ -174,12 +174,15 @@ reference.
   the package it imports only the process runner. Today it judges `cell_leakage_power` (the mean
   static power over the states the inputs force, found from the netlist alone; gmin 1e-15 S,
   docs/toolchain.md, 'ngspice: gmin and leakage') within 10 %; every delay and transition table
-  at three points of its grid, against the slowest of the states its arc occurs in (read from
-  the Liberty's statetable: a mutex's grant release with the other request low and waiting),
+  at every point of its grid (all 5 x 5 slews and loads: every point an STA tool reads; a point
+  no run simulated fails), against the slowest of the states its arc occurs in (read from the
+  Liberty's statetable: a mutex's grant release with the other request low and waiting),
   within 10 %; the internal power of each arc (rise_power/fall_power: the energy drawn from the
-  supply, less VDD x the charge each output's load took, load x its rise) at the same points,
+  supply, less VDD x the charge each output's load took, load x its rise) at every point too,
   against the most energetic state, and each input pin's capacitance (the greatest over its
-  arcs) within 10 %; each output's `max_capacitance` against its own transition tables
+  arcs, at the second slew and the least load) within 10 %; its runs check themselves (every
+  output settled within 1 % of VDD before the measured edge and at the run's end:
+  docs/toolchain.md, 'ngspice: the referee's windows'); each output's `max_capacitance` against its own transition tables
   (`referee/limits.py`); and the margins report's keeper currents (c2d_1's held-off leakage in
   each hold state, at each corner the report states) within 10 % or 10 fA
   (`tests/test_referee.py`, `tests/test_limits.py`).

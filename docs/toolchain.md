@@ -261,8 +261,29 @@
 - A supply level read just before the edge is no leakage when a set-up edge came 1 ns earlier:
   c2r_1 at ss after B falls (A high, Y held high) still drew 226 nA there, and that level over
   the window took 2.1 fJ off an arc of 18.5 fJ. These cells leak under 0.1 nW (under 1e-3 fJ
-  over a window), so no quiet level is taken off; the referee's set-up edges are 8 ns apart and
-  it takes none off either.
+  over a window), so no quiet level is taken off; the referee takes none off either (its set-up
+  windows: 'ngspice: the referee's windows').
+
+## ngspice: the referee's windows
+
+- The referee judges every point of every 5 x 5 table. Its old decks put every (state, point) in
+  one transient, each instance solved at every step of every other, with 8 ns between set-up
+  edges and 5 ns after the ramp for the largest load: 4 points of both corners took about
+  1500 CPU-s. The whole grid that way would take six times that. `referee/arcs.py` now writes one
+  deck a cell (models read once by `.lib`), an instance per state, and one transient per point
+  (`alterparam` of the edge time, ramp, load and slot, then `reset`), with windows that grow
+  with the load: all 25 points of both corners took 2170 CPU-s on 8 busy cores (tog_1 750 of
+  them: its set-up flips move its outputs, so wait for its load).
+- Windows: 2 ns after a set-up edge that moves no output; 1.2 ns + 90 ps/fF after one that moves
+  an output; 1.5 ns + 100 ps/fF after the measured ramp. Against 12 ns set-up slots, the energy
+  of c2_1, c2r_1 and c2s_1 at ss (0.5 fF) is within 0.35 %; against the old windows (8 ns slots,
+  TMAX 2 ps) c2_1 at 10 points is within 0.4 % in delay, transition, energy and pin charge.
+- A window too short is seen by the runs themselves: with 0.8 ns + 60 ps/fF after a moving set-up
+  edge, tog_1's Y0 stood 38 mV (2.4 % of VDD) off its rail at the measured edge at ss and its
+  energy was 9.8 % off at 25 fF; `arcs.unsettled` fails a run whose outputs are more than 1 % of
+  VDD off their rails before the edge or at the end. The supply current is no such sign: at the
+  end of a run whose outputs stood within 0.01 mV of their rails, trapezoidal integration left
+  100-700 nA in the supply source's current.
 
 ## ORFS with our cells
 
