@@ -444,9 +444,14 @@ def fairness(rr: RunResult, ways: int):
                 if n > 1:
                     rr.fail("fairness", f"leaf {j} waited from {cy[0] * 1e9:.3f} ns while leaf {l} "
                                      f"was granted {n} times (bound 1)")
-    counts = [len(rr.cycles.get(j, [])) for j in range(ways)]
+    counts = grants_per_leaf(rr, ways)
     if max(counts) - min(counts) > 1:
         rr.fail("fairness", f"grants per leaf {counts}: differ by more than 1")
+
+
+def grants_per_leaf(rr: RunResult, ways: int) -> list[int]:
+    """Handshake cycles of each leaf 0 .. ways - 1 in one run (a leaf with none: 0)."""
+    return [len(rr.cycles.get(j, [])) for j in range(ways)]
 
 
 @dataclass
@@ -599,6 +604,46 @@ def bracket(res: ArbiterResult, meet: int) -> tuple[float, float] | None:
     return (lo, hi) if lo < hi else None
 
 
+# ---- extremes the report states (one source each) ---------------------------------------
+
+def worst_second(runs) -> RunResult:
+    """The run with the highest second-highest leaf grant over `runs` (the first of equals)."""
+    return max(runs, key=lambda r: r.second)
+
+
+def slowest_first(runs) -> RunResult | None:
+    """The run with the latest first grant (t_first) over `runs` with one; None if none has."""
+    return max((r for r in runs if r.t_first is not None), key=lambda r: r.t_first, default=None)
+
+
+def longest_wait(runs) -> float:
+    """The longest request to grant (r+ to g+) of any leaf's handshake over `runs`; 0 if none."""
+    return max((cy[1] - cy[0] for r in runs for cs in r.cycles.values() for cy in cs
+                if len(cy) > 1), default=0.0)
+
+
+def closest_to_balance(runs, b: float | None) -> float | None:
+    """The least abs(dt - b) over `runs` for the balance skew b; None without b or runs."""
+    return None if b is None else min((abs(r.dt - b) for r in runs), default=None)
+
+
+def resolution_room(runs, trp: float) -> float:
+    """The most time for metastable resolution (stop - T_EN - 2 trips) over the bisection runs
+    among `runs`; 0 if none."""
+    return max((r.plan.stop - T_EN - 2 * trp for r in runs if r.plan.kind == "bisect"),
+               default=0.0)
+
+
+def gap_range(grants) -> tuple[float, float] | None:
+    """(least, greatest) time between successive grants (t, leaf) taken in time order; None
+    with fewer than two."""
+    ts = sorted(x for x, _ in grants)
+    if len(ts) < 2:
+        return None
+    gaps = np.diff(ts)
+    return float(np.min(gaps)), float(np.max(gaps))
+
+
 # ---- report -------------------------------------------------------------------------------
 
 def report_name(ways: int, corner_name: str, mutex: str) -> str:
@@ -613,13 +658,11 @@ def balance_of(res: ArbiterResult, meet: int) -> float | None:
 def write_report(res: ArbiterResult, path: Path, *, build: Path) -> Path:
     _, temp, vdd = corner(res.corner)
     n, thr = res.ways, LEVEL * vdd
-    worst = max(res.runs, key=lambda r: r.second)
+    worst = worst_second(res.runs)
     pairs = [r for r in res.runs if r.plan.kind in ("pair", "bisect")]
     clear = [r for r in pairs if abs(r.dt) >= CLEAR]
     first_ok = [r for r in clear if r.winner == (r.plan.leaves[0] if r.dt > 0 else
                                                    r.plan.leaves[1])]
-    waits = [cy[1] - cy[0] for r in res.runs for cs in r.cycles.values() for cy in cs
-             if len(cy) > 1]
     cont = res.of("contention")
     n_req = sum(len(cs) for r in res.runs for cs in r.cycles.values())
 
@@ -627,8 +670,7 @@ def write_report(res: ArbiterResult, path: Path, *, build: Path) -> Path:
         return "pass" if b else "FAIL"
 
     trp = trip(res.corner, int(math.log2(n)))
-    res_allow = max((r.plan.stop - T_EN - 2 * trp for r in pairs if r.plan.kind == "bisect"),
-                    default=0.0)
+    res_allow = resolution_room(pairs, trp)
     L = [f"# Arbiter tree, {n} ways, {res.mutex} nodes, corner {res.corner} ({vdd} V, {temp} C)",
          "",
          f"Written by `idleringbench arbiter --ways {n} --corner {res.corner} --cell {res.mutex}`, "
@@ -652,7 +694,7 @@ def write_report(res: ArbiterResult, path: Path, *, build: Path) -> Path:
          f"within the run | a pair's run: {res_allow * 1e9:.0f} ns for resolution + two lone "
          f"request trips ({trp * 1e9:.1f} ns each) after the enables | {n_req} requests, "
          f"longest request to grant "
-         f"{max(waits, default=0) * 1e9:.2f} ns: "
+         f"{longest_wait(res.runs) * 1e9:.2f} ns: "
          f"{ok(not any(r.fails.get('liveness') for r in res.runs))} |",
          f"| (b) first come | the earlier leaf granted first when its request leads by "
          f">= {CLEAR * 1e12:.0f} ps | every such run | {len(first_ok)} of {len(clear)}: "
@@ -662,7 +704,7 @@ def write_report(res: ArbiterResult, path: Path, *, build: Path) -> Path:
          + ok(not any(r.fails.get("order") for r in res.runs)) + " |"]
     if cont:
         c = cont[0]
-        counts = [len(c.cycles.get(j, [])) for j in range(n)]
+        counts = grants_per_leaf(c, n)
         L.append(f"| (c) fairness | all {n} leaves request again as soon as their grant falls: "
                  "grants of one leaf while another waits (overtaking), grants of others during "
                  f"one wait, grants per leaf | overtaking <= 1, wait <= {n - 1}, counts within 1 "
@@ -682,9 +724,9 @@ def write_report(res: ArbiterResult, path: Path, *, build: Path) -> Path:
         rs = [r for r in pairs if r.plan.meet == m]
         b = balance_of(res, m)
         br = res.balance.get(m)
-        tf = [r.t_first for r in rs if r.t_first is not None]
+        slow = slowest_first(rs)
         far = [r.t_first for r in rs if r.t_first is not None and abs(abs(r.dt) - 1e-10) < 1e-13]
-        deep = min((abs(r.dt - b) for r in rs), default=None) if b is not None else None
+        deep = closest_to_balance(rs, b)
         fit, why = tau_fit(res, m)
         # no fit: why, escaped for the table cell
         tau = (why.replace("|", "\\|") if fit is None else
@@ -693,10 +735,10 @@ def write_report(res: ArbiterResult, path: Path, *, build: Path) -> Path:
                  + (f"{b * 1e15:.1f} fs ({br[0] * 1e15:.1f} .. {br[1] * 1e15:.1f})"
                     if b is not None else "not bracketed") + " | "
                  + (f"{deep * 1e15:.2g} fs" if deep is not None else "-") + " | "
-                 + (f"{max(tf) * 1e9:.3f} ns" if tf else "-") + " | "
+                 + (f"{slow.t_first * 1e9:.3f} ns" if slow is not None else "-") + " | "
                  + (" / ".join(f"{x * 1e9:.3f} ns" for x in far) or "-") + " | "
                  + tau + " | "
-                 + f"{max(r.second for r in rs) * 1e3:.1f} mV |")
+                 + f"{worst_second(rs).second * 1e3:.1f} mV |")
     if cont:
         c = cont[0]
         L += ["", "## Contention", "",
@@ -704,10 +746,11 @@ def write_report(res: ArbiterResult, path: Path, *, build: Path) -> Path:
               f"the root start metastable) for {c.plan.won * 1e9:.1f} ns; each requests again "
               "as soon as its grant falls. Grant order: "
               + " ".join(str(j) for _, j in c.grants) + "."]
-        if len(c.grants) > 1:
-            gaps = np.diff([x for x, _ in c.grants])
+        span = gap_range(c.grants)
+        if span is not None:
+            gaps = np.diff(sorted(x for x, _ in c.grants))
             L.append(f"Time between successive grants: {np.mean(gaps) * 1e9:.2f} ns mean "
-                     f"({np.min(gaps) * 1e9:.2f} .. {np.max(gaps) * 1e9:.2f}).")
+                     f"({span[0] * 1e9:.2f} .. {span[1] * 1e9:.2f}).")
     if res.levels:
         L += ["", "## Latency per level", "",
               "A lone request of leaf 0 through the idle tree. Request to grant at every channel "

@@ -177,6 +177,7 @@ class ArrayResult:
     dut: str
     reads: list = field(default_factory=list)     # (op index, addr, expected, read)
     access: float | None = None                  # worst address-to-q 50 % time of a changing read
+    access_op: int | None = None                 # the operation (index) that read it
     errors: list[str] = field(default_factory=list)
 
 
@@ -205,10 +206,16 @@ def measure_array(wave, cell, rows, cols, ops, prefix, vdd, t_op, t_reset) -> Ar
                 t0 = t_reset + k * t_op
                 c = crossing(t, q, 0.5 * vdd, bool(got), t0)
                 if c is not None:
-                    access.append(c - t0)
+                    access.append((k, c - t0))
             prev_q = got
-    r.access = max(access) if access else None
+    r.access_op, r.access = worst_access(access) or (None, None)
     return r
+
+
+def worst_access(access: list[tuple[int, float]]) -> tuple[int, float] | None:
+    """(operation index, time) of the slowest changing read: the greatest address-to-output
+    time; None without one."""
+    return max(access, key=lambda a: a[1]) if access else None
 
 
 def simulate(rows, cols, dut, corner_name, build: Path, ops=None, arrays=1,
@@ -262,8 +269,8 @@ def write_report(r: ArrayResult, ops, wave, corner_name, t_op, t_reset, path: Pa
          f"{sum(o.kind == 'read' for o in ops)} reads). Result: "
          + ("**all reads and all cell states as expected**" if not r.errors else
             f"**{len(r.errors)} error(s)**")
-         + (f"; worst read access (address to output 50 %) {r.access * 1e12:.0f} ps." if r.access
-            else "."), "",
+         + (f"; worst read access (address to output 50 %) {r.access * 1e12:.0f} ps (op "
+            f"{r.access_op})." if r.access else "."), "",
          "| op | operation | address (row, col) | expected | read |", "|---|---|---|---|---|"]
     reads = {k: (e, g) for k, a, e, g in r.reads}
     for k, op in enumerate(ops):

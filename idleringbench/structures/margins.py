@@ -143,6 +143,18 @@ class HoldPoint:
         return self.lost_at is None
 
 
+def worst_keeper(points: list[HoldPoint]) -> HoldPoint:
+    """The hold state whose keeper holds off the largest leakage (largest |i_keeper|, either
+    sign); the earlier state where two tie."""
+    return max(points, key=lambda p: abs(p.i_keeper))
+
+
+def largest_droop(points: list[HoldPoint]) -> HoldPoint:
+    """The hold state whose x ends furthest from its rail (largest end-of-window droop); the
+    earlier state where two tie."""
+    return max(points, key=lambda p: p.droop)
+
+
 def measure_hold(w, op, k: int, state: str, high: bool, vdd: float,
                  t_state: float) -> HoldPoint:
     """The state's hold from the transient `w`, its keeper current from the operating point `op`
@@ -251,7 +263,14 @@ class OverwriteResult:
 
     @property
     def r_fail(self) -> float | None:
+        """Smallest R of the sweep that does not flip."""
         return next((r for r in sorted(self.flips) if self.flips[r] is None), None)
+
+    @property
+    def delay_at_least_r(self) -> float | None:
+        """Flip delay (s) at the least R of the sweep (R_NOMINAL: the unweakened stack); None if
+        it does not flip."""
+        return self.flips[min(self.flips)]
 
 
 def overwrite(corner_name: str, cell: str = "c2k_1", rs=R_SWEEP, build: Path = BUILD,
@@ -304,7 +323,7 @@ def margins(corner_name: str, build: Path = BUILD, leak_corners=tuple(CORNERS),
 
 def worst_leakage_corner(hc: dict) -> str:
     """The corner whose keeper holds off the largest leakage current (any hold state)."""
-    return max(hc, key=lambda c: max(abs(p.i_keeper) for p in hc[c]))
+    return max(hc, key=lambda c: abs(worst_keeper(hc[c]).i_keeper))
 
 
 def write_report(results: list[MarginResult], out: Path | None = None,
@@ -368,8 +387,7 @@ def write_report(results: list[MarginResult], out: Path | None = None,
               "| all states held |",
               "|---|---|---|---|"]
     for c, pts in hc.items():
-        wi = max(pts, key=lambda p: abs(p.i_keeper))
-        wd = max(pts, key=lambda p: p.droop)
+        wi, wd = worst_keeper(pts), largest_droop(pts)
         process, temp, vdd = corner(c)
         lines.append(f"| {c} ({process}, {temp:g} C, {vdd:.2f} V) | "
                      f"{si(abs(wi.i_keeper), 'A')} ({wi.state}) | "
@@ -388,10 +406,10 @@ def write_report(results: list[MarginResult], out: Path | None = None,
               "|---|---|---|---|---|---|---|"]
     for r in results:
         for d, o in r.overwrite.items():
-            rm, rf = o.r_max, o.r_fail
+            rm, rf, d1 = o.r_max, o.r_fail, o.delay_at_least_r
             lines.append(f"| {r.corner} | {d} | {o.weak} | {si(rm, 'ohm') if rm else 'none'} | "
                          f"{si(rf, 'ohm') if rf else '> sweep'} | "
-                         f"{si(o.flips[min(o.flips)], 's') if o.flips[min(o.flips)] else '-'} | "
+                         f"{si(d1, 's') if d1 else '-'} | "
                          f"{si(o.flips[rm], 's') if rm else '-'} |")
     lines += ["", f"![keeper currents per corner; flip delay against series R]({png.name})", ""]
     return write_atomic(out / f"margins_{tag}.md", "\n".join(lines))
@@ -413,7 +431,7 @@ def main(corners: list[str], out: Path | None = None) -> int:
     bad = 0
     for r in results:
         held = all(p.held for p in r.hold)
-        worst = max(r.hold, key=lambda p: p.droop)
+        worst = largest_droop(r.hold)
         print(f"{r.corner}: c2d_1 hold {'indefinite' if held else 'LOST'}, worst droop "
               f"{worst.droop * 1e6:.1f} uV ({worst.state}); c2k_1 overwrite margin "
               + ", ".join(f"{d} {si(o.r_max, 'ohm') if o.r_max else 'none'}"

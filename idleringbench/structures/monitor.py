@@ -262,6 +262,14 @@ class MonitorResult:
         return self.implied_period / self.report_period - 1
 
 
+def edge_counts(edges, t_open: float, t_close: float) -> tuple[int, int]:
+    """(least, greatest) number of the counted signal's rising edges the window [t_open,
+    t_close] held: those inside it by more than APERTURE, and those not outside it by more."""
+    e = np.asarray(edges, dtype=float)
+    return (int(np.sum((e >= t_open + APERTURE) & (e <= t_close - APERTURE))),
+            int(np.sum((e > t_open - APERTURE) & (e < t_close + APERTURE))))
+
+
 def measure_monitor(wave, ring_spec: R.RingSpec, cs: CounterSpec, name: str, prefix: str,
                     vdd: float, tm: Timing, corner_name: str,
                     report_period: float) -> MonitorResult:
@@ -277,10 +285,7 @@ def measure_monitor(wave, ring_spec: R.RingSpec, cs: CounterSpec, name: str, pre
     if pc is None:
         return res
     res.counted_period = pc
-    edges = np.array(R.rising_edges(t, q, vdd, 0.0))
-    a, b = tm.t_open, tm.t_close
-    res.edges = (int(np.sum((edges >= a + APERTURE) & (edges <= b - APERTURE))),
-                 int(np.sum((edges > a - APERTURE) & (edges < b + APERTURE))))
+    res.edges = edge_counts(R.rising_edges(t, q, vdd, 0.0), tm.t_open, tm.t_close)
     t_read = b + READ_PERIODS * pc
     t_later = t_read + HOLD_PERIODS * pc
     if t_later > t[-1]:

@@ -125,6 +125,19 @@ def measure(w, prefix: str, dt: float, vdd: float) -> SkewPoint:
     return SkewPoint(dt, winner, t_res, float(both.max()), overlap_t)
 
 
+def balance_bracket(points: list[SkewPoint]) -> tuple[float, float]:
+    """(lo, hi) around the balance skew: the largest skew won by G2 and the smallest won by G1
+    (without a G2 win, the least skew less FIT_WINDOW; without a G1 win, the greatest plus it).
+    RuntimeError when lo >= hi: the winner is not monotone in the skew."""
+    g2 = [p.dt for p in points if p.winner == "G2"]
+    g1 = [p.dt for p in points if p.winner == "G1"]
+    lo = max(g2) if g2 else min(p.dt for p in points) - FIT_WINDOW
+    hi = min(g1) if g1 else max(p.dt for p in points) + FIT_WINDOW
+    if lo >= hi:
+        raise RuntimeError("grant winner is not monotone in the skew")
+    return lo, hi
+
+
 def fit_tau(points: list[SkewPoint]) -> tuple[float, float, float, float, int]:
     """(tau, T0, balance skew, rms residual, points used) of t_res = T0 - tau ln|dt - b|."""
     pts = [p for p in points if p.t_res is not None and abs(p.dt) <= FIT_WINDOW]
@@ -132,13 +145,7 @@ def fit_tau(points: list[SkewPoint]) -> tuple[float, float, float, float, int]:
         raise RuntimeError(f"only {len(pts)} resolved skews inside the fit window")
     dt = np.array([p.dt for p in pts])
     tr = np.array([p.t_res for p in pts])
-    # the balance skew lies between the largest skew won by G2 and the smallest won by G1
-    g2 = [p.dt for p in pts if p.winner == "G2"]
-    g1 = [p.dt for p in pts if p.winner == "G1"]
-    lo = max(g2) if g2 else dt.min() - FIT_WINDOW
-    hi = min(g1) if g1 else dt.max() + FIT_WINDOW
-    if lo >= hi:
-        raise RuntimeError("grant winner is not monotone in the skew")
+    lo, hi = balance_bracket(pts)      # the bounds on b: it lies between the winners
 
     def model(x, t0, tau, b):
         return t0 - tau * np.log(np.abs(x - b))
@@ -153,6 +160,19 @@ def fit_tau(points: list[SkewPoint]) -> tuple[float, float, float, float, int]:
     # T0 in seconds: t_res = T0 - tau ln|dt - b| with dt in seconds
     t0_s = (t0 - tau * math.log(1e12)) * 1e-12
     return tau * 1e-12, t0_s, b * 1e-12, float(np.sqrt(np.mean(res ** 2))) * 1e-12, len(pts)
+
+
+def deepest(points: list[SkewPoint], balance: float) -> SkewPoint:
+    """The resolved point (t_res not None) of least |dt - balance|: the deepest metastability
+    sampled; the earlier point where two tie."""
+    return min((p for p in points if p.t_res is not None), key=lambda p: abs(p.dt - balance))
+
+
+def nearest_depth(points: list[SkewPoint], balance: float, depth: float = 1e-12) -> SkewPoint:
+    """The resolved point whose |dt - balance| is nearest `depth` on a log scale (the fit's
+    axis); the earlier point where two tie."""
+    return min((p for p in points if p.t_res is not None),
+               key=lambda p: abs(math.log(abs(p.dt - balance) + 1e-30) - math.log(depth)))
 
 
 def _session(corner_name, benches, per_cell_dts, folder, tag, vdd):
@@ -268,8 +288,7 @@ def write_report(results: list[TauResult], unfiltered: list[TauResult] = (),
               "| t_res at dt = +/-100 ps |", "|---|---|---|---|---|---|"]
     for r in results:
         ok = [p for p in r.points if p.t_res is not None]
-        deep = min(ok, key=lambda p: abs(p.dt - r.balance))
-        one = min(ok, key=lambda p: abs(math.log(abs(p.dt - r.balance) + 1e-30) - math.log(1e-12)))
+        deep, one = deepest(ok, r.balance), nearest_depth(ok, r.balance, 1e-12)
         far = [p.t_res for p in ok if abs(abs(p.dt) - 1e-10) < 1e-13]
         lines.append(f"| {r.cell} | {r.corner} | {si(abs(deep.dt - r.balance), 's')} | "
                      f"{si(deep.t_res, 's')} | {si(one.t_res, 's')} | "

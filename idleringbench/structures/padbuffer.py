@@ -197,6 +197,18 @@ def padbuffer(corner_name: str, load: float = 10e-12, build: Path = BUILD, sprea
     return r
 
 
+def fastest_taper(tapers: dict) -> int:
+    """The stage count N of the fastest measured taper (least t_p) of {N: (sizes, t_p)}; the
+    fewer stages where two tie."""
+    return min(sorted(tapers), key=lambda n: tapers[n][1])
+
+
+def spread(values) -> float:
+    """How far the greatest of some positive values lies above the least, as a share of it."""
+    v = list(values)
+    return max(v) / min(v) - 1
+
+
 def write_report(results: list[PadResult], out: Path | None = None) -> Path:
     out = out or ROOT / "reports" / "structures"
     tag = "_".join(r.corner for r in results)
@@ -255,21 +267,21 @@ def write_report(results: list[PadResult], out: Path | None = None) -> Path:
               "| corner | N | ratio F^(1/N) | chosen by | stage sizes (units) | t_p | model |",
               "|---|---|---|---|---|---|---|"]
     for r in results:
-        best = min(d for _, d in r.tapers.values())
+        best = fastest_taper(r.tapers)
         for n, (s, d) in sorted(r.tapers.items()):
             by = ", ".join(f"{k} ({f:.2f})" for k, (f, m) in r.choice.items() if m == n)
             lines.append(f"| {r.corner} | {n} | {r.F ** (1 / n):.2f} | {by or '-'} | "
                          f"{', '.join(f'{x:.3g}' for x in s)} | {si(d, 's')}"
-                         f"{' (fastest)' if d == best else ''} | "
+                         f"{' (fastest)' if n == best else ''} | "
                          f"{si(model_tp(r.tp0, r.gamma, r.F, n), 's')} |")
     for r in results:
         chosen = {n: r.tapers[n][1] for _, n in r.choice.values()}
-        best_n = min(r.tapers, key=lambda n: r.tapers[n][1])
+        best_n = fastest_taper(r.tapers)
         opt_n = r.choice["optimum"][1]
         lines += ["", f"{r.corner}: the optimum f ({r.f_opt:.2f}) picks N = {opt_n}, "
                   f"{si(r.tapers[opt_n][1], 's')}; the fastest measured taper is N = {best_n}, "
                   f"{si(r.tapers[best_n][1], 's')}; the tapers chosen by the three f differ by "
-                  f"{(max(chosen.values()) / min(chosen.values()) - 1) * 100:.1f} %. The model "
+                  f"{spread(chosen.values()) * 100:.1f} %. The model "
                   f"under-predicts the measured t_p by "
                   f"{(1 - model_tp(r.tp0, r.gamma, r.F, opt_n) / r.tapers[opt_n][1]) * 100:.0f} % "
                   "at that N."]
@@ -282,7 +294,7 @@ def main(corners: list[str], load: float, out: Path | None = None) -> int:
     results = [padbuffer(c, load) for c in corners]
     path = write_report(results, out=out)
     for r in results:
-        best = min(r.tapers, key=lambda n: r.tapers[n][1])
+        best = fastest_taper(r.tapers)
         print(f"{r.corner}: gamma {r.gamma:.3f}, C_g {si(r.cg, 'F')}, f {r.f_opt:.3f}, "
               f"N {r.choice['optimum'][1]} -> t_p {si(r.tapers[r.choice['optimum'][1]][1], 's')}"
               f" (fastest N {best}: {si(r.tapers[best][1], 's')})")

@@ -273,13 +273,22 @@ def rings_from_record(rec: dict) -> list[RingResult]:
     return [RingResult(rec["stages"], **x) for x in rec["rings"]]
 
 
-def latencies(rings, stages):
-    """(df, dr): forward latency from the token-limited end, reverse from the bubble-limited end;
-    (None, None) without a ring that oscillates."""
+def ends(rings):
+    """(the oscillating ring with the fewest tokens, the one with the most): the token-limited
+    and the bubble-limited end of a sweep, in whatever order its rings come; (None, None)
+    without a ring that oscillates."""
     good = [r for r in rings if r.period]
     if not good:
         return None, None
-    first, last = good[0], good[-1]
+    return min(good, key=lambda r: r.tokens), max(good, key=lambda r: r.tokens)
+
+
+def latencies(rings, stages):
+    """(df, dr): forward latency from the token-limited end, reverse from the bubble-limited end;
+    (None, None) without a ring that oscillates."""
+    first, last = ends(rings)
+    if first is None:
+        return None, None
     return first.period * first.tokens / stages, last.period * last.bubbles / (2 * stages)
 
 
@@ -326,8 +335,9 @@ def write_report(rings, stages, m, inv_p, corner_name, path: Path, sweep, wave, 
     L += ["", f"Kit inverter ring, {m} x `inv_1`: period {fmt(inv_p, 1e9, 3)} ns "
           f"(tp = P / 2M = {fmt(inv_p and inv_p / (2 * m))} ps)."]
     if df and len(good) > 1:
+        first, last = ends(rings)
         L += ["", f"Expected: P = max(N df / T, 2 N dr / (N - 2T)) with df = {df * 1e12:.1f} ps "
-              f"(from T = {good[0].tokens}) and dr = {dr * 1e12:.1f} ps (from T = {good[-1].tokens})."]
+              f"(from T = {first.tokens}) and dr = {dr * 1e12:.1f} ps (from T = {last.tokens})."]
     errs = [f"T = {r.tokens}: {e}" for r in rings for e in r.errors]
     if errs:
         L += ["", "Errors:"] + [f"- {e}" for e in errs]

@@ -4,7 +4,7 @@
 
 Cells (layout: sha256 of the generated .mag, first 12 hex): `c2r_1` e6b6346c5c6d.
 
-Operations: 24 (9 writes, 15 reads). Result: **all reads and all cell states as expected**; worst read access (address to output 50 %) 1033 ps.
+Operations: 24 (9 writes, 15 reads). Result: **all reads and all cell states as expected**; worst read access (address to output 50 %) 1033 ps (op 14).
 
 | op | operation | address (row, col) | expected | read |
 |---|---|---|---|---|
