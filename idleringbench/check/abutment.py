@@ -9,7 +9,7 @@ from ..layout.magfile import MagCell, Use
 from ..tech import TAP_CELL, TAP_PITCH_UM, site_size, um
 from .klayout_drc import run_klayout_drc
 from ..rundir import run_folder
-from .magic import DRC_TCL, TAP_PATH, ToolError, run_magic
+from .magic import TAP_PATH, ToolError, drc
 
 
 def pair_walk(names: list[str]) -> list[str]:
@@ -95,12 +95,6 @@ def _check_array(family, seq, widths, cell_dir: Path, folder: Path):
         (folder / f"{n}.mag").write_text(src.read_text())
     top = f"abut_{family}"
     array_cell(family, seq, widths).write(folder)
-    out = run_magic(DRC_TCL.format(top=top).replace(f"load {top}\nflatten", f"load {top}\nflatten")
-                    + f"\nload {top}\ngds write {top}.gds\nputs DONE\n", folder, f"{top}.magic")
-    import re
-    m = re.search(r"DRCCOUNT: (\d+)", out)
-    if not m or "DONE" not in out:
-        raise ToolError(f"{top}: Magic did not finish")
+    count, errors = drc(top, folder, f"\nload {top}\ngds write {top}.gds")
     k = run_klayout_drc(folder / f"{top}.gds", top, folder)
-    return int(m.group(1)), k.count, re.findall(r"DRCERR: (.*)", out)[:5] + \
-        [f"{c} x{n}" for c, n in k.categories.items()]
+    return count, k.count, errors[:5] + [f"{c} x{n}" for c, n in k.categories.items()]

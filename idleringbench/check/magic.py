@@ -10,7 +10,8 @@ from ..tech import HD, MAGICRC, TAP_CELL, site_size
 from ..tools import ToolError, run
 
 TAP_PATH = HD / "mag"
-__all__ = ["ToolError", "run_magic", "tap_wrapper", "check_cell", "DRC_TCL", "TAP_PATH"]
+__all__ = ["ToolError", "run_magic", "tap_wrapper", "check_cell", "drc", "DRC_TCL", "DRC_STYLE",
+           "TAP_PATH"]
 
 
 def run_magic(script: str, cwd: Path, log_name: str) -> str:
@@ -34,12 +35,15 @@ def tap_wrapper(cell: str, width: int, name: str | None = None) -> MagCell:
     return w
 
 
+# The kit's full DRC style: the only deck here with the tap rules (nwell.4, LU.2, LU.3 sit under
+# `variants (full)` in sky130A.tech; drc(fast) and the kit's KLayout deck have none)
+DRC_STYLE = "drc(full)"
 DRC_TCL = """
 load {top}
 flatten {top}_flat
 load {top}_flat
 select top cell
-drc style drc(full)
+drc style """ + DRC_STYLE + """
 drc check
 drc catchup
 set n 0
@@ -48,6 +52,16 @@ foreach {{why boxes}} [drc listall why] {{
 }}
 puts "DRCCOUNT: $n"
 """
+
+
+def drc(top: str, folder: Path, then: str = "") -> tuple[int, list[str]]:
+    """(count, 'why :: box' lines) of DRC_TCL on the cell `top` in `folder`, then the Tcl
+    `then` in the same session."""
+    out = run_magic(DRC_TCL.format(top=top) + then + "\nputs DONE\n", folder, f"{top}.drc")
+    m = re.search(r"DRCCOUNT: (\d+)", out)
+    if not m or "DONE" not in out:
+        raise ToolError(f"{top}: Magic did not finish; see {folder / (top + '.drc.log')}")
+    return int(m.group(1)), re.findall(r"DRCERR: (.*)", out)
 
 
 @dataclass

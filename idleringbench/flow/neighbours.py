@@ -11,7 +11,7 @@ import re
 from pathlib import Path
 
 from ..check.klayout_drc import run_klayout_drc
-from ..check.magic import DRC_TCL, TAP_PATH, ToolError, run_magic
+from ..check.magic import TAP_PATH, ToolError, drc
 from ..rundir import run_folder
 from ..layout.magfile import MagCell, Use
 from ..tech import TAP_CELL, site_size
@@ -55,11 +55,6 @@ def _check_neighbours(cell: str, text: str, width: int, folder: Path):
     (folder / f"{cell}.mag").write_text(text)
     top = f"{cell}__kitnb"
     neighbour_cell(cell, width).write(folder)
-    out = run_magic(DRC_TCL.format(top=top) + f"\nload {top}\ngds write {top}.gds\nputs DONE\n",
-                    folder, f"{top}.magic")
-    mm = re.search(r"DRCCOUNT: (\d+)", out)
-    if not mm or "DONE" not in out:
-        raise ToolError(f"{top}: Magic did not finish; see {folder}")
+    count, errors = drc(top, folder, f"\nload {top}\ngds write {top}.gds")
     k = run_klayout_drc(folder / f"{top}.gds", top, folder)
-    reasons = re.findall(r"DRCERR: (.*)", out)[:5] + [f"{c} x{n}" for c, n in k.categories.items()]
-    return int(mm.group(1)), k.count, reasons
+    return count, k.count, errors[:5] + [f"{c} x{n}" for c, n in k.categories.items()]

@@ -89,7 +89,14 @@ Everything generated goes under `build/`
 `sky130_fd_sc_hd__tapvpwrvgnd_1` cells (referenced, not copied), its GDS, the LVS and parasitic
 extractions, the schematic netlist and the netgen report. `cells` prints one line per cell: width
 in sites, DRC counts (Magic `drc(full)` and the kit's `sky130A_mr.drc` with feol/beol/offgrid), LVS
-verdict, time. LVS is netgen with the kit's setup read strictly, plus two terms netgen does not
+verdict, time. Magic's full style is the only deck here with the tap rules (nwell.4, LU.2, LU.3:
+`drc(fast)` and the KLayout deck have none), and one script runs it for the cells, the arrays,
+the kit-neighbour rows and the blocks' signoff; `make test` shows it runs (`tests/test_magic_full.py`):
+c2_1 alone fails on those rules where the fast style and the KLayout deck report nothing, a row
+whose last diffusion lies one site past a tap contact's reach (14.915 um in the kit's tech file)
+fails and one site nearer passes (c2_1 on LU.2 and LU.3, c2d_1 on LU.2 alone; no cell's rows can
+fail LU.3 alone), an array with its inner taps taken out fails, and so does the blocks' signoff
+DRC on a GDS without taps. LVS is netgen with the kit's setup read strictly, plus two terms netgen does not
 judge: the ports of the extracted `.subckt` line must stand in the schematic's order, place by
 place (netgen pairs pins by name, but a netlist that instantiates the cell by position connects
 them by place), and every device's W and L is held to the kit's 1 % on its own (the kit's setup
