@@ -285,7 +285,8 @@ def measure_monitor(wave, ring_spec: R.RingSpec, cs: CounterSpec, name: str, pre
     if pc is None:
         return res
     res.counted_period = pc
-    res.edges = edge_counts(R.rising_edges(t, q, vdd, 0.0), tm.t_open, tm.t_close)
+    a, b = tm.t_open, tm.t_close
+    res.edges = edge_counts(R.rising_edges(t, q, vdd, 0.0), a, b)
     t_read = b + READ_PERIODS * pc
     t_later = t_read + HOLD_PERIODS * pc
     if t_later > t[-1]:
