@@ -34,12 +34,12 @@ from idleringbench.check import abutment
 from idleringbench.check.klayout_drc import run_klayout_drc
 from idleringbench.check.magic import DRC_STYLE, DRC_TCL, TAP_PATH, drc, run_magic, tap_wrapper
 from idleringbench.layout.magfile import MagCell, Use
-from idleringbench.tech import PDK_DIR, TAP_CELL, site_size
+from idleringbench.flow.netlist import KIT
+from idleringbench.tech import NM_PER_UNIT, PDK_DIR, TAP_CELL, site_size
 
 CASE = CASES / "c-magic-full" / "case.json"
 TECH = PDK_DIR / "libs.tech" / "magic" / f"{PDK_DIR.name}.tech"
-FILL = "sky130_fd_sc_hd__fill_1"
-UNIT_NM = 5                    # one Magic unit at magscale 1 2
+FILL = f"{KIT}fill_1"
 TAP_RULES = {"nwell.4", "LU.2", "LU.3"}
 
 
@@ -164,9 +164,9 @@ def tap_row(cell: str, fills: int, folder: Path) -> tuple[str, dict[str, int]]:
     row.write(folder)
     tap = (TAP_PATH / f"{TAP_CELL}.mag").read_text()
     return top, {"LU.2": (x + last_x(text, {"ndiff", "ndiffc"})
-                          - last_x(tap, {"psubdiffcont"})) * UNIT_NM,
+                          - last_x(tap, {"psubdiffcont"})) * NM_PER_UNIT,
                  "LU.3": (x + last_x(text, {"pdiff", "pdiffc"})
-                          - last_x(tap, {"nsubdiffcont"})) * UNIT_NM}
+                          - last_x(tap, {"nsubdiffcont"})) * NM_PER_UNIT}
 
 
 REACH = {"LU.2": "ptap_reach", "LU.3": "ntap_reach"}
@@ -176,7 +176,7 @@ def edge_fills(cell: str, rule: str, folder: Path) -> int:
     """The most fill_1 cells after which the cell's diffusion of `rule` is still within reach."""
     reach = tech_reach(REACH[rule])
     _, d0 = tap_row(cell, 0, folder)
-    return (reach - d0[rule]) // (site_size()[0] * UNIT_NM)
+    return (reach - d0[rule]) // (site_size()[0] * NM_PER_UNIT)
 
 
 @pytest.mark.parametrize("cell,past", [("c2_1", {"LU.2", "LU.3"}), ("c2d_1", {"LU.2"})])
@@ -187,7 +187,7 @@ def test_tap_reach_gate_at_its_edge(built, tmp_path, cell, past):
     reach = {r: tech_reach(layer) for r, layer in REACH.items()}
     assert reach == {"LU.2": 14915, "LU.3": 14915}    # the rule's 15 um, as the tech grows it
     k = min(edge_fills(cell, r, tmp_path) for r in past)
-    site_nm = site_size()[0] * UNIT_NM
+    site_nm = site_size()[0] * NM_PER_UNIT
     for fills, fails in ((k, False), (k + 1, True)):
         folder = tmp_path / f"k{fills}"
         folder.mkdir()
@@ -210,7 +210,7 @@ def test_array_without_its_inner_taps_fails_on_the_tap_rules(built, tmp_path, mo
     LU.2 and LU.3, its KLayout deck nothing."""
     w = width_of(mag_of("c2_1"))
     n = 12    # 12 x 3.22 um: the middle cells lie over 15 um from both end taps
-    assert n * w * UNIT_NM > 2 * tech_reach("ptap_reach")
+    assert n * w * NM_PER_UNIT > 2 * tech_reach("ptap_reach")
     monkeypatch.setattr(abutment, "tapped_row", lambda seq, widths: [TAP_CELL, *seq, TAP_CELL])
     magic, klayout, errors = abutment.check_array(
         "lu", ["c2_1"] * n, {"c2_1": w}, TEST_BUILD / "cells", tmp_path / "lu")
