@@ -202,8 +202,8 @@ def test_every_ngspice_session_runs_on_one_thread(tmp_path):
 
 def test_a_runs_options_hold_for_that_run_alone(tmp_path):
     """Options a Run sets (the leakage operating points' gmin) apply to it and not to the runs
-    after it: an off nfet's drain current with gmin 1e-15 S, then with the deck's own 1e-12 S,
-    then 1e-15 S again."""
+    after it: an off nfet's drain current with gmin 1e-15 S, then with ngspice's own 1e-12 S
+    (spice.DEFAULT_OPTIONS, put back by the next run), then 1e-15 S again."""
     from idleringbench.characterise.function import LEAK_OPTIONS
     b = Bench("off", ["Vo o_d 0 1.8", f"Xo o_d 0 0 0 {tech.DEVICES.nfet} w=1 l=0.15"],
               ["i(vo)"], 0)
@@ -215,8 +215,10 @@ def test_a_runs_options_hold_for_that_run_alone(tmp_path):
     (cir,) = (tmp_path / "session_tt").glob("*.cir")
     ctl = cir.read_text().split(".control\n", 1)[1].splitlines()
     at = [k for k, line in enumerate(ctl) if line == "op"]
-    assert [ctl[k - 1].startswith("option gmin=") for k in at] == [True, False, True]
-    assert ctl[at[1] - 1] == "reset"
+    assert [ctl[k - 1] for k in at] == ["option gmin=1e-15 abstol=1e-15",
+                                        "option gmin=1e-12 abstol=1e-12",
+                                        "option gmin=1e-15 abstol=1e-15"]
+    assert "reset" not in ctl   # ngspice's own values put back by `option`, not by re-reading
 
 
 def test_the_klayout_deck_runs_on_one_thread_per_worker(tmp_path, monkeypatch):

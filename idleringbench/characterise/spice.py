@@ -1,11 +1,14 @@
 """One ngspice 45 session per corner: every bench of the corner in one netlist, models loaded once.
 
 Benches are independent sub-circuits side by side. The session runs a list of transients in its
-.control block; between runs `alterparam` changes only bench parameters (input slew, load), so
-the model deck is read once. Waveforms come back in one binary raw file (a plot per run) and are
+.control block; between runs only bench parameters change (input slew, load), and the elements
+that read them are given their new values by `alter`, so the circuit is read once: a `reset`
+re-reads it whole, which costs more than a short transient (docs/toolchain.md, 'ngspice: alter
+instead of reset'). Waveforms come back in one binary raw file (a plot per run) and are
 measured in Python (measure.py)."""
 from __future__ import annotations
 
+import ast
 import math
 import re
 import sys
@@ -54,6 +57,103 @@ class Run:
     @property
     def op(self) -> bool:
         return self.stop == 0
+
+
+# ngspice's own values of the options a Run may set (ngspice manual, 'Options'): a run after one
+# that set options puts these back; an option not listed here is put back by a `reset`
+DEFAULT_OPTIONS = {"gmin": 1e-12, "abstol": 1e-12}
+_ELEMENT = re.compile(r"^([VCRvcr]\S*)\s+\S+\s+\S+\s+(.*)$")
+_PWL = re.compile(r"^PWL\((.*)\)$", re.I)
+_WORD = re.compile(r"'[^']*'|[^\s']+")
+_NAME = re.compile(r"[A-Za-z_]\w*")
+
+
+def _evaluate(expr: str, params: dict[str, float]) -> float:
+    """A bench's parameter expression (numbers, parameter names, + - * / and parentheses), in
+    Python's double precision as numparam's; ValueError for anything else."""
+    tree = ast.parse(expr.strip(), mode="eval")
+
+    def ev(n):
+        if isinstance(n, ast.Expression):
+            return ev(n.body)
+        if isinstance(n, ast.Constant) and isinstance(n.value, (int, float)):
+            return float(n.value)
+        if isinstance(n, ast.Name) and n.id in params:
+            return float(params[n.id])
+        if isinstance(n, ast.UnaryOp) and isinstance(n.op, (ast.USub, ast.UAdd)):
+            return -ev(n.operand) if isinstance(n.op, ast.USub) else ev(n.operand)
+        if isinstance(n, ast.BinOp) and isinstance(n.op, (ast.Add, ast.Sub, ast.Mult, ast.Div)):
+            a, b = ev(n.left), ev(n.right)
+            return {ast.Add: a + b, ast.Sub: a - b, ast.Mult: a * b}.get(type(n.op)) \
+                if not isinstance(n.op, ast.Div) else a / b
+        raise ValueError(f"not a bench expression: {expr!r}")
+    return ev(tree)
+
+
+def _word_value(word: str, params: dict[str, float]) -> float:
+    """A value word of a netlist line: a number, a quoted expression or a parameter's name."""
+    w = word[1:-1] if word.startswith("'") and word.endswith("'") else word
+    if w in params:
+        return float(params[w])
+    return _evaluate(w, params)
+
+
+@dataclass
+class _Alterable:
+    """An element whose value words read session parameters: a source's PWL list or a C/R
+    value, which `alter` sets without re-reading the circuit."""
+    name: str
+    words: list[str]
+    pwl: bool
+    reads: set[str]
+
+    def command(self, params: dict[str, float]) -> str:
+        vals = [repr(_word_value(w, params)) for w in self.words]
+        if self.pwl:
+            return f"alter @{self.name.lower()}[pwl] = [ {' '.join(vals)} ]"
+        return f"alter {self.name.lower()} = {vals[0]}"
+
+
+def _reads(words, params) -> set[str]:
+    """The parameters the words name (a word that is no expression: every name-like part)."""
+    out = set()
+    for w in words:
+        w = w.strip("'")
+        try:
+            names = {n.id for n in ast.walk(ast.parse(w.strip(), mode="eval"))
+                     if isinstance(n, ast.Name)}
+        except SyntaxError:
+            names = set(_NAME.findall(w))
+        out |= names & set(params)
+    return out
+
+
+def alterables(lines: list[str], params: dict[str, float]) -> tuple[list[_Alterable], set[str]]:
+    """The elements `alter` can set when parameters change, and the parameters read anywhere
+    else (a change of one of those needs `alterparam` and a `reset`)."""
+    out, elsewhere = [], set()
+    for line in lines:
+        m = _ELEMENT.match(line)
+        words = _WORD.findall(line)
+        reads = _reads(words, params)
+        if not reads:
+            continue
+        if m:
+            rest = m.group(2).strip()
+            pwl = _PWL.match(rest)
+            vals = _WORD.findall(pwl.group(1)) if pwl else _WORD.findall(rest)
+            ok = (pwl and m.group(1)[0] in "Vv") or (not pwl and len(vals) == 1
+                                                        and m.group(1)[0] in "CRcr")
+            try:
+                if ok:
+                    for w in vals:
+                        _word_value(w, params)
+                    out.append(_Alterable(m.group(1), vals, bool(pwl), reads))
+                    continue
+            except (ValueError, SyntaxError, ZeroDivisionError):
+                pass
+        elsewhere |= reads
+    return out, elsewhere
 
 
 @dataclass
@@ -114,6 +214,8 @@ class SessionProgress:
     wall time so far over the way done, an estimate and no limit.  Output only: nothing it does
     reaches the deck."""
 
+    DONE = ": done, "   # in the line done() reports, and in no other
+
     def __init__(self, tag: str, corner_name: str, runs: list[Run | Bisect], report=_stderr):
         self.name = f"sim {tag} {corner_name}"
         # one stop a plot: a Bisect writes one a step
@@ -146,7 +248,7 @@ class SessionProgress:
                     f"(wall {wall:.0f} s)")
 
     def done(self) -> None:
-        self.report(f"{self.name}: done, {len(self.stops)} runs in "
+        self.report(f"{self.name}{self.DONE}{len(self.stops)} runs in "
                     f"{time.monotonic() - self.t0:.0f} s")
 
 
@@ -185,29 +287,8 @@ def _session(corner_name, benches, runs, folder: Path, params, tag, progress=_st
     vecs = " ".join(f"v({n})" if not n.startswith("i(") else n for n in save)
     ctl = [".control", *CONTROL_HEAD, "set filetype=binary", "set appendwrite"]
     written = f"echo {RUN_WRITTEN}"   # after every write: output only
-    optioned = False   # the last run set options of its own: a reset restores the deck's
-    for r in runs:
-        for k, v in r.params.items():
-            ctl.append(f"alterparam {k} = {v}")
-        if isinstance(r, Bisect):
-            # each of its steps resets, which also drops a previous run's options
-            write = f"write {raw} time {vecs}"
-            for line in r.control(write):
-                ctl += [line, written] if line == write else [line]
-            optioned = False
-            continue
-        if r.params or r.options or optioned:
-            ctl.append("reset")
-        if r.options:
-            ctl.append("option " + " ".join(f"{k}={v}" for k, v in r.options.items()))
-        optioned = bool(r.options)
-        if r.op:
-            ctl.append("op")
-            ctl.append(f"write {raw} {vecs}")
-        else:
-            ctl.append(f"tran {r.tmax / 2} {r.stop} 0 {r.tmax}")
-            ctl.append(f"write {raw} time {vecs}")
-        ctl.append(written)
+    ctl += run_control([ln for b in benches for ln in b.lines], pdefs, runs, f"write {raw} time {vecs}", f"write {raw} {vecs}",
+                       written)
     ctl += [".endc", ".end"]
     cir = folder / f"{tag}_{corner_name}.cir"
     cir.write_text("\n".join(deck + ctl) + "\n")
@@ -223,6 +304,47 @@ def _session(corner_name, benches, runs, folder: Path, params, tag, progress=_st
         raise RuntimeError(f"ngspice wrote {len(plots)} of {expected} runs at {corner_name}")
     shown.done()
     return plots
+
+
+def run_control(lines: list[str], params: dict[str, float], runs: list[Run | Bisect],
+                write_tran: str, write_op: str, written: str) -> list[str]:
+    """The control lines of the runs.  Each run's parameters are recorded by `alterparam` (what
+    a later `reset` re-reads the circuit with); where every parameter that changed is read only
+    by PWL lists and C/R values (`alterables`) those elements are set by `alter` and the circuit
+    is not re-read, else the run resets.  A run after one that set options puts ngspice's own
+    values back (DEFAULT_OPTIONS), or resets for an option not there."""
+    elements, elsewhere = alterables(lines, params)
+    now: dict[str, float | None] = dict(params)   # None: set inside the session (a Bisect)
+    ctl, optioned = [], {}
+    for r in runs:
+        changed = {k for k, v in r.params.items() if now.get(k) != v}
+        for k, v in r.params.items():
+            ctl.append(f"alterparam {k} = {v}")
+        now.update(r.params)
+        if isinstance(r, Bisect):
+            # each of its steps resets, which also drops a previous run's options
+            for line in r.control(write_tran):
+                ctl += [line, written] if line == write_tran else [line]
+            optioned, now[r.param] = {}, None
+            continue
+        back = {k: DEFAULT_OPTIONS.get(k) for k in optioned if k not in r.options}
+        unknown = {k for k, v in now.items() if v is None}
+        alter = [e for e in elements if e.reads & changed]
+        if changed & elsewhere or any(e.reads & unknown for e in alter) or None in back.values():
+            ctl.append("reset")    # re-reads the circuit, options put back
+            back = {}
+        else:
+            ctl += [e.command(now) for e in alter]
+        opts = {**back, **r.options}
+        if opts:
+            ctl.append("option " + " ".join(f"{k}={v}" for k, v in opts.items()))
+        optioned = dict(r.options)
+        if r.op:
+            ctl += ["op", write_op]
+        else:
+            ctl += [f"tran {r.tmax / 2} {r.stop} 0 {r.tmax}", write_tran]
+        ctl.append(written)
+    return ctl
 
 
 def read_raw(path: Path) -> list[dict[str, np.ndarray]]:
