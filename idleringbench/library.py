@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import cells as library
 from .build import BUILD, ROOT
-from .characterise.run import characterise
+from .characterise.run import characterise_cell, pex_path
 from .parallel import workers
 from .tech import site_size
 from .views.liberty import write_liberty
@@ -26,36 +26,51 @@ def sites_from_build(cell, build: Path = BUILD) -> int:
     raise RuntimeError(f"{cell.name}: no FIXED_BBOX in the built layout")
 
 
-def run_corner(args):
-    names, corner_name, tables = args
-    cells = [library.get(n) for n in names]
-    for c in cells:
-        c.sites = sites_from_build(c)
-    return corner_name, cells, characterise(cells, corner_name, BUILD, tables=tables)
+def _cell_job(args):
+    name, corner_name, build, tables = args
+    cell = library.get(name)
+    cell.sites = sites_from_build(cell, build)
+    return characterise_cell(cell, corner_name, build, tables)
+
+
+def characterise_cells(names, corners, build: Path = BUILD, tables=True) -> dict:
+    """{corner: ([cells], {cell: CellResult})}: a process per (corner, cell), as many at once as
+    the cores, the largest extracted netlists first so that none is left running alone at the
+    end."""
+    jobs = sorted(((n, c, build, tables) for c in corners for n in names),
+                  key=lambda j: -pex_path(build, j[0]).stat().st_size)
+    with ProcessPoolExecutor(max_workers=workers(len(jobs))) as pool:
+        got = dict(zip([(n, c) for n, c, *_ in jobs], pool.map(_cell_job, jobs)))
+    out = {}
+    for c in corners:
+        cells = [library.get(n) for n in names]
+        for cell in cells:
+            cell.sites = sites_from_build(cell, build)
+        out[c] = (cells, {n: got[(n, c)] for n in names})
+    return out
 
 
 def characterise_corners(names, corners, tables=True, write_lib=False) -> tuple[int, dict]:
-    """Every corner in parallel (a process each); per corner a summary line per cell and, with
-    write_lib, lib/idleringbench__<corner>.lib. Returns (exit code, {corner: (cells, results)})."""
+    """Every corner and cell in parallel (characterise_cells); per corner a summary line per cell
+    and, with write_lib, lib/idleringbench__<corner>.lib. Returns (exit code, {corner: (cells,
+    results)})."""
     t0 = time.time()
-    bad, out = [], {}
-    with ProcessPoolExecutor(max_workers=workers(len(corners))) as pool:
-        for corner_name, cells, res in pool.map(run_corner, [(names, c, tables) for c in corners]):
-            out[corner_name] = (cells, res)
-            for c in cells:
-                r = res[c.name]
-                worst = max((p.delay for t in r.tables.values() for p in t.values() if p.delay),
-                            default=0.0)
-                ok = not r.function_errors
-                print(f"{corner_name} {c.name:10s} function {'ok' if ok else 'FAIL'} "
-                      f"({r.steps} steps)  worst delay {worst * 1e12:6.0f} ps")
-                if not ok:
-                    bad.append(f"{c.name}@{corner_name}")
-                    for e in r.function_errors[:5]:
-                        print(f"    {e}")
-            if tables and write_lib:
-                path = write_liberty(cells, res, corner_name, LIB / f"idleringbench__{corner_name}.lib")
-                print(f"wrote {path.relative_to(ROOT)}")
+    bad, out = [], characterise_cells(names, corners, BUILD, tables)
+    for corner_name, (cells, res) in out.items():
+        for c in cells:
+            r = res[c.name]
+            worst = max((p.delay for t in r.tables.values() for p in t.values() if p.delay),
+                        default=0.0)
+            ok = not r.function_errors
+            print(f"{corner_name} {c.name:10s} function {'ok' if ok else 'FAIL'} "
+                  f"({r.steps} steps)  worst delay {worst * 1e12:6.0f} ps")
+            if not ok:
+                bad.append(f"{c.name}@{corner_name}")
+                for e in r.function_errors[:5]:
+                    print(f"    {e}")
+        if tables and write_lib:
+            path = write_liberty(cells, res, corner_name, LIB / f"idleringbench__{corner_name}.lib")
+            print(f"wrote {path.relative_to(ROOT)}")
     print(f"characterised {len(names)} cell(s) at {', '.join(corners)} in {time.time() - t0:.0f} s"
           + (f"; function failures: {', '.join(bad)}" if bad else ""), file=sys.stderr)
     return (1 if bad else 0), out

@@ -44,22 +44,13 @@ def fault_results(built):
 
 @pytest.fixture(scope="session")
 def characterised(built):
-    """{corner: ({cell: CellResult}, Liberty path)} for tt and ss, a process per corner."""
-    with ProcessPoolExecutor(max_workers=workers(len(CORNERS))) as pool:
-        res = dict(zip(CORNERS, pool.map(_corner_job, CORNERS)))
-    return res
-
-
-def _corner_job(c):
-    from idleringbench.characterise.run import characterise
-    from idleringbench.library import sites_from_build
+    """{corner: ({cell: CellResult}, Liberty path)} for tt and ss, a process per (corner, cell)."""
+    from idleringbench.library import characterise_cells
     from idleringbench.views.liberty import write_liberty
-    cells = [library.get(n) for n in NAMES]
-    for cell in cells:
-        cell.sites = sites_from_build(cell, TEST_BUILD)
-    res = characterise(cells, c, TEST_BUILD)
-    path = write_liberty(cells, res, c, TEST_BUILD / "lib" / f"idleringbench__{c}.lib")
-    return res, path
+    out = {}
+    for c, (cells, res) in characterise_cells(NAMES, CORNERS, TEST_BUILD).items():
+        out[c] = res, write_liberty(cells, res, c, TEST_BUILD / "lib" / f"idleringbench__{c}.lib")
+    return out
 
 
 # ---------------------------------------------------------------- stage times for .ci/run

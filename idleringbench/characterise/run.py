@@ -1,5 +1,5 @@
-"""Characterise cells at one corner: function benches and every arc over slew x load, in one
-ngspice session (models loaded once)."""
+"""Characterise cells at one corner: a cell's function bench, its leakage states and every arc
+over slew x load, in one ngspice session a cell (models loaded once a cell)."""
 from __future__ import annotations
 
 import sys
@@ -12,7 +12,7 @@ from .arcs import (LOADS, ARC_TMAX, SLEWS, Arc, arc_bench, arc_conditions, input
 from .function import (LEAK_OPTIONS, check_function, dc_states, function_bench, leakage,
                        start_params)
 from .models import corner
-from .spice import Run, run_session
+from .spice import Run, SessionProgress, run_session
 
 PERIOD = 2.0e-9   # function bench: time per input step (well above any cell's delay at ss)
 PARKED = 1e6      # time scale that holds a bench in its start state for a run (edges after the end)
@@ -50,38 +50,38 @@ def pex_path(build: Path, name: str) -> Path:
 
 def characterise(cells, corner_name: str, build: Path, tables: bool = True,
                  progress=lambda s: print(s, file=sys.stderr)) -> dict[str, CellResult]:
+    """Every cell at one corner, a session each (characterise_cell)."""
+    return {c.name: characterise_cell(c, corner_name, build, tables, progress) for c in cells}
+
+
+def characterise_cell(cell, corner_name: str, build: Path, tables: bool = True,
+                      progress=lambda s: print(s, file=sys.stderr)) -> CellResult:
+    """One cell at one corner in one ngspice session of its own.  Every bench of a session is
+    solved at every time point of every run, parked or not, and a session's circuit costs more to
+    read than its size (docs/toolchain.md, 'ngspice: what the benches cost and measure'): a cell's
+    benches alone, with its own set-up edges, cost a fraction of a library-wide netlist."""
     _, _, vdd = corner(corner_name)
-    # One netlist: the function benches run in the first transient while the arc benches are
+    # One netlist: the function bench runs in the first transient while the arc benches are
     # parked, then the arc benches (their measured edges at one time) run per slew x load point
-    # while the function benches are parked.  Parked benches add matrix size but no time steps.
-    benches, fmeta, ameta = [], [], []
-    arcs = {cell.name: arc_conditions(cell) if tables else {} for cell in cells}
-    n_setup = setup_edges([c for v in arcs.values() for cs in v.values() for c in cs])
-    for ci, cell in enumerate(cells):
-        pex = pex_path(build, cell.name)
-        fb, seq = function_bench(cell, pex, f"f{ci}_", PERIOD, vdd, park="tf")
-        benches.append(fb)
-        fmeta.append((cell, seq, f"f{ci}_"))
-        conds = [(arc, c) for arc, cs in arcs[cell.name].items() for c in cs]
-        for ai, (arc, cond) in enumerate(conds):
-            ab, t_edge = arc_bench(cell, pex, cond, f"a{ci}_{ai}_", vdd, n_setup, park="ta")
-            benches.append(ab)
-            ameta.append((cell, arc, cond, f"a{ci}_{ai}_", t_edge))
-    fstop = max(len(seq) for _, seq, _ in fmeta) * PERIOD
-    # leakage: DC operating points, round k putting every function bench in its k-th state that
-    # the inputs alone determine (cells with fewer states repeat theirs; the mean is per state)
-    states = {cell.name: dc_states(cell) for cell, _, _ in fmeta}
-    n_ops = max(len(v) for v in states.values())
+    # while the function bench is parked.  Parked benches add matrix size but no time steps.
+    pex = pex_path(build, cell.name)
+    pre = "f_"
+    fb, seq = function_bench(cell, pex, pre, PERIOD, vdd, park="tf")
+    benches, ameta = [fb], []
+    conds = [(arc, c) for arc, cs in (arc_conditions(cell) if tables else {}).items() for c in cs]
+    n_setup = setup_edges([c for _, c in conds])
+    for ai, (arc, cond) in enumerate(conds):
+        ab, t_edge = arc_bench(cell, pex, cond, f"a{ai}_", vdd, n_setup, park="ta")
+        benches.append(ab)
+        ameta.append((arc, cond, f"a{ai}_", t_edge))
+    # leakage: DC operating points, one per state the inputs alone determine (dc_states)
+    states = dc_states(cell)
     parked = {"sl": SLEWS[0], "ld": LOADS[0], "tf": PARKED, "ta": PARKED}
-    runs = []
-    for k in range(n_ops):
-        p = dict(parked)
-        for cell, _, pre in fmeta:
-            p.update(start_params(cell, pre, vdd, states[cell.name][k % len(states[cell.name])]))
-        runs.append(Run(0, p, options=LEAK_OPTIONS))
-    start = {k: v for cell, _, pre in fmeta for k, v in start_params(cell, pre, vdd).items()}
-    runs.append(Run(fstop, {"sl": SLEWS[0], "ld": LOADS[0], "tf": 1, "ta": PARKED, **start},
-                    FUNCTION_TMAX))
+    runs = [Run(0, {**parked, **start_params(cell, pre, vdd, st)}, options=LEAK_OPTIONS)
+            for st in states]
+    start = start_params(cell, pre, vdd)
+    runs.append(Run(len(seq) * PERIOD, {"sl": SLEWS[0], "ld": LOADS[0], "tf": 1, "ta": PARKED,
+                                        **start}, FUNCTION_TMAX))
     points = []
     if tables:
         # every arc bench has its measured edge at one time; each run stops when its load settles
@@ -91,31 +91,25 @@ def characterise(cells, corner_name: str, build: Path, tables: bool = True,
                 runs.append(Run(t_edge + window(l, s), {"sl": s, "ld": l, "tf": PARKED, "ta": 1},
                                 ARC_TMAX))
                 points.append((s, l))
-    progress(f"{corner_name}: {len(benches)} benches, {n_ops} operating points and "
-             f"{len(runs) - n_ops} transients in one ngspice session")
-    waves = run_session(corner_name, benches, runs, build / "char" / corner_name,
-                        params={"sl": SLEWS[0], "ld": LOADS[0], "tf": 1, "ta": PARKED, **start})
-    ops, fwave, waves = waves[:n_ops], waves[n_ops], waves[n_ops + 1:]
-    out = {c.name: CellResult(c.name, layout=layout_digest(pex_path(build, c.name)))
-           for c in cells}
-    for cell, seq, pre in fmeta:
-        out[cell.name].steps = len(seq)
-        out[cell.name].function_errors = check_function(cell, seq, fwave, pre, PERIOD, vdd)
-        out[cell.name].leakage = leakage(ops[:len(states[cell.name])], pre, vdd)
-    charges: dict[str, list] = {}   # cell -> (pin, input capacitance) of every condition
+    progress(f"{corner_name} {cell.name}: {len(benches)} benches, {len(states)} operating points "
+             f"and {len(runs) - len(states)} transients in one ngspice session")
+    waves = run_session(corner_name, benches, runs, build / "char" / corner_name, tag=cell.name,
+                        params={"sl": SLEWS[0], "ld": LOADS[0], "tf": 1, "ta": PARKED, **start},
+                        progress=lambda line: progress(line) if SessionProgress.DONE in line
+                        else None)   # a few seconds a session: its end only
+    ops, fwave, waves = waves[:len(states)], waves[len(states)], waves[len(states) + 1:]
+    out = CellResult(cell.name, layout=layout_digest(pex), steps=len(seq))
+    out.function_errors = check_function(cell, seq, fwave, pre, PERIOD, vdd)
+    out.leakage = leakage(ops, pre, vdd)
+    charges = []   # (pin, input capacitance) of every condition
     for k, (s, l) in enumerate(points):
         w = waves[k]
-        for cell, arc, cond, pre, t_edge in ameta:
-            out[cell.name].conditions.setdefault(arc, {}).setdefault(cond, {})[(s, l)] = \
-                measure_arc(w, cond, pre, t_edge, vdd, window(l, s) - 20e-12, l)
+        for arc, cond, apre, t_edge in ameta:
+            out.conditions.setdefault(arc, {}).setdefault(cond, {})[(s, l)] = \
+                measure_arc(w, cond, apre, t_edge, vdd, window(l, s) - 20e-12, l)
             if (s, l) == (SLEWS[1], LOADS[0]):
-                charges.setdefault(cell.name, []).append(
-                    (arc.pin, input_cap(w, cond, pre, t_edge, vdd, s / 0.8)))
-    for name, pairs in charges.items():
-        out[name].pin_cap = greatest_caps(pairs)
-    for cell in cells:
-        r = out[cell.name]
-        for arc, conds in r.conditions.items():
-            r.tables[arc] = {(s, l): slowest([t[(s, l)] for t in conds.values()])
-                             for s, l in points}
+                charges.append((arc.pin, input_cap(w, cond, apre, t_edge, vdd, s / 0.8)))
+    out.pin_cap = greatest_caps(charges)
+    for arc, cs in out.conditions.items():
+        out.tables[arc] = {(s, l): slowest([t[(s, l)] for t in cs.values()]) for s, l in points}
     return out
