@@ -10,7 +10,7 @@ must equal the slowest state's figure (an STA tool reads it for every state), wi
 at every point of its grid: an STA tool reads every point.
 
 One deck a cell, its models loaded once, an instance per state; a transient per (slew, load)
-point, the point's slew, load and windows set by `alterparam`.  A set-up edge that moves an
+point, the point's ramps and loads set by `alter` (the circuit is read once).  A set-up edge that moves an
 output waits for it to settle into the point's load, and the run goes on after the measured edge
 as long as its load needs (both grow with the load, so a small load's run is short); the benches
 check themselves: every output within SETTLED of a rail just before the measured edge and at the
@@ -114,37 +114,53 @@ def simulate(lib: Library, cell: Cell, pex: Path, points: list[tuple[float, floa
     n_moving = max(m.count(True) for m in kinds.values())
     deck = [f"* referee: {cell.name} arcs, {lib.process} {lib.temperature} C {vdd} V",
             f'.lib "{kit_models()}" {lib.process}', f'.include "{pex}"',
-            f".temp {lib.temperature}",
-            # the measured edge's time, its ramp, the load, a moving set-up edge's slot
-            ".param te=1n rp=10p ld=1f sm=1n"]
-    for k, c in enumerate(conds):
-        pre = f"a{k}_"
+            f".temp {lib.temperature}"]
+
+    def pwl(c, te, ramp, sm):
+        """{input pin: PWL word list} of a condition's instance at one point: its set-up flips
+        counted back from the measured edge at te (a moving one's slot sm), then the edge."""
         v0, fl = plans[c]
         at, q, m = {}, 0, 0     # each flip's time, counted back from the measured edge
         for j in range(len(fl) - 1, -1, -1):
             q, m = q + (not kinds[c][j]), m + kinds[c][j]
-            at[j] = f"te-{q * QUIET_SLOT:.6e}-{m}*sm"
+            at[j] = te - q * QUIET_SLOT - m * sm
+        out = {}
         for pin, v in zip(f.inputs, v0):
-            pts = [f"0 {vdd * v}"]
+            pts = [0.0, vdd * v]
             for j, fp in enumerate(fl):
                 if fp == pin:
-                    pts += [f"'{at[j]}' {vdd * v}", f"'{at[j]}+{FAST:.6e}' {vdd * (1 - v)}"]
+                    pts += [at[j], vdd * v, at[j] + FAST, vdd * (1 - v)]
                     v ^= 1
             if pin == c.pin:
-                pts += [f"'te' {vdd * v}", f"'te+rp' {vdd * (1 - v)}"]
-            deck.append(f"V{pre}{pin} {pre}{pin} 0 PWL({' '.join(pts)})")
+                pts += [te, vdd * v, te + ramp, vdd * (1 - v)]
+            out[pin] = " ".join(f"{x:.9e}" for x in pts)
+        return out
+
+    def point(slew, load):
+        ramp = slew / (hi - lo)       # a linear ramp crosses the slew thresholds in this share
+        te = T_FIRST + n_quiet * QUIET_SLOT + n_moving * slot_after(load, True)
+        return te, ramp, slot_after(load, True), te + ramp + settle_after(load)
+
+    te0, ramp0, sm0, _ = point(*points[0])
+    for k, c in enumerate(conds):
+        pre = f"a{k}_"
+        for pin, words in pwl(c, te0, ramp0, sm0).items():
+            deck.append(f"V{pre}{pin} {pre}{pin} 0 PWL({words})")
         deck.append(f"V{pre}p {pre}vp 0 {vdd}")
         conn = [f"{pre}vp" if p in POWER else "0" if p in GROUND else f"{pre}{p}" for p in ports]
         deck.append(f"X{pre}c {' '.join(conn)} {cell.name}")
-        deck += [f"C{pre}{o} {pre}{o} 0 'ld'" for o in cell.outputs]
+        deck += [f"C{pre}{o} {pre}{o} 0 {points[0][1]:.9e}" for o in cell.outputs]
     ctl, jobs = [".control", "set num_threads=1"], []
     for r, (slew, load) in enumerate(points):
-        ramp = slew / (hi - lo)       # a linear ramp crosses the slew thresholds in this share
-        te = T_FIRST + n_quiet * QUIET_SLOT + n_moving * slot_after(load, True)
-        stop = te + ramp + settle_after(load)
-        ctl += [f"alterparam te={te:.6e}", f"alterparam rp={ramp:.6e}",
-                f"alterparam ld={load:.6e}", f"alterparam sm={slot_after(load, True):.6e}",
-                "reset", f"tran {TMAX / 5} {stop:.6e} 0 {TMAX}"]
+        # each point's ramps and loads set by `alter` (no `reset`: re-reading the circuit would
+        # cost more than a short run), every source and load of every instance set afresh
+        te, ramp, sm, stop = point(slew, load)
+        for k, c in enumerate(conds):
+            pre = f"a{k}_"
+            ctl += [f"alter @v{pre}{pin}[pwl] = [ {words} ]".lower()
+                    for pin, words in pwl(c, te, ramp, sm).items()]
+            ctl += [f"alter c{pre}{o} = {load:.9e}".lower() for o in cell.outputs]
+        ctl.append(f"tran {TMAX / 5} {stop:.6e} 0 {TMAX}")
         for k, c in enumerate(conds):
             pre, n = f"a{k}_", f"{k}_{r}"
             i_dir = "rise" if c.in_rise else "fall"
