@@ -175,8 +175,9 @@ reference.
 - `idleringbench/cells/`: one class per cell: devices, sizes, stack order, nets; `create_layout()`.
 - `idleringbench/check/`: Magic batch, KLayout deck, xschem + netgen LVS (strict), seeded faults,
   abutment arrays, originality XOR.
-- `idleringbench/characterise/`: ngspice benches on the extracted netlists (one session per corner),
-  function check, NLDM arcs measured as defined in lecture notes, Lecture1 introduction, 传输延迟 Delay.
+- `idleringbench/characterise/`: ngspice benches on the extracted netlists (one session per cell
+  and corner), function check, NLDM arcs measured as defined in lecture notes, Lecture1
+  introduction, 传输延迟 Delay.
 - `idleringbench/views/`: LEF, Liberty, Verilog, datasheets.
 - `referee/`: separate code that reads the Liberty files as written and compares their entries
   with ngspice runs of its own decks on the extracted netlists (the kit's models by `.lib`); of

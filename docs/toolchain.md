@@ -127,12 +127,14 @@
 - Fast model loading: expand `.lib <corner>` of `libs.tech/combined/sky130.lib.spice` into absolute
   `.include` lines (0.4 s per session instead of 4 s).
 - Many benches side by side in one transient are slow (each step solves the whole matrix): 200
-  benches took 160 s where each alone takes 0.25 s. One netlist per corner with one bench per arc
-  and `alterparam` + `reset` between runs (slew, load) keeps one session per corner and costs
-  about 1 s a run for four cells. `.tran` with TMAX (4th argument) set; without it TMAX = TSTEP.
+  benches took 160 s where each alone takes 0.25 s. The characteriser runs one session a cell
+  (its function bench and an arc bench per state), its slews and loads set by `alter` between
+  runs ('ngspice: alter instead of reset'). `.tran` with TMAX (4th argument) set; without it
+  TMAX = TSTEP.
 - `set appendwrite` + `write` after each run gives one raw file with a plot per run.
-- ngspice 45 `reset` after `alterparam` re-loads the whole circuit, models included: about 1 s a
-  run even for a 10-device bench, whatever the transient's length. A skew sweep of 13 runs with
+- ngspice 45 `reset` after `alterparam` re-loads the whole circuit, models included: 0.2-1 s a
+  run for a bench of a few cells, whatever the transient's length, and far more for a large
+  circuit ('ngspice: alter instead of reset'). A skew sweep of 13 runs with
   two mutexes took 18 s; the same 26 benches side by side in one run took 40 s, so separate runs
   stay cheaper for small benches.
 - PWL breakpoints may be quoted parameter expressions (`'0.5e-9+dt'`) changed by `alterparam`:
@@ -213,8 +215,10 @@
 - A mutex grant into 68 fF takes over 1 ns at ss: arc set-up steps are 3 ns.
 - The extracted mutexes are not balanced at zero skew: their balance skew is -0.3 to -0.6 ps
   (layout asymmetry), so tau is fitted with the balance point as a free parameter.
-- Characterising one cell per ngspice session (a few benches each) took 15-260 s a cell under load;
-  all 13 cells in one session (73 benches) ran 38 min and wrote 15 of 26 runs.
+- Characterising one cell per ngspice session took 15-260 s a cell under load while every run
+  reset; all 13 cells in one session (73 benches) ran 38 min and wrote 15 of 26 runs. With
+  `alter` a cell's session takes 6-45 s at tt on an idle core ('ngspice: alter instead of
+  reset'), and the tests run the (corner, cell) sessions a core each.
 - Simulation cost scales with devices x simulated time (TMAX-bound steps): an extracted mpstage_1
   costs about 0.05 CPU-s per stage per ns at TMAX = 10 ps on an idle core (two to three times that
   on a loaded machine), so ring tests are sized by ring periods, not by stage count alone.
@@ -271,7 +275,7 @@
   edges and 5 ns after the ramp for the largest load: 4 points of both corners took about
   1500 CPU-s. The whole grid that way would take six times that. `referee/arcs.py` now writes one
   deck a cell (models read once by `.lib`), an instance per state, and one transient per point
-  (`alterparam` of the edge time, ramp, load and slot, then `reset`), with windows that grow
+  (each source's PWL and each load set by `alter`), with windows that grow
   with the load: all 25 points of both corners took 2170 CPU-s on 8 busy cores (tog_1 750 of
   them: its set-up flips move its outputs, so wait for its load).
 - Windows: 2 ns after a set-up edge that moves no output; 1.2 ns + 90 ps/fF after one that moves
@@ -284,6 +288,27 @@
   VDD off their rails before the edge or at the end. The supply current is no such sign: at the
   end of a run whose outputs stood within 0.01 mV of their rails, trapezoidal integration left
   100-700 nA in the supply source's current.
+
+## ngspice: alter instead of reset
+
+- Reading a circuit costs more than its size: the characterisation session of all 14 cells at
+  once (93 benches, about 1200 kit devices, each a sub-circuit of the continuous models) took
+  36 s to read and 20 s for every `reset`; 1, 10 and 40 of its benches took 0.5, 1.3 and 8.6 s.
+  With a reset before each of its 32 runs, resets were half of its 21 minutes.
+- `alter` sets an element without re-reading the circuit: `alter @vx[pwl] = [ t0 v0 t1 v1 ... ]`
+  replaces a source's PWL list (its breakpoints included), `alter cx = 1e-12` a capacitor,
+  `alter rx = 2000` a resistor. The next `tran` starts from its own operating point as after a
+  reset. `spice.run_control` evaluates the bench's parameter expressions in Python and alters the
+  elements that read a changed parameter; a parameter read anywhere else (a DC value, an `.ic`, a
+  sub-circuit parameter) still goes by `alterparam` + `reset`, and `alterparam` is written for
+  every change, so a later reset re-reads the same values. Options a run set are put back with
+  ngspice's own values (`gmin` and `abstol` 1e-12) instead of a reset.
+- Checked: the whole tt characterisation with alter gave a Liberty file identical to the one
+  with resets, in 685 s instead of 1260 s (one core). One session a cell, with alter: 231 s for
+  the 14 cells, every figure within 0.04 % of the one-session run (each cell's own set-up edges
+  and no parked benches move the time steps). The referee's decks with alter: delay, transition
+  and pin charge identical, energy within 0.02 % (`tests/test_alter.py` compares alter and reset
+  on an RC bench).
 
 ## ORFS with our cells
 
