@@ -32,7 +32,7 @@ PROVED = "proved.json"
 CI_RECORD = "ci.json"
 # what a whole test run takes (README.md, 'Set-up'; tests/test_first_hour.py holds
 # the two equal)
-TEST_TIME = "about 60 minutes on 2 cores"
+TEST_TIME = "about 44 minutes on 2 cores"
 WIDTHS = "reports/widths.md"     # committed: each cell's sites and whether it is clean
 COMPARE = "reports/compare.md"   # committed: c2_1 and the others beside the reference
 

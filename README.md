@@ -17,7 +17,7 @@ make test   # runs the tests (what .ci/run runs on a clean clone)
 `make` ends by printing that second line; type it in each new shell (every `idleringbench ...`
 below runs as written once it is typed; `build/venv/bin/python -m idleringbench ...` runs without
 it). `idleringbench unmet` and `idleringbench release` need a whole test run (`make test`, about
-60 minutes on 2 cores): without one, `unmet` says so in one line and prints only what the
+44 minutes on 2 cores): without one, `unmet` says so in one line and prints only what the
 committed files show (widths, the compare figures, views, commands), marked as such, exit code 2;
 `release` refuses.
 
@@ -34,11 +34,12 @@ characterises the extracted cells at tt and ss and compares the regenerated Libe
 Verilog with the committed ones, simulates the test structures, and places and routes the two
 OpenROAD blocks with signoff. It prints the wall time of each test file. On a 2-core machine
 (`taskset -c 0,1 bash .ci/run` on a clean clone; `.ci/run` gives itself an empty HOME) it took
-60 minutes (3588 s) on 2026-12-18 with the referee judging every point of every table (902
-tests, none skipped): the characterisation tests 21 minutes of them (one ngspice session per
-corner, each on one core), the referee 15; everything is parallel per cell and per corner. That
-is at the 60-minute limit with no room for a machine of this kind that runs half as fast: a
-slower machine will take longer than the limit.
+44 minutes (2623 s) on 2026-12-18 with the referee judging every point of every table (912
+tests, none skipped): the characterisation tests 5 minutes of them (one ngspice session per cell
+and corner, a core each), the referee 13, the abutment arrays 9, the OpenROAD blocks 7;
+everything is parallel per cell and per corner. That is inside the 60-minute limit, but without
+the room a machine of this kind that runs half as fast needs: such a machine would take about
+88 minutes, over the limit.
 
 ## Using it
 
