@@ -9,12 +9,12 @@ output's transition between its slew thresholds (divided by slew_derate_from_lib
 must equal the slowest state's figure (an STA tool reads it for every state), within TOLERANCE,
 at every point of its grid: an STA tool reads every point.
 
-One deck a cell, its models loaded once, an instance per state; a transient per (slew, load)
-point, the point's ramps and loads set by `alter` (the circuit is read once).  A set-up edge that moves an
-output waits for it to settle into the point's load, and the run goes on after the measured edge
-as long as its load needs (both grow with the load, so a small load's run is short); the benches
-check themselves: every output within SETTLED of a rail just before the measured edge and at the
-run's end, or the point is reported unsettled (docs/toolchain.md, 'ngspice: the referee's
+One deck a cell, its models loaded once, an instance per state; a transient per (slew, load) point,
+the point's ramps and loads set by `alter` (the circuit is read once). A set-up edge that moves an
+output waits for it to settle into the point's load, and the run goes on after the measured edge as
+long as its load needs (both grow with the load, so a small load's run is short); the benches check
+themselves: every output within SETTLED of a rail just before the measured edge and at the run's
+end, or the point is reported unsettled (docs/toolchain.md, 'ngspice: the referee's
 windows')."""
 from __future__ import annotations
 

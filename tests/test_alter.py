@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from idleringbench.characterise import spice
-from idleringbench.characterise.spice import Bench, Bisect, Run, alterables, run_control, run_session
+from idleringbench.characterise.spice import (Bench, Bisect, Run, alterables, run_control,
+                                              run_session)
 
 # an RC bench whose input ramp (a PWL of parameter expressions, parked by `ta`) and load change
 RC = Bench("rc", ["Vx x_i 0 PWL(0 0 '(1e-9)*ta' 0 '(1e-9+sl/0.8)*ta' 1.8)", "Rx x_i x_o 'rr'",
@@ -23,8 +24,8 @@ def control(folder):
 def test_alter_gives_the_waves_of_a_reset(tmp_path, monkeypatch):
     """The same runs with every parameter change by alter, and (patched: no element alterable)
     by alterparam + reset: the same time points (within 1e-21 s), the output within 1e-12 V,
-    and each run's
-    figure moved as its parameters say (a slower ramp, a larger load, a larger R: later)."""
+    and each run's figure moved as its parameters say (a slower ramp, a larger load, a larger
+    R: later)."""
     altered = run_session("tt", [RC], RUNS, tmp_path / "alter", params=START)
     ctl = control(tmp_path / "alter")
     assert "reset" not in ctl

@@ -205,6 +205,7 @@ def test_a_runs_options_hold_for_that_run_alone(tmp_path):
     after it: an off nfet's drain current with gmin 1e-15 S, then with ngspice's own 1e-12 S
     (spice.DEFAULT_OPTIONS, put back by the next run), then 1e-15 S again."""
     from idleringbench.characterise.function import LEAK_OPTIONS
+    from idleringbench.characterise.spice import DEFAULT_OPTIONS
     b = Bench("off", ["Vo o_d 0 1.8", f"Xo o_d 0 0 0 {tech.DEVICES.nfet} w=1 l=0.15"],
               ["i(vo)"], 0)
     low, default, again = run_session("tt", [b], [Run(0, options=LEAK_OPTIONS), Run(0),
@@ -215,10 +216,14 @@ def test_a_runs_options_hold_for_that_run_alone(tmp_path):
     (cir,) = (tmp_path / "session_tt").glob("*.cir")
     ctl = cir.read_text().split(".control\n", 1)[1].splitlines()
     at = [k for k, line in enumerate(ctl) if line == "op"]
-    assert [ctl[k - 1] for k in at] == ["option gmin=1e-15 abstol=1e-15",
-                                        "option gmin=1e-12 abstol=1e-12",
-                                        "option gmin=1e-15 abstol=1e-15"]
+    def option(d):
+        return "option " + " ".join(f"{k}={v}" for k, v in d.items())
+    assert [ctl[k - 1] for k in at] == [option(LEAK_OPTIONS), option(DEFAULT_OPTIONS),
+                                        option(LEAK_OPTIONS)]
     assert "reset" not in ctl   # ngspice's own values put back by `option`, not by re-reading
+    # ... and they are ngspice's own: a session that never set an option draws the same current
+    (fresh,) = run_session("tt", [b], [Run(0)], tmp_path / "fresh")
+    assert -float(fresh["i(vo)"][0]) == pytest.approx(i[1], rel=1e-6, abs=0)
 
 
 def test_the_klayout_deck_runs_on_one_thread_per_worker(tmp_path, monkeypatch):

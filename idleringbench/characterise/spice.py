@@ -1,4 +1,5 @@
-"""One ngspice 45 session per corner: every bench of the corner in one netlist, models loaded once.
+"""One ngspice 45 session: every bench of it in one netlist, models loaded once (the
+characterisation runs one a cell and corner, characterise/run.py).
 
 Benches are independent sub-circuits side by side. The session runs a list of transients in its
 .control block; between runs only bench parameters change (input slew, load), and the elements
@@ -287,8 +288,8 @@ def _session(corner_name, benches, runs, folder: Path, params, tag, progress=_st
     vecs = " ".join(f"v({n})" if not n.startswith("i(") else n for n in save)
     ctl = [".control", *CONTROL_HEAD, "set filetype=binary", "set appendwrite"]
     written = f"echo {RUN_WRITTEN}"   # after every write: output only
-    ctl += run_control([ln for b in benches for ln in b.lines], pdefs, runs, f"write {raw} time {vecs}", f"write {raw} {vecs}",
-                       written)
+    ctl += run_control([ln for b in benches for ln in b.lines], pdefs, runs,
+                       f"write {raw} time {vecs}", f"write {raw} {vecs}", written)
     ctl += [".endc", ".end"]
     cir = folder / f"{tag}_{corner_name}.cir"
     cir.write_text("\n".join(deck + ctl) + "\n")
